@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := vref_sky130
 
-.PHONY: all netlists layout check-layout handsize test signoff clean
+.PHONY: all netlists build-netlists layout check-layout handsize second-calc test signoff clean
 
-all: netlists layout
+all: build-netlists layout
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -13,8 +13,12 @@ $(VENV)/done: pyproject.toml
 	$(VENV)/bin/pip install -q -e .
 	touch $@
 
+# Committed netlists; `make all` writes fresh copies into build/ for the rebuilt check
 netlists: $(VENV)/done
 	$(PY) -m gimlet_vref.netlist sky130
+
+build-netlists: $(VENV)/done
+	$(PY) -m gimlet_vref.netlist sky130 --out build/cells/sky130
 
 layout: $(VENV)/done
 	$(PY) -m gimlet_vref.layout.core sky130 build/gds/vref_core.gds
@@ -24,6 +28,9 @@ check-layout: layout
 
 handsize: $(VENV)/done
 	$(PY) -m gimlet_vref.handsize sky130
+
+second-calc: $(VENV)/done
+	$(PY) -m gimlet_vref.second_calc sky130 build/signoff/vref_sky130/spec/values.csv
 
 test: $(VENV)/done
 	$(PY) -m pytest -q

@@ -43,9 +43,9 @@ def vref_core(design):
     return "\n".join(lines)
 
 
-def write(kit, root=designs.ROOT):
+def write(kit, out_dir, root=designs.ROOT):
     design = designs.load(kit, root)
-    out = Path(root) / "cells" / kit / "vref_core.spice"
+    out = Path(out_dir) / "vref_core.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(vref_core(design))
     return out
@@ -54,9 +54,10 @@ def write(kit, root=designs.ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the cell netlists of one kit")
     parser.add_argument("kit")
+    parser.add_argument("--out", help="folder of the cell netlists (default cells/KIT)")
     args = parser.parse_args(argv)
     try:
-        print(write(args.kit))
+        print(write(args.kit, args.out or designs.ROOT / "cells" / args.kit))
     except designs.DesignError as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1

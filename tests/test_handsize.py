@@ -1,0 +1,50 @@
+import pytest
+
+from gimlet_vref import design as designs
+from gimlet_vref import handsize, kits, spice
+
+
+@pytest.fixture(scope="module")
+def numbers(tmp_path_factory):
+    return handsize.size("sky130", tmp_path_factory.mktemp("handsize"))
+
+
+def test_design_file_holds_the_hand_sizing(numbers):
+    core = designs.load("sky130")["core"]
+    assert core["vref_v"] == pytest.approx(numbers["design_vref_v"], rel=0.005)
+    assert core["branch_current_ua"] == pytest.approx(numbers["design_current_ua"], rel=0.005)
+
+
+def test_resistor_units_round_the_tc_null(numbers):
+    core = designs.load("sky130")["core"]["resistor"]
+    assert abs(core["r_units"] / core["rt_units"] - numbers["ratio"]) < 0.5
+
+
+def test_ptat_voltage_near_eq6(numbers):
+    # the kit's dVGS is within 30 % of UT ln N; a factor of 2 or a swapped sign is a bug
+    assert 1.0 < numbers["dvs_mv"] / numbers["ut_ln_n_mv"] < 1.3
+    assert numbers["g_mv_per_k"] < 0
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="nokit"):
+        kits.model_lines("nokit")
+
+
+def test_missing_model_library_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kits.KitError, match="missing"):
+        kits.model_lines("sky130")
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    deck = "* broken\nX1 a b nosuchdevice\n.control\nop\nwrite run.raw\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: two\n\x00\x17garbage")
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        spice.read_raw(path)
