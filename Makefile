@@ -10,7 +10,7 @@ all: build-netlists layout
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q -e .
+	$(VENV)/bin/pip install -q $$($(PY) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 	touch $@
 
 # Committed netlists; `make all` writes fresh copies into build/ for the rebuilt check

@@ -53,6 +53,8 @@ def compare(core, values, tolerance=TOLERANCE):
             raise CompareError(f"the bench values have no row {row} at {CORNER}")
         hand = float(core[key])
         bench, netlist = values[row]
+        if netlist != "layout":
+            raise CompareError(f"{row} at {CORNER} comes from the {netlist} netlist, not the extracted layout")
         if bench == 0:
             raise CompareError(f"{row} at {CORNER} is zero")
         error = (hand - bench) / bench

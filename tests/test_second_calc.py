@@ -10,9 +10,9 @@ HEADER = "row,where,value,unit,netlist\n"
 def write_values(tmp_path, vref, ibranch, corner="tt"):
     path = tmp_path / "values.csv"
     path.write_text(HEADER
-                    + f"core_vref,{corner},{vref},V,rc\n"
-                    + f"core_ibranch,{corner},{ibranch},uA,rc\n"
-                    + "core_vref,ss_cold,0.9,V,rc\n")
+                    + f"core_vref,{corner},{vref},V,layout\n"
+                    + f"core_ibranch,{corner},{ibranch},uA,layout\n"
+                    + "core_vref,ss_cold,0.9,V,layout\n")
     return path
 
 
@@ -50,7 +50,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + "core_vref,tt,zero point six,V,rc\n")
+    path.write_text(HEADER + "core_vref,tt,zero point six,V,layout\n")
     with pytest.raises(CompareError, match="not a number"):
         second_calc.bench_values(path)
 
@@ -64,7 +64,7 @@ def test_garbled_header_fails(tmp_path):
 
 def test_missing_row_fails(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + "core_vref,tt,0.62,V,rc\n")
+    path.write_text(HEADER + "core_vref,tt,0.62,V,layout\n")
     with pytest.raises(CompareError, match="core_ibranch"):
         second_calc.compare(CORE, second_calc.bench_values(path))
 
@@ -77,7 +77,7 @@ def test_row_at_other_corner_only_fails(tmp_path):
 
 def test_duplicate_row_fails(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + "core_vref,tt,0.62,V,rc\ncore_vref,tt,0.63,V,rc\n")
+    path.write_text(HEADER + "core_vref,tt,0.62,V,layout\ncore_vref,tt,0.63,V,layout\n")
     with pytest.raises(CompareError, match="twice"):
         second_calc.bench_values(path)
 
@@ -88,3 +88,10 @@ def test_cli_exit_codes(tmp_path):
     bad = write_values(tmp_path, 0.70, 0.230)
     assert second_calc.main(["sky130", str(bad)]) == 1
     assert second_calc.main(["nokit", str(good)]) == 1
+
+
+def test_schematic_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "core_vref,tt,0.628,V,schematic\ncore_ibranch,tt,0.230,uA,schematic\n")
+    with pytest.raises(CompareError, match="extracted layout"):
+        second_calc.compare(CORE, second_calc.bench_values(path))

@@ -1,0 +1,50 @@
+# gimlet-vref
+
+gimlet-vref sizes sub-1 V, MOS-only voltage references of the Kuijk type from equations and signs them off on open process kits. The core is the modified Kuijk core of Ria, Catania, Bruschi and Piotto, "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 2.2): two weak-inversion nMOS devices with their gates at VREF, a PTAT resistor RT between their sources and equal resistors R1 = R2 to ground, so that VREF = VGS1 + (R / RT) UT ln N (Eq. 6). We add a native cascode in each drain, which keeps drain-induced barrier lowering out of VREF. The first block is the SKY130 core cell, sized by hand, drawn from rectangles with gdstk, and checked through DRC, LVS and extraction.
+
+## Set-up
+
+```
+make signoff    # builds every netlist and layout from source, then runs `signoff run` on every configuration
+make test       # unit tests of the sizing, writers, checks and comparisons
+```
+
+Both make their own virtual environment in build/venv on first use (Python 3.11, packages from pyproject.toml, all served from PyPI). The tools come with the machine: ngspice 45, Magic, netgen, KLayout, and `signoff`, the machine's sign-off command, which the project needs. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, the list of what is not met or not built yet.
+
+| Target | What it does |
+|---|---|
+| `make handsize` | prints the hand sizing of the core from single-device ngspice runs |
+| `make netlists` | rewrites the committed cell netlists in cells/sky130/ from designs/sky130.toml |
+| `make layout` | writes build/gds/vref_core.gds |
+| `make check-layout` | our own layout check: the guard ring must be one closed loop around the core |
+| `make second-calc` | compares the hand-sized VREF and branch current with the core bench of the last sign-off run |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.0 to 1.8 V on SKY130, nominal 1.2 V |
+| VSS | ground | substrate and core ground |
+| CLK | input | system clock, VDD swing, duty cycle 40 to 60 % (block level, not built yet) |
+| VREF | output | reference voltage, about 0.63 V on SKY130 |
+| V1, V2 | outputs of the core | resistor tops that the amplifier holds equal (vref_core only) |
+
+## SKY130 core
+
+The core uses nfet_01v8_lvt input devices (W/L = 10/1 um a unit, M2 = 4 units), native nfet_03v3_nvt cascodes (10/0.8 um a unit) and res_xhigh_po unit segments 0.69 um wide. designs/sky130.toml holds the sizing. `make handsize` derives it. The tt device sweep gives dVGS between the unit and the four-unit device at the branch current, and the TC null of Section 2.3 sets R/RT from the slope of VGS1 and of dVGS. We round to RT = 2 and R = 10 unit segments.
+
+The layout places M1 and M2 common-centroid in one row (dummy, two M2 units, M1, two M2 units, dummy), the cascodes in a thick-oxide row beside them, R1, R2 and RT as interdigitated segments, and a p+ guard ring tied to VSS around all of it.
+
+benches/core.sp runs the core with a behavioural amplifier stand-in in the deck, clamped to 0..VDD, and prints VREF, the branch current, the headroom of the cascodes and input devices, the line sensitivity over vdd_lo to vdd_hi and the box TC over -20 to 85 C.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| gimlet_vref/ | hand sizing, netlist writer, ngspice runner, comparisons |
+| gimlet_vref/layout/ | layer map, device drawing, core cell, own layout check |
+| designs/, cells/sky130/ | sizing and the generated cell netlists |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | configurations, locked limits and the pending list |
+| tests/, tests/cases/, tests/faults/ | unit tests, inputs we write, deliberate test bugs |
+| docs/ | review table |
