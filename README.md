@@ -1,6 +1,6 @@
 # gimlet-vref
 
-gimlet-vref sizes sub-1 V, MOS-only voltage references of the Kuijk type from equations and signs them off on open process kits. The core is the modified Kuijk core of Ria, Catania, Bruschi and Piotto, "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 2.2): two weak-inversion nMOS devices with their gates at VREF, a PTAT resistor RT between their sources and equal resistors R1 = R2 to ground, so that VREF = VGS1 + (R / RT) UT ln N (Eq. 6). We add a native cascode in each drain, which keeps drain-induced barrier lowering out of VREF. The first block is the SKY130 core cell, sized by hand, drawn from rectangles with gdstk, and checked through DRC, LVS and extraction.
+gimlet-vref sizes sub-1 V, MOS-only voltage references of the Kuijk type from equations and signs them off on open process kits. The core is the modified Kuijk core of Ria, Catania, Bruschi and Piotto, "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 2.2): two weak-inversion nMOS devices with their gates at VREF, a PTAT resistor RT between their sources and equal resistors R1 = R2 to ground, so that VREF = VGS1 + (R / RT) UT ln N (Eq. 6). We add a native cascode in each drain, which keeps drain-induced barrier lowering out of VREF. The first block is the SKY130 core cell, hand-sized from that paper's equations, drawn from rectangles with gdstk, and checked through DRC, LVS and extraction.
 
 ## Set-up
 
@@ -36,6 +36,18 @@ The core uses nfet_01v8_lvt input devices (W/L = 10/1 um a unit, M2 = 4 units), 
 The layout places M1 and M2 common-centroid in one row (dummy, two M2 units, M1, two M2 units, dummy), the cascodes in a thick-oxide row beside them, R1, R2 and RT as interdigitated segments, and a p+ guard ring tied to VSS around all of it.
 
 benches/core.sp runs the core with a behavioural amplifier stand-in in the deck, clamped to 0..VDD, and prints VREF, the branch current, the headroom of the cascodes and input devices, the line sensitivity over vdd_lo to vdd_hi and the box TC over -20 to 85 C.
+
+### Figures
+
+The core bench on the extracted vref_core (parasitics "rc") gave these figures in `signoff run signoff/vref_sky130.toml`, as run by .ci/run on a clean clone. Line sensitivity is taken over 1.0 to 1.8 V, and the box TC over -20 to 85 C at the corner's supply.
+
+| Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
+|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 0.628 V | 0.230 uA | 0.58 mV/V | 59 ppm/C | 516 mV | 427 mV |
+| ss_cold (1.0 V, -20 C) | 0.647 V | | 0.56 mV/V | 70 ppm/C | 376 mV | 403 mV |
+| ff_hot (1.8 V, 85 C) | 0.616 V | | 0.59 mV/V | 48 ppm/C | 1029 mV | 466 mV |
+
+The hand sizing predicts 0.624 V and 0.228 uA at tt, within 1 % of the bench (`make second-calc`, which fails beyond 5 %). The cell measures 35.7 x 51.8 um (1874 um2 in signoff's area figure).
 
 ## Layout of the repository
 
