@@ -71,7 +71,8 @@ def vref_at(sweep, ratio):
         raise designs.DesignError(f"no single operating point for R/RT = {ratio:.3f}")
     i = index[0]
     fraction = error[i] / (error[i] - error[i + 1])
-    return gate[i] + fraction * (gate[i + 1] - gate[i]), np.interp(gate[i] + fraction * (gate[i + 1] - gate[i]), gate, source2 - source1)
+    vref = gate[i] + fraction * (gate[i + 1] - gate[i])
+    return vref, np.interp(vref, gate, source2 - source1)
 
 
 def size(kit, folder, design=None):
@@ -91,21 +92,20 @@ def size(kit, folder, design=None):
         scale = ((t + 273.15) / T0) * r_unit[temps[1]] / r_unit[t]
         sweeps[t] = device_sweep(kit, design, t, current * scale, folder / f"dev_{t:g}")
 
-    # Eq. 6 PTAT term and the kit's own, at T0
-    ut0 = K_OVER_Q * T0
-    gate, source1, source2 = sweeps[temps[1]]
-    # Section 2.3: R = -G RT q / (k ln N), with G the slope of VGS1 at the operating point
+    # Section 2.3: R / RT nulls the slope of VGS1 against that of the PTAT voltage
     ratio = 4.0
     for _ in range(20):
-        vrefs = [vref_at(sweeps[t], ratio)[0] for t in temps]
-        vgs = [vref_at(sweeps[t], ratio)[0] - ratio * vref_at(sweeps[t], ratio)[1] for t in temps]
+        points = [vref_at(sweeps[t], ratio) for t in temps]
+        vgs = [vref - ratio * dvs for vref, dvs in points]
         g_slope = (vgs[2] - vgs[0]) / (2 * DELTA_T)
-        dvs = [vref_at(sweeps[t], ratio)[1] for t in temps]
-        ptat_slope = (dvs[2] - dvs[0]) / (2 * DELTA_T)
+        ptat_slope = (points[2][1] - points[0][1]) / (2 * DELTA_T)
         new_ratio = -g_slope / ptat_slope
         if abs(new_ratio - ratio) < 1e-4:
+            ratio = new_ratio
             break
         ratio = new_ratio
+    else:
+        raise designs.DesignError(f"the TC null did not converge (R/RT last {ratio:.4f})")
     vref0, dvs0 = vref_at(sweeps[temps[1]], ratio)
     rt = dvs0 / current
     r = ratio * rt
@@ -114,7 +114,7 @@ def size(kit, folder, design=None):
     return {
         "n": n,
         "current_ua": current * 1e6,
-        "ut_ln_n_mv": ut0 * math.log(n) * 1e3,
+        "ut_ln_n_mv": K_OVER_Q * T0 * math.log(n) * 1e3,
         "dvs_mv": dvs0 * 1e3,
         "g_mv_per_k": g_slope * 1e3,
         "ratio": ratio,

@@ -48,3 +48,23 @@ def test_garbled_raw_file_fails(tmp_path):
     path.write_bytes(b"Title: x\nNo. Variables: two\n\x00\x17garbage")
     with pytest.raises(spice.SpiceError, match="unreadable"):
         spice.read_raw(path)
+
+
+def test_no_operating_point_fails():
+    import numpy as np
+    gate = np.linspace(0.3, 0.9, 31)
+    # M1 source always far above the PTAT share: no crossing
+    sweep = (gate, gate - 0.1, gate - 0.09)
+    with pytest.raises(designs.DesignError, match="no single operating point"):
+        handsize.vref_at(sweep, 5.0)
+
+
+def test_operating_point_between_samples():
+    import numpy as np
+    gate = np.linspace(0.3, 0.9, 61)
+    source1 = gate - 0.4
+    source2 = source1 + 0.04
+    vref, dvs = handsize.vref_at((gate, source1, source2), 5.0)
+    # V1 = 5 x 40 mV = 0.2 V, so the gate sits at 0.6 V
+    assert vref == pytest.approx(0.6, abs=1e-9)
+    assert dvs == pytest.approx(0.04, abs=1e-9)
