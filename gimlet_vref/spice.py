@@ -23,11 +23,12 @@ def run(deck, folder, name="run"):
         ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
         env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1",
              "HOME": str(folder), "SPICE_SCRIPTS": str(folder)})
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines()
               if line.lstrip().lower().startswith("error") or "could not find a valid modelname" in line]
     if result.returncode != 0 or errors:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-8:])
+        tail = "\n".join(output.strip().splitlines()[-8:])
         raise SpiceError(f"ngspice failed on {deck_path}:\n{tail}")
     if not raw_path.is_file():
         raise SpiceError(f"ngspice wrote no raw file for {deck_path}")
