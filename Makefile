@@ -2,8 +2,13 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := vref_sky130
+KITS := sky130 sg13g2
 
-.PHONY: all netlists build-netlists layout check-layout handsize second-calc test signoff clean
+# one thread a process; the pools share the cores
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all netlists build-netlists layout check-layout handsize fit check-fits fit-check second-calc test signoff clean
 
 all: build-netlists layout
 
@@ -28,6 +33,22 @@ check-layout: layout
 
 handsize: $(VENV)/done
 	$(PY) -m gimlet_vref.handsize sky130
+
+# Committed fits and their study pages; check-fits refits into build/ and compares
+fit: $(VENV)/done
+	@for kit in $(KITS); do $(PY) -m gimlet_vref.fit $$kit --doc docs/study || exit 1; done
+
+check-fits: $(VENV)/done
+	@for kit in $(KITS); do \
+	    $(PY) -m gimlet_vref.fit $$kit --out build/fits --doc build/study --folder build/fit || exit 1; \
+	    diff -u fits/$$kit.toml build/fits/$$kit.toml || { echo "fits/$$kit.toml differs from make fit"; exit 1; }; \
+	    diff -u docs/study/fit_$$kit.md build/study/fit_$$kit.md || { echo "docs/study/fit_$$kit.md differs from make fit"; exit 1; }; \
+	done
+
+# Fitted n, alpha and sigma against ngspice; the line prediction needs a sign-off run
+fit-check: $(VENV)/done
+	$(PY) -m gimlet_vref.fit_check sky130 --values build/signoff/vref_sky130/spec/values.csv
+	$(PY) -m gimlet_vref.fit_check sg13g2
 
 second-calc: $(VENV)/done
 	$(PY) -m gimlet_vref.second_calc sky130 build/signoff/vref_sky130/spec/values.csv

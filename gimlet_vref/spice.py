@@ -4,25 +4,34 @@ from pathlib import Path
 
 from spicelib import RawRead
 
+from gimlet_vref import kits
+
 
 class SpiceError(Exception):
     pass
 
 
-def run(deck, folder, name="run"):
-    """Run one ngspice deck in its own folder on one thread and return the traces of its raw file."""
+def run(deck, folder, name="run", kit=None, raws=None):
+    """Run one ngspice deck in its own folder on one thread and return the traces of its raw file.
+
+    With raws, the deck writes several raw files and a list of their traces comes back in that order.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1",
+           "HOME": str(folder), "SPICE_SCRIPTS": str(folder)}
+    if kit is not None:
+        env.update(kits.prepare(kit, folder))
     deck_path = folder / f"{name}.sp"
     raw_path = folder / f"{name}.raw"
-    raw_path.unlink(missing_ok=True)
+    raw_paths = [folder / raw for raw in raws] if raws else [raw_path]
+    for path in raw_paths:
+        path.unlink(missing_ok=True)
     deck_path.write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-        env={"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1",
-             "HOME": str(folder), "SPICE_SCRIPTS": str(folder)})
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                            text=True, env=env)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     errors = [line for line in output.splitlines()
@@ -30,8 +39,11 @@ def run(deck, folder, name="run"):
     if result.returncode != 0 or errors:
         tail = "\n".join(output.strip().splitlines()[-8:])
         raise SpiceError(f"ngspice failed on {deck_path}:\n{tail}")
-    if not raw_path.is_file():
-        raise SpiceError(f"ngspice wrote no raw file for {deck_path}")
+    for path in raw_paths:
+        if not path.is_file():
+            raise SpiceError(f"ngspice wrote no raw file {path.name} for {deck_path}")
+    if raws:
+        return [read_raw(path) for path in raw_paths]
     return read_raw(raw_path)
 
 

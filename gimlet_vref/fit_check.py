@@ -1,0 +1,254 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gimlet_vref import design as designs
+from gimlet_vref import fit, kits, second_calc, spice
+
+TOLERANCE = 0.10
+SIGMA_TOLERANCE = 0.25
+LINE_FACTOR = 1.5
+INVERSION = 0.01
+VDS = 0.5
+STEP_K = 5.0
+VGS_STEP = 0.0005
+LINE_MISS_ROW = "gimlet:fitter:line_prediction"
+
+# nMOS input device checked on each kit
+DEVICES = {"sky130": ("nfet_01v8_lvt", 1.0), "sg13g2": ("sg13_lv_nmos", 4.0)}
+
+
+class CheckError(Exception):
+    pass
+
+
+# Model at VSB = 0
+
+def model_vgs(entry, temp_k, current, vds=VDS, alpha=None):
+    """VGS at which the fitted model carries current, at VSB = 0."""
+    alpha = entry["alpha_v_per_k"] if alpha is None else alpha
+    ut = fit.K_OVER_Q * temp_k
+    specific = entry["is0_a"] * (temp_k / fit.T0) ** (2.0 + entry["gamma"])
+    vth = entry["vth0_v"] + alpha * (temp_k - fit.T0)
+    return vth - entry["sigma"] * vds + entry["n"] * ut * math.log(current / (specific * -math.expm1(-vds / ut)))
+
+
+# Decks
+
+def small_signal_deck(kit, entry, vgs):
+    """Operating point at vgs and VDS, with gm from a gate AC source and gds from a drain AC source."""
+    return "\n".join([
+        f"* fit check: {entry['name']} small signal at VGS = {vgs:.5f} V",
+        *kits.model_lines(kit),
+        f".temp {fit.T0 - 273.15:g}",
+        f"vga ga 0 dc {vgs:.6f} ac 1",
+        f"vgb gb 0 dc {vgs:.6f}",
+        f"vda da 0 dc {VDS:g}",
+        f"vdb db 0 dc {VDS:g} ac 1",
+        "vmga da dga 0",
+        "vmgb db dgb 0",
+        f"Xga dga ga 0 0 {entry['model']} w={kits.size(kit, entry['w_um'])} l={kits.size(kit, entry['l_um'])}",
+        f"Xgb dgb gb 0 0 {entry['model']} w={kits.size(kit, entry['w_um'])} l={kits.size(kit, entry['l_um'])}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "write op.raw i(vmga)",
+        "ac lin 1 1 1",
+        "write ac.raw i(vmga) i(vmgb)",
+        ".endc",
+        ".end",
+        ""])
+
+
+def temperature_deck(kit, entry, low, high):
+    """VGS sweeps at T0 less and plus STEP_K, one raw file each."""
+    lines = [f"* fit check: {entry['name']} VGS sweeps at two temperatures",
+             *kits.model_lines(kit),
+             "vg g 0 dc 0",
+             f"vd d 0 dc {VDS:g}",
+             "vm d dm 0",
+             f"X1 dm g 0 0 {entry['model']} w={kits.size(kit, entry['w_um'])} l={kits.size(kit, entry['l_um'])}",
+             ".control",
+             "set num_threads=1"]
+    for name, temp_k in (("cold", fit.T0 - STEP_K), ("hot", fit.T0 + STEP_K)):
+        lines += [f"option temp={temp_k - 273.15:g}",
+                  f"dc vg {low:.4f} {high:.4f} {VGS_STEP:g}",
+                  f"write {name}.raw v(g) i(vm)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Figures from ngspice
+
+def trace(traces, name, source):
+    if name not in traces:
+        raise CheckError(f"{source} has no trace {name}")
+    values = np.real(np.asarray(traces[name]))
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise CheckError(f"{source}: trace {name} is empty or not finite")
+    return values
+
+
+def slope_factor(current, gm, temp_k=fit.T0):
+    """n = ID / (gm UT); sigma is gds / gm at the same point."""
+    if not current > 0 or not gm > 0:
+        raise CheckError(f"operating point with ID = {current:g} A and gm = {gm:g} S is not usable")
+    return current / (gm * fit.K_OVER_Q * temp_k)
+
+
+def vgs_at(vgs, current, target):
+    """VGS at which a rising sweep first carries target, interpolated in ln(ID)."""
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    if len(vgs) < 2 or len(vgs) != len(current):
+        raise CheckError("the VGS sweep is too short")
+    if np.any(np.diff(vgs) <= 0):
+        raise CheckError("the VGS sweep is not rising")
+    above = np.nonzero(current >= target)[0]
+    if len(above) == 0 or above[0] == 0 or np.any(current[above[0] - 1:above[0] + 1] <= 0):
+        raise CheckError(f"the VGS sweep does not cross {target:g} A")
+    k = above[0]
+    low, high = math.log(current[k - 1]), math.log(current[k])
+    return vgs[k - 1] + (math.log(target) - low) / (high - low) * (vgs[k] - vgs[k - 1])
+
+
+def alpha_from_slope(entry, slope, current):
+    """alpha that the fitted n, IS0 and gamma need to give the measured dVGS/dT at constant current."""
+    cold, hot = fit.T0 - STEP_K, fit.T0 + STEP_K
+    without = (model_vgs(entry, hot, current, alpha=0.0) - model_vgs(entry, cold, current, alpha=0.0)) / (hot - cold)
+    return slope - without
+
+
+def agreement(name, fitted, second, tolerance=TOLERANCE):
+    """Relative difference of the fitted value from the second calculation, and whether it is within tolerance."""
+    for label, value in (("fitted", fitted), ("second", second)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CheckError(f"{name}: {label} value {value!r} is not a finite number")
+    if second == 0:
+        raise CheckError(f"{name}: the second calculation is zero")
+    error = (fitted - second) / abs(second)
+    return {"name": name, "fitted": fitted, "second": second, "error": error, "tolerance": tolerance,
+            "ok": abs(error) <= tolerance}
+
+
+def device_checks(kit, fits, folder):
+    name, length = DEVICES[kit]
+    entry = fit.device_fit(fits, name, length)
+    current = INVERSION * entry["is0_a"]
+
+    vgs = model_vgs(entry, fit.T0, current)
+    operating, small = spice.run(small_signal_deck(kit, entry, vgs), Path(folder) / kit / "small_signal",
+                                 "check", kit=kit, raws=["op.raw", "ac.raw"])
+    drain = trace(operating, "i(vmga)", "op.raw")[0]
+    gm = abs(trace(small, "i(vmga)", "ac.raw")[0])
+    gds = abs(trace(small, "i(vmgb)", "ac.raw")[0])
+    n_spice = slope_factor(drain, gm)
+
+    low, high = vgs - 0.1, vgs + 0.1
+    cold, hot = spice.run(temperature_deck(kit, entry, low, high), Path(folder) / kit / "temperature",
+                          "check", kit=kit, raws=["cold.raw", "hot.raw"])
+    vgs_cold = vgs_at(trace(cold, "v(g)", "cold.raw"), trace(cold, "i(vm)", "cold.raw"), current)
+    vgs_hot = vgs_at(trace(hot, "v(g)", "hot.raw"), trace(hot, "i(vm)", "hot.raw"), current)
+    slope = (vgs_hot - vgs_cold) / (2 * STEP_K)
+    model_slope = (model_vgs(entry, fit.T0 + STEP_K, current) - model_vgs(entry, fit.T0 - STEP_K, current)) / (2 * STEP_K)
+
+    return entry, {
+        "current": current, "vgs": vgs, "drain": drain, "gm": gm, "gds": gds,
+        "slope": slope, "model_slope": model_slope,
+        "checks": [agreement("n", entry["n"], n_spice),
+                   agreement("alpha_v_per_k", entry["alpha_v_per_k"], alpha_from_slope(entry, slope, current)),
+                   agreement("sigma", entry["sigma"], gds / gm, SIGMA_TOLERANCE)],
+    }
+
+
+# Line sensitivity of the cascoded core
+
+def line_prediction(input_fit, cascode_fit):
+    """dVREF/dVDD in mV/V from the DIBL terms of M1 and its cascode.
+
+    With the cascode gate at VREF and its drain on VDD, its source follows VDD by
+    sigma_c / (nb_c + sigma_c + sigma_M). M1 and M2 see the same step, so the branch
+    current holds and VREF moves by sigma_M times that step.
+    """
+    sigma_m, sigma_c, nb_c = input_fit["sigma"], cascode_fit["sigma"], cascode_fit["nb"]
+    if not sigma_m > 0 or not sigma_c > 0 or not nb_c >= 1:
+        raise CheckError(f"DIBL terms sigma_M = {sigma_m}, sigma_c = {sigma_c}, nb_c = {nb_c} are not usable")
+    return 1e3 * sigma_m * sigma_c / (nb_c + sigma_c + sigma_m)
+
+
+def within_factor(predicted, measured, factor=LINE_FACTOR):
+    if not measured > 0 or not predicted > 0:
+        raise CheckError(f"line sensitivities {predicted!r} and {measured!r} mV/V must be positive")
+    ratio = predicted / measured
+    return ratio, 1.0 / factor <= ratio <= factor
+
+
+def pending_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no pending list at {path}")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")}
+
+
+def line_verdict(ok, listed):
+    """A miss passes only while it is on the pending list, and a listed miss that is met fails."""
+    if ok and listed:
+        return False, f"met, so {LINE_MISS_ROW} must leave signoff/pending"
+    if not ok and not listed:
+        return False, f"missed and not listed as {LINE_MISS_ROW} in signoff/pending"
+    return True, "within the factor" if ok else f"missed, listed as {LINE_MISS_ROW}"
+
+
+def line_check(kit, fits, values_path, pending_path):
+    core = designs.load(kit)["core"]
+    input_fit = fit.device_fit(fits, core["input"]["model"].split("__")[-1], core["input"]["l"])
+    cascode_fit = fit.device_fit(fits, core["cascode"]["model"].split("__")[-1], core["cascode"]["l"])
+    values = second_calc.bench_values(values_path)
+    if "core_line" not in values:
+        raise CheckError(f"{values_path} has no core_line at {second_calc.CORNER}")
+    measured, netlist = values["core_line"]
+    predicted = line_prediction(input_fit, cascode_fit)
+    ratio, ok = within_factor(predicted, measured)
+    passed, verdict = line_verdict(ok, LINE_MISS_ROW in pending_rows(pending_path))
+    print(f"line      predicted {predicted:.3f} mV/V from sigma_M {input_fit['sigma']:.4f}, sigma_c "
+          f"{cascode_fit['sigma']:.4f}, nb_c {cascode_fit['nb']:.3f}; core bench {measured:.3f} mV/V "
+          f"({netlist}, {second_calc.CORNER}); ratio {ratio:.2f}, {verdict}")
+    return passed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="second calculation of the fitted n, alpha and sigma")
+    parser.add_argument("kit")
+    parser.add_argument("--fits", help="fits file (fits/KIT.toml when omitted)")
+    parser.add_argument("--folder", default="build/fit_check")
+    parser.add_argument("--values", help="spec/values.csv of a signoff run, for the line prediction")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+    try:
+        kits.check(args.kit)
+        if args.kit not in DEVICES:
+            raise CheckError(f"no check device for kit {args.kit!r}")
+        fits = fit.load(args.kit, args.fits or Path("fits") / f"{args.kit}.toml")
+        entry, result = device_checks(args.kit, fits, args.folder)
+        print(f"{args.kit} {entry['name']} W/L = {entry['w_um']:g}/{entry['l_um']:g} um at ID = "
+              f"{result['current']:.4g} A (IS0/100), VDS = {VDS:g} V, VSB = 0, 27 C")
+        print(f"dVGS/dT   ngspice {result['slope'] * 1e3:.4f} mV/K, fit {result['model_slope'] * 1e3:.4f} mV/K")
+        print(f"ID        ngspice {result['drain']:.4g} A at the model's VGS {result['vgs']:.4f} V")
+        for check in result["checks"]:
+            verdict = "ok" if check["ok"] else f"over {check['tolerance'] * 100:g} %"
+            print(f"{check['name']:<13} fit {check['fitted']:.5g}, second {check['second']:.5g}, "
+                  f"{check['error'] * 100:+.2f} %  {verdict}")
+        passed = all(check["ok"] for check in result["checks"])
+        if args.values:
+            passed &= line_check(args.kit, fits, args.values, args.pending)
+    except (CheckError, fit.FitError, kits.KitError, spice.SpiceError, designs.DesignError,
+            second_calc.CompareError) as error:
+        print(f"fit check: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

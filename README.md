@@ -18,6 +18,9 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | `make layout` | writes build/gds/vref_core.gds |
 | `make check-layout` | our own layout check: the guard ring must be one closed loop around the core |
 | `make second-calc` | compares the hand-sized VREF and branch current with the core bench of the last sign-off run |
+| `make fit` | sweeps single devices on both kits in ngspice and rewrites fits/KIT.toml and docs/study/fit_KIT.md |
+| `make check-fits` | refits into build/ and fails when the result differs from the committed fits or study pages |
+| `make fit-check` | compares the fitted n, alpha and sigma with ngspice operating points, and the line sensitivity predicted from sigma with the last sign-off run |
 
 ## Ports
 
@@ -49,14 +52,32 @@ The core bench on the extracted vref_core (parasitics "rc") gave these figures i
 
 The hand sizing predicts 0.624 V and 0.228 uA at tt, within 1 % of the bench (`make second-calc`, which fails beyond 5 %). The cell measures 35.7 x 51.8 um (1874 um2 in signoff's area figure).
 
+## Device fits
+
+The sizing rests on the weak-inversion drain current of Eq. 2 of the paper, with its VDS term and a DIBL term sigma, fitted to each kit's own models. `make fit` sweeps nfet_01v8_lvt, pfet_01v8_lvt and the nfet_03v3_nvt cascode on SKY130, and sg13_lv_nmos and sg13_lv_pmos on SG13G2, at -20, 0, 27, 50 and 85 C, and fits each device and length with scipy's least squares on ln(ID). fits/sky130.toml and fits/sg13g2.toml hold the parameters, and docs/study/fit_sky130.md and docs/study/fit_sg13g2.md show the fits against ngspice. A fit whose worst residual in ln(ID) is over 0.35 stops the run.
+
+The body term of Eq. 2 assumes that the body factor equals the slope factor n. On both kits the fit needs its own body factor nb, about 1.18 on SKY130 against n = 1.38 for the core's input device, and the study pages give the worst residual of the tied fit beside the free one. In the modified core this scales the PTAT voltage to (n / nb) UT ln N.
+
+`make fit-check` gave these second calculations, after the sign-off run of .ci/run,, at ID = IS0/100, VDS = 0.5 V and 27 C:
+
+| Device | n, fit | n = ID / (gm UT) | alpha, fit | alpha from dVGS/dT | sigma, fit | gds / gm |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt 10/1 | 1.381 | 1.400 | -0.205 mV/K | -0.208 mV/K | 0.0113 | 0.0128 |
+| sg13_lv_nmos 10/4 | 1.211 | 1.216 | -0.673 mV/K | -0.698 mV/K | 0.0176 | 0.0173 |
+
+n and alpha must agree within 10 %, sigma within 25 %. From the fitted sigma of M1 and its cascode, the cascoded core should move by 0.365 mV/V, and the core bench measured 0.575 mV/V at tt. The ratio of 0.63 is outside the factor of 1.5 that we aim for, so the miss stays on signoff/pending (gimlet:fitter:line_prediction). docs/review.md explains it under R1.
+
+IS at each temperature comes from the gm/ID curve of the saturated sweep and anchors the fit. It is sensitive to the leakage floor at the bottom of that sweep. In tests/test_fit.py an ideal EKV sweep with a leakage plateau at IS/2e6 gives IS 4 % high, against the 1 % that the test asks, and the test stays in as a listed miss (xfail).
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| gimlet_vref/ | hand sizing, netlist writer, ngspice runner, comparisons |
+| gimlet_vref/ | hand sizing, device fitter, netlist writer, ngspice runner, comparisons |
 | gimlet_vref/layout/ | layer map, device drawing, core cell, own layout check |
 | designs/, cells/sky130/ | sizing and the generated cell netlists |
+| fits/ | generated device fits, one file a kit |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/, tests/cases/, tests/faults/ | unit tests, inputs we write, deliberate test bugs |
-| docs/ | review table |
+| docs/, docs/study/ | review table, generated study pages |

@@ -4,7 +4,7 @@ Each finding of the design review is listed with the test or run that shows its 
 
 | ID | Finding | Test or run that shows the fix | State |
 |---|---|---|---|
-| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml; the solver's dVREF/dVDD against it comes with the core solver | Shown on the core with its native cascodes. The solver comparison is open (gimlet:solver:line_sensitivity) |
+| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against it comes with the core solver | Shown on the core with its native cascodes. The prediction from the fit misses by a ratio of 0.63 (gimlet:fitter:line_prediction), and the solver comparison is open (gimlet:solver:line_sensitivity) |
 | R2 | Integrator and follower follow VDD | psrr and ripple benches, open-loop sensitivity in the sizing report | Open until the integrator is built |
 | R3 | Self-biased stages overrun the current at ff | supply bench at ff_hot, branch table in the sizing report | Open until the integrator is built |
 | R4 | No binding bench starts from 0 V | line bench ramps VDD from 0 V, dead-start case gimlet:fault:startup_disabled | Open until the start-up circuit and the line bench are built |
@@ -14,6 +14,12 @@ Each finding of the design review is listed with the test or run that shows its 
 | R8 | Noise band cannot be simulated whole in CI | split-band noise, `make noise` against it | Open until the noise bench is built |
 | R9 | Noise leaves out kT/C | kT/C sources, hand figure m kT / (2 beta CF) | Open until the noise bench is built |
 | R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | The stage times are printed on every CI run. The budget holds only for the core so far |
+
+## What the device fit shows for R1
+
+The fitter now sweeps VDS up to vdd_hi less the source voltage and fits sigma (docs/study/fit_sky130.md, `make fit`). For nfet_01v8_lvt, sigma falls from 0.0141 at L = 0.5 um to 0.0051 at L = 4 um. Without cascodes, VREF moves by about sigma per volt of VDD, so the uncascoded core of R1 at L = 4 um should lose about 5.1 mV/V. R1's run measured 6.4 mV/V on W/L = 20/4 um at N = 5, a ratio of 0.8. The fit also shows why longer devices did not help enough: sigma at L = 4 um is still 1.7 times over the 3 mV/V row.
+
+With the native cascode, its source follows VDD by sigma_c / (nb_c + sigma_c + sigma_M), 0.032 with the fitted nfet_03v3_nvt. M1 and M2 see the same step, so the branch current holds and VREF moves by sigma_M times the step, 0.365 mV/V. The core bench measured 0.575 mV/V on the extracted core at tt, so the prediction is 0.63 times the measurement and misses the factor of 1.5. The cascode's part is right: a DC sweep of VDD at 1.0, 1.4 and 1.8 V on cells/sky130/vref_core.spice with the core bench's amplifier stand-in (ngspice, tt, schematic) moved D1 by 32 mV/V. Two effects are missing from the model. M1 sits at VDS = 0.43 V and VSB = 0.21 V, where its DIBL is steeper than the straight-line sigma over the whole VDS range (the same sweep moved VGS1 by 0.47 mV/V, a local sigma of 0.0145 against 0.0113). M2 and its cascode run at a quarter of the current density of M1, and VGS2 shifts slightly less, and R1/RT = 5 multiplies that difference into the PTAT term (0.11 mV/V in the same sweep). Both effects remain far below the 3 mV/V row, so R1's fix holds. The miss stays on signoff/pending until the solver's prediction, which can use the local sigma at the solved bias, replaces this estimate.
 
 ## Second review of the plan
 
