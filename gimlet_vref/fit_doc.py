@@ -101,7 +101,8 @@ def page(kit, results, left_out, plots):
         "at which gm n UT / ID falls to 1 - exp(-1), an inversion coefficient of one in the EKV charge model. "
         "In weak inversion alone IS0, Vth0 and alpha trade against each other, so these IS values enter the "
         "fit as anchors and Vth is the EKV threshold. Its alpha is therefore smaller than a "
-        "constant-current threshold's, and gamma is the exponent of IS(T) as a whole. pMOS loads and the "
+        "constant-current threshold's, and gamma is the exponent of IS(T) as a whole. pMOS figures are magnitudes "
+        "(VSG, VSD, VBS and Vth0 as a positive threshold). pMOS loads and the "
         "cascode are fitted from VDS = 0.2 V up, because they never sit lower in the block. Points within "
         "ten times the current at the bottom of their VGS sweep are left out as leakage.",
         "",

@@ -8,7 +8,7 @@ Each device is swept in ngspice at -20, 0, 27, 50 and 85 C, over VGS in steps of
 
 Eq. 2 itself is the case nb = n. It does not hold on these kits, where a step of VSB moves the current less than n alone implies. The column "worst, nb = n" gives the worst residual of that tied fit. With nb free, the PTAT voltage of the modified core becomes (n / nb) UT ln N instead of UT ln N.
 
-The fit is scipy's least squares on ln(ID) for every point whose forward current ID / (1 - exp(-VDS/UT)) lies between IS/1000 and IS/10 at its temperature. IS at each temperature comes from the saturated sweep: n is the least ID / (gm UT), and IS is the current at which gm n UT / ID falls to 1 - exp(-1), an inversion coefficient of one in the EKV charge model. In weak inversion alone IS0, Vth0 and alpha trade against each other, so these IS values enter the fit as anchors and Vth is the EKV threshold. Its alpha is therefore smaller than a constant-current threshold's, and gamma is the exponent of IS(T) as a whole. pMOS loads and the cascode are fitted from VDS = 0.2 V up, because they never sit lower in the block. Points within ten times the current at the bottom of their VGS sweep are left out as leakage.
+The fit is scipy's least squares on ln(ID) for every point whose forward current ID / (1 - exp(-VDS/UT)) lies between IS/1000 and IS/10 at its temperature. IS at each temperature comes from the saturated sweep: n is the least ID / (gm UT), and IS is the current at which gm n UT / ID falls to 1 - exp(-1), an inversion coefficient of one in the EKV charge model. In weak inversion alone IS0, Vth0 and alpha trade against each other, so these IS values enter the fit as anchors and Vth is the EKV threshold. Its alpha is therefore smaller than a constant-current threshold's, and gamma is the exponent of IS(T) as a whole. pMOS figures are magnitudes (VSG, VSD, VBS and Vth0 as a positive threshold). pMOS loads and the cascode are fitted from VDS = 0.2 V up, because they never sit lower in the block. Points within ten times the current at the bottom of their VGS sweep are left out as leakage.
 
 A residual is ln(ID) of the fit less ln(ID) of ngspice. `make fit` stops when a worst residual is over 0.35 (about 12 mV of VGS).
 
