@@ -121,8 +121,13 @@ def test_line_verdict(ok, listed, passes):
 
 def test_pending_rows(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# comment\n\ngimlet:fitter:line_prediction   reason\nvref_sky130:spec:tc_box  reason\n")
-    assert fit_check.pending_rows(path) == {"gimlet:fitter:line_prediction", "vref_sky130:spec:tc_box"}
+    path.write_text("# comment\n\ngimlet:solver:line_sensitivity   not compared yet; the fitted sigma misses\n"
+                    "vref_sky130:spec:tc_box  reason\n")
+    rows = fit_check.pending_rows(path)
+    assert rows["vref_sky130:spec:tc_box"] == "reason"
+    assert fit_check.miss_listed(rows)
+    assert not fit_check.miss_listed({"gimlet:solver:line_sensitivity": "not compared yet"})
+    assert not fit_check.miss_listed({"vref_sky130:spec:tc_box": "the fitted sigma misses"})
     with pytest.raises(CheckError, match="no pending list"):
         fit_check.pending_rows(tmp_path / "none")
 

@@ -65,7 +65,7 @@ The body term of Eq. 2 assumes that the body factor equals the slope factor n. O
 | nfet_01v8_lvt 10/1 | 1.381 | 1.400 | -0.205 mV/K | -0.208 mV/K | 0.0113 | 0.0128 |
 | sg13_lv_nmos 10/4 | 1.211 | 1.216 | -0.673 mV/K | -0.698 mV/K | 0.0176 | 0.0173 |
 
-n and alpha must agree within 10 %, sigma within 25 %. From the fitted sigma of M1 and its cascode, the cascoded core should move by 0.365 mV/V, and the core bench measured 0.575 mV/V at tt. The ratio of 0.63 is outside the factor of 1.5 that we aim for, so the miss stays on signoff/pending (gimlet:fitter:line_prediction). docs/review.md explains it under R1.
+n and alpha must agree within 10 %, sigma within 25 %. From the fitted sigma of M1 and its cascode, the cascoded core should move by 0.365 mV/V, and the core bench measured 0.575 mV/V at tt. The ratio of 0.63 is outside the factor of 1.5 that we aim for, so the miss stays on signoff/pending under gimlet:solver:line_sensitivity. docs/review.md explains it under R1.
 
 IS at each temperature comes from the gm/ID curve of the saturated sweep and anchors the fit. It is sensitive to the leakage floor at the bottom of that sweep. In tests/test_fit.py an ideal EKV sweep with a leakage plateau at IS/2e6 gives IS 4 % high, against the 1 % that the test asks, and the test stays in as a listed miss (xfail).
 

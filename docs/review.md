@@ -4,7 +4,7 @@ Each finding of the design review is listed with the test or run that shows its 
 
 | ID | Finding | Test or run that shows the fix | State |
 |---|---|---|---|
-| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against it comes with the core solver | Shown on the core with its native cascodes. The prediction from the fit misses by a ratio of 0.63 (gimlet:fitter:line_prediction), and the solver comparison is open (gimlet:solver:line_sensitivity) |
+| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against it comes with the core solver | Shown on the core with its native cascodes. The prediction from the fit misses by a ratio of 0.63, and the solver comparison is open. Both stand under gimlet:solver:line_sensitivity |
 | R2 | Integrator and follower follow VDD | psrr and ripple benches, open-loop sensitivity in the sizing report | Open until the integrator is built |
 | R3 | Self-biased stages overrun the current at ff | supply bench at ff_hot, branch table in the sizing report | Open until the integrator is built |
 | R4 | No binding bench starts from 0 V | line bench ramps VDD from 0 V, dead-start case gimlet:fault:startup_disabled | Open until the start-up circuit and the line bench are built |
