@@ -30,15 +30,23 @@ class CheckError(Exception):
 # Model at VSB = 0
 
 def model_vgs(entry, temp_k, current, vds=VDS, alpha=None):
-    """VGS at which the fitted model carries current, at VSB = 0."""
-    alpha = entry["alpha_v_per_k"] if alpha is None else alpha
+    """VGS at which the fitted model carries current, at VSB = 0.
+
+    ln(ID) of the model is linear in VGS with slope 1 / (n UT), so one evaluation at VGS = 0 inverts it.
+    """
+    params = [entry["n"], entry["nb"], entry["vth0_v"],
+              entry["alpha_v_per_k"] if alpha is None else alpha,
+              math.log(entry["is0_a"]), entry["gamma"], entry["sigma"]]
     ut = fit.K_OVER_Q * temp_k
-    specific = entry["is0_a"] * (temp_k / fit.T0) ** (2.0 + entry["gamma"])
-    vth = entry["vth0_v"] + alpha * (temp_k - fit.T0)
-    return vth - entry["sigma"] * vds + entry["n"] * ut * math.log(current / (specific * -math.expm1(-vds / ut)))
+    return entry["n"] * ut * (math.log(current) - float(fit.log_current(params, temp_k, 0.0, vds, 0.0)))
 
 
 # Decks
+
+def device_line(kit, entry, instance, drain, gate):
+    return (f"X{instance} {drain} {gate} 0 0 {entry['model']} "
+            f"w={kits.size(kit, entry['w_um'])} l={kits.size(kit, entry['l_um'])}")
+
 
 def small_signal_deck(kit, entry, vgs):
     """Operating point at vgs and VDS, with gm from a gate AC source and gds from a drain AC source."""
@@ -52,8 +60,8 @@ def small_signal_deck(kit, entry, vgs):
         f"vdb db 0 dc {VDS:g} ac 1",
         "vmga da dga 0",
         "vmgb db dgb 0",
-        f"Xga dga ga 0 0 {entry['model']} w={kits.size(kit, entry['w_um'])} l={kits.size(kit, entry['l_um'])}",
-        f"Xgb dgb gb 0 0 {entry['model']} w={kits.size(kit, entry['w_um'])} l={kits.size(kit, entry['l_um'])}",
+        device_line(kit, entry, "ga", "dga", "ga"),
+        device_line(kit, entry, "gb", "dgb", "gb"),
         ".control",
         "set num_threads=1",
         "op",
@@ -72,7 +80,7 @@ def temperature_deck(kit, entry, low, high):
              "vg g 0 dc 0",
              f"vd d 0 dc {VDS:g}",
              "vm d dm 0",
-             f"X1 dm g 0 0 {entry['model']} w={kits.size(kit, entry['w_um'])} l={kits.size(kit, entry['l_um'])}",
+             device_line(kit, entry, "1", "dm", "g"),
              ".control",
              "set num_threads=1"]
     for name, temp_k in (("cold", fit.T0 - STEP_K), ("hot", fit.T0 + STEP_K)):

@@ -107,7 +107,7 @@ def page(kit, results, left_out, plots):
         "ten times the current at the bottom of their VGS sweep are left out as leakage.",
         "",
         f"A residual is ln(ID) of the fit less ln(ID) of ngspice. `make fit` stops when a worst residual is "
-        f"over {plan_bound(kit):g} (about 12 mV of VGS).",
+        f"over {fit.plan(kit)['bound']:g} (about 12 mV of VGS).",
         "",
         "| Device | W/L (um) | n | nb | Vth0 (V) | alpha (mV/K) | IS0 (A) | gamma | sigma | worst | rms | worst, nb = n | vds_max (V) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
@@ -136,10 +136,6 @@ def page(kit, results, left_out, plots):
         "",
     ]
     return "\n".join(lines)
-
-
-def plan_bound(kit):
-    return fit.plan(kit)["bound"]
 
 
 def write(kit, results, left_out, folder):
