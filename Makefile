@@ -1,14 +1,14 @@
 PYTHON_BASE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CONFIGS := vref_sky130
+CONFIGS := vref_sky130 vref_sg13g2
 KITS := sky130 sg13g2
 
 # one thread a process; the pools share the cores
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all netlists build-netlists layout check-layout handsize fit check-fits fit-check second-calc test signoff clean
+.PHONY: all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement second-calc test signoff clean
 
 all: build-netlists layout
 
@@ -20,10 +20,10 @@ $(VENV)/done: pyproject.toml
 
 # Committed netlists; `make all` writes fresh copies into build/ for the rebuilt check
 netlists: $(VENV)/done
-	$(PY) -m gimlet_vref.netlist sky130
+	@for kit in $(KITS); do $(PY) -m gimlet_vref.netlist $$kit || exit 1; done
 
 build-netlists: $(VENV)/done
-	$(PY) -m gimlet_vref.netlist sky130 --out build/cells/sky130
+	@for kit in $(KITS); do $(PY) -m gimlet_vref.netlist $$kit --out build/cells/$$kit || exit 1; done
 
 layout: $(VENV)/done
 	$(PY) -m gimlet_vref.layout.core sky130 build/gds/vref_core.gds
@@ -44,6 +44,23 @@ check-fits: $(VENV)/done
 	    diff -u fits/$$kit.toml build/fits/$$kit.toml || { echo "fits/$$kit.toml differs from make fit"; exit 1; }; \
 	    diff -u docs/study/fit_$$kit.md build/study/fit_$$kit.md || { echo "docs/study/fit_$$kit.md differs from make fit"; exit 1; }; \
 	done
+
+# Committed core sizing from the fits; check-size resizes into build/ and compares
+size: $(VENV)/done
+	@for kit in $(KITS); do $(PY) -m gimlet_vref.core $$kit || exit 1; done
+
+check-size: $(VENV)/done
+	@for kit in $(KITS); do \
+	    $(PY) -m gimlet_vref.core $$kit --out build/designs >/dev/null || exit 1; \
+	    diff -u designs/$$kit.toml build/designs/$$kit.toml || { echo "designs/$$kit.toml differs from make size"; exit 1; }; \
+	done
+
+# Solver against ngspice: the study pages, or the agreement alone
+study: $(VENV)/done
+	$(PY) -m gimlet_vref.study $(KITS) --doc docs/study
+
+agreement: $(VENV)/done
+	$(PY) -m gimlet_vref.study $(KITS) --check
 
 # Fitted n, alpha and sigma against ngspice; the line prediction needs a sign-off run
 fit-check: $(VENV)/done

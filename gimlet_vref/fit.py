@@ -15,6 +15,13 @@ T0 = 300.15
 TEMPERATURES_C = (-20.0, 0.0, 27.0, 50.0, 85.0)
 WINDOW = (1e-3, 1e-1)
 EKV_IC1 = 1.0 - math.exp(-1.0)
+# The core fit covers the inversion levels of the core's devices; its bound is tighter than Eq. 2's
+CORE_WINDOW = (3e-3, 0.3)
+CORE_BOUND = 0.3
+CORE_NAMES = ("n", "n_vsb", "nb", "vth_v", "sigma")
+CORE_MODEL = ("ID = IS (F(xf) - F(xr)), F(x) = ln(1 + exp(x / 2))^2, "
+              "xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT), xr = xf - VDS / UT, "
+              "n, n_vsb, nb, Vth and sigma at each temperature, IS from gm/ID")
 COMMAND = "python -m gimlet_vref.fit"
 MODEL = ("ID = IS exp((VGS - Vth + sigma VDS) / (n UT)) exp(-VSB (nb - 1) / (n UT)) (1 - exp(-VDS / UT)), "
          "IS = IS0 (T / T0)^(2 + gamma), Vth = Vth0 + alpha (T - T0)")
@@ -58,6 +65,36 @@ PLANS = {
 VGS_STEP = 0.005
 VDS_STEP = 0.02
 
+# Resistor plans, swept at the tt corner with 0.1 V across each resistor and its body at 0 V.
+# The bound is on the worst relative error of R(l, T) over every length and temperature.
+# SKY130 gives about 3e-6, from the field dependence of the xhigh_po body at 5 um, and
+# SG13G2 about 2e-8.
+RESISTOR_TEMPERATURES_C = tuple(float(t) for t in range(-20, 90, 5))
+RESISTOR_V = 0.1
+RESISTOR_PLANS = {
+    "sky130": {
+        "bound": 2e-5,
+        "resistors": [
+            # the width is part of the cell name and takes no parameter
+            {"name": "res_xhigh_po_0p69", "model": "sky130_fd_pr__res_xhigh_po_0p69", "w": 0.69,
+             "w_param": False, "lengths": (5.0, 10.0, 20.0, 29.5, 50.0, 75.0, 100.0),
+             "note": "ngspice applies no temperature coefficient to the body of this resistor, because its "
+                     "value is an expression of the voltage across it (skywater-pdk issue 169). Its tc1 and "
+                     "tc2 are therefore close to zero here, while the model card gives the body a tc1 of "
+                     "-2.47e-3 /K. The end term holds the two heads less the 0.0592 um that the model takes "
+                     "off the drawn length, so it is small and its temperature coefficients are large."},
+        ],
+    },
+    "sg13g2": {
+        "bound": 1e-6,
+        "resistors": [
+            {"name": "rppd", "model": "rppd", "w": 0.5, "w_param": True,
+             "lengths": (10.0, 20.0, 50.0, 100.0, 200.0, 300.0, 400.0)},
+        ],
+    },
+}
+RESISTOR_NAMES = ("r_per_um_ohm", "end_ohm", "tc1", "tc2", "end_tc1", "end_tc2")
+
 
 class FitError(Exception):
     pass
@@ -68,6 +105,13 @@ def plan(kit):
     if kit not in PLANS:
         raise FitError(f"no sweep plan for kit {kit!r}")
     return PLANS[kit]
+
+
+def resistor_plan(kit):
+    kits.check(kit)
+    if kit not in RESISTOR_PLANS:
+        raise FitError(f"no resistor plan for kit {kit!r}")
+    return RESISTOR_PLANS[kit]
 
 
 def thermal_voltage(temp_k):
@@ -230,8 +274,8 @@ def leakage_floor(data):
     return floor
 
 
-def window(data, specific, vds_min=0.0):
-    """Points whose forward current lies inside IS/1000 to IS/10 at their temperature.
+def window(data, specific, vds_min=0.0, bounds=WINDOW):
+    """Points whose forward current lies inside bounds (IS/1000 to IS/10 by default) at their temperature.
 
     The forward current is ID / (1 - exp(-VDS/UT)). Near VDS = 0 the drain current alone
     would admit points whose source end is already in moderate inversion.
@@ -240,7 +284,7 @@ def window(data, specific, vds_min=0.0):
     inside = (data["vds"] > max(vds_min, 1e-6)) & (data["id"] > leakage_floor(data))
     with np.errstate(divide="ignore", invalid="ignore"):
         forward = data["id"] / -np.expm1(-data["vds"] / thermal_voltage(data["temp_k"]))
-    return (inside & (forward >= WINDOW[0] * specific_at) & (forward <= WINDOW[1] * specific_at))
+    return (inside & (forward >= bounds[0] * specific_at) & (forward <= bounds[1] * specific_at))
 
 
 def fit(data, specific, label="device", tied=False, vds_min=0.0):
@@ -310,6 +354,73 @@ def check_residual(label, result, bound):
         raise FitError(f"{label}: worst ln(ID) residual {result['worst_residual']:.4f} is over its bound {bound:g}")
 
 
+# Core fit: Eq. 2 carried into moderate inversion, one parameter set a temperature
+
+def log_interpolation(x):
+    """ln of ln^2(1 + exp(x/2)), the EKV interpolation, which tends to x in weak inversion."""
+    return 2.0 * np.log(np.logaddexp(0.0, np.asarray(x, dtype=float) / 2.0))
+
+
+def core_log_current(params, log_is, temp_k, vgs, vds, vsb, reverse=True):
+    """ln ID = ln IS + ln(F(xf) - F(xr)), the EKV form whose weak-inversion limit is Eq. 2.
+
+    xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT) and xr = xf - VDS / UT.
+    Without the reverse term the factor (1 - exp(-VDS/UT)) of Eq. 2 is left out.
+    """
+    n, n_vsb, nb, vth, sigma = params
+    ut = thermal_voltage(temp_k)
+    forward = (vgs - vth + sigma * vds - (nb - 1.0) * vsb) / ((n + n_vsb * vsb) * ut)
+    value = log_is + log_interpolation(forward)
+    if reverse:
+        with np.errstate(divide="ignore", invalid="ignore"):
+            value = value + np.log(-np.expm1(log_interpolation(forward - vds / ut) - log_interpolation(forward)))
+    return value
+
+
+def fit_core(data, specific, start, label="device", vds_min=0.0):
+    """n, its slope with VSB, nb, Vth and sigma at each temperature, inside the core window, with IS from the anchors.
+
+    The core runs its input devices near IS/30 and their N-unit copies lower still, where the
+    single exponential of Eq. 2 with temperature-free n and nb misses the PTAT voltage by a few
+    per cent. start is the Eq. 2 fit, whose values at each temperature begin the search.
+    """
+    inside = window(data, specific, vds_min, CORE_WINDOW)
+    columns = {name: [] for name in CORE_NAMES}
+    worst = 0.0
+    points = 0
+    for temp_k in sorted(specific):
+        pick = inside & (data["temp_k"] == temp_k)
+        if pick.sum() < 20:
+            raise FitError(f"{label}: {int(pick.sum())} points inside the core window at {temp_k - 273.15:g} C")
+        vgs, vds, vsb = data["vgs"][pick], data["vds"][pick], data["vsb"][pick]
+        measured = np.log(data["id"][pick])
+        log_is = math.log(specific[temp_k])
+        guess = np.array([start["n"], 0.0, start["nb"], start["vth0_v"] + start["alpha_v_per_k"] * (temp_k - T0),
+                          start["sigma"]])
+        lower = np.array([1.0, -1.0, 1.0, guess[3] - 0.3, -0.2])
+        upper = np.array([3.0, 1.0, 3.0, guess[3] + 0.3, 0.3])
+        solution = least_squares(
+            lambda params: core_log_current(params, log_is, temp_k, vgs, vds, vsb) - measured,
+            np.clip(guess, lower + 1e-6, upper - 1e-6), bounds=(lower, upper), x_scale="jac",
+            xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
+        if not solution.success:
+            raise FitError(f"{label}: core fit at {temp_k - 273.15:g} C did not converge ({solution.message})")
+        if np.any(np.isclose(solution.x, lower, rtol=0, atol=1e-9)) or np.any(
+                np.isclose(solution.x, upper, rtol=0, atol=1e-9)):
+            raise FitError(f"{label}: core fit at {temp_k - 273.15:g} C stopped on a bound ({solution.x})")
+        for name, value in zip(CORE_NAMES, solution.x):
+            columns[name].append(float(value))
+        worst = max(worst, float(np.max(np.abs(solution.fun))))
+        points += int(pick.sum())
+    return {**columns, "worst_residual": worst, "points": points}
+
+
+def check_core_residual(label, core, bound=CORE_BOUND):
+    if not core["worst_residual"] <= bound:
+        raise FitError(f"{label}: worst ln(ID) residual of the core fit {core['worst_residual']:.4f} "
+                       f"is over its bound {bound:g}")
+
+
 def fit_kit(kit, folder, workers=None):
     """Every device and length of a kit, each with the fit of Eq. 2 with nb tied to n beside it.
 
@@ -327,7 +438,9 @@ def fit_kit(kit, folder, workers=None):
             result = fit(points, specific, label, vds_min=device["vds_fit_min"])
             check_residual(label, result, kit_plan["bound"])
             tied = fit(points, specific, label, tied=True, vds_min=device["vds_fit_min"])
-            results.append({"device": device, "length": length, "fit": result, "tied": tied,
+            core = fit_core(points, specific, result, label, vds_min=device["vds_fit_min"])
+            check_core_residual(label, core)
+            results.append({"device": device, "length": length, "fit": result, "tied": tied, "core": core,
                             "data": points, "specific": specific})
         for length in device.get("left_out", ()):
             label = f"{kit} {device['name']} W/L = {device['w']:g}/{length:g} um"
@@ -337,13 +450,128 @@ def fit_kit(kit, folder, workers=None):
     return results, left_out
 
 
+# Resistors
+
+def resistor_deck(kit, resistor):
+    """Every length of one resistor, swept over temperature in a single DC sweep."""
+    low, high = RESISTOR_TEMPERATURES_C[0], RESISTOR_TEMPERATURES_C[-1]
+    step = RESISTOR_TEMPERATURES_C[1] - low
+    width = f"w={kits.size(kit, resistor['w'])} " if resistor["w_param"] else ""
+    lines = [f"* resistor sweep: {resistor['name']} from {low:g} to {high:g} C",
+             *kits.model_lines(kit, "tt")]
+    for index, length in enumerate(resistor["lengths"]):
+        lines += [f"va{index} a{index} 0 dc {RESISTOR_V:g}",
+                  f"X{index} a{index} 0 0 {resistor['model']} {width}l={kits.size(kit, length)}"]
+    saved = " ".join(f"i(va{index})" for index in range(len(resistor["lengths"])))
+    lines += [".control", "set num_threads=1", f"dc temp {low:g} {high:g} {step:g}",
+              f"write sweep.raw {saved}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def resistor_points(traces, resistor):
+    """Resistance against length and temperature from the sweep of one resistor."""
+    if "temp-sweep" not in traces:
+        raise FitError(f"{resistor['name']}: the sweep has no trace temp-sweep")
+    temp_c = np.real(traces["temp-sweep"])
+    if len(temp_c) != len(RESISTOR_TEMPERATURES_C) or not np.allclose(temp_c, RESISTOR_TEMPERATURES_C,
+                                                                       rtol=0, atol=1e-6):
+        raise FitError(f"{resistor['name']}: the sweep ran at {temp_c.tolist()} C")
+    parts = []
+    for index, length in enumerate(resistor["lengths"]):
+        key = f"i(va{index})"
+        if key not in traces:
+            raise FitError(f"{resistor['name']}: the sweep has no trace {key}")
+        # the source current flows out of its positive node, into the resistor
+        ohms = RESISTOR_V / -np.real(traces[key])
+        parts.append({"temp_k": np.asarray(RESISTOR_TEMPERATURES_C) + 273.15,
+                      "length_um": np.full(len(temp_c), length), "ohms": ohms})
+    return join(parts)
+
+
+def run_resistors(kit, folder, workers=None):
+    """One ngspice run a resistor, each over every temperature."""
+    resistors = resistor_plan(kit)["resistors"]
+
+    def one(resistor):
+        where = Path(folder) / kit / resistor["name"]
+        return spice.run(resistor_deck(kit, resistor), where, "sweep", kit=kit)
+
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        results = list(pool.map(one, resistors))
+    return {resistor["name"]: resistor_points(traces, resistor) for resistor, traces in zip(resistors, results)}
+
+
+def quadratic_tc(delta, values, label):
+    """Value at T0 and its first and second temperature coefficients."""
+    second, first, value = np.polyfit(delta, values, 2)
+    if value == 0 or not math.isfinite(value):
+        raise FitError(f"{label} is {value:g} at T0, so it has no temperature coefficients")
+    return float(value), float(first / value), float(second / value)
+
+
+def fit_resistor(data, label="resistor"):
+    """R = r_per_um(T) l + r_end(T), a straight line in l at every temperature, then quadratics in T.
+
+    Every line is weighted by 1/R, so that the short lengths keep a small relative error.
+    """
+    for name in ("temp_k", "length_um", "ohms"):
+        if name not in data:
+            raise FitError(f"{label}: the data has no {name}")
+        if not np.all(np.isfinite(data[name])):
+            raise FitError(f"{label}: {name} holds non-finite values")
+    if not np.all(data["ohms"] > 0):
+        raise FitError(f"{label}: a resistance is not positive")
+    temps = np.unique(data["temp_k"])
+    if len(temps) < 3:
+        raise FitError(f"{label}: {len(temps)} temperatures are too few for a quadratic")
+    per_um, end = [], []
+    for temp_k in temps:
+        pick = data["temp_k"] == temp_k
+        lengths, ohms = data["length_um"][pick], data["ohms"][pick]
+        if len(np.unique(lengths)) < 3:
+            raise FitError(f"{label}: fewer than three lengths at {temp_k - 273.15:g} C")
+        matrix = np.stack([lengths, np.ones(len(lengths))], axis=1) / ohms[:, None]
+        (slope, intercept), *_ = np.linalg.lstsq(matrix, np.ones(len(lengths)), rcond=None)
+        per_um.append(slope)
+        end.append(intercept)
+    delta = temps - T0
+    r_per_um, tc1, tc2 = quadratic_tc(delta, per_um, f"{label}: the resistance per um")
+    end_ohm, end_tc1, end_tc2 = quadratic_tc(delta, end, f"{label}: the end resistance")
+    result = dict(zip(RESISTOR_NAMES, (r_per_um, end_ohm, tc1, tc2, end_tc1, end_tc2)))
+    model = resistance(result, data["length_um"], data["temp_k"])
+    return {
+        **result,
+        "worst_relative_error": float(np.max(np.abs(model / data["ohms"] - 1.0))),
+        "lengths_um": [float(value) for value in np.unique(data["length_um"])],
+        "temperatures_c": [float(value) for value in np.round(temps - 273.15, 6)],
+    }
+
+
+def check_relative_error(label, result, bound):
+    if not result["worst_relative_error"] <= bound:
+        raise FitError(f"{label}: worst relative error {result['worst_relative_error']:.3g} "
+                       f"is over its bound {bound:g}")
+
+
+def fit_resistors(kit, folder, workers=None):
+    kit_plan = resistor_plan(kit)
+    data = run_resistors(kit, folder, workers)
+    results = []
+    for resistor in kit_plan["resistors"]:
+        label = f"{kit} {resistor['name']} W = {resistor['w']:g} um"
+        result = fit_resistor(data[resistor["name"]], label)
+        check_relative_error(label, result, kit_plan["bound"])
+        results.append({"resistor": resistor, "fit": result, "data": data[resistor["name"]]})
+    return results
+
+
 # Output
 
 def number(value):
     return f"{value:.6g}"
 
 
-def fits_toml(kit, results, left_out=()):
+def fits_toml(kit, results, left_out=(), resistors=()):
     kit_plan = plan(kit)
     lines = [f"# Generated by `make fit` ({COMMAND} {kit}); do not edit.",
              f'kit = "{kit}"',
@@ -352,6 +580,9 @@ def fits_toml(kit, results, left_out=()):
              f"temperatures_c = [{', '.join(f'{t:g}' for t in TEMPERATURES_C)}]",
              f"window_id_over_is = [{WINDOW[0]:g}, {WINDOW[1]:g}]",
              f"bound = {kit_plan['bound']:g}",
+             f'core_model = "{CORE_MODEL}"',
+             f"core_window_id_over_is = [{CORE_WINDOW[0]:g}, {CORE_WINDOW[1]:g}]",
+             f"core_bound = {CORE_BOUND:g}",
              ""]
     for entry in results:
         device, result = entry["device"], entry["fit"]
@@ -377,10 +608,23 @@ def fits_toml(kit, results, left_out=()):
             f"vds_window_v = [{number(result['vds_window'][0])}, {number(result['vds_window'][1])}]",
             f"vsb_v = [{', '.join(f'{v:g}' for v in device['vsb'])}]",
             f"specific_current_a = [{', '.join(number(v) for v in result['specific_current'])}]",
+            *(f"core_{name} = [{', '.join(number(v) for v in entry['core'][name])}]" for name in CORE_NAMES),
+            f"core_worst_residual = {number(entry['core']['worst_residual'])}",
             ""]
     for device, length, worst in left_out:
         lines += ["[[left_out]]", f'name = "{device["name"]}"', f"l_um = {length:g}",
                   f"worst_residual = {number(worst)}", ""]
+    for entry in resistors:
+        resistor, result = entry["resistor"], entry["fit"]
+        lines += ["[[resistor]]",
+                  f'name = "{resistor["name"]}"',
+                  f'model = "{resistor["model"]}"',
+                  f"w_um = {resistor['w']:g}",
+                  *(f"{key} = {number(result[key])}" for key in RESISTOR_NAMES),
+                  f"worst_relative_error = {number(result['worst_relative_error'])}",
+                  f"lengths_um = [{', '.join(f'{v:g}' for v in result['lengths_um'])}]",
+                  f"temperatures_c = [{', '.join(f'{v:g}' for v in result['temperatures_c'])}]",
+                  ""]
     return "\n".join(lines)
 
 
@@ -409,8 +653,48 @@ def device_fit(fits, name, length):
     raise FitError(f"no fit of {name} at L = {length:g} um")
 
 
+def resistor_fit(fits, name):
+    for entry in fits.get("resistor", []):
+        if entry.get("name") == name:
+            keys = ("w_um", *RESISTOR_NAMES)
+            missing = [key for key in keys if key not in entry]
+            if missing:
+                raise FitError(f"fit of resistor {name} lacks {', '.join(missing)}")
+            garbled = [key for key in keys
+                       if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float))
+                       or not math.isfinite(entry[key])]
+            if garbled:
+                raise FitError(f"fit of resistor {name}: {', '.join(garbled)} is not a finite number")
+            return entry
+    raise FitError(f"no fit of resistor {name}")
+
+
+def resistor_terms(entry, temp_k):
+    """Ohms per um and the end resistance at temp_k."""
+    delta = np.asarray(temp_k, dtype=float) - T0
+    per_um = entry["r_per_um_ohm"] * (1.0 + entry["tc1"] * delta + entry["tc2"] * delta ** 2)
+    end = entry["end_ohm"] * (1.0 + entry["end_tc1"] * delta + entry["end_tc2"] * delta ** 2)
+    return per_um, end
+
+
+def resistance(entry, length_um, temp_k):
+    per_um, end = resistor_terms(entry, temp_k)
+    return per_um * np.asarray(length_um, dtype=float) + end
+
+
+def segment_length(entry, ohms, temp_k):
+    """Length in um that gives ohms at temp_k."""
+    per_um, end = resistor_terms(entry, temp_k)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        length = (np.asarray(ohms, dtype=float) - end) / per_um
+    if not np.all(np.isfinite(length) & (length > 0)):
+        raise FitError(f"{entry.get('name', 'resistor')}: no positive length gives {ohms} ohm at {temp_k} K")
+    return length
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="fit the weak-inversion model to single-device sweeps")
+    parser = argparse.ArgumentParser(
+        description="fit the weak-inversion model and the core resistors to single-device sweeps")
     parser.add_argument("kit")
     parser.add_argument("--out", default="fits", help="folder of KIT.toml")
     parser.add_argument("--doc", help="folder of the study page and its plots (none when omitted)")
@@ -419,16 +703,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results, left_out = fit_kit(args.kit, args.folder, args.workers)
+        resistors = fit_resistors(args.kit, args.folder, args.workers)
     except (FitError, kits.KitError, spice.SpiceError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
     out = Path(args.out) / f"{args.kit}.toml"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(fits_toml(args.kit, results, left_out))
+    out.write_text(fits_toml(args.kit, results, left_out, resistors))
     print(out)
     if args.doc:
         from gimlet_vref import fit_doc
-        for path in fit_doc.write(args.kit, results, left_out, Path(args.doc)):
+        for path in fit_doc.write(args.kit, results, left_out, Path(args.doc), resistors):
             print(path)
     return 0
 

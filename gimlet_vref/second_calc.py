@@ -51,19 +51,19 @@ def compare(core, values, tolerance=TOLERANCE):
             raise CompareError(f"the design file has no core.{key}")
         if row not in values:
             raise CompareError(f"the bench values have no row {row} at {CORNER}")
-        hand = float(core[key])
+        solved = float(core[key])
         bench, netlist = values[row]
         if netlist != "layout":
             raise CompareError(f"{row} at {CORNER} comes from the {netlist} netlist, not the extracted layout")
         if bench == 0:
             raise CompareError(f"{row} at {CORNER} is zero")
-        error = (hand - bench) / bench
-        rows.append((key, hand, bench, unit, netlist, error, abs(error) <= tolerance))
+        error = (solved - bench) / bench
+        rows.append((key, solved, bench, unit, netlist, error, abs(error) <= tolerance))
     return rows
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="hand sizing against the core bench at tt")
+    parser = argparse.ArgumentParser(description="the solver's sizing in the design file against the core bench at tt")
     parser.add_argument("kit")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     args = parser.parse_args(argv)
@@ -73,8 +73,8 @@ def main(argv=None):
     except (designs.DesignError, CompareError, OSError) as error:
         print(f"second calculation: {error}", file=sys.stderr)
         return 1
-    for key, hand, bench, unit, netlist, error, ok in rows:
-        print(f"{key:<18} hand {hand:.4g} {unit}  bench {bench:.4g} {unit} ({netlist})  "
+    for key, solved, bench, unit, netlist, error, ok in rows:
+        print(f"{key:<18} solver {solved:.4g} {unit}  bench {bench:.4g} {unit} ({netlist})  "
               f"{error * 100:+.2f} %  {'ok' if ok else f'over {TOLERANCE * 100:g} %'}")
     return 0 if all(row[-1] for row in rows) else 1
 

@@ -9,10 +9,11 @@ def numbers(tmp_path_factory):
     return handsize.size("sky130", tmp_path_factory.mktemp("handsize"))
 
 
-def test_design_file_holds_the_hand_sizing(numbers):
+def test_solver_design_agrees_with_the_hand_calculation(numbers):
+    # the solver's VREF and current against the same segments from diode-connected kit sweeps
     core = designs.load("sky130")["core"]
     assert core["vref_v"] == pytest.approx(numbers["design_vref_v"], rel=0.005)
-    assert core["branch_current_ua"] == pytest.approx(numbers["design_current_ua"], rel=0.005)
+    assert core["branch_current_ua"] == pytest.approx(numbers["design_current_ua"], rel=0.01)
 
 
 def test_resistor_units_round_the_tc_null(numbers):

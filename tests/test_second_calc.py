@@ -27,7 +27,7 @@ def test_agreement_passes(tmp_path):
 
 @pytest.mark.parametrize("scale", [1.051, 0.949])
 def test_just_past_five_percent_fails_either_side(tmp_path, scale):
-    # hand value just over 5 % from the bench, once above and once below
+    # design value just over 5 % from the bench, once above and once below
     bench_vref = 0.624 / scale
     bench_current = 0.228 / scale
     assert verdicts(tmp_path, bench_vref, 0.228) == [False, True]

@@ -1,0 +1,343 @@
+"""The solver against ngspice on the same core network, and the study page of a kit."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from gimlet_vref import core as solver
+from gimlet_vref import design as designs
+from gimlet_vref import kits, spice
+
+COMMAND = "python -m gimlet_vref.study"
+VREF_TOLERANCE = 0.03
+NULL_TOLERANCE_C = 10.0
+BETA_TOLERANCE = 0.15
+LINE_FACTOR = 1.5
+GAIN = 1e5
+SUPPLY = {"sky130": (1.0, 1.8), "sg13g2": (1.0, 1.5)}
+KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
+FIGURE_WORDS = {"vref_27c": "VREF at 27 C", "null_paper": "TC null over 0 to 80 C",
+                "null_spec": "TC null over -20 to 85 C"}
+TIMING_POINTS = 21
+
+
+class StudyError(Exception):
+    pass
+
+
+# The network in ngspice
+
+def resistor_size(kit, res, length):
+    """Size field of one segment; a length given as a parameter name stays an expression in um."""
+    unit = kits.check(kit)["length_unit"]
+    if isinstance(length, str):
+        value = f"{{{length}*1e-6}}" if unit == "u" else f"{{{length}}}"
+    else:
+        value = kits.size(kit, length)
+    return f"w={kits.size(kit, res['w'])} l={value}" if unit == "u" else f"l={value}"
+
+
+def core_lines(kit, layout, kind, r_length=None):
+    """Device and resistor lines of one core. R1 and R2 take r_length, a number or a parameter name, when given."""
+    units = layout["units"]
+    fet, cascode, res = layout["input"], layout["cascode"], layout["resistor"]
+
+    def mos(name, drain, gate, source, dev, multiplier=1):
+        line = (f"X{name} {drain} {gate} {source} 0 {dev['model']} "
+                f"w={kits.size(kit, dev['w'])} l={kits.size(kit, dev['l'])}")
+        return line + (f" m={multiplier}" if multiplier > 1 else "")
+
+    r_length = res["l"] if r_length is None else r_length
+    if kind == "plain":
+        lines = [mos("M1", "V1", "V1", "0", fet), mos("M2", "D2", "D2", "0", fet, units)]
+        pieces = [("R1", "VREF", "V1", res["r_units"], r_length), ("R2", "VREF", "V2", res["r_units"], r_length),
+                  ("RT", "V2", "D2", res["rt_units"], res["l"])]
+    else:
+        gate = "VCAS" if layout["gate_shift"] else "VREF"
+        lines = [mos("C1", "D1", gate, "VDD", cascode), mos("C2", "D2", gate, "VDD", cascode, units),
+                 mos("M1", "D1", "VREF", "V1", fet), mos("M2", "D2", "VREF", "S2", fet, units)]
+        pieces = [("RT", "S2", "V2", res["rt_units"], res["l"]), ("R1", "V1", "0", res["r_units"], r_length),
+                  ("R2", "V2", "0", res["r_units"], r_length)]
+    chains = {}
+    for name, top, bottom, count, length in pieces:
+        nodes = [top] + [f"{name}_{index}" for index in range(1, count)] + [bottom]
+        size = resistor_size(kit, res, length)
+        lines += [f"X{name}_{index} {nodes[index]} {nodes[index + 1]} 0 {res['model']} {size}"
+                  for index in range(count)]
+        chains[name] = nodes
+    return lines, chains
+
+
+def nodesets(kind, point, chains, gate_shift):
+    """Every core node from the solver, chain nodes by division, so that ngspice starts on the solver's branch."""
+    values = {"VREF": point["vref"], "V1": point["v1"], "V2": point["v2"], "D2": point["d2"]}
+    if kind == "modified":
+        values.update({"S2": point["vs2"], "D1": point["d1"], "VREF_A": point["vref"]})
+        if gate_shift:
+            values["VCAS"] = point["vref"] + gate_shift
+    else:
+        values["VREF_A"] = point["vref"]
+    for name, nodes in chains.items():
+        top, bottom = values.get(nodes[0], 0.0), values.get(nodes[-1], 0.0)
+        for index, node in enumerate(nodes[1:-1], start=1):
+            values[node] = top + (bottom - top) * index / (len(nodes) - 1)
+    return values
+
+
+def bench_deck(kit, layout, kind, point, vdd, supply):
+    lines, chains = core_lines(kit, layout, kind)
+    sense = "v(V2) - v(V1)" if kind == "modified" else "v(V1) - v(V2)"
+    deck = [f"* study bench: {kind} core of {kit} against the solver",
+            *kits.model_lines(kit, "tt"),
+            ".temp 27",
+            f"vsup VDD 0 dc {vdd:g}",
+            *lines,
+            "* amplifier stand-in, clamped to 0..VDD, and its AC injection",
+            f"bamp VREF_A 0 V = max(0, min(v(VDD), {point['vref']:.6f} + {GAIN:g} * ({sense})))",
+            "vinj VREF VREF_A dc 0 ac 1"]
+    if kind == "modified" and layout["gate_shift"]:
+        deck += ["* follower gate stand-in for the cascode gates",
+                 f"bcas VCAS 0 V = min(v(VDD), v(VREF) + {layout['gate_shift']:g})"]
+    sets = nodesets(kind, point, chains, layout["gate_shift"])
+    deck.append(".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in sets.items()))
+    probes = "v(vref) v(v1) v(v2) v(d2)" + (" v(d1) v(s2)" if kind == "modified" else "")
+    deck += [".control",
+             "set num_threads=1",
+             "op",
+             f"write op.raw {probes} i(vsup)",
+             "dc temp -20 85 1",
+             f"write temp.raw {probes}",
+             f"dc vsup {supply[0]:g} {supply[1]:g} 0.02",
+             "write vdd.raw v(vref)",
+             "ac lin 1 1 1",
+             "write ac.raw v(vref) v(v1) v(v2)",
+             ".endc",
+             ".end", ""]
+    return "\n".join(deck)
+
+
+def layout_of(model, segments):
+    core = model.targets["core"]
+    return {"units": model.units, "input": core["input"], "cascode": core["cascode"],
+            "resistor": {**core["resistor"], **segments}, "gate_shift": model.gate_shift}
+
+
+def real(trace):
+    return np.real(np.asarray(trace))
+
+
+def run_bench(kit, layout, kind, point, vdd, folder):
+    deck = bench_deck(kit, layout, kind, point, vdd, SUPPLY[kit])
+    op, temp, supply, ac = spice.run(deck, folder, "study", kit=kit,
+                                     raws=["op.raw", "temp.raw", "vdd.raw", "ac.raw"])
+    try:
+        temps = real(temp["temp-sweep"]) if "temp-sweep" in temp else real(temp["temp"])
+        vref_t = real(temp["v(vref)"])
+        spice_point = {name: float(real(op[f"v({name})"])[0]) for name in ("vref", "v1", "v2", "d2")}
+        if kind == "modified":
+            spice_point.update({name: float(real(op[f"v({name})"])[0]) for name in ("d1", "s2")})
+            vds1 = real(temp["v(d1)"]) - real(temp["v(v1)"])
+            vds2 = real(temp["v(d2)"]) - real(temp["v(s2)"])
+        else:
+            vds1 = real(temp["v(v1)"])
+            vds2 = real(temp["v(d2)"])
+        vref_v = real(supply["v(vref)"])
+        vref_ac = complex(np.asarray(ac["v(vref)"])[0])
+        beta_ac = (complex(np.asarray(ac["v(v1)"])[0]) - complex(np.asarray(ac["v(v2)"])[0])) / vref_ac
+    except KeyError as error:
+        raise StudyError(f"{kit} {kind} bench: the raw file lacks {error}") from error
+    if len(temps) != 106 or not np.all(np.isfinite(vref_t)):
+        raise StudyError(f"{kit} {kind} bench: the temperature sweep has {len(temps)} points, not 106")
+    clamped = (vref_t <= 1e-6) | (vref_t >= vdd - 1e-6)
+    if np.any(clamped):
+        raise StudyError(f"{kit} {kind} bench: VREF sits on the stand-in's clamp at "
+                         f"{temps[np.argmax(clamped)]:g} C, so there is no operating point to compare")
+    return {"point": spice_point, "temp_c": np.round(temps, 6), "vref": vref_t, "vds1": vds1, "vds2": vds2,
+            "line_v_per_v": float((vref_v.max() - vref_v.min()) / (SUPPLY[kit][1] - SUPPLY[kit][0])),
+            "beta_ac": beta_ac.real}
+
+
+# Agreement
+
+def window(temp_c, values, low, high):
+    inside = (temp_c >= low - 1e-9) & (temp_c <= high + 1e-9)
+    return temp_c[inside], np.asarray(values)[inside]
+
+
+def compare(kit, kind, solved, spiced):
+    """Solver against ngspice: VREF at 27 C within 3 % and the TC null within 10 C, over each range."""
+    rows = []
+    vref_solver = solved["point"]["vref"]
+    vref_spice = spiced["point"]["vref"]
+    error = vref_solver / vref_spice - 1
+    rows.append({"kit": kit, "core": kind, "figure": "vref_27c", "solver": vref_solver, "spice": vref_spice,
+                 "difference": error, "bound": VREF_TOLERANCE, "met": abs(error) <= VREF_TOLERANCE})
+    for name, (low, high) in solver.RANGES.items():
+        temps, vref = window(spiced["temp_c"], spiced["vref"], low, high)
+        null_spice = solver.extremum(temps, vref)
+        null_solver = solved[f"vds_{name}"]["null_c"]
+        difference = null_solver - null_spice
+        rows.append({"kit": kit, "core": kind, "figure": f"null_{name}", "solver": null_solver,
+                     "spice": null_spice, "difference": difference, "bound": NULL_TOLERANCE_C,
+                     "met": abs(difference) <= NULL_TOLERANCE_C})
+    return rows
+
+
+def compare_beta(kit, solved, spiced):
+    ratio = solved["beta11"] / spiced["beta_ac"]
+    return {"kit": kit, "core": "modified", "figure": "beta", "solver": solved["beta11"], "spice": spiced["beta_ac"],
+            "difference": ratio - 1, "bound": BETA_TOLERANCE, "met": abs(ratio - 1) <= BETA_TOLERANCE}
+
+
+def compare_line(kit, solved, spiced):
+    ratio = solved["line_v_per_v"] / spiced["line_v_per_v"]
+    met = 1 / LINE_FACTOR <= ratio <= LINE_FACTOR
+    return {"kit": kit, "core": "modified", "figure": "line", "solver": solved["line_v_per_v"],
+            "spice": spiced["line_v_per_v"], "difference": ratio, "bound": LINE_FACTOR, "met": met}
+
+
+def pending_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no pending list at {path}")
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def listing(row):
+    """The pending row that holds a miss of this figure, and the words that its reason must contain."""
+    kit, kind, figure = row["kit"], row["core"], row["figure"]
+    if figure == "beta":
+        return "gimlet:solver:beta", f"{KIT_TITLES[kit]} beta"
+    if figure == "line":
+        return "gimlet:solver:line_sensitivity", f"{KIT_TITLES[kit]} solver line"
+    return f"gimlet:solver:agreement_{kit}", f"{kind} core's {FIGURE_WORDS[figure]}"
+
+
+def verdict(rows, pending):
+    """Failures: a miss whose pending row does not name it, or a met figure that a pending row still names."""
+    failures = []
+    for row in rows:
+        key, mark = listing(row)
+        listed = mark in pending.get(key, "")
+        where = f"{row['kit']} {row['core']} core: {row['figure']}"
+        if not row["met"] and not listed:
+            failures.append(f"{where} solver {row['solver']:.5g} against ngspice {row['spice']:.5g} is outside "
+                            f"its bound, and {key} does not name \"{mark}\"")
+        if row["met"] and listed:
+            failures.append(f"{where} is met, but {key} still names \"{mark}\"")
+    return failures
+
+
+# Speed
+
+def sweep_deck(kit, layout, point, vdd, lengths):
+    """One ngspice run that steps the R segment length (so R/RT) and sweeps temperature at each step."""
+    lines, chains = core_lines(kit, layout, "modified", "rlen")
+    sets = nodesets("modified", point, chains, layout["gate_shift"])
+    deck = [f"* study: R/RT sweep of the {kit} core, the ngspice way of finding the TC null",
+            *kits.model_lines(kit, "tt"),
+            f".param rlen={lengths[0]:g}",
+            f"vsup VDD 0 dc {vdd:g}",
+            *lines,
+            f"bamp VREF 0 V = max(0, min(v(VDD), {point['vref']:.6f} + {GAIN:g} * (v(V2) - v(V1))))"]
+    if layout["gate_shift"]:
+        deck.append(f"bcas VCAS 0 V = min(v(VDD), v(VREF) + {layout['gate_shift']:g})")
+    deck += [".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in sets.items() if node != "VREF_A"),
+             ".control",
+             "set num_threads=1",
+             f"foreach length {' '.join(f'{length:.4f}' for length in lengths)}",
+             "  alterparam rlen = $length",
+             "  reset",
+             "  dc temp -20 85 1",
+             "end",
+             "write sweep.raw v(vref)",
+             ".endc",
+             ".end", ""]
+    return "\n".join(deck)
+
+
+def timing(kit, model, layout, point, folder):
+    """Seconds of the solver's sizing at the design's N against one ngspice R/RT sweep of as many steps."""
+    started = time.perf_counter()
+    model.size("modified")
+    solver_seconds = time.perf_counter() - started
+    length = layout["resistor"]["l"]
+    lengths = np.linspace(0.8 * length, 1.2 * length, TIMING_POINTS)
+    started = time.perf_counter()
+    spice.run(sweep_deck(kit, layout, point, model.vdd, lengths), folder, "sweep", kit=kit)
+    spice_seconds = time.perf_counter() - started
+    return {"solver_s": solver_seconds, "spice_s": spice_seconds, "steps": TIMING_POINTS,
+            "ratio": spice_seconds / solver_seconds}
+
+
+# Whole kit
+
+def study_kit(kit, folder, fits_path=None, root=designs.ROOT, timed=True):
+    sizing = solver.size_kit(kit, fits_path, root)
+    model = sizing["model"]
+    low, high = SUPPLY[kit]
+    cores = {"modified": (sizing["core"], sizing["segments"])}
+    plain_segments = solver.quantize(*model.size("plain"), model.resistor)
+    cores["plain"] = (model.segmented("plain", plain_segments), plain_segments)
+    results = {"sizing": sizing, "cores": {}}
+    rows = []
+    for kind, (network, segments) in cores.items():
+        solved = solver.summary(network, low, high)
+        layout = layout_of(model, segments)
+        spiced = run_bench(kit, layout, kind, solved["point"], model.vdd, Path(folder) / kit / kind)
+        rows += compare(kit, kind, solved, spiced)
+        if kind == "modified":
+            rows.append(compare_beta(kit, solved, spiced))
+            rows.append(compare_line(kit, solved, spiced))
+        results["cores"][kind] = {"network": network, "segments": segments, "solved": solved,
+                                  "spiced": spiced, "layout": layout}
+    results["rows"] = rows
+    if not timed:
+        return results
+    modified = results["cores"]["modified"]
+    results["timing"] = timing(kit, model, modified["layout"], modified["solved"]["point"],
+                               Path(folder) / kit / "timing")
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the core solver against ngspice, and the study page")
+    parser.add_argument("kits", nargs="+")
+    parser.add_argument("--folder", default="build/study")
+    parser.add_argument("--doc", help="folder of the study page and its plots (none when omitted)")
+    parser.add_argument("--check", action="store_true", help="agreement only, without the timing and the page")
+    parser.add_argument("--pending", default=str(designs.ROOT / "signoff" / "pending"))
+    args = parser.parse_args(argv)
+    if args.check and args.doc:
+        parser.error("--check writes no page")
+    failures = []
+    try:
+        pending = pending_rows(args.pending)
+        for kit in args.kits:
+            results = study_kit(kit, args.folder, timed=not args.check)
+            for row in results["rows"]:
+                state = "met" if row["met"] else "MISSED"
+                print(f"{kit:7} {row['core']:8} {row['figure']:12} solver {row['solver']:10.5g} "
+                      f"ngspice {row['spice']:10.5g}  {state}")
+            failures += verdict(results["rows"], pending)
+            if args.doc:
+                from gimlet_vref import study_doc
+                for path in study_doc.write(kit, results, Path(args.doc)):
+                    print(path)
+    except (StudyError, solver.SolverError, spice.SpiceError, kits.KitError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    for failure in failures:
+        print(f"study: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

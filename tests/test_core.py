@@ -1,0 +1,257 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from gimlet_vref import core, kits
+from gimlet_vref.core import Core, Device, SolverError
+
+T0 = core.T0
+UT0 = core.K_OVER_Q * T0
+
+
+def synthetic(n=1.35, nb=1.35, vth0=0.45, alpha=-1e-3, is0=1.0, gamma=-1.5, sigma=0.0):
+    """A unit deep in weak inversion at 0.1 uA, tabled at three temperatures so that its quadratics are exact there."""
+    temps = np.array([T0 - 50, T0, T0 + 50])
+    table = [[n, 0.0, nb, vth0 + alpha * (t - T0), sigma, math.log(is0) + (2 + gamma) * math.log(t / T0)]
+             for t in temps]
+    return Device("synthetic", temps, table)
+
+
+def flat(value):
+    return lambda temp_k: value
+
+
+def modified(dev=None, r=1.0e6, rt=2.0e5, units=4, cascode=None, vdd=1.2, shift=0.0):
+    return Core("modified", units, dev or synthetic(), flat(r), flat(rt), vdd, cascode, shift)
+
+
+# Operating point against the closed form
+
+def test_modified_core_without_vds_term_gives_eq6():
+    dev = synthetic(n=1.4, nb=1.2)
+    network = modified(dev)
+    point = core.solve_point(network, T0, vds_term=False)
+    current = 1.4 / 1.2 * UT0 * math.log(4) / 2.0e5
+    assert point["current"] == pytest.approx(current, rel=1e-3)
+    vgs1 = core.invert_vgs(dev, T0, math.log(current), 0.0, current * 1.0e6)
+    assert point["vref"] == pytest.approx(vgs1 + current * 1.0e6, abs=1e-4)
+
+
+def test_plain_core_without_vds_term_gives_eq3():
+    dev = synthetic(n=1.3, nb=1.1, vth0=0.9)
+    network = Core("plain", 4, dev, flat(1.0e6), flat(2.0e5))
+    point = core.solve_point(network, T0, vds_term=False)
+    assert point["current"] == pytest.approx(1.3 * UT0 * math.log(4) / 2.0e5, rel=1e-3)
+    assert point["vref"] == pytest.approx(point["vgs1"] + point["current"] * 1.0e6, rel=1e-12)
+
+
+def test_cascodes_take_the_drains_below_the_supply():
+    network = modified(cascode=synthetic(vth0=0.0), vdd=1.2)
+    point = core.solve_point(network, T0)
+    assert point["vref"] - 0.3 < point["d1"] < 1.2
+    assert point["cascode_vds"] > 0.3
+
+
+def test_vds_term_lowers_the_current_of_a_device_near_saturation():
+    dev = synthetic()
+    with_term = dev.log_current(T0, -0.2, 2 * UT0, 0.0)
+    without = dev.log_current(T0, -0.2, 2 * UT0, 0.0, vds_term=False)
+    assert without - with_term == pytest.approx(-math.log(1 - math.exp(-2)), rel=1e-3)
+
+
+def test_moderate_inversion_needs_more_gate_voltage_than_eq2():
+    dev = synthetic(is0=1e-7)
+    weak = core.invert_vgs(dev, T0, math.log(3e-8), 0.5, 0.0)
+    assert dev.log_current(T0, weak, 0.5, 0.0) < math.log(3e-8) - 0.3
+
+
+# Saturation flag at 4 UT
+
+@pytest.mark.parametrize("ratio, flagged", [(3.99, True), (4.01, False)])
+def test_flag_is_set_just_under_four_ut(ratio, flagged):
+    network = Core("plain", 4, synthetic(), flat(1.0e6), flat(2.0e5))
+    current = 1e-7
+    vgs2 = ratio * UT0
+    vgs1 = vgs2 + current * 2.0e5
+    point = core.operating_point(network, T0, np.array([vgs1, math.log(current)]))
+    assert point["flag"] == flagged
+
+
+def test_flag_watches_m1_as_well_as_m2():
+    network = modified(vdd=1.2)
+    x = np.array([0.6, math.log(1e-7)])
+    narrow = Core(**{**network.__dict__, "vdd": 0.1 + 3.9 * UT0})
+    point = core.operating_point(narrow, T0, x)
+    assert point["vds1"] < 4 * UT0 and point["flag"]
+
+
+# Continuation and errors
+
+def test_sweep_holds_both_ranges_and_27c():
+    network = modified()
+    for low, high in core.RANGES.values():
+        result = core.sweep(network, low, high)
+        assert result.temp_c[0] == low and result.temp_c[-1] == high
+        assert result.at(27.0)["vref"] == pytest.approx(core.solve_point(network, T0)["vref"], abs=1e-9)
+
+
+def test_network_with_no_solution_is_an_error():
+    # a threshold so low that VGS2 of the plain core must go negative
+    network = Core("plain", 8, synthetic(vth0=-0.1), flat(1.0e6), flat(5.0e7))
+    with pytest.raises(SolverError, match="no valid solution"):
+        core.sweep(network, -20, 85)
+
+
+def test_range_without_27c_is_an_error():
+    with pytest.raises(SolverError, match="does not hold 27 C"):
+        core.sweep(modified(), 30, 80)
+
+
+def test_validity_names_a_vref_above_the_supply():
+    network = modified(vdd=0.5)
+    point = {"vref": 0.6, "current": 1e-7, "vds1": 0.1, "vds2": 0.1, "cascode_vds": math.inf}
+    assert "outside 0 to VDD" in core.validity(network, point)
+
+
+# TC null: the extremum of VREF
+
+def curve(shape):
+    temps = np.arange(-20.0, 86.0)
+    return temps, shape(temps)
+
+
+def test_null_of_a_maximum():
+    temps, vref = curve(lambda t: 0.6 - 1e-6 * (t - 31.3) ** 2)
+    assert core.extremum(temps, vref) == pytest.approx(31.3, abs=0.05)
+
+
+def test_null_of_a_minimum():
+    temps, vref = curve(lambda t: 0.6 + 1e-6 * (t - 12.6) ** 2)
+    assert core.extremum(temps, vref) == pytest.approx(12.6, abs=0.05)
+
+
+@pytest.mark.parametrize("maximum, minimum, expected", [(10.0, 60.0, 10.0), (60.0, 10.0, 10.0),
+                                                        (0.0, 40.0, 40.0), (40.0, 0.0, 40.0)])
+def test_null_nearer_27c_when_maximum_and_minimum_are_both_inside(maximum, minimum, expected):
+    temps = np.arange(-20.0, 86.0)
+    vref = 0.6 + 1e-3 * np.exp(-((temps - maximum) / 8) ** 2) - 1e-3 * np.exp(-((temps - minimum) / 8) ** 2)
+    assert core.extremum(temps, vref) == pytest.approx(expected, abs=1.0)
+
+
+def test_noise_on_a_flat_curve_is_no_null():
+    temps = np.arange(-20.0, 86.0)
+    noise = 1e-9 * np.where(np.arange(len(temps)) % 2, 1.0, -1.0)
+    vref = 0.6 - 1e-6 * (temps - 8.0) ** 2 + noise
+    assert core.extremum(temps, vref) == pytest.approx(8.0, abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_monotonic_curve_takes_the_flatter_end(sign):
+    temps, cold_flat = curve(lambda t: 0.6 - sign * 1e-8 * (t + 21) ** 2)
+    assert core.extremum(temps, cold_flat) == -20.0
+    temps, hot_flat = curve(lambda t: 0.6 - sign * 1e-8 * (86 - t) ** 2)
+    assert core.extremum(temps, hot_flat) == 85.0
+
+
+@pytest.mark.parametrize("temps, vref", [([0.0, 1.0], [0.6, 0.6]), ([0.0, 1.0, 2.0], [0.6, math.nan, 0.6]),
+                                         ([2.0, 1.0, 0.0], [0.6, 0.7, 0.6])])
+def test_null_of_garbled_curve_is_an_error(temps, vref):
+    with pytest.raises(SolverError):
+        core.extremum(temps, vref)
+
+
+def test_box_tc_of_a_known_curve():
+    temps = np.arange(-20.0, 86.0)
+    vref = 0.6 + 1e-5 * (temps - 27)
+    assert core.box_tc_ppm(temps, vref) == pytest.approx(1e-5 * 105 / (0.6 * 105) * 1e6, rel=1e-9)
+
+
+# Sizing
+
+def test_size_gives_the_current_and_a_zero_slope_at_27c():
+    dev = synthetic(n=1.35, nb=1.2, sigma=0.01)
+    cascode = synthetic(vth0=-0.05, sigma=0.03)
+    tc = lambda temp_k: 1 - 1e-4 * (temp_k - T0)
+    rt0, r0 = core.size_core("modified", 4, dev, cascode, 0.0, tc, 2e-7, 1.2, True)
+    network = core.build_core("modified", 4, dev, cascode, 0.0, rt0, r0, tc, 1.2)
+    result = core.sweep(network, 26, 28)
+    assert result.at(27.0)["current"] == pytest.approx(2e-7, rel=1e-6)
+    assert abs(result.at(28.0)["vref"] - result.at(26.0)["vref"]) / 2 < 1e-9
+
+
+def test_beta_eq11_meets_eq12_under_the_papers_assumptions():
+    dev = synthetic(n=1.35, nb=1.35, sigma=0.0)
+    tc = lambda temp_k: 1.0
+    rt0, r0 = core.size_core("modified", 5, dev, None, 0.0, tc, 2e-7, 1.2, False)
+    network = core.build_core("modified", 5, dev, None, 0.0, rt0, r0, tc, 1.2)
+    point = core.solve_point(network, T0, vds_term=False)
+    result = core.sweep(network, 26, 28, vds_term=False)
+    g_slope = (result.points[2]["vgs1"] - result.points[0]["vgs1"]) / 2
+    assert core.beta_eq11(network, point) == pytest.approx(core.beta_eq12(g_slope, 1.35, 5), rel=1e-3)
+
+
+def test_beta_eq12_at_the_papers_numbers():
+    # G = -0.6 mV/K with n near 1.4 gives the paper's 0.05 at N = 2 and about 0.13 at N = 8
+    assert core.beta_eq12(-0.6e-3, 1.4, 2) == pytest.approx(0.05, abs=0.005)
+    assert 0.12 < core.beta_eq12(-0.6e-3, 1.4, 8) < 0.15
+
+
+def test_line_sensitivity_follows_sigma():
+    quiet = modified(synthetic(sigma=0.0), cascode=synthetic(vth0=-0.05, sigma=0.0))
+    assert core.line_sensitivity(quiet, 1.0, 1.8) < 1e-7
+    leaky = modified(synthetic(sigma=0.02), cascode=synthetic(vth0=-0.05, sigma=0.03))
+    assert 1e-5 < core.line_sensitivity(leaky, 1.0, 1.8) < 0.02 * 0.1
+
+
+def test_quantize_takes_the_fewest_rt_segments_within_one_percent(monkeypatch):
+    monkeypatch.setattr(core.fit, "segment_length", lambda entry, ohms, temp_k: ohms / 1e3)
+    segments = core.quantize(2.0e5, 2.0e5 * 5.33, {})
+    assert (segments["rt_units"], segments["r_units"]) == (3, 16)
+    assert segments["l"] == pytest.approx(2.0e5 / 3 / 1e3, abs=0.05)
+
+
+# Inputs
+
+def test_unknown_kit_is_an_error():
+    with pytest.raises(kits.KitError):
+        core.load_targets("nokit")
+
+
+def test_missing_targets_is_an_error(tmp_path):
+    with pytest.raises(SolverError, match="no targets"):
+        core.load_targets("sky130", tmp_path)
+
+
+@pytest.mark.parametrize("text, match", [
+    ('kit = "sky130"\n[core]\nn = 4\n', "missing"),
+    ('kit = "sky130"\n[core\n', "designs"),
+])
+def test_garbled_targets_are_an_error(tmp_path, text, match):
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "designs" / "sky130.targets.toml").write_text(text)
+    with pytest.raises(SolverError, match=match):
+        core.load_targets("sky130", tmp_path)
+
+
+def test_garbled_fits_file_is_an_error(tmp_path):
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "fits").mkdir()
+    root = core.designs.ROOT
+    shutil.copy(root / "designs" / "sky130.targets.toml", tmp_path / "designs")
+    text = (root / "fits" / "sky130.toml").read_text().replace("core_sigma = [0.01", "core_sigma = [\"many\", 0.01", 2)
+    (tmp_path / "fits" / "sky130.toml").write_text(text)
+    with pytest.raises(SolverError, match="not a number"):
+        core.Kit("sky130", root=tmp_path)
+
+
+def test_fits_file_without_the_device_is_an_error(tmp_path):
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "fits").mkdir()
+    root = core.designs.ROOT
+    shutil.copy(root / "designs" / "sky130.targets.toml", tmp_path / "designs")
+    text = (root / "fits" / "sky130.toml").read_text().replace('l_um = 1\n', 'l_um = 1.5\n')
+    (tmp_path / "fits" / "sky130.toml").write_text(text)
+    with pytest.raises(SolverError, match="no fit of nfet_01v8_lvt"):
+        core.Kit("sky130", root=tmp_path)

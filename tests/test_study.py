@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+from gimlet_vref import spice, study
+from gimlet_vref.study import StudyError
+
+TEMPS = np.arange(-20.0, 86.0)
+
+
+def spiced(vref_27c=0.6, null=27.0, beta=0.1, line=5e-4):
+    vref = vref_27c - 1e-6 * (TEMPS - null) ** 2 + 1e-6 * (27.0 - null) ** 2
+    return {"point": {"vref": vref_27c}, "temp_c": TEMPS, "vref": vref, "beta_ac": beta, "line_v_per_v": line}
+
+
+def solved(vref_27c=0.6, null=27.0, beta=0.1, line=5e-4):
+    return {"point": {"vref": vref_27c}, "vds_paper": {"null_c": null}, "vds_spec": {"null_c": null},
+            "beta11": beta, "line_v_per_v": line}
+
+
+def figure(rows, name):
+    return next(row for row in rows if row["figure"] == name)
+
+
+@pytest.mark.parametrize("ratio, met", [(1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)])
+def test_vref_agreement_at_three_percent(ratio, met):
+    rows = study.compare("sky130", "modified", solved(vref_27c=0.6 * ratio), spiced())
+    assert figure(rows, "vref_27c")["met"] is bool(met)
+
+
+@pytest.mark.parametrize("shift, met", [(9.9, True), (10.1, False), (-9.9, True), (-10.1, False)])
+def test_null_agreement_at_ten_degrees(shift, met):
+    rows = study.compare("sky130", "modified", solved(null=20.0 + shift), spiced(null=20.0))
+    assert figure(rows, "null_spec")["met"] is bool(met)
+    assert figure(rows, "null_paper")["met"] is bool(met)
+
+
+def test_null_of_ngspice_is_taken_inside_each_range():
+    # a maximum at -10 C lies inside the specification's range only
+    rows = study.compare("sky130", "plain", solved(null=-10.0), spiced(null=-10.0))
+    assert figure(rows, "null_spec")["spice"] == pytest.approx(-10.0, abs=0.5)
+    assert figure(rows, "null_paper")["spice"] == 0.0
+
+
+@pytest.mark.parametrize("ratio, met", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_beta_agreement_at_fifteen_percent(ratio, met):
+    row = study.compare_beta("sg13g2", solved(beta=0.1 * ratio), spiced(beta=0.1))
+    assert row["met"] is bool(met)
+
+
+@pytest.mark.parametrize("ratio, met", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_line_agreement_within_a_factor_of_one_and_a_half(ratio, met):
+    row = study.compare_line("sg13g2", solved(line=5e-4 * ratio), spiced(line=5e-4))
+    assert row["met"] is bool(met)
+
+
+# Pending rows and the verdict
+
+def test_unlisted_miss_fails_and_listed_miss_passes():
+    rows = study.compare("sky130", "modified", solved(null=40.0), spiced(null=20.0))
+    assert any("null_spec" in failure for failure in study.verdict(rows, {}))
+    pending = {"gimlet:solver:agreement_sky130": "misses the modified core's TC null over 0 to 80 C and "
+                                                 "the modified core's TC null over -20 to 85 C: 40 against 20 C"}
+    assert study.verdict(rows, pending) == []
+
+
+def test_met_figure_still_listed_fails():
+    rows = study.compare("sg13g2", "plain", solved(), spiced())
+    pending = {"gimlet:solver:agreement_sg13g2": "the plain core's VREF at 27 C is off"}
+    failures = study.verdict(rows, pending)
+    assert len(failures) == 1 and "still names" in failures[0]
+
+
+def test_line_miss_is_listed_per_kit():
+    row = study.compare_line("sky130", solved(line=1e-4), spiced(line=5e-4))
+    pending = {"gimlet:solver:line_sensitivity": "the SG13G2 solver line is fine, the SKY130 solver line misses"}
+    assert study.verdict([row], pending) == []
+    assert study.verdict([row], {"gimlet:solver:line_sensitivity": "the SG13G2 solver line misses"})
+
+
+def test_pending_list_missing_fails(tmp_path):
+    with pytest.raises(StudyError, match="no pending list"):
+        study.pending_rows(tmp_path / "pending")
+
+
+def test_pending_rows_read_key_and_reason(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n\ngimlet:solver:beta   beta is not computed yet\n")
+    assert study.pending_rows(path) == {"gimlet:solver:beta": "beta is not computed yet"}
+
+
+# The ngspice bench
+
+LAYOUT = {"units": 4, "gate_shift": 0.25,
+          "input": {"model": "sg13_lv_nmos", "w": 10.0, "l": 4.0},
+          "cascode": {"model": "sg13_lv_nmos", "w": 10.0, "l": 8.0},
+          "resistor": {"model": "rppd", "w": 0.5, "l": 40.0, "rt_units": 2, "r_units": 9}}
+POINT = {"vref": 0.37, "v1": 0.2, "v2": 0.2, "vs2": 0.24, "d1": 0.5, "d2": 0.49}
+
+
+def test_bench_deck_has_clamped_stand_in_and_nodesets_on_every_node():
+    deck = study.bench_deck("sg13g2", LAYOUT, "modified", POINT, 1.2, (1.0, 1.5))
+    assert "max(0, min(v(VDD)," in deck
+    assert "bcas VCAS 0 V = min(v(VDD), v(VREF) + 0.25)" in deck
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    for node in ("VREF", "V1", "V2", "S2", "D1", "D2", "VCAS", "R1_1", "R2_8", "RT_1"):
+        assert f"v({node})=" in nodeset
+    assert "XR1_0 V1 R1_1 0 rppd w=0.5u l=40u" in deck
+    assert "XM2 D2 VREF S2 0 sg13_lv_nmos w=10u l=4u m=4" in deck
+
+
+def test_plain_bench_feeds_back_the_other_way():
+    deck = study.bench_deck("sky130", {**LAYOUT, "gate_shift": 0.0,
+                                       "input": {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 10.0, "l": 1.0},
+                                       "resistor": {"model": "sky130_fd_pr__res_xhigh_po_0p69", "w": 0.69,
+                                                    "l": 20.0, "rt_units": 2, "r_units": 9}},
+                            "plain", POINT, 1.2, (1.0, 1.8))
+    assert "(v(V1) - v(V2))" in deck
+    assert "XM1 V1 V1 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1" in deck
+    assert "XR1_0 VREF R1_1 0 sky130_fd_pr__res_xhigh_po_0p69 l=20" in deck
+    assert "bcas" not in deck
+
+
+def fake_run(traces):
+    def run(deck, folder, name, kit=None, raws=None):
+        return traces
+    return run
+
+
+def traces(vref, temps=TEMPS):
+    ones = np.ones(len(temps))
+    temp = {"temp-sweep": temps, "v(vref)": vref, "v(v1)": 0.2 * ones, "v(v2)": 0.2 * ones,
+            "v(d2)": 0.5 * ones, "v(d1)": 0.5 * ones, "v(s2)": 0.24 * ones}
+    op = {key: np.array([0.3]) for key in ("v(vref)", "v(v1)", "v(v2)", "v(d2)", "v(d1)", "v(s2)")}
+    supply = {"v(vref)": np.array([0.37, 0.3701])}
+    ac = {"v(vref)": np.array([1.0 + 0j]), "v(v1)": np.array([0.11 + 0j]), "v(v2)": np.array([0.01 + 0j])}
+    return [op, temp, supply, ac]
+
+
+def test_bench_reads_its_figures(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run(traces(0.37 + 0 * TEMPS)))
+    result = study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+    assert result["beta_ac"] == pytest.approx(0.1)
+    assert result["line_v_per_v"] == pytest.approx(1e-4 / 0.5)
+
+
+def test_bench_on_the_clamp_is_an_error(monkeypatch, tmp_path):
+    vref = 0.37 + 0 * TEMPS
+    vref[30] = 1.2
+    monkeypatch.setattr(spice, "run", fake_run(traces(vref)))
+    with pytest.raises(StudyError, match="clamp"):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+def test_bench_with_a_short_sweep_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run(traces(0.37 + 0 * TEMPS[:50], TEMPS[:50])))
+    with pytest.raises(StudyError, match="106"):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+def test_bench_missing_a_trace_is_an_error(monkeypatch, tmp_path):
+    broken = traces(0.37 + 0 * TEMPS)
+    del broken[1]["v(s2)"]
+    monkeypatch.setattr(spice, "run", fake_run(broken))
+    with pytest.raises(StudyError, match="lacks"):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+def test_unknown_kit_is_an_error():
+    with pytest.raises(Exception, match="nokit"):
+        study.study_kit("nokit", "build/none")

@@ -4,11 +4,11 @@ Each finding of the design review is listed with the test or run that shows its 
 
 | ID | Finding | Test or run that shows the fix | State |
 |---|---|---|---|
-| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against it comes with the core solver | Shown on the core with its native cascodes. The prediction from the fit misses by a ratio of 0.63, and the solver comparison is open. Both stand under gimlet:solver:line_sensitivity |
+| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml and on the SG13G2 schematic; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against a DC sweep of VDD in the study bench (`make agreement`) | Shown on both cores with their cascodes (0.54 mV/V extracted on SKY130, 0.38 mV/V on the SG13G2 schematic, tt). The fitted-sigma estimate is 0.68 times the SKY130 core bench, inside the factor of 1.5. The solver's prediction is 0.68 times the study bench on SG13G2 and 0.66 times on SKY130, which misses the factor of 1.5 and stands under gimlet:solver:line_sensitivity with the comparison against the line bench, which is not built |
 | R2 | Integrator and follower follow VDD | psrr and ripple benches, open-loop sensitivity in the sizing report | Open until the integrator is built |
 | R3 | Self-biased stages overrun the current at ff | supply bench at ff_hot, branch table in the sizing report | Open until the integrator is built |
 | R4 | No binding bench starts from 0 V | line bench ramps VDD from 0 V, dead-start case gimlet:fault:startup_disabled | Open until the start-up circuit and the line bench are built |
-| R5 | The VDS fault cannot be caught on SKY130 | VDS fault on the SG13G2 plain core, flag asserted first | Open until the core solver is built |
+| R5 | The VDS fault cannot be caught on SKY130 | VDS fault on the SG13G2 plain core, flag asserted first: tests/test_vds_fault.py and the `[[fault]]` vds_term_dropped of signoff/vref_sg13g2.toml on `make agreement` | Shown. The clean solver flags M2 under 4 UT from 24 C up (1.6 UT at 85 C) and agrees with ngspice on the plain core's VREF and TC null. With the VDS term dropped the solver puts that null at 47.7 C against -20 C in ngspice. The SKY130 plain core stays saturated, at least 8.8 UT across M2 (docs/study/sky130.md) |
 | R6 | Benches may measure an unsettled loop | drift figure and its `[[goal]]` in every clocked bench | Open until the clocked benches are built. The core bench is a DC bench with no loop to settle |
 | R7 | Ripple bench subtracts the aliased error | quiet-window mean, four phases against CLK | Open until the ripple bench is built |
 | R8 | Noise band cannot be simulated whole in CI | split-band noise, `make noise` against it | Open until the noise bench is built |
@@ -27,3 +27,9 @@ A second reading of the plan and the specification raised two cases. Neither cou
 
 1. A reference that never starts can pass the line rows. If the start-up fails and VREF sits at a steady wrong level (50 mV, or any level above the start-up threshold) at every supply, the line bench reads zero deviation and zero line sensitivity, and the startup bench takes the wrong level as settled. No row bounds the level itself. The line and startup benches will print the settled VREF against the value reached from the solver's operating point at the same corner and supply, and a `[[goal]]` will hold it within 1 %.
 2. A 50 % duty cycle hides the amplifier's supply error in the ripple bench. At 100 kHz the two phases end 5 us apart, five periods of the 1 MHz ripple, so both correlated double samples see the same VDD and the error cancels. At 45 % duty they end 4.5 us apart and see levels 50 mV apart with the same sign every cycle, so the loop integrates a steady error that 1/beta (7 to 20) multiplies. The port table of the block will state a CLK duty range, and the ripple bench will also run at a duty inside it that puts the two sampling edges half a ripple period apart (45 % at 100 kHz).
+
+## What the solver shows for R1 and R5
+
+The solver (`make agreement`, docs/study/sky130.md and docs/study/sg13g2.md) takes sigma from the core fit of every device, M1, M2 and both cascodes, at the solved bias. It predicts 0.389 mV/V for the SKY130 core over 1.0 to 1.8 V at 27 C, where a DC sweep of VDD on the same network in ngspice gives 0.591 mV/V, and 0.247 against 0.364 mV/V over 1.0 to 1.5 V on SG13G2. Both are about two thirds of ngspice, the same gap as the fitted-sigma estimate above. The fit takes sigma as one straight line over the whole VDS range, while M1 sits near 0.43 V where its DIBL is steeper, so a sigma taken locally at the solved VDS should close most of it. Every figure stays far below the 3 mV/V row.
+
+For R5 the plain core of Figure 1b was sized like the paper's, in the ideal case, at 0.25 uA a branch. On SG13G2 its M2 falls under 4 UT from 24 C up, and VREF in ngspice falls by about 40 mV from 27 to 85 C, so its maximum sits at the cold end of both ranges. The solver with the VDS term follows that droop within 3.1 mV and agrees on the null. Without the term it stays flat and puts the null at 47.7 C, 68 C from ngspice, which is the catch.

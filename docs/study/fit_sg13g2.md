@@ -30,3 +30,78 @@ A residual is ln(ID) of the fit less ln(ID) of ngspice. `make fit` stops when a 
 ![sg13_lv_pmos](fit_sg13g2_sg13_lv_pmos.png)
 
 Left, ln(ID) against VGS at the five temperatures, with the window shaded. Right, ID against VDS at 27 C for three gate voltages inside the window. The dotted line marks the least VDS that the fit uses.
+
+## Core fit
+
+The core solver needs the PTAT voltage to a fraction of a per cent, and the core's input devices run between about IS/100 and IS/5, where the single exponential above is a few per cent off. So each device is fitted a second time, at each temperature on its own, with the EKV interpolation that tends to Eq. 2 in weak inversion:
+
+    ID = IS (F(xf) - F(xr)),  F(x) = ln(1 + exp(x / 2))^2
+    xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT),  xr = xf - VDS / UT
+
+IS is the anchor of each temperature, and the window is a forward current from 0.003 IS to 0.3 IS. The reverse term F(xr) is Eq. 2's factor (1 - exp(-VDS/UT)) in weak inversion. Between the fitted temperatures the solver takes the polynomial through the five values. `make fit` stops when a worst residual of this fit is over 0.3.
+
+| Device | W/L (um) | T (C) | n | n_vsb (1/V) | nb | Vth (V) | sigma |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 10/1 | -20 | 1.1552 | -0.0522 | 1.1052 | 0.2666 | 0.0235 |
+| sg13_lv_nmos | 10/1 | 0 | 1.1511 | -0.0557 | 1.1068 | 0.2537 | 0.0248 |
+| sg13_lv_nmos | 10/1 | 27 | 1.1473 | -0.0612 | 1.1091 | 0.2352 | 0.0264 |
+| sg13_lv_nmos | 10/1 | 50 | 1.1457 | -0.0664 | 1.1113 | 0.2183 | 0.0278 |
+| sg13_lv_nmos | 10/1 | 85 | 1.1458 | -0.0765 | 1.1150 | 0.1909 | 0.0297 |
+| sg13_lv_nmos | 10/2 | -20 | 1.1445 | -0.0535 | 1.1060 | 0.2440 | 0.0193 |
+| sg13_lv_nmos | 10/2 | 0 | 1.1415 | -0.0575 | 1.1077 | 0.2310 | 0.0203 |
+| sg13_lv_nmos | 10/2 | 27 | 1.1391 | -0.0623 | 1.1103 | 0.2123 | 0.0217 |
+| sg13_lv_nmos | 10/2 | 50 | 1.1385 | -0.0675 | 1.1127 | 0.1952 | 0.0228 |
+| sg13_lv_nmos | 10/2 | 85 | 1.1401 | -0.0780 | 1.1165 | 0.1676 | 0.0243 |
+| sg13_lv_nmos | 10/4 | -20 | 1.1398 | -0.0546 | 1.1070 | 0.2271 | 0.0159 |
+| sg13_lv_nmos | 10/4 | 0 | 1.1374 | -0.0580 | 1.1089 | 0.2141 | 0.0168 |
+| sg13_lv_nmos | 10/4 | 27 | 1.1359 | -0.0638 | 1.1116 | 0.1953 | 0.0179 |
+| sg13_lv_nmos | 10/4 | 50 | 1.1362 | -0.0699 | 1.1140 | 0.1783 | 0.0188 |
+| sg13_lv_nmos | 10/4 | 85 | 1.1387 | -0.0799 | 1.1182 | 0.1507 | 0.0201 |
+| sg13_lv_nmos | 10/8 | -20 | 1.1381 | -0.0561 | 1.1081 | 0.2133 | 0.0132 |
+| sg13_lv_nmos | 10/8 | 0 | 1.1363 | -0.0598 | 1.1100 | 0.2004 | 0.0139 |
+| sg13_lv_nmos | 10/8 | 27 | 1.1354 | -0.0655 | 1.1128 | 0.1817 | 0.0148 |
+| sg13_lv_nmos | 10/8 | 50 | 1.1362 | -0.0716 | 1.1154 | 0.1648 | 0.0155 |
+| sg13_lv_nmos | 10/8 | 85 | 1.1396 | -0.0822 | 1.1197 | 0.1374 | 0.0166 |
+| sg13_lv_pmos | 5/1 | -20 | 1.1340 | -0.0587 | 1.1626 | 0.3795 | 0.0007 |
+| sg13_lv_pmos | 5/1 | 0 | 1.1400 | -0.0675 | 1.1651 | 0.3708 | 0.0007 |
+| sg13_lv_pmos | 5/1 | 27 | 1.1451 | -0.0743 | 1.1689 | 0.3577 | 0.0008 |
+| sg13_lv_pmos | 5/1 | 50 | 1.1521 | -0.0818 | 1.1724 | 0.3455 | 0.0008 |
+| sg13_lv_pmos | 5/1 | 85 | 1.1624 | -0.0869 | 1.1788 | 0.3254 | 0.0009 |
+| sg13_lv_pmos | 5/2 | -20 | 1.1262 | -0.0665 | 1.1620 | 0.3719 | 0.0004 |
+| sg13_lv_pmos | 5/2 | 0 | 1.1309 | -0.0678 | 1.1649 | 0.3633 | 0.0004 |
+| sg13_lv_pmos | 5/2 | 27 | 1.1379 | -0.0758 | 1.1689 | 0.3503 | 0.0004 |
+| sg13_lv_pmos | 5/2 | 50 | 1.1436 | -0.0799 | 1.1727 | 0.3381 | 0.0005 |
+| sg13_lv_pmos | 5/2 | 85 | 1.1572 | -0.0865 | 1.1789 | 0.3187 | 0.0006 |
+| sg13_lv_pmos | 5/4 | -20 | 1.1213 | -0.0567 | 1.1625 | 0.3679 | 0.0003 |
+| sg13_lv_pmos | 5/4 | 0 | 1.1260 | -0.0596 | 1.1654 | 0.3593 | 0.0003 |
+| sg13_lv_pmos | 5/4 | 27 | 1.1335 | -0.0693 | 1.1693 | 0.3464 | 0.0003 |
+| sg13_lv_pmos | 5/4 | 50 | 1.1421 | -0.0801 | 1.1726 | 0.3345 | 0.0003 |
+| sg13_lv_pmos | 5/4 | 85 | 1.1578 | -0.0871 | 1.1789 | 0.3159 | 0.0005 |
+| sg13_lv_pmos | 5/8 | -20 | 1.1230 | -0.0653 | 1.1619 | 0.3661 | 0.0002 |
+| sg13_lv_pmos | 5/8 | 0 | 1.1278 | -0.0685 | 1.1647 | 0.3576 | 0.0002 |
+| sg13_lv_pmos | 5/8 | 27 | 1.1353 | -0.0761 | 1.1688 | 0.3448 | 0.0002 |
+| sg13_lv_pmos | 5/8 | 50 | 1.1414 | -0.0791 | 1.1727 | 0.3328 | 0.0002 |
+| sg13_lv_pmos | 5/8 | 85 | 1.1609 | -0.0784 | 1.1795 | 0.3153 | 0.0005 |
+
+| Device | W/L (um) | worst residual | points |
+|---|---|---|---|
+| sg13_lv_nmos | 10/1 | 0.149 | 27274 |
+| sg13_lv_nmos | 10/2 | 0.125 | 27100 |
+| sg13_lv_nmos | 10/4 | 0.109 | 27033 |
+| sg13_lv_nmos | 10/8 | 0.095 | 27016 |
+| sg13_lv_pmos | 5/1 | 0.058 | 24956 |
+| sg13_lv_pmos | 5/2 | 0.055 | 24811 |
+| sg13_lv_pmos | 5/4 | 0.069 | 24736 |
+| sg13_lv_pmos | 5/8 | 0.082 | 24452 |
+
+## Resistors
+
+The core resistors are fitted as a resistance per um of drawn length plus an end resistance, each with its own quadratic temperature coefficients:
+
+    R = r_per_um (1 + tc1 dT + tc2 dT^2) L + r_end (1 + end_tc1 dT + end_tc2 dT^2),  dT = T - T0
+
+Each resistor is swept in ngspice at the tt corner at every length L in the table, from -20 to 85 C in steps of 5 C, with 0.1 V across it and its body at 0 V. At every temperature we fit a straight line in L, weighted by 1/R so that the short lengths count as much as the long ones, and then fit quadratics in dT to its slope and intercept. `make fit` stops when the worst relative error of R over all points is over the bound.
+
+| Resistor | W (um) | L (um) | r_per_um (ohm) | r_end (ohm) | tc1 (ppm/K) | tc2 (ppm/K^2) | end_tc1 (ppm/K) | end_tc2 (ppm/K^2) | worst | bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rppd | 0.5 | 10 to 400 | 507.81 | 140.00 | 170.0 | 0.4 | -950.0 | 0.0 | 1.8e-08 | 1e-06 |

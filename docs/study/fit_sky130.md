@@ -42,3 +42,80 @@ These lengths are swept and fitted the same way but left out of the fits file, b
 ![nfet_03v3_nvt](fit_sky130_nfet_03v3_nvt.png)
 
 Left, ln(ID) against VGS at the five temperatures, with the window shaded. Right, ID against VDS at 27 C for three gate voltages inside the window. The dotted line marks the least VDS that the fit uses.
+
+## Core fit
+
+The core solver needs the PTAT voltage to a fraction of a per cent, and the core's input devices run between about IS/100 and IS/5, where the single exponential above is a few per cent off. So each device is fitted a second time, at each temperature on its own, with the EKV interpolation that tends to Eq. 2 in weak inversion:
+
+    ID = IS (F(xf) - F(xr)),  F(x) = ln(1 + exp(x / 2))^2
+    xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT),  xr = xf - VDS / UT
+
+IS is the anchor of each temperature, and the window is a forward current from 0.003 IS to 0.3 IS. The reverse term F(xr) is Eq. 2's factor (1 - exp(-VDS/UT)) in weak inversion. Between the fitted temperatures the solver takes the polynomial through the five values. `make fit` stops when a worst residual of this fit is over 0.3.
+
+| Device | W/L (um) | T (C) | n | n_vsb (1/V) | nb | Vth (V) | sigma |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 10/0.5 | -20 | 1.4173 | -0.1153 | 1.1572 | 0.5447 | 0.0138 |
+| nfet_01v8_lvt | 10/0.5 | 0 | 1.4110 | -0.1193 | 1.1569 | 0.5403 | 0.0140 |
+| nfet_01v8_lvt | 10/0.5 | 27 | 1.4042 | -0.1236 | 1.1567 | 0.5337 | 0.0142 |
+| nfet_01v8_lvt | 10/0.5 | 50 | 1.3992 | -0.1268 | 1.1567 | 0.5273 | 0.0143 |
+| nfet_01v8_lvt | 10/0.5 | 85 | 1.3932 | -0.1305 | 1.1569 | 0.5167 | 0.0145 |
+| nfet_01v8_lvt | 10/1 | -20 | 1.3500 | -0.1102 | 1.1676 | 0.4980 | 0.0114 |
+| nfet_01v8_lvt | 10/1 | 0 | 1.3442 | -0.1126 | 1.1665 | 0.4935 | 0.0114 |
+| nfet_01v8_lvt | 10/1 | 27 | 1.3371 | -0.1142 | 1.1653 | 0.4867 | 0.0114 |
+| nfet_01v8_lvt | 10/1 | 50 | 1.3321 | -0.1155 | 1.1643 | 0.4803 | 0.0114 |
+| nfet_01v8_lvt | 10/1 | 85 | 1.3265 | -0.1168 | 1.1630 | 0.4701 | 0.0113 |
+| nfet_01v8_lvt | 10/2 | -20 | 1.2900 | -0.0851 | 1.1750 | 0.4596 | 0.0092 |
+| nfet_01v8_lvt | 10/2 | 0 | 1.2842 | -0.0863 | 1.1754 | 0.4550 | 0.0092 |
+| nfet_01v8_lvt | 10/2 | 27 | 1.2765 | -0.0878 | 1.1760 | 0.4477 | 0.0091 |
+| nfet_01v8_lvt | 10/2 | 50 | 1.2707 | -0.0889 | 1.1767 | 0.4407 | 0.0090 |
+| nfet_01v8_lvt | 10/2 | 85 | 1.2637 | -0.0902 | 1.1779 | 0.4295 | 0.0088 |
+| nfet_01v8_lvt | 10/4 | -20 | 1.2672 | -0.0607 | 1.1866 | 0.4348 | 0.0054 |
+| nfet_01v8_lvt | 10/4 | 0 | 1.2582 | -0.0620 | 1.1879 | 0.4293 | 0.0052 |
+| nfet_01v8_lvt | 10/4 | 27 | 1.2473 | -0.0642 | 1.1897 | 0.4208 | 0.0050 |
+| nfet_01v8_lvt | 10/4 | 50 | 1.2392 | -0.0655 | 1.1913 | 0.4129 | 0.0049 |
+| nfet_01v8_lvt | 10/4 | 85 | 1.2296 | -0.0669 | 1.1940 | 0.4003 | 0.0046 |
+| pfet_01v8_lvt | 5/1 | -20 | 1.5327 | -0.1522 | 1.2418 | 0.4281 | 0.0180 |
+| pfet_01v8_lvt | 5/1 | 0 | 1.5285 | -0.1558 | 1.2409 | 0.4066 | 0.0184 |
+| pfet_01v8_lvt | 5/1 | 27 | 1.5232 | -0.1593 | 1.2397 | 0.3773 | 0.0189 |
+| pfet_01v8_lvt | 5/1 | 50 | 1.5174 | -0.1619 | 1.2388 | 0.3513 | 0.0192 |
+| pfet_01v8_lvt | 5/1 | 85 | 1.5066 | -0.1647 | 1.2375 | 0.3096 | 0.0195 |
+| pfet_01v8_lvt | 5/2 | -20 | 1.6265 | -0.1451 | 1.2400 | 0.4486 | 0.0096 |
+| pfet_01v8_lvt | 5/2 | 0 | 1.6117 | -0.1472 | 1.2403 | 0.4281 | 0.0096 |
+| pfet_01v8_lvt | 5/2 | 27 | 1.5849 | -0.1498 | 1.2410 | 0.3962 | 0.0095 |
+| pfet_01v8_lvt | 5/2 | 50 | 1.5627 | -0.1518 | 1.2417 | 0.3672 | 0.0094 |
+| pfet_01v8_lvt | 5/2 | 85 | 1.5339 | -0.1556 | 1.2427 | 0.3220 | 0.0093 |
+| pfet_01v8_lvt | 5/4 | -20 | 1.7331 | -0.1296 | 1.2398 | 0.4869 | 0.0051 |
+| pfet_01v8_lvt | 5/4 | 0 | 1.6752 | -0.1327 | 1.2408 | 0.4546 | 0.0050 |
+| pfet_01v8_lvt | 5/4 | 27 | 1.6193 | -0.1387 | 1.2418 | 0.4143 | 0.0048 |
+| pfet_01v8_lvt | 5/4 | 50 | 1.5841 | -0.1426 | 1.2426 | 0.3813 | 0.0047 |
+| pfet_01v8_lvt | 5/4 | 85 | 1.5446 | -0.1475 | 1.2438 | 0.3326 | 0.0046 |
+| nfet_03v3_nvt | 10/0.8 | -20 | 1.1689 | -0.0193 | 1.1459 | 0.0211 | 0.0372 |
+| nfet_03v3_nvt | 10/0.8 | 0 | 1.1638 | -0.0209 | 1.1472 | 0.0070 | 0.0389 |
+| nfet_03v3_nvt | 10/0.8 | 27 | 1.1570 | -0.0210 | 1.1493 | -0.0124 | 0.0410 |
+| nfet_03v3_nvt | 10/0.8 | 50 | 1.1530 | -0.0219 | 1.1510 | -0.0293 | 0.0427 |
+| nfet_03v3_nvt | 10/0.8 | 85 | 1.1483 | -0.0233 | 1.1536 | -0.0551 | 0.0451 |
+
+| Device | W/L (um) | worst residual | points |
+|---|---|---|---|
+| nfet_01v8_lvt | 10/0.5 | 0.148 | 42876 |
+| nfet_01v8_lvt | 10/1 | 0.114 | 40856 |
+| nfet_01v8_lvt | 10/2 | 0.159 | 39127 |
+| nfet_01v8_lvt | 10/4 | 0.185 | 38367 |
+| pfet_01v8_lvt | 5/1 | 0.199 | 41555 |
+| pfet_01v8_lvt | 5/2 | 0.162 | 43162 |
+| pfet_01v8_lvt | 5/4 | 0.153 | 44336 |
+| nfet_03v3_nvt | 10/0.8 | 0.277 | 21457 |
+
+## Resistors
+
+The core resistors are fitted as a resistance per um of drawn length plus an end resistance, each with its own quadratic temperature coefficients:
+
+    R = r_per_um (1 + tc1 dT + tc2 dT^2) L + r_end (1 + end_tc1 dT + end_tc2 dT^2),  dT = T - T0
+
+Each resistor is swept in ngspice at the tt corner at every length L in the table, from -20 to 85 C in steps of 5 C, with 0.1 V across it and its body at 0 V. At every temperature we fit a straight line in L, weighted by 1/R so that the short lengths count as much as the long ones, and then fit quadratics in dT to its slope and intercept. `make fit` stops when the worst relative error of R over all points is over the bound.
+
+| Resistor | W (um) | L (um) | r_per_um (ohm) | r_end (ohm) | tc1 (ppm/K) | tc2 (ppm/K^2) | end_tc1 (ppm/K) | end_tc2 (ppm/K^2) | worst | bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| res_xhigh_po_0p69 | 0.69 | 5 to 100 | 3154.58 | -3.19 | 0.0 | 0.0 | 27795.3 | 749.7 | 2.9e-06 | 2e-05 |
+
+ngspice applies no temperature coefficient to the body of this resistor, because its value is an expression of the voltage across it (skywater-pdk issue 169). Its tc1 and tc2 are therefore close to zero here, while the model card gives the body a tc1 of -2.47e-3 /K. The end term holds the two heads less the 0.0592 um that the model takes off the drawn length, so it is small and its temperature coefficients are large.
