@@ -10,7 +10,7 @@ import math
 import sys
 import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +23,6 @@ K_OVER_Q = fit.K_OVER_Q
 T0 = fit.T0
 T0_C = T0 - 273.15
 COMMAND = "python -m gimlet_vref.core"
-KINDS = ("plain", "modified")
 RANGES = {"paper": (0.0, 80.0), "spec": (-20.0, 85.0)}
 UNITS = range(2, 9)
 SATURATION_UT = 4.0
@@ -133,7 +132,6 @@ class Core:
     vdd: float = 1.2
     cascode: Device | None = None
     gate_shift: float = 0.0
-    meta: dict = field(default_factory=dict)
 
 
 def resistor_tc(entry, length_um):

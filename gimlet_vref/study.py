@@ -8,7 +8,7 @@ import numpy as np
 
 from gimlet_vref import core as solver
 from gimlet_vref import design as designs
-from gimlet_vref import kits, spice
+from gimlet_vref import fit_check, kits, spice
 
 COMMAND = "python -m gimlet_vref.study"
 VREF_TOLERANCE = 0.03
@@ -199,15 +199,10 @@ def compare_line(kit, solved, spiced):
 
 
 def pending_rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no pending list at {path}")
-    rows = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason.strip()
-    return rows
+    try:
+        return fit_check.pending_rows(path)
+    except fit_check.CheckError as error:
+        raise StudyError(str(error)) from error
 
 
 def listing(row):
@@ -289,7 +284,11 @@ def study_kit(kit, folder, fits_path=None, root=designs.ROOT, timed=True):
     results = {"sizing": sizing, "cores": {}}
     rows = []
     for kind, (network, segments) in cores.items():
-        solved = solver.summary(network, low, high)
+        # the sizing has solved the modified core already; only its line sensitivity is new here
+        if kind == "modified":
+            solved = {**sizing["figures"], "line_v_per_v": solver.line_sensitivity(network, low, high)}
+        else:
+            solved = solver.summary(network)
         layout = layout_of(model, segments)
         spiced = run_bench(kit, layout, kind, solved["point"], model.vdd, Path(folder) / kit / kind)
         rows += compare(kit, kind, solved, spiced)
