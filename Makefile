@@ -8,7 +8,7 @@ KITS := sky130 sg13g2
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement second-calc test signoff clean
+.PHONY: all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement second-calc mc test signoff clean
 
 all: build-netlists layout
 
@@ -69,6 +69,12 @@ fit-check: $(VENV)/done
 
 second-calc: $(VENV)/done
 	$(PY) -m gimlet_vref.second_calc sky130 build/signoff/vref_sky130/spec/values.csv
+
+# 300 mismatch samples of the extracted core at tt, outside CI, against the solver's predicted spread
+MC_SAMPLES := 300
+mc: all $(VENV)/done
+	signoff sim signoff/vref_sky130.toml core --corner tt --samples $(MC_SAMPLES)
+	$(PY) -m gimlet_vref.mc_check sky130 build/signoff/vref_sky130.sim.core/spec/core --samples $(MC_SAMPLES)
 
 test: $(VENV)/done
 	$(PY) -m pytest -q

@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from gimlet_vref import fit  # noqa: E402
+from gimlet_vref import fit, matching  # noqa: E402
 
 PLOT_VDS = 0.5
 KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
@@ -108,10 +108,89 @@ def resistor_section(kit, resistors):
             f"| {result['r_per_um_ohm']:.2f} | {result['end_ohm']:.2f} "
             f"| {' | '.join(ppm(result[name]) for name in ('tc1', 'tc2', 'end_tc1', 'end_tc2'))} "
             f"| {result['worst_relative_error']:.1e} | {bound:g} |")
-    notes = [entry["resistor"]["note"] for entry in resistors if "note" in entry["resistor"]]
-    for note in notes:
-        lines += ["", note]
+    if "note" in fit.resistor_plan(kit):
+        lines += ["", fit.resistor_plan(kit)["note"]]
     lines.append("")
+    return lines
+
+
+def signed_percent(measured, card):
+    return f"{(measured / card - 1.0) * 100.0:+.1f} %"
+
+
+def listed(values, digits):
+    return ", ".join(f"{value:.{digits}f}" for value in values)
+
+
+def matching_section(entries):
+    low, high = matching.CURRENTS_A
+    lines = [
+        "## Matching",
+        "",
+        "The offset of the core comes from the mismatch of its devices, so we measure the kit's Pelgrom "
+        "coefficients with a Monte Carlo run in ngspice. The run uses the tt_mm section of the models, which is "
+        "tt with the mismatch switch MC_MM_SWITCH on. Every geometry below is placed "
+        f"{entries[0]['samples']} times in one deck with seed {entries[0]['seed']}, and each copy draws its own "
+        "errors. A second deck with one copy of each geometry and the switch off gives the nominal values.",
+        "",
+        f"Each MOS copy is fed with its own current, {low * 1e6:g} uA and then {high * 1e6:g} uA, and a "
+        f"high-gain source on its gate holds its drain at {matching.DRAIN_V:g} V. In a diode connection VDS would "
+        "follow VGS, and DIBL would take part of the threshold shift away. At each current the gate voltage of a "
+        "copy less the nominal one is",
+        "",
+        "    dVGS = dVth - S dbeta/beta,  S = dVGS/dln(ID) of the nominal device",
+        "",
+        "so the two currents give dVth and dbeta/beta of every copy. A resistor copy has "
+        f"{matching.RESISTOR_V:g} V across it, and its error is R / R_nominal - 1.",
+        "",
+        "The coefficients use Pelgrom's pair convention, in which the sigma of the difference of two equal "
+        "devices is A / sqrt(W L). A is therefore sqrt(2) sqrt(W L) times the sample sigma of one copy. Each "
+        "geometry gives its own A, and the coefficient in the fits file is their root mean square. The "
+        "model-card figure is sqrt(2) times the card's single-device constant, and `make fit` stops when a "
+        f"coefficient is more than {matching.CARD_BOUND * 100:g} % off it. The sampling error of a sigma from N samples "
+        "is about 1/sqrt(2N), under 4 % here, while a lost sqrt(2) would put a coefficient 29 % off.",
+        "",
+        "| Device | W/L (um) | AVT by geometry (mV·um) | AVT (mV·um) | model card (mV·um) | off card "
+        "| Abeta (%·um) | rho | Abeta apart from dVth (%·um) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in entries:
+        if entry["kind"] != "mos":
+            continue
+        sizes = ", ".join(f"{width:g}/{length:g}" for width, length in zip(entry["w_um"], entry["l_um"]))
+        lines.append(
+            f"| {entry['name']} | {sizes} | {listed(entry['avt_mv_um_by_area'], 2)} | {entry['avt_mv_um']:.2f} "
+            f"| {entry['card_avt_mv_um']:.2f} | {signed_percent(entry['avt_mv_um'], entry['card_avt_mv_um'])} "
+            f"| {entry['abeta_pct_um']:.3f} | {entry['vth_beta_correlation']:.3f} "
+            f"| {entry['own_abeta_pct_um']:.3f} |")
+    lines += [
+        "",
+        "The card gives nfet_01v8_lvt a threshold term alone, 5.456 mV·um for one device. The cascode "
+        "nfet_03v3_nvt takes its threshold term from the native device, 1.37 times 6.0 mV·um at W = 10 um, "
+        "so it matches worse than the input devices. Neither has a current-factor term. The current-factor "
+        "error found here follows the threshold shift (rho, its correlation with dVth, is close to -1), because "
+        "the mobility of the model depends on the threshold, so the solver can carry it with the threshold. "
+        "Only the part apart from dVth, Abeta sqrt(1 - rho^2), is held against the card's zero, and `make fit` "
+        f"stops when it is over {matching.OWN_ABETA_CEILING_PCT_UM:g} %·um.",
+        "",
+        "| Resistor | W (um) | L (um) | AR by length (%·um) | AR (%·um) | model card (%·um) | off card |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in entries:
+        if entry["kind"] != "resistor":
+            continue
+        lines.append(
+            f"| {entry['name']} | {entry['w_um']:g} | {', '.join(f'{length:g}' for length in entry['lengths_um'])} "
+            f"| {listed(entry['ar_pct_um_by_area'], 2)} | {entry['ar_pct_um']:.2f} | {entry['card_ar_pct_um']:.2f} "
+            f"| {signed_percent(entry['ar_pct_um'], entry['card_ar_pct_um'])} |")
+    lines += [
+        "",
+        "The card's figure of 4.64 %·um for one resistor covers the body alone. The heads carry their own term, "
+        "which is under 0.1 % of the body's variance in segments of 20 um and longer. Both widths give the same AR, "
+        "but a 1.41 um segment is about 2.1 times as long as a 0.69 um one of the same resistance. Its area is "
+        "therefore about 4.4 times as large, and its sigma(dR/R) is about half.",
+        "",
+    ]
     return lines
 
 
@@ -149,7 +228,7 @@ def core_section(results):
     return lines
 
 
-def page(kit, results, left_out, plots, resistors=()):
+def page(kit, results, left_out, plots, resistors=(), matched=()):
     title = KIT_TITLES.get(kit, kit)
     lines = [
         f"<!-- Generated by `make fit` ({fit.COMMAND} {kit} --doc docs/study); do not edit. -->",
@@ -213,10 +292,12 @@ def page(kit, results, left_out, plots, resistors=()):
     lines += core_section(results)
     if resistors:
         lines += resistor_section(kit, resistors)
+    if matched:
+        lines += matching_section(matched)
     return "\n".join(lines)
 
 
-def write(kit, results, left_out, folder, resistors=()):
+def write(kit, results, left_out, folder, resistors=(), matched=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plots = []
@@ -226,5 +307,5 @@ def write(kit, results, left_out, folder, resistors=()):
             plot(kit, entry, path)
             plots.append(path)
     doc = folder / f"fit_{kit}.md"
-    doc.write_text(page(kit, results, left_out, plots, resistors))
+    doc.write_text(page(kit, results, left_out, plots, resistors, matched))
     return [doc, *plots]

@@ -182,6 +182,8 @@ def page(kit, results):
     least = plain["solved"]["vds_spec"]["sweep"]
     worst = int(np.argmin(least["vds2"] / least["ut"]))
     lines += ["", f"![VDS of M1 and M2]({kit}_vds.png)", "", plain_statement(kit, least, worst), ""]
+    if "spread" in sizing:
+        lines += mismatch_section(kit, sizing)
     lines += [
         "## Speed",
         "",
@@ -196,6 +198,61 @@ def page(kit, results):
 
 
 SUPPLY_TEXT = {"sky130": "1.0 to 1.8 V", "sg13g2": "1.0 to 1.5 V"}
+
+
+def mismatch_section(kit, sizing):
+    matched = sizing["matched"]
+    core = sizing["model"].targets["core"]
+    coefficients = matched["coefficients"]
+    aim = float(core["spread"]["sigma_pct"])
+    budget = float(core["spread"]["area_um2"])
+    result = sizing["spread"]
+    lines = [
+        "## Mismatch",
+        "",
+        "The solver perturbs the solved core at 27 C by a small threshold shift of M1, M2 and each cascode, a "
+        "current-factor error of M1 and M2 and a ratio error of R1, R2 and RT, one at a time, and takes dVREF from "
+        "each. The Pelgrom coefficients of fits/" + kit + ".toml (pair convention, sigma of the difference of two "
+        f"equal devices = A / sqrt(W L)) are AVT = {coefficients['avt_v_um'] * 1e3:.2f} mV um and "
+        f"Abeta = {coefficients['abeta_um'] * 100:.3f} %um for {core['input']['model']}, "
+        f"AVT = {coefficients['avt_cascode_v_um'] * 1e3:.2f} mV um for {core['cascode']['model']} and "
+        f"AR = {coefficients['ar_um'] * 100:.2f} %um for {core['resistor']['model']}. M1 and C1 are one unit, M2 and "
+        "C2 are N units, and each resistor counts its drawn body area.",
+        "",
+        f"For every N from 2 to 8 and every candidate length, `make size` takes the narrowest unit (one finger, "
+        f"{float(core['spread']['w_min']):g} to {float(core['spread']['w_max']):g} um wide) whose predicted "
+        f"sigma/mean of VREF is at most {aim:g} %, {(1 - aim / (solver.SPREAD_BOUND * 100)) * 100:.0f} % under the "
+        f"{solver.SPREAD_BOUND * 100:g} % bound. Of the units that also keep M1's "
+        f"inversion coefficient under {solver.IC_MAX:g}, it places the even N on the layout generator's common-centroid "
+        f"row, rounds RT and R to the whole segments that give the least cell, and keeps the least area within "
+        f"{budget:g} um2 of the block's 15000 um2. The resistors' share does not fall with W, and it decides which N "
+        "can reach the aim at all.",
+        "",
+        "| " + " | ".join(solver.TRADEOFF_HEADER) + " |",
+        "|" + "---|" * len(solver.TRADEOFF_HEADER),
+    ]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in solver.tradeoff_rows(matched)]
+    lines += [
+        "",
+        f"The chosen core predicts sigma(VREF) = {result['sigma_v'] * 1e3:.3f} mV, {result['fraction'] * 100:.3f} % of "
+        "VREF at tt. Its terms, largest first:",
+        "",
+        "| Term | Sigma of the term | dVREF per unit of the term | Share of sigma(VREF) (mV) |",
+        "|---|---|---|---|",
+    ]
+    for part in result["parts"]:
+        threshold = part["name"].endswith("_vth")
+        sigma = f"{part['sigma'] * 1e3:.4f} mV" if threshold else f"{part['sigma'] * 100:.4f} %"
+        gain = f"{part['gain']:.3f} V/V" if threshold else f"{part['gain']:.3f} V"
+        lines.append(f"| {solver.CONTRIBUTOR_NAMES[part['name']]} | {sigma} | {gain} | {part['volts'] * 1e3:.3f} |")
+    lines += [
+        "",
+        "M1 leads because it is one unit against M2's N. The kit's current-factor term is not independent: in the "
+        "model it follows the threshold through the mobility, so counting it separately overstates the spread "
+        "slightly. `make mc` checks the prediction against 300 mismatch samples of the extracted core bench.",
+        "",
+    ]
+    return lines
 
 
 def row_line(row):

@@ -240,7 +240,7 @@ def test_garbled_fits_file_is_an_error(tmp_path):
     (tmp_path / "fits").mkdir()
     root = core.designs.ROOT
     shutil.copy(root / "designs" / "sky130.targets.toml", tmp_path / "designs")
-    text = (root / "fits" / "sky130.toml").read_text().replace("core_sigma = [0.01", "core_sigma = [\"many\", 0.01", 2)
+    text = (root / "fits" / "sky130.toml").read_text().replace("core_sigma = [0.00", "core_sigma = [\"many\", 0.00")
     (tmp_path / "fits" / "sky130.toml").write_text(text)
     with pytest.raises(SolverError, match="not a number"):
         core.Kit("sky130", root=tmp_path)
@@ -251,7 +251,7 @@ def test_fits_file_without_the_device_is_an_error(tmp_path):
     (tmp_path / "fits").mkdir()
     root = core.designs.ROOT
     shutil.copy(root / "designs" / "sky130.targets.toml", tmp_path / "designs")
-    text = (root / "fits" / "sky130.toml").read_text().replace('l_um = 1\n', 'l_um = 1.5\n')
+    text = (root / "fits" / "sky130.toml").read_text().replace('l_um = 4\n', 'l_um = 4.5\n', 1)
     (tmp_path / "fits" / "sky130.toml").write_text(text)
     with pytest.raises(SolverError, match="no fit of nfet_01v8_lvt"):
         core.Kit("sky130", root=tmp_path)

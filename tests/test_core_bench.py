@@ -6,11 +6,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "core.sp"
-STANDIN = ROOT / "tests" / "cases" / "core_standin.spice"
+CASES = ROOT / "tests" / "cases"
+STANDIN = CASES / "core_standin.spice"
 LINE = re.compile(r"^(\w+) = (\S+)$")
+FIGURES = {"vref_v", "ibranch_ua", "casc_vds_mv", "input_vds_mv", "line_mv_per_v", "tc_ppm"}
 
 
-def run_bench(tmp_path, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=1.2):
+def run_deck(tmp_path, core=STANDIN, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=1.2):
     # the same parameters and cell inclusion that signoff puts ahead of the deck
     body = BENCH.read_text().split("\n", 1)[1]
     body = body.replace("xdut VDD 0 VREF V1 V2 vref_core",
@@ -19,17 +21,31 @@ def run_bench(tmp_path, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=1.2):
         "* core bench against a stand-in",
         f".param vdd={vdd} vdd_lo=1.0 vdd_nom=1.2 vdd_hi=1.8",
         ".temp 27",
-        f".include {STANDIN}",
+        f".include {core}",
         body])
     (tmp_path / "bench.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def figures_of(log):
     figures = {}
-    for text in result.stdout.splitlines():
+    for text in log.splitlines():
         match = LINE.match(text.strip())
         if match:
             figures[match[1]] = float(match[2])
     return figures
+
+
+def errors_of(log):
+    return [text.strip() for text in log.splitlines() if text.strip().startswith("Error:")]
+
+
+def run_bench(tmp_path, **parameters):
+    log = run_deck(tmp_path, **parameters)
+    assert not errors_of(log), log
+    return figures_of(log)
 
 
 def box_tc(base, line, tc1, tc2, vdd):
@@ -62,3 +78,39 @@ def test_branch_current_and_headroom(tmp_path):
     assert figures["ibranch_ua"] == pytest.approx(6.0, rel=1e-3)
     assert figures["casc_vds_mv"] == pytest.approx(600.0, rel=1e-3)
     assert figures["input_vds_mv"] == pytest.approx(600.0 - 0.3 * figures["vref_v"] * 1e3, rel=1e-3)
+
+
+def test_healthy_core_prints_every_figure(tmp_path):
+    log = run_deck(tmp_path)
+    assert not errors_of(log)
+    assert set(figures_of(log)) == FIGURES
+
+
+# landings on a rail, where a real amplifier saturates, void the run
+def test_open_branch_reports_error_and_no_figures(tmp_path):
+    log = run_deck(tmp_path, core=CASES / "core_clamp_open.spice")
+    assert errors_of(log)[0].startswith("Error: the core left its operating point in the op analysis")
+    assert not figures_of(log)
+
+
+def test_one_temperature_on_the_rail_voids_the_run(tmp_path):
+    # op and supply sweep are healthy; only the -8 C point of the temperature sweep lands
+    log = run_deck(tmp_path, core=CASES / "core_clamp_step.spice")
+    assert errors_of(log) == [
+        "Error: the core left its operating point in the temperature sweep at -8 C,"
+        " with VREF within 0.01 V of a rail or V1, V2 outside the supply"]
+    assert not figures_of(log)
+
+
+def test_supply_sweep_landing_names_the_supply(tmp_path):
+    # VREF = 1.5 - 0.5 VDD meets VDD at vdd_lo
+    log = run_deck(tmp_path, base=1.5, line=-0.5)
+    errors = errors_of(log)
+    assert len(errors) == 1 and "supply sweep at VDD = 1 V" in errors[0]
+    assert not figures_of(log)
+
+
+def test_landing_below_ground_voids_the_run(tmp_path):
+    log = run_deck(tmp_path, base=-0.1)
+    assert errors_of(log)
+    assert not figures_of(log)

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -38,13 +39,26 @@ def test_garbled_design_fails(tmp_path):
         designs.load("sky130", root)
 
 
-@pytest.mark.parametrize("n", [1, 3, 10])
+def set_n(root, n):
+    path = root / "designs" / "sky130.toml"
+    text, count = re.subn(r"(?m)^n = \d+$", f"n = {n}", path.read_text())
+    assert count == 1
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("n", [1, 3, 7, 10])
 def test_n_outside_common_centroid_range_fails(tmp_path, n):
     root = project_copy(tmp_path)
-    path = root / "designs" / "sky130.toml"
-    path.write_text(path.read_text().replace("n = 4", f"n = {n}"))
+    set_n(root, n)
     with pytest.raises(designs.DesignError, match="core.n"):
         designs.load("sky130", root)
+
+
+@pytest.mark.parametrize("n", [2, 8])
+def test_n_at_the_range_ends_loads(tmp_path, n):
+    root = project_copy(tmp_path)
+    set_n(root, n)
+    assert designs.load("sky130", root)["core"]["n"] == n
 
 
 def test_missing_resistor_key_fails(tmp_path):

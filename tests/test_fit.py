@@ -434,6 +434,7 @@ def test_segment_length_below_the_end_resistance_fails():
 
 # ngspice with .temp 27, so at a temperature between the fitted 25 and 30 C
 @pytest.mark.parametrize("kit, name, length, ohms", [("sky130", "res_xhigh_po_0p69", 29.5, 93057.06),
+                                                     ("sky130", "res_xhigh_po_1p41", 40.0, 59132.76),
                                                      ("sg13g2", "rppd", 50.0, 25530.63)])
 def test_committed_resistor_fit_matches_ngspice(kit, name, length, ohms):
     fits = fit.load(kit, Path(__file__).parents[1] / "fits" / f"{kit}.toml")

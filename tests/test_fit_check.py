@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gimlet_vref import design as designs
 from gimlet_vref import fit, fit_check
 from gimlet_vref.fit_check import CheckError
 
@@ -141,10 +142,13 @@ def values_file(tmp_path, line):
 
 def test_line_check_reads_core_line(tmp_path):
     fits = fit.load("sky130", ROOT / "fits" / "sky130.toml")
+    core = designs.load("sky130")["core"]
+    predicted = fit_check.line_prediction(fit.device_fit(fits, "nfet_01v8_lvt", core["input"]["l"]),
+                                          fit.device_fit(fits, "nfet_03v3_nvt", core["cascode"]["l"]))
     pending = tmp_path / "pending"
     pending.write_text("")
-    assert fit_check.line_check("sky130", fits, values_file(tmp_path, 0.40), pending)
-    assert not fit_check.line_check("sky130", fits, values_file(tmp_path, 0.60), pending)
+    assert fit_check.line_check("sky130", fits, values_file(tmp_path, 1.49 * predicted), pending)
+    assert not fit_check.line_check("sky130", fits, values_file(tmp_path, 1.51 * predicted), pending)
 
 
 @pytest.mark.parametrize("line", [None, "lots"])

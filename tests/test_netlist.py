@@ -36,15 +36,68 @@ def test_segment_count_follows_design(kit):
     resistor = design["core"]["resistor"]
     segments = [line for line in text.splitlines() if line.startswith("XR")]
     assert len(segments) == resistor["rt_units"] + 2 * resistor["r_units"]
-    assert f"m={design['core']['n']}" in text
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_one_instance_per_m2_and_c2_finger(kit):
+    # the kit's mismatch model draws one threshold shift per instance, and m= would share it
+    design = designs.load(kit)
+    n = design["core"]["n"]
+    text = lines(kit)
+    assert not any(re.search(r"\bm=", line) for line in text)
+    m2 = [line.split() for line in text if line.startswith("XM2")]
+    c2 = [line.split() for line in text if line.startswith("XC2")]
+    assert [fields[0] for fields in m2] == [f"XM2_{index}" for index in range(n)]
+    assert [fields[0] for fields in c2] == [f"XC2_{index}" for index in range(n)]
+    assert {" ".join(fields[1:4]) for fields in m2} == {"D2 VREF S2"}
+    assert {fields[1] for fields in c2} == {"D2"}
+
+
+def test_layout_draws_one_finger_per_instance(tmp_path):
+    # the mismatch model counts instances, so each must be exactly one drawn finger
+    klayout = pytest.importorskip("klayout.db")
+    from gimlet_vref.layout import core as layout
+    from gimlet_vref.layout import layers
+
+    design = designs.load("sky130")
+    library = layout.build_design(design)[0]
+    library.write_gds(str(tmp_path / "core.gds"))
+    gds = klayout.Layout()
+    gds.read(str(tmp_path / "core.gds"))
+
+    def drawn(layer):
+        return klayout.Region(gds.top_cell().begin_shapes_rec(gds.find_layer(*layer)))
+
+    channels = drawn(layers.POLY) & drawn(layers.DIFF)
+    thick = drawn(layers.HVI)
+    inputs = [box.to_dtype(gds.dbu) for box in (channels - thick).merged().each()]
+    cascodes = [box.to_dtype(gds.dbu) for box in (channels & thick).merged().each()]
+
+    text = lines("sky130")
+    fet, cascode = design["core"]["input"], design["core"]["cascode"]
+    assert len(inputs) == sum(line.startswith("XM") for line in text) + 2
+    assert len(cascodes) == sum(line.startswith("XC") for line in text)
+    assert {round(box.bbox().height(), 3) for box in inputs} == {fet["w"]}
+    assert {round(box.bbox().width(), 3) for box in cascodes} == {cascode["w"]}
+
+
+def test_per_finger_instances_follow_n(tmp_path):
+    (tmp_path / "designs").mkdir()
+    text = (designs.ROOT / "designs" / "sg13g2.toml").read_text()
+    (tmp_path / "designs" / "sg13g2.toml").write_text(re.sub(r"(?m)^n = \d+$", "n = 8", text))
+    built = netlist.write("sg13g2", tmp_path / "out", root=tmp_path).read_text().splitlines()
+    assert sum(line.startswith("XM2_") for line in built) == 8
+    assert sum(line.startswith("XC2_") for line in built) == 8
+    assert "XM2_7 D2 VREF S2 VSS" in " ".join(built)
 
 
 def test_sky130_ports_and_devices():
+    fet = designs.load("sky130")["core"]["input"]
     text = lines("sky130")
     assert ".subckt vref_core VDD VSS VREF V1 V2" in text
     cascodes = [line for line in text if line.startswith("XC")]
     assert all(line.split()[2] == "VREF" for line in cascodes)
-    assert "XM1 D1 VREF V1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1" in text
+    assert f"XM1 D1 VREF V1 VSS sky130_fd_pr__nfet_01v8_lvt w={fet['w']:g} l={fet['l']:g}" in text
     # the resistor model fixes its width, and SKY130 sizes are plain um
     assert all(" w=" not in line for line in text if line.startswith("XR"))
     assert not any(re.search(r"[wl]=[\d.]+u", line) for line in text)
@@ -58,10 +111,10 @@ def test_sg13g2_ports_and_devices():
     fet, cascode, resistor = core["input"], core["cascode"], core["resistor"]
     size = f"w={fet['w']:g}u l={fet['l']:g}u"
     assert f"XM1 D1 VREF V1 VSS sg13_lv_nmos {size}" in text
-    assert f"XM2 D2 VREF S2 VSS sg13_lv_nmos {size} m={core['n']}" in text
+    assert f"XM2_0 D2 VREF S2 VSS sg13_lv_nmos {size}" in text
     cascode_size = f"w={cascode['w']:g}u l={cascode['l']:g}u"
     assert f"XC1 D1 VCAS VDD VSS sg13_lv_nmos {cascode_size}" in text
-    assert f"XC2 D2 VCAS VDD VSS sg13_lv_nmos {cascode_size} m={core['n']}" in text
+    assert f"XC2_0 D2 VCAS VDD VSS sg13_lv_nmos {cascode_size}" in text
     segments = [line for line in text if line.startswith("XR")]
     after = "RT_1" if resistor["rt_units"] > 1 else "V2"
     assert segments[0] == f"XRT_0 S2 {after} VSS rppd w={resistor['w']:g}u l={resistor['l']:g}u"

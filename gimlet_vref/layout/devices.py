@@ -43,17 +43,17 @@ VIA_MET_END = 0.085
 PAD_LONG = VIA + 2 * VIA_MET_END
 PAD_SHORT = VIA + 2 * VIA_MET_SIDE
 
-# res_xhigh_po_0p69 heads
-RES_WIDTH = 0.69
+# res_xhigh_po heads, slots as Magic cuts them
 RES_SLOT = 2.0
 RES_SLOT_WIDTH = 0.19
 RES_SLOT_END = 0.08
+RES_SLOT_SPACE = 0.52
 RES_HEAD = RES_SLOT + RES_SLOT_END
 RES_LI_INTO_BODY = 0.08
 
-# The decks hold neighbouring segments only to poly.2 (0.21 um). We keep the
-# kit PCell's 0.48 um, the poly.9 distance from a resistor to other poly.
-RES_SPACE = 0.48
+# The kit PCell leaves 0.48 um between segments, but Magic's and KLayout's decks
+# hold one resistor to the next only to poly.2 (0.21 um), so we pack them at that.
+RES_SPACE = 0.21
 PSDM_RES = 0.11
 NPC_RES = 0.095
 URPM_SIDE = 0.29
@@ -69,7 +69,9 @@ def rect(cell, layer, x0, y0, x1, y1):
     y0, y1 = sorted((snap(y0), snap(y1)))
     if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
         raise ValueError(f"empty rectangle on {layer} at ({x0}, {y0})")
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    shape = gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1])
+    cell.add(shape)
+    return shape
 
 
 def cut_positions(start, stop, size, space):
@@ -79,11 +81,22 @@ def cut_positions(start, stop, size, space):
     return [first + index * (size + space) for index in range(count)]
 
 
+def cut_grid(cell, layer, xs, ys, width, height):
+    """Cuts at every pair of the evenly spaced xs and ys, as one repeated shape.
+
+    The GDS writer expands the repetition into single cuts. We use it because a
+    wide finger has hundreds of cuts and the sizing builds dozens of cells.
+    """
+    shape = rect(cell, layer, xs[0], ys[0], xs[0] + width, ys[0] + height)
+    if len(xs) > 1 or len(ys) > 1:
+        step_x = xs[1] - xs[0] if len(xs) > 1 else 0
+        step_y = ys[1] - ys[0] if len(ys) > 1 else 0
+        shape.repetition = gdstk.Repetition(len(xs), len(ys), spacing=(snap(step_x), snap(step_y)))
+
+
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
     """Fill the box, which already allows for the enclosure, with as many square cuts as fit."""
-    for x in cut_positions(x0, x1, size, space):
-        for y in cut_positions(y0, y1, size, space):
-            rect(cell, layer, x, y, x + size, y + size)
+    cut_grid(cell, layer, cut_positions(x0, x1, size, space), cut_positions(y0, y1, size, space), size, size)
 
 
 def via_pad(cell, x, y, horizontal=True):
@@ -176,18 +189,18 @@ def _finger(cell, x, y, w, l, offset, head, metal):
 
     # source and drain stripes
     for side in (x - offset, x + offset):
-        for cy in cut_positions(y + CUT_MARGIN, y + w - CUT_MARGIN, LICON, LICON_SPACE):
-            rect(cell, layers.LICON, side - LICON / 2, cy, side + LICON / 2, cy + LICON)
+        rows = cut_positions(y + CUT_MARGIN, y + w - CUT_MARGIN, LICON, LICON_SPACE)
+        cut_grid(cell, layers.LICON, [side - LICON / 2], rows, LICON, LICON)
         rect(cell, layers.LI1, side - LI_WIDTH / 2, y, side + LI_WIDTH / 2, y + w)
         if metal:
-            for cy in cut_positions(y + CUT_MARGIN, y + w - CUT_MARGIN, MCON, MCON_SPACE):
-                rect(cell, layers.MCON, side - MCON / 2, cy, side + MCON / 2, cy + MCON)
+            rows = cut_positions(y + CUT_MARGIN, y + w - CUT_MARGIN, MCON, MCON_SPACE)
+            cut_grid(cell, layers.MCON, [side - MCON / 2], rows, MCON, MCON)
             rect(cell, layers.MET1, side - MET1_STRIPE / 2, y, side + MET1_STRIPE / 2, y + w)
 
     return Finger(x=x, bottom=y, top=y + w, left=x - offset, right=x + offset, head=licon, poly=poly)
 
 
-# res_xhigh_po_0p69 segment
+# res_xhigh_po segment
 
 @dataclass
 class Segment:
@@ -196,28 +209,33 @@ class Segment:
     right: float
 
 
-def resistor_segment(cell, x, y, length, pitch):
-    """One horizontal res_xhigh_po_0p69 unit with a contact head at each end, left poly end at x, centred on y.
+def resistor_segment(cell, x, y, length, width, pitch):
+    """One horizontal res_xhigh_po unit with a contact head at each end, left poly end at x, centred on y.
 
     Implants span the whole pitch so that stacked segments merge without gaps.
     """
-    half = RES_WIDTH / 2
+    half = width / 2
     end = x + 2 * RES_HEAD + length
     rect(cell, layers.POLY, x, y - half, end, y + half)
     rect(cell, layers.POLYRES, x + RES_HEAD, y - half, end - RES_HEAD, y + half)
 
-    for start in (x + RES_SLOT_END, end - RES_HEAD):
-        rect(cell, layers.LICON, start, y - RES_SLOT_WIDTH / 2, start + RES_SLOT, y + RES_SLOT_WIDTH / 2)
+    # A 1.41 um head takes two slots side by side, 0.52 um apart.
+    slots = cut_positions(y - half + RES_SLOT_END, y + half - RES_SLOT_END, RES_SLOT_WIDTH, RES_SLOT_SPACE)
+    cut_grid(cell, layers.LICON, [x + RES_SLOT_END, end - RES_HEAD], slots, RES_SLOT, RES_SLOT_WIDTH)
     rect(cell, layers.LI1, x, y - half, x + RES_HEAD + RES_LI_INTO_BODY, y + half)
     rect(cell, layers.LI1, end - RES_HEAD - RES_LI_INTO_BODY, y - half, end, y + half)
 
-    across = max(pitch / 2, half + PSDM_RES)
-    rect(cell, layers.PSDM, x - PSDM_RES, y - across, end + PSDM_RES, y + across)
-    across = max(pitch / 2, half + NPC_RES)
-    rect(cell, layers.NPC, x - NPC_RES, y - across, end + NPC_RES, y + across)
-    across = max(pitch / 2, half + URPM_SIDE)
-    rect(cell, layers.URPM, x - URPM_END, y - across, end + URPM_END, y + across)
+    implants(cell, x, end, y - half, y + half, pitch / 2 - half)
     return Segment(y=y, left=x, right=end)
+
+
+def implants(cell, x0, x1, y0, y1, reach):
+    """PSDM, NPC and URPM over the resistor poly in the box, at least reach beyond its top and bottom."""
+    for layer, end, side in ((layers.PSDM, PSDM_RES, PSDM_RES),
+                             (layers.NPC, NPC_RES, NPC_RES),
+                             (layers.URPM, URPM_END, URPM_SIDE)):
+        across = max(reach, side)
+        rect(cell, layer, x0 - end, y0 - across, x1 + end, y1 + across)
 
 
 def resistor_extent(length):

@@ -22,7 +22,8 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | `make agreement` | solves both cores of both kits and compares them with an ngspice study bench of the same network |
 | `make study` | the same, and rewrites docs/study/KIT.md with its plots |
 | `make second-calc` | compares the solver's VREF and branch current with the core bench of the last sign-off run |
-| `make fit` | sweeps single devices on both kits in ngspice and rewrites fits/KIT.toml and docs/study/fit_KIT.md |
+| `make mc` | runs 300 mismatch samples of the extracted SKY130 core bench at tt and compares their spread with the solver's prediction |
+| `make fit` | sweeps single devices on both kits in ngspice, runs the SKY130 matching Monte Carlo, and rewrites fits/KIT.toml and docs/study/fit_KIT.md |
 | `make check-fits` | refits into build/ and fails when the result differs from the committed fits or study pages |
 | `make fit-check` | compares the fitted n, alpha and sigma with ngspice operating points, and the line sensitivity predicted from sigma with the last sign-off run |
 
@@ -43,28 +44,63 @@ gimlet_vref/core.py writes the Kirchhoff equations of the core with an ideal amp
 
 The devices follow the core fit of fits/KIT.toml, which is Eq. 2 carried into moderate inversion by the EKV interpolation, with n, its slope against VSB, nb, Vth and sigma fitted at each temperature (docs/study/fit_KIT.md). The single Eq. 2 fit with temperature-free n and nb put the SKY130 core's PTAT voltage 2 to 10 % off ngspice and its TC null at the end of the range, so the solver does not use it. The resistors follow the resistor fit of the same file.
 
-`make size` reads designs/KIT.targets.toml (N, branch current, devices), sets RT for the branch current at 27 C and R for a zero first derivative of VREF there, rounds both to whole segments of one length, and writes designs/KIT.toml. It prints the sizing for N from 2 to 8 with beta from Eq. 11 and Eq. 12 beside the paper's 0.05 to 0.15, which gates nothing.
+`make size` reads designs/KIT.targets.toml (branch current, devices, and N on SG13G2), sets RT for the branch current at 27 C and R for a zero first derivative of VREF there, rounds both to whole segments of one length, and writes designs/KIT.toml. On SKY130 the targets hold a spread aim instead of N and the unit, and the sizing picks them for it (see Core mismatch). It prints the sizing for N from 2 to 8 with beta from Eq. 11 and Eq. 12 beside the paper's 0.05 to 0.15, which gates nothing.
 
 `make agreement` builds the same networks in ngspice with a behavioural amplifier stand-in clamped to 0..VDD and nodesets on every node from the solver. VREF at 27 C must agree within 3 % and the TC null within 10 C, beta from Eq. 11 must agree with an AC run within 15 %, and the solver's line sensitivity must agree with a DC sweep of VDD within a factor of 1.5. A miss fails the run unless signoff/pending names it, and a met figure that the list still names also fails. These are the figures of `make agreement` at tt on this commit:
 
 | Kit | Core | VREF at 27 C, solver and ngspice | TC null, solver and ngspice | beta, Eq. 11 and AC | Line, solver and ngspice |
 |---|---|---|---|---|---|
-| SKY130 | modified | 0.6438 V, 0.6459 V | 25.7 C, 13.8 C (missed) | 0.1015, 0.1008 | 0.389, 0.591 mV/V (missed) |
-| SKY130 | plain | 0.6341 V, 0.6335 V | 18.8 C, 17.7 C | | |
+| SKY130 | modified | 0.6225 V, 0.6238 V | 27.1 C, 18.9 C | 0.1280, 0.1253 | 0.173, 0.282 mV/V (missed) |
+| SKY130 | plain | 0.6142 V, 0.6117 V | 20.2 C, 24.5 C | | |
 | SG13G2 | modified | 0.3709 V, 0.3700 V | 43.5 C, 57.1 C (missed) | 0.1089, 0.1089 | 0.247, 0.364 mV/V |
 | SG13G2 | plain | 0.3564 V, 0.3553 V | -20 C, -20 C (range end) | | |
 
-The modified cores' VREF curves are flat, about 20 ppm/C, so a slope error of 10 uV/K moves the null by more than 10 C. The misses stand on signoff/pending under gimlet:solver:agreement_sky130, gimlet:solver:agreement_sg13g2 and gimlet:solver:line_sensitivity. docs/study/sky130.md and docs/study/sg13g2.md show VREF against temperature for both cores with and without the VDS term, the saturation flags, beta against N and the solver's speed against an ngspice sweep of R/RT.
+The modified cores' VREF curves are flat, about 20 ppm/C, so a slope error of 10 uV/K moves the null by more than 10 C. The SKY130 null now lies 8.2 C from ngspice's, inside the bound, on the core that the mismatch sizing picked. The misses stand on signoff/pending under gimlet:solver:agreement_sg13g2 and gimlet:solver:line_sensitivity. docs/study/sky130.md and docs/study/sg13g2.md show VREF against temperature for both cores with and without the VDS term, the saturation flags, beta against N and the solver's speed against an ngspice sweep of R/RT.
 
 The VDS term of Eq. 2 matters on the SG13G2 plain core, where M2 falls to 1.6 UT at 85 C and VREF falls by about 40 mV from 27 to 85 C. tests/faults/vds_term_dropped.patch drops it from the solver. tests/test_vds_fault.py asserts that the clean solver flags M2 there and that the patched solver then misses the plain core's TC null, and the same patch is a `[[fault]]` of signoff/vref_sg13g2.toml on `make agreement`. On SKY130 the plain core stays saturated, with at least 8.8 UT across M2.
 
+## Core mismatch
+
+Mismatch of the core's own devices reaches VREF through the PTAT term, multiplied by about 1 + R/RT, and the integrator's correlated double sampling cannot remove it. With 10/1 um input units, a 300-sample run of the core bench gave 2.67 % sigma/mean (design review R15).
+
+`make fit` takes the SKY130 Pelgrom coefficients from fixed-seed Monte Carlo runs of single devices, 200 samples of each geometry with seed 7 (gimlet_vref/matching.py, docs/study/fit_sky130.md). In the pair convention, sigma of the difference of two equal devices = A / sqrt(W L), they are:
+
+| Device | Coefficient | Measured | Model card |
+|---|---|---|---|
+| nfet_01v8_lvt | AVT | 7.96 mV um | 7.72 mV um |
+| nfet_01v8_lvt | Abeta | 0.137 %um | no term; follows the threshold through the mobility |
+| nfet_03v3_nvt | AVT | 10.68 mV um | 11.62 mV um |
+| res_xhigh_po_0p69 | AR | 6.94 %um | 6.56 %um |
+| res_xhigh_po_1p41 | AR | 6.47 %um | 6.56 %um |
+
+A coefficient more than 15 % from its model-card figure stops `make fit`.
+
+The solver perturbs the solved core at 27 C by each device's threshold shift, M1's and M2's current-factor error and each resistor's ratio error in turn, and sums the terms' shares of sigma(VREF) from the coefficients. On a weak-inversion core without DIBL, tests/test_spread.py holds these offset gains to their closed forms, for example dVREF/dVth1 = 1 + R/RT + 1/ln N. For every N from 2 to 8 and unit lengths of 2 and 4 um, `make size` takes the narrowest one-finger unit that meets the aim of designs/sky130.targets.toml, 0.45 % sigma/mean at tt, 10 % under the 0.5 % bound. It keeps M1's inversion coefficient under 0.1, places the even N on the layout generator's common-centroid row, rounds RT and R to the whole segments of the least cell area, and keeps the least cell within 9000 um2 of the block's 15000 um2. It prints this trade-off table (`make size` on this commit):
+
+| N | Unit W/L (um) | Unit area (um2) | IC of M1 | Resistors (%) | sigma/mean (%) | Cell area (um2) | Note |
+|---|---|---|---|---|---|---|---|
+| 2 to 5 | | | | 0.199 to 0.326 | | | W over 80 um |
+| 6 | 67/4 | 268 | 0.032 | 0.194 | 0.449 | 7603 | |
+| 7 | 53/4 | 212 | 0.041 | 0.186 | 0.450 | | odd N has no common-centroid row |
+| 8 | 45/4 | 180 | 0.048 | 0.180 | 0.448 | 7079 | chosen |
+
+L = 2 um needs W over 80 um at every N. The resistors' column is their share alone, which does not fall with W. On res_xhigh_po_0p69 it runs from 0.39 to 0.73 %, and the same sizing finds no N that reaches the aim with W up to 80 um, so the core uses the 1.41 um wide resistor, whose four times the body area for the same resistance halves that share. The chosen core predicts 2.789 mV, 0.448 % of VREF. M1's threshold gives 2.41 mV of it, RT 0.96 mV, M2's threshold 0.70 mV, R2 0.69 mV and R1 0.29 mV. Every other term is under 0.07 mV.
+
+| Run | Samples | sigma/mean of VREF at tt |
+|---|---|---|
+| Solver (`make size`) | | 0.448 % |
+| `make mc`, extracted core | 300 | 0.468 % (mean 0.6239 V, sigma 2.92 mV) |
+| `signoff run signoff/vref_sky130.toml`, row core_spread | 30 | 0.438 % |
+
+`make mc` fails when the prediction lies more than 25 % from the 300-sample figure. Here it is 0.96 times. The 300-sample figure is under the 0.5 % bound, and the stretch row core_spread bounds the 30-sample figure by the specification's 1 %.
+
 ## SKY130 core
 
-The core uses nfet_01v8_lvt input devices (W/L = 10/1 um a unit, M2 = 4 units), native nfet_03v3_nvt cascodes (10/0.8 um a unit) with their gates at VREF, and res_xhigh_po segments 0.69 um wide and 12.3 um long, RT = 5 and R = 27 segments. `make size` writes this into designs/sky130.toml. `make handsize` is a hand calculation of the same segments from diode-connected kit sweeps and gives 0.6434 V and 0.2184 uA, against the solver's 0.6438 V and 0.2197 uA.
+The core uses N = 8 and nfet_01v8_lvt input units of W/L = 45/4 um, one finger each. The cascodes are native nfet_03v3_nvt fingers of 10/0.8 um with their gates at VREF, one for M1 and one for each unit of M2. R1, R2 and RT are res_xhigh_po_1p41 segments 30.3 um long, RT = 6 and R = 25 segments. `make size` writes this into designs/sky130.toml. `make handsize` is a hand calculation of the same segments from diode-connected kit sweeps and gives 0.6224 V and 0.2191 uA, against the solver's 0.6225 V and 0.2200 uA. The netlist writes one instance for each finger, because the kit's mismatch model draws one threshold shift for each instance and `m=` on an instance does not scale it.
 
-The layout places M1 and M2 common-centroid in one row (dummy, two M2 units, M1, two M2 units, dummy), the cascodes in a thick-oxide row beside them, R1, R2 and RT as interdigitated segments, and a p+ guard ring tied to VSS around all of it.
+The layout places M1 and M2 common-centroid in one row (dummy, four M2 units, M1, four M2 units, dummy) with substrate tap columns between the wide fingers, placed symmetrically about M1. The cascodes stand in a column beside the row, C1 in the middle and the four C2 fingers above and below it. R1, R2 and RT are interdigitated in two side-by-side columns of segments 0.21 um apart below the row, and a p+ guard ring tied to VSS goes around all of it.
 
-benches/core.sp runs the core with a behavioural amplifier stand-in in the deck, clamped to 0..VDD, and prints VREF, the branch current, the headroom of the cascodes and input devices, the line sensitivity over vdd_lo to vdd_hi and the box TC over -20 to 85 C.
+benches/core.sp runs the core with an amplifier stand-in in the deck, a transconductor into 1 kOhm with a gain of 1e5 about 0.6 V and no clamp. It prints VREF, the branch current, the headroom of the cascodes and input devices, the line sensitivity over vdd_lo to vdd_hi and the box TC over -20 to 85 C. A point of any analysis with VREF within 10 mV of a rail, or V1 or V2 outside the supply, prints an error and no figure, and signoff voids that run.
 
 ### Figures
 
@@ -72,11 +108,11 @@ The core bench on the extracted vref_core (parasitics "rc") gave these figures i
 
 | Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 0.646 V | 0.220 uA | 0.54 mV/V | 55 ppm/C | 500 mV | 427 mV |
-| ss_cold (1.0 V, -20 C) | 0.662 V | | 0.58 mV/V | 37 ppm/C | 363 mV | 403 mV |
-| ff_hot (1.8 V, 85 C) | 0.637 V | | 0.61 mV/V | 67 ppm/C | 1010 mV | 466 mV |
+| tt (1.2 V, 27 C) | 0.624 V | 0.220 uA | 0.28 mV/V | 58 ppm/C | 500 mV | 394 mV |
+| ss_cold (1.0 V, -20 C) | 0.638 V | | 0.29 mV/V | 48 ppm/C | 368 mV | 367 mV |
+| ff_hot (1.8 V, 85 C) | 0.618 V | | 0.28 mV/V | 69 ppm/C | 1005 mV | 437 mV |
 
-The solver predicts 0.6438 V and 0.2197 uA at tt, within 0.3 % of the bench (`make second-calc`, which fails beyond 5 %). The cell measures 18.7 x 95.1 um (1806 um2 in signoff's area figure).
+The solver predicts 0.6225 V and 0.2200 uA at tt, within 0.3 % of the bench (`make second-calc`, which fails beyond 5 %). The cell measures 71.5 x 99.1 um (7079 um2 in signoff's area figure).
 
 ## SG13G2 core
 
@@ -109,7 +145,7 @@ The body term of Eq. 2 assumes that the body factor equals the slope factor n. O
 | nfet_01v8_lvt 10/1 | 1.381 | 1.400 | -0.205 mV/K | -0.208 mV/K | 0.0113 | 0.0128 |
 | sg13_lv_nmos 10/4 | 1.211 | 1.216 | -0.673 mV/K | -0.698 mV/K | 0.0176 | 0.0173 |
 
-n and alpha must agree within 10 %, sigma within 25 %. From the fitted sigma of M1 and its cascode, the cascoded core should move by 0.365 mV/V, and the core bench measured 0.538 mV/V at tt on the solver's design, a ratio of 0.68 inside the factor of 1.5. docs/review.md explains the remaining gap under R1.
+n and alpha must agree within 10 %, sigma within 25 %. From the fitted sigma of M1 (4 um long now) and its cascode, the cascoded core should move by 0.166 mV/V, and the core bench measured 0.283 mV/V at tt on the extracted core, a ratio of 0.59, outside the factor of 1.5. The miss stands under gimlet:solver:line_sensitivity, and docs/review.md explains the gap under R1.
 
 IS at each temperature comes from the gm/ID curve of the saturated sweep and anchors the fit. It is sensitive to the leakage floor at the bottom of that sweep. In tests/test_fit.py an ideal EKV sweep with a leakage plateau at IS/2e6 gives IS 4 % high, against the 1 % that the test asks, and the test stays in as a listed miss (xfail).
 

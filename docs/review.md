@@ -4,7 +4,7 @@ Each finding of the design review is listed with the test or run that shows its 
 
 | ID | Finding | Test or run that shows the fix | State |
 |---|---|---|---|
-| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml and on the SG13G2 schematic; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against a DC sweep of VDD in the study bench (`make agreement`) | Shown on both cores with their cascodes (0.54 mV/V extracted on SKY130, 0.38 mV/V on the SG13G2 schematic, tt). The fitted-sigma estimate is 0.68 times the SKY130 core bench, inside the factor of 1.5. The solver's prediction is 0.68 times the study bench on SG13G2 and 0.66 times on SKY130, which misses the factor of 1.5 and stands under gimlet:solver:line_sensitivity with the comparison against the line bench, which is not built |
+| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml and on the SG13G2 schematic; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against a DC sweep of VDD in the study bench (`make agreement`) | Shown on both cores with their cascodes (0.28 mV/V extracted on SKY130, 0.38 mV/V on the SG13G2 schematic, tt). The fitted-sigma estimate is 0.59 times the SKY130 core bench. The solver's prediction is 0.68 times the study bench on SG13G2 and 0.61 times on SKY130. Both SKY130 figures miss the factor of 1.5 and stand under gimlet:solver:line_sensitivity with the comparison against the line bench, which is not built |
 | R2 | Integrator and follower follow VDD | psrr and ripple benches, open-loop sensitivity in the sizing report | Open until the integrator is built |
 | R3 | Self-biased stages overrun the current at ff | supply bench at ff_hot, branch table in the sizing report | Open until the integrator is built |
 | R4 | No binding bench starts from 0 V | line bench ramps VDD from 0 V, dead-start case gimlet:fault:startup_disabled | Open until the start-up circuit and the line bench are built |
@@ -14,12 +14,13 @@ Each finding of the design review is listed with the test or run that shows its 
 | R8 | Noise band cannot be simulated whole in CI | split-band noise, `make noise` against it | Open until the noise bench is built |
 | R9 | Noise leaves out kT/C | kT/C sources, hand figure m kT / (2 beta CF) | Open until the noise bench is built |
 | R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | The stage times are printed on every CI run. The budget holds only for the core so far |
+| R15 | Core mismatch spreads VREF 2.7 times over the spread row | Pelgrom coefficients from `make fit`, offset gains against their closed form in tests/test_spread.py, the sizing's trade-off table (`make size`), `make mc` (300 samples of the extracted core against the prediction within 25 %), and the stretch row core_spread (30 samples) in signoff/vref_sky130.toml | Shown on the SKY130 core at tt: 0.468 % sigma/mean over 300 samples against 0.448 % predicted, and 0.438 % over the 30 samples of CI. The outliers of the 300-sample run were Newton landing on the stand-in's clamp, mended in the bench. The SG13G2 core is not sized for mismatch yet |
 
 ## What the device fit shows for R1
 
 The fitter now sweeps VDS up to vdd_hi less the source voltage and fits sigma (docs/study/fit_sky130.md, `make fit`). For nfet_01v8_lvt, sigma falls from 0.0141 at L = 0.5 um to 0.0051 at L = 4 um. Without cascodes, VREF moves by about sigma per volt of VDD, so the uncascoded core of R1 at L = 4 um should lose about 5.1 mV/V. R1's run measured 6.4 mV/V on W/L = 20/4 um at N = 5, a ratio of 0.8. The fit also shows why longer devices did not help enough: sigma at L = 4 um is still 1.7 times over the 3 mV/V row.
 
-With the native cascode, its source follows VDD by sigma_c / (nb_c + sigma_c + sigma_M), 0.032 with the fitted nfet_03v3_nvt. M1 and M2 see the same step, so the branch current holds and VREF moves by sigma_M times the step, 0.365 mV/V. The core bench measured 0.575 mV/V on the extracted core at tt, so the prediction is 0.63 times the measurement and misses the factor of 1.5. The cascode's part is right: a DC sweep of VDD at 1.0, 1.4 and 1.8 V on cells/sky130/vref_core.spice with the core bench's amplifier stand-in (ngspice, tt, schematic) moved D1 by 32 mV/V. Two effects are missing from the model. M1 sits at VDS = 0.43 V and VSB = 0.21 V, where its DIBL is steeper than the straight-line sigma over the whole VDS range (the same sweep moved VGS1 by 0.47 mV/V, a local sigma of 0.0145 against 0.0113). M2 and its cascode run at a quarter of the current density of M1, and VGS2 shifts slightly less, and R1/RT = 5 multiplies that difference into the PTAT term (0.11 mV/V in the same sweep). Both effects remain far below the 3 mV/V row, so R1's fix holds. The miss stays on signoff/pending until the solver's prediction, which can use the local sigma at the solved bias, replaces this estimate.
+With the native cascode, its source follows VDD by sigma_c / (nb_c + sigma_c + sigma_M), 0.032 with the fitted nfet_03v3_nvt. M1 and M2 see the same step, so the branch current holds and VREF moves by sigma_M times the step. On the first core, with 10/1 um units, that gave 0.365 mV/V, where the core bench measured 0.575 mV/V on the extracted core at tt, a ratio of 0.63. On the core sized for mismatch (45/4 um units) it gives 0.166 mV/V against 0.283 mV/V, a ratio of 0.59. Both miss the factor of 1.5. The cascode's part is right: a DC sweep of VDD at 1.0, 1.4 and 1.8 V on cells/sky130/vref_core.spice with the core bench's amplifier stand-in (ngspice, tt, schematic) moved D1 by 32 mV/V. Two effects are missing from the model. M1 sits at VDS = 0.43 V and VSB = 0.21 V, where its DIBL is steeper than the straight-line sigma over the whole VDS range (the same sweep moved VGS1 by 0.47 mV/V, a local sigma of 0.0145 against 0.0113). M2 and its cascode run at a quarter of the current density of M1, and VGS2 shifts slightly less, and R1/RT = 5 multiplies that difference into the PTAT term (0.11 mV/V in the same sweep). Both effects remain far below the 3 mV/V row, so R1's fix holds. The miss stays on signoff/pending until the solver's prediction, which can use the local sigma at the solved bias, replaces this estimate.
 
 ## Second review of the plan
 
@@ -30,6 +31,12 @@ A second reading of the plan and the specification raised two cases. Neither cou
 
 ## What the solver shows for R1 and R5
 
-The solver (`make agreement`, docs/study/sky130.md and docs/study/sg13g2.md) takes sigma from the core fit of every device, M1, M2 and both cascodes, at the solved bias. It predicts 0.389 mV/V for the SKY130 core over 1.0 to 1.8 V at 27 C, where a DC sweep of VDD on the same network in ngspice gives 0.591 mV/V, and 0.247 against 0.364 mV/V over 1.0 to 1.5 V on SG13G2. Both are about two thirds of ngspice, the same gap as the fitted-sigma estimate above. The fit takes sigma as one straight line over the whole VDS range, while M1 sits near 0.43 V where its DIBL is steeper, so a sigma taken locally at the solved VDS should close most of it. Every figure stays far below the 3 mV/V row.
+The solver (`make agreement`, docs/study/sky130.md and docs/study/sg13g2.md) takes sigma from the core fit of every device, M1, M2 and both cascodes, at the solved bias. It predicts 0.173 mV/V for the SKY130 core over 1.0 to 1.8 V at 27 C, where a DC sweep of VDD on the same network in ngspice gives 0.282 mV/V, and 0.247 against 0.364 mV/V over 1.0 to 1.5 V on SG13G2. Both are about two thirds of ngspice or less, the same gap as the fitted-sigma estimate above. The fit takes sigma as one straight line over the whole VDS range, while M1 sits near 0.43 V where its DIBL is steeper, so a sigma taken locally at the solved VDS should close most of it. Every figure stays far below the 3 mV/V row.
 
 For R5 the plain core of Figure 1b was sized like the paper's, in the ideal case, at 0.25 uA a branch. On SG13G2 its M2 falls under 4 UT from 24 C up, and VREF in ngspice falls by about 40 mV from 27 to 85 C, so its maximum sits at the cold end of both ranges. The solver with the VDS term follows that droop within 3.1 mV and agrees on the null. Without the term it stays flat and puts the null at 47.7 C, 68 C from ngspice, which is the catch.
+
+## What the mismatch sizing shows for R15
+
+The spread of the first core came from M1 and M2 being 10 um2 each and from the netlist's `m=4` on M2: the kit draws one threshold shift an instance, so M2's four fingers moved as one. Two things make the new core reach 0.45 %. The input units grew to 45/4 um at N = 8, where the gain from M1's threshold to VREF falls from about 7.1 (1 + R/RT + 1/ln N with R/RT = 5.4 and N = 4) to 5.7, and the resistors moved to the 1.41 um wide segment, because on the 0.69 um segment R1, R2 and RT alone spread VREF by 0.39 % or more at every N. M1's threshold is still the largest term, because M1 is one unit against M2's eight.
+
+The three 9000 ppm/C outliers of the first 300-sample run were not a second state of the core. With VREF forced from 0 to VDD at each failing sample and temperature, V2 - V1 crosses zero once, near 0.61 V, and is about -70 mV at VREF = VDD, so an amplifier at its top rail would pull VREF back down. Newton failed at the cold points of the temperature sweep, ngspice restarted those points from zero, and one restart ended with the clamped voltage-source stand-in pinned at VDD and the loop open, on a state with over 1 kV across one resistor segment, where the kit's xhigh_po expression turns negative. Seed 160's error came from the same kind of restart, inside the resistor's `**2`. The bench now drives VREF with an unclamped transconductor, tightens reltol to 1e-6, and prints an error instead of figures whenever VREF comes within 10 mV of a rail. With it all 300 samples of the first core print their figures. tests/test_core_bench.py keeps a landing at -8 C as a case, with a stand-in in tests/cases/ that lands there on purpose, because seed 204 no longer lands.

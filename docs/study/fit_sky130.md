@@ -117,5 +117,32 @@ Each resistor is swept in ngspice at the tt corner at every length L in the tabl
 | Resistor | W (um) | L (um) | r_per_um (ohm) | r_end (ohm) | tc1 (ppm/K) | tc2 (ppm/K^2) | end_tc1 (ppm/K) | end_tc2 (ppm/K^2) | worst | bound |
 |---|---|---|---|---|---|---|---|---|---|---|
 | res_xhigh_po_0p69 | 0.69 | 5 to 100 | 3154.58 | -3.19 | 0.0 | 0.0 | 27795.3 | 749.7 | 2.9e-06 | 2e-05 |
+| res_xhigh_po_1p41 | 1.41 | 10 to 120 | 1477.11 | 48.45 | 0.0 | 0.0 | -1354.9 | -36.5 | 1.1e-06 | 2e-05 |
 
-ngspice applies no temperature coefficient to the body of this resistor, because its value is an expression of the voltage across it (skywater-pdk issue 169). Its tc1 and tc2 are therefore close to zero here, while the model card gives the body a tc1 of -2.47e-3 /K. The end term holds the two heads less the 0.0592 um that the model takes off the drawn length, so it is small and its temperature coefficients are large.
+ngspice applies no temperature coefficient to the body of these resistors, because its value is an expression of the voltage across it (skywater-pdk issue 169). Their tc1 and tc2 are therefore close to zero here, while the model card gives the body a tc1 of -2.47e-3 /K. The end term holds the two heads less the 0.0592 um that the model takes off the drawn length, so it is small and its temperature coefficients are large.
+
+## Matching
+
+The offset of the core comes from the mismatch of its devices, so we measure the kit's Pelgrom coefficients with a Monte Carlo run in ngspice. The run uses the tt_mm section of the models, which is tt with the mismatch switch MC_MM_SWITCH on. Every geometry below is placed 200 times in one deck with seed 7, and each copy draws its own errors. A second deck with one copy of each geometry and the switch off gives the nominal values.
+
+Each MOS copy is fed with its own current, 0.1 uA and then 100 uA, and a high-gain source on its gate holds its drain at 0.9 V. In a diode connection VDS would follow VGS, and DIBL would take part of the threshold shift away. At each current the gate voltage of a copy less the nominal one is
+
+    dVGS = dVth - S dbeta/beta,  S = dVGS/dln(ID) of the nominal device
+
+so the two currents give dVth and dbeta/beta of every copy. A resistor copy has 0.1 V across it, and its error is R / R_nominal - 1.
+
+The coefficients use Pelgrom's pair convention, in which the sigma of the difference of two equal devices is A / sqrt(W L). A is therefore sqrt(2) sqrt(W L) times the sample sigma of one copy. Each geometry gives its own A, and the coefficient in the fits file is their root mean square. The model-card figure is sqrt(2) times the card's single-device constant, and `make fit` stops when a coefficient is more than 15 % off it. The sampling error of a sigma from N samples is about 1/sqrt(2N), under 4 % here, while a lost sqrt(2) would put a coefficient 29 % off.
+
+| Device | W/L (um) | AVT by geometry (mV·um) | AVT (mV·um) | model card (mV·um) | off card | Abeta (%·um) | rho | Abeta apart from dVth (%·um) |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 10/1, 20/2, 40/4 | 8.01, 8.15, 7.72 | 7.96 | 7.72 | +3.2 % | 0.137 | -0.982 | 0.026 |
+| nfet_03v3_nvt | 10/0.8, 40/0.8 | 10.71, 10.66 | 10.68 | 11.62 | -8.1 % | 0.606 | -0.998 | 0.042 |
+
+The card gives nfet_01v8_lvt a threshold term alone, 5.456 mV·um for one device. The cascode nfet_03v3_nvt takes its threshold term from the native device, 1.37 times 6.0 mV·um at W = 10 um, so it matches worse than the input devices. Neither has a current-factor term. The current-factor error found here follows the threshold shift (rho, its correlation with dVth, is close to -1), because the mobility of the model depends on the threshold, so the solver can carry it with the threshold. Only the part apart from dVth, Abeta sqrt(1 - rho^2), is held against the card's zero, and `make fit` stops when it is over 0.1 %·um.
+
+| Resistor | W (um) | L (um) | AR by length (%·um) | AR (%·um) | model card (%·um) | off card |
+|---|---|---|---|---|---|---|
+| res_xhigh_po_0p69 | 0.69 | 20, 80 | 6.33, 7.50 | 6.94 | 6.56 | +5.8 % |
+| res_xhigh_po_1p41 | 1.41 | 20, 80 | 6.47, 6.48 | 6.47 | 6.56 | -1.4 % |
+
+The card's figure of 4.64 %·um for one resistor covers the body alone. The heads carry their own term, which is under 0.1 % of the body's variance in segments of 20 um and longer. Both widths give the same AR, but a 1.41 um segment is about 2.1 times as long as a 0.69 um one of the same resistance. Its area is therefore about 4.4 times as large, and its sigma(dR/R) is about half.

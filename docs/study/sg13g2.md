@@ -63,4 +63,4 @@ On SG13G2 the plain core leaves saturation: the VDS of M2 falls to 1.5 UT at 85 
 
 ## Speed
 
-The solver sized RT and R at N = 4 in 44.2 ms. One ngspice run that steps the R segment length 21 times over 0.8 to 1.2 times the design's and sweeps temperature from -20 to 85 C at each step took 0.48 s, 11 times as long. The whole sizing for N from 2 to 8 with the design's figures took 0.71 s. Both times are wall-clock times of one run on one thread and move from run to run.
+The solver sized RT and R at N = 4 in 27.8 ms. One ngspice run that steps the R segment length 21 times over 0.8 to 1.2 times the design's and sweeps temperature from -20 to 85 C at each step took 0.37 s, 13 times as long. The whole sizing for N from 2 to 8 with the design's figures took 0.58 s. Both times are wall-clock times of one run on one thread and move from run to run.
