@@ -1,9 +1,9 @@
 """Kirchhoff solver of the Kuijk core on the fitted device model, and the sizing built on it.
 
-Two networks are solved with an ideal amplifier (V1 = V2): the plain diode-connected core of the
-lead paper's Figure 1b and the modified core of Figure 3a with a cascode in each drain. Every
-temperature is solved by continuation from 27 C, and a temperature with no valid solution stops
-the run with SolverError.
+Two networks of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V"
+are solved with an ideal amplifier (V1 = V2): the plain diode-connected core of Figure 1b and the
+modified core of Figure 3a with a cascode in each drain. Every temperature is solved by continuation
+from 27 C, and a temperature with no valid solution stops the run with SolverError.
 """
 import argparse
 import math
@@ -42,6 +42,7 @@ SPREAD_BOUND = 0.005
 IC_MAX = 0.1
 GAIN_STEPS = {"m1_vth": 1e-3, "m2_vth": 1e-3, "m1_beta": 1e-2, "m2_beta": 1e-2, "c1_vth": 1e-3, "c2_vth": 1e-3,
               "r1": 1e-3, "r2": 1e-3, "rt": 1e-3}
+RESISTOR_TERMS = ("r1", "r2", "rt")
 CONTRIBUTOR_NAMES = {"m1_vth": "M1 threshold", "m2_vth": "M2 threshold", "m1_beta": "M1 current factor",
                      "m2_beta": "M2 current factor", "c1_vth": "C1 threshold", "c2_vth": "C2 threshold",
                      "r1": "R1", "r2": "R2", "rt": "RT"}
@@ -517,7 +518,7 @@ def parameter_sigmas(coefficients, units, w, l, cascode_area, resistor_areas):
               "m2_beta": single_sigma(coefficients["abeta_um"], units * unit),
               "c1_vth": single_sigma(coefficients["avt_cascode_v_um"], cascode_area),
               "c2_vth": single_sigma(coefficients["avt_cascode_v_um"], units * cascode_area)}
-    for name in ("r1", "r2", "rt"):
+    for name in RESISTOR_TERMS:
         sigmas[name] = single_sigma(coefficients["ar_um"], resistor_areas[name])
     return sigmas
 
@@ -596,8 +597,9 @@ def grid_up(value, step):
 def size_unit(model, units, length, coefficients):
     """The narrowest unit of one length that meets the aimed spread at N, or the reason there is none.
 
-    The resistors' share does not depend on W, and the devices' share falls as 1/sqrt(W), so one
-    solve at w_min gives a first W that a few grid steps then confirm.
+    The resistors' share does not depend on W. The first W takes every device term as falling with
+    1/sqrt(W), though the cascodes' terms stay, so it errs low, and grid steps up from it find the
+    narrowest that meets the aim.
     """
     spread_targets = model.targets["core"]["spread"]
     aim = float(spread_targets["sigma_pct"]) / 100
@@ -605,8 +607,8 @@ def size_unit(model, units, length, coefficients):
     first = unit_spread(model, units, w_min, length, coefficients)
     need = aim * first["point"]["vref"]
     parts = first["spread"]["parts"]
-    resistors = math.sqrt(sum(part["volts"] ** 2 for part in parts if part["name"] in ("r1", "r2", "rt")))
-    devices = math.sqrt(sum(part["volts"] ** 2 for part in parts if part["name"] not in ("r1", "r2", "rt")))
+    resistors = math.sqrt(sum(part["volts"] ** 2 for part in parts if part["name"] in RESISTOR_TERMS))
+    devices = math.sqrt(sum(part["volts"] ** 2 for part in parts if part["name"] not in RESISTOR_TERMS))
     row = {"n": units, "l": length, "resistor_fraction": resistors / first["point"]["vref"]}
     if resistors >= need:
         return {**row, "w": None, "reason": f"the resistors alone give {resistors / need * aim * 100:.3f} %"}
@@ -758,7 +760,7 @@ class Kit:
             raise SolverError(str(error)) from error
 
     def size(self, kind, units=None, vds_term=None):
-        """Continuous RT and R. The plain core is sized in the lead paper's ideal case, without the VDS term."""
+        """Continuous RT and R. The plain core is sized in the ideal case of Figure 1b, without the VDS term."""
         units = units or self.units
         if vds_term is None:
             vds_term = kind == "modified"

@@ -194,9 +194,6 @@ def test_garbled_spread_table_fails(tmp_path):
 
 # The search on the committed fits, with fixed coefficients and a stand-in area
 
-needs_fits = pytest.mark.skipif(not (core.designs.ROOT / "fits" / "sky130.toml").is_file(), reason="no fits")
-
-
 class Model:
     """A Kit on the committed fits with targets written here, so the bounds can be moved."""
 
@@ -219,7 +216,6 @@ def stand_in_area(monkeypatch):
     monkeypatch.setattr(core, "matching", lambda fits, *models: COEFFICIENTS)
 
 
-@needs_fits
 def test_narrowest_unit_meets_the_aim_and_one_step_less_does_not(tmp_path, stand_in_area):
     model = Model(tmp_path).kit
     row = core.size_unit(model, 8, 4.0, COEFFICIENTS)
@@ -228,7 +224,6 @@ def test_narrowest_unit_meets_the_aim_and_one_step_less_does_not(tmp_path, stand
     assert narrower["spread"]["fraction"] > 0.0045
 
 
-@needs_fits
 def test_unit_over_w_max_is_refused(tmp_path, stand_in_area):
     model = Model(tmp_path).kit
     row = core.size_unit(model, 8, 4.0, COEFFICIENTS)
@@ -236,13 +231,11 @@ def test_unit_over_w_max_is_refused(tmp_path, stand_in_area):
     assert core.size_unit(tight, 8, 4.0, COEFFICIENTS)["reason"].startswith("W over")
 
 
-@needs_fits
 def test_resistor_floor_over_the_aim_is_reported(tmp_path, stand_in_area):
     model = Model(tmp_path, sigma=0.1).kit
     assert "resistors alone" in core.size_unit(model, 2, 4.0, COEFFICIENTS)["reason"]
 
 
-@needs_fits
 @pytest.mark.parametrize("ic_max, good", [(0.2, True), (0.01, False)])
 def test_inversion_coefficient_bound(tmp_path, stand_in_area, monkeypatch, ic_max, good):
     monkeypatch.setattr(core, "IC_MAX", ic_max)
@@ -250,7 +243,6 @@ def test_inversion_coefficient_bound(tmp_path, stand_in_area, monkeypatch, ic_ma
     assert (row["reason"] is None) == good
 
 
-@needs_fits
 def test_least_area_is_chosen_and_an_area_just_under_it_stops_the_sizing(tmp_path, stand_in_area):
     result = core.size_for_spread(Model(tmp_path).kit)
     placed = [row for row in result["rows"] if row["reason"] is None]
@@ -262,7 +254,6 @@ def test_least_area_is_chosen_and_an_area_just_under_it_stops_the_sizing(tmp_pat
         core.size_for_spread(Model(tmp_path / "under", area=best - 1.0).kit)
 
 
-@needs_fits
 def test_rounding_keeps_the_ratio_before_the_area(tmp_path, monkeypatch):
     model = Model(tmp_path).kit
     monkeypatch.setattr(core, "cell_area", lambda model, units, w, l, segments: 1000.0 + segments["rt_units"])
