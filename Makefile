@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Haswell
 export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 
-.PHONY: all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement second-calc mc test signoff clean tables
+.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement second-calc mc test signoff clean tables
 
 all: build-netlists layout
 
@@ -60,11 +60,13 @@ check-fits: $(VENV)/done
 size: $(VENV)/done
 	@for kit in $(KITS); do $(PY) -m gimlet_vref.core $$kit || exit 1; done
 	@for kit in $(BLOCK_KITS); do $(PY) -m gimlet_vref.integrator $$kit || exit 1; done
+	@for kit in $(BLOCK_KITS); do $(PY) -m gimlet_vref.startup $$kit || exit 1; done
 
 check-size: $(VENV)/done
 	@for kit in $(KITS); do $(PY) -m gimlet_vref.core $$kit --out build/designs >/dev/null || exit 1; done
 	@for kit in $(BLOCK_KITS); do \
 	    $(PY) -m gimlet_vref.integrator $$kit --designs build/designs --doc build/sizing || exit 1; \
+	    $(PY) -m gimlet_vref.startup $$kit --designs build/designs --doc build/sizing || exit 1; \
 	    diff -u docs/sizing/$$kit.md build/sizing/$$kit.md || { echo "docs/sizing/$$kit.md differs from make size"; exit 1; }; \
 	done
 	@for kit in $(KITS); do \
@@ -100,3 +102,15 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# The dead-start case, run by hand: the start-up patched off in a copy of the committed tree, and the
+# release bench at every corner. It is a listed miss (signoff/pending), so CI does not run it.
+dead-start: $(VENV)/done
+	rm -rf build/dead-start && mkdir -p build/dead-start/build
+	git ls-files | tar -cf - -T - | tar -xf - -C build/dead-start
+	ln -s ../../venv build/dead-start/build/venv
+	cd build/dead-start && patch -p1 < tests/faults/startup_disabled.patch && build/venv/bin/python -m gimlet_vref.netlist sky130 >/dev/null
+	cd build/dead-start && for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/vref_sky130.toml release --corner $$corner --schematic --at vdd=1.0 || exit 1; \
+	done
+

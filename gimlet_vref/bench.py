@@ -11,8 +11,12 @@ import numpy as np
 
 from gimlet_vref import design as designs
 from gimlet_vref import spice
+from gimlet_vref import waves
 
-BENCHES = ("settle", "temp", "supply")
+BENCHES = ("settle", "temp", "supply", "line", "startup", "release", "psrr")
+# benches that ramp VDD from 0 V and write their waveform for the figures here
+RAMPED = ("line", "startup", "release")
+SUPPLIES = ("vdd_lo", "vdd_nom", "vdd_hi")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 # initial conditions of the decks, each from one predicted node
 OP_PARAMS = {"op_vref": "vref", "op_v1": "v1", "op_v2": "v2", "op_d1": "d1", "op_d2": "d2", "op_s2": "s2",
@@ -31,6 +35,15 @@ DRIFT_SPAN = 4
 STEP_S = 1e-6
 # a period took about 210 time points at tt; a run that needs far more has gone wrong
 POINTS_PER_PERIOD = 300
+# the line bench's two supplies between vdd_nom and vdd_hi, and the ramp from one hold to the next
+LINE_BETWEEN = (1 / 3, 2 / 3)
+LEVEL_RAMP_PERIODS = 1
+# VDD has settled at vdd_lo this many periods after the ramp, when the release bench lets go
+RELEASE_AFTER_PERIODS = 3
+SETTLED_BAND = 0.01
+SINE_HZ = 1e3
+SINE_VPK = 10e-3
+SINE_CYCLES = 1
 
 
 class BenchError(Exception):
@@ -48,8 +61,14 @@ def environment(env):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(env[key]).is_file():
             raise BenchError(f"{key} names {env[key]}, which does not exist")
-    return {"dir": Path(env["SIGNOFF_DIR"]), "header": Path(env["SIGNOFF_HEADER"]),
-            "netlist": Path(env["SIGNOFF_NETLIST"]), "corner": env["SIGNOFF_CORNER"], "temp": temp, "vdd": vdd}
+    where = {"dir": Path(env["SIGNOFF_DIR"]), "header": Path(env["SIGNOFF_HEADER"]),
+             "netlist": Path(env["SIGNOFF_NETLIST"]), "corner": env["SIGNOFF_CORNER"], "temp": temp, "vdd": vdd}
+    for key in SUPPLIES:
+        try:
+            where[key] = float(env[f"SIGNOFF_{key.upper()}"])
+        except (KeyError, ValueError):
+            pass
+    return where
 
 
 def op_table(design, corner):
@@ -108,6 +127,51 @@ def clock(design, corner):
     return {"period": period, "duty": duty, "periods": periods}
 
 
+def startup_timing(design):
+    try:
+        ramp = float(design["startup"]["ramp_us"]) * 1e-6
+        start = int(design["startup"]["start_periods"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the design file lacks the start-up's ramp or start length ({error}); run make size") from error
+    return ramp, start
+
+
+def line_supplies(corner):
+    low, nominal, high = corner["vdd_lo"], corner["vdd_nom"], corner["vdd_hi"]
+    return [low, nominal, *[nominal + share * (high - nominal) for share in LINE_BETWEEN], high]
+
+
+def corner_params(env):
+    try:
+        return {key: float(env[f"SIGNOFF_{key.upper()}"]) for key in ("vdd_lo", "vdd_nom", "vdd_hi")}
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff's environment lacks the corner's supplies ({error})") from error
+
+
+def holds(design, run, bench):
+    """The supply's ramp and holds of a ramped bench: (level, end of hold) pairs and the pwl points."""
+    clk = clock(design, run["corner"])
+    period, settle = clk["period"], clk["periods"]
+    ramp, start = startup_timing(design)
+    missing = [key for key in SUPPLIES if key not in run]
+    if missing:
+        raise BenchError(f"signoff's environment lacks the corner's {', '.join(missing)}")
+    if bench == "line":
+        levels = line_supplies(run)
+    elif bench == "startup":
+        levels = [run["vdd"]]
+    else:
+        levels = [run["vdd_lo"]]
+    points = [(0.0, 0.0), (ramp, levels[0])]
+    end = ramp + (RELEASE_AFTER_PERIODS if bench == "release" else 0) * period + (start + settle) * period
+    plan = [(levels[0], end)]
+    for level in levels[1:]:
+        points += [(end, plan[-1][0]), (end + LEVEL_RAMP_PERIODS * period, level)]
+        end += (LEVEL_RAMP_PERIODS + settle) * period
+        plan.append((level, end))
+    return plan, points
+
+
 def params_text(design, run, bench):
     coefficients, temps = polynomials(design, run["corner"], run["vdd"])
     clk = clock(design, run["corner"])
@@ -124,6 +188,20 @@ def params_text(design, run, bench):
               f".param drift_span = {DRIFT_SPAN}",
               f".param tstep = {STEP_S:.9g}",
               f".param points_max = {POINTS_PER_PERIOD * clk['periods']}"]
+    if bench in RAMPED:
+        plan, points = holds(design, run, bench)
+        ramp, _ = startup_timing(design)
+        lines += [f".param run_stop = {plan[-1][1]:.9g}",
+                  f".param hold_end = {ramp + RELEASE_AFTER_PERIODS * clk['period']:.9g}",
+                  f"* VDD from 0 V over {ramp * 1e6:g} us, then held",
+                  "vsup VDD 0 pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"]
+    if bench == "psrr":
+        start = clk["periods"] * clk["period"]
+        lines += [f".param sine_start = {start:.9g}",
+                  f".param sine_hz = {SINE_HZ:g}",
+                  ".param sine_amplitude = 0",
+                  f".param sine_vpk = {SINE_VPK:g}",
+                  f".param run_stop = {start + SINE_CYCLES / SINE_HZ:.9g}"]
     return "\n".join(lines)
 
 
@@ -194,6 +272,67 @@ def decay_periods(means):
     return -1.0 / slope
 
 
+def predicted_vref(design, corner, temp, vdd):
+    coefficients, _ = polynomials(design, corner, vdd)
+    return float(np.polyval(coefficients["op_vref"], temp - 27.0))
+
+
+def check_points(time, periods):
+    bound = POINTS_PER_PERIOD * periods
+    if len(time) > bound:
+        raise BenchError(f"the run took {len(time)} time points, over its bound of {bound}")
+
+
+def ramped_figures(bench, design, run, folder):
+    """Settled VREF at the end of every hold, its drift, and its level against the predicted operating point."""
+    plan, _ = holds(design, run, bench)
+    clk = clock(design, run["corner"])
+    period = clk["period"]
+    try:
+        wave = waves.read(folder / "wave.txt", ("vref", "vdd"))
+        check_points(wave["time"], plan[-1][1] / period)
+        settled = [waves.settled(wave["time"], wave["vref"], end, period, DRIFT_SPAN) for _, end in plan]
+        levels = [waves.level_pct(value, predicted_vref(design, run["corner"], run["temp"], vdd))
+                  for (vdd, _), (value, _) in zip(plan, settled)]
+        figures = {"drift_uv": max(drift for _, drift in settled) * 1e6, "level_pct": max(levels)}
+        if bench == "line":
+            values = {vdd: value for (vdd, _), (value, _) in zip(plan, settled)}
+            low, nominal = values[run["vdd_lo"]], values[run["vdd_nom"]]
+            figures["vref_dev_pct"] = waves.level_pct(low, nominal)
+            figures["line_mv_per_v"] = (max(values.values()) - min(values.values())) / (run["vdd_hi"] - run["vdd_lo"]) * 1e3
+            figures.update({f"vref_{index}_v": value for index, value in enumerate(values.values())})
+        else:
+            figures["vref_v"] = settled[-1][0]
+        # the release run's figure is its level alone, so a block that never settles still prints it
+        if bench == "startup":
+            figures["t_start_us"] = waves.start_time(wave["time"], wave["vref"], figures["vref_v"], SETTLED_BAND) * 1e6
+    except waves.WaveError as error:
+        raise BenchError(f"the {bench} run: {error}") from error
+    return figures
+
+
+def psrr_figures(design, run, folder):
+    """The 1 kHz component of VREF with the sine less the run without it, against that of VDD."""
+    clk = clock(design, run["corner"])
+    start = clk["periods"] * clk["period"]
+    try:
+        quiet = waves.read(folder / "quiet.txt", ("vref", "vdd"))
+        sine = waves.read(folder / "sine.txt", ("vref", "vdd"))
+        total = (start + SINE_CYCLES / SINE_HZ) / clk["period"]
+        check_points(quiet["time"], total)
+        check_points(sine["time"], total)
+        if abs(quiet["time"][-1] - sine["time"][-1]) > waves.TIME_TOLERANCE_S:
+            raise BenchError("the runs with and without the sine end at different times")
+        difference = sine["vref"] - np.interp(sine["time"], quiet["time"], quiet["vref"])
+        output = waves.component(sine["time"], difference, SINE_HZ, start, SINE_CYCLES)
+        source = waves.component(sine["time"], sine["vdd"], SINE_HZ, start, SINE_CYCLES)
+        _, drift = waves.settled(quiet["time"], quiet["vref"], quiet["time"][-1], clk["period"], DRIFT_SPAN)
+        return {"psrr_db": waves.psrr_db(source, output), "vref_1k_uv": output * 1e6, "vdd_1k_mv": source * 1e3,
+                "drift_uv": drift * 1e6}
+    except waves.WaveError as error:
+        raise BenchError(f"the psrr run: {error}") from error
+
+
 def run(bench, kit, env, root=designs.ROOT):
     if bench not in BENCHES:
         raise BenchError(f"no bench {bench!r}; known: {', '.join(BENCHES)}")
@@ -209,6 +348,10 @@ def run(bench, kit, env, root=designs.ROOT):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (where["dir"] / CPU_FILE).write_text(f"{seconds:.2f}\n")
+    if bench in RAMPED:
+        return ramped_figures(bench, design, where, where["dir"])
+    if bench == "psrr":
+        return psrr_figures(design, where, where["dir"])
     log = (where["dir"] / f"{bench}.log").read_text()
     figures = figures_of(log)
     if not figures:

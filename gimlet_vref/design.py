@@ -17,6 +17,8 @@ BLOCK = {
 STAGE_NAMES = ("A1", "A2", "I3")
 CAPACITORS = ("cs", "ct", "ch", "cf", "hold")
 SWITCH_NAMES = tuple(f"S{index}" for index in range(1, 9))
+STARTUP_DEVICES = ("bias", "input", "switch", "clamp")
+STARTUP_PAIRS = ("inverter", "logic")
 
 
 class DesignError(Exception):
@@ -86,6 +88,31 @@ def check_block(path, design):
         raise DesignError(f"{path}: clock needs a positive frequency and 0 < duty_short_pct <= duty_pct < 100")
 
 
+def check_startup(path, design):
+    startup = design.get("startup")
+    if startup is None:
+        return
+    if not isinstance(startup, dict):
+        raise DesignError(f"{path}: startup must be a table")
+    if "integrator" not in design:
+        raise DesignError(f"{path}: [startup] needs the block it starts")
+    for name in STARTUP_DEVICES:
+        check_device(path, f"startup.{name}", startup.get(name))
+    for name in STARTUP_PAIRS:
+        pair = startup.get(name)
+        if not isinstance(pair, dict):
+            raise DesignError(f"{path}: startup.{name} needs an nmos and a pmos")
+        for half in ("nmos", "pmos"):
+            check_device(path, f"startup.{name}.{half}", pair.get(half))
+    pump = startup.get("pump")
+    if not isinstance(pump, dict) or not isinstance(pump.get("model"), str) or not positive(pump.get("side_um")):
+        raise DesignError(f"{path}: startup.pump needs a model and side_um")
+    if not count(startup["bias"].get("stack")):
+        raise DesignError(f"{path}: startup.bias.stack must be a whole number of at least 1")
+    if not positive(startup.get("ramp_us")) or not count(startup.get("start_periods")):
+        raise DesignError(f"{path}: [startup] needs a positive ramp_us and a whole start_periods")
+
+
 def load(kit, root=ROOT):
     path = Path(root) / "designs" / f"{kit}.toml"
     if not path.is_file():
@@ -124,4 +151,5 @@ def parse(kit, text, path):
     if not isinstance(n, int) or not 2 <= n <= 8 or n % 2:
         raise DesignError(f"{path}: core.n must be an even whole number from 2 to 8, got {n!r}")
     check_block(path, design)
+    check_startup(path, design)
     return design

@@ -24,6 +24,9 @@ LOAD_HEADROOM_UT = 4.0
 TABLE_TEMPS = (-20.0, 27.0, 85.0)
 OP_TEMPS = (-20.0, 0.0, 27.0, 50.0, 85.0)
 INTEGRATING = ("S3", "S5", "S7")
+# Switches whose node sits at a stage's trip point keep one half only: the line bench at ff_hot showed
+# the nMOS halves of S4, S6 and S8, whose channel charge follows VDD, moving VREF with the supply
+AT_TRIP_POINT = ("S3", "S4", "S5", "S6", "S7", "S8")
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 
 
@@ -76,7 +79,7 @@ def load_limits(kit, root=designs.ROOT):
 
 TARGET_NUMBERS = ("clock_khz", "duty_pct", "duty_short_pct", "stage_current_ua", "follower_current_ua",
                   "supply_aim_ua", "kt_c_uv", "kt_c_factor", "loop_gain", "switch_taus", "stage_taus",
-                  "stage_gain_min", "injection_share", "dummy_residual", "replica_segments",
+                  "stage_gain_min", "injection_share", "dummy_ratio", "dummy_residual", "replica_segments",
                   "hold_attenuation", "ripple_mhz", "psrr_margin_db", "non_overlap_min_ns", "non_overlap_max_ns")
 TARGET_TABLES = {"stage": ("model", "lengths", "widths"), "load": ("model", "l", "widths"),
                  "bias_nmos": ("model", "w", "l"), "follower": ("model", "l", "widths", "cascode_ratios"),
@@ -350,6 +353,7 @@ def design_toml_block(sizing):
              f"follower_gain = {s['follower_gain']:.3f}",
              f"supply_ua_tt = {s['supply']['tt']['total'] * 1e6:.3f}",
              f"supply_ua_ff = {s['supply']['ff_hot']['total'] * 1e6:.3f}",
+             f"psrr_db_tt = {s['psrr_db']:.1f}",
              f'stage = {{model = "{s["stage"]["model"]}", w = {s["stage"]["w"]:g}, l = {s["stage"]["l"]:g}}}',
              "units = {" + ", ".join(f"{name} = {count}" for name, count in s["units"].items()) + "}",
              ""]
@@ -516,11 +520,12 @@ def injection_gains(caps, beta, v1_gain, gain_f, residual):
     """dVREF per coulomb of VDD-proportional charge each integrating switch leaves on its island.
 
     S3 and S7 leave theirs on X1, so CS carries it to the input at 1/beta. S5's overlap steps ZF
-    between the V2 and V1 samples, so it reaches VREF through the core's dV1/dVREF and 1/beta; its
-    dummy takes back all but the residual.
+    between the V2 and V1 samples, so it reaches VREF through the core's dV1/dVREF and 1/beta. Each
+    has a dummy on its island that takes back all but the residual.
     """
     cs, cf = caps["cs"] * 1e-12, caps["cf"] * 1e-12
-    return {"S3": 1 / (cs * beta), "S7": 1 / (cs * beta), "S5": residual * v1_gain * gain_f / (cf * beta)}
+    return {"S3": residual / (cs * beta), "S7": residual / (cs * beta),
+            "S5": residual * v1_gain * gain_f / (cf * beta)}
 
 
 def size_switches(tables, block, corner_ss, point_ss, caps, phase_s, gains, line_limit):
@@ -559,10 +564,10 @@ def size_switches(tables, block, corner_ss, point_ss, caps, phase_s, gains, line
         part = {f"{conducting}_model": sw[f"{conducting}_model"], f"{conducting}_w": round(width, 3),
                 f"{conducting}_l": float(sw["l"])}
         other = "p" if conducting == "n" else "n"
-        if row["windows"][other]["w_high"] >= w_min_kit:
+        if name not in AT_TRIP_POINT and row["windows"][other]["w_high"] >= w_min_kit:
             part.update({f"{other}_model": sw[f"{other}_model"], f"{other}_w": w_min_kit, f"{other}_l": float(sw["l"])})
-        if name == "S5":
-            part["dummy_w"] = round(width / 2, 3)
+        if name in INTEGRATING:
+            part["dummy_w"] = round(grid_up(width * block["dummy_ratio"], grid), 3)
         row.update({"conducting": conducting, "part": part, "width": width,
                     "share_v_per_v": (width * per_um_of(halves[conducting], node, conducting) * gains[name]
                                       if name in gains else 0.0)})
@@ -1007,7 +1012,7 @@ def stage_units(looks, block, sizes, corners, at, caps, phase_s):
 
 def designs_block(sizing):
     """The block sections as the design loader returns them, for the netlist writers."""
-    text = "kit = \"x\"\n" + design_toml_block({**sizing, "k": 0.0, "tau_periods": 0.0, "settle_periods": 0,
+    text = "kit = \"x\"\n" + design_toml_block({**sizing, "k": 0.0, "tau_periods": 0.0, "settle_periods": 0, "psrr_db": 0.0,
                                                   "non_overlap_ns": sizing.get("non_overlap_ns", 0.0),
                                                   "delay_l": sizing.get("delay_l", 0.15),
                                                   "supply": {"tt": {"total": 0.0}, "ff_hot": {"total": 0.0}},
@@ -1244,8 +1249,10 @@ def report_md(sizing):
               "bounded from above by the VDD-proportional charge each edge leaves there, times 1/beta, so that "
               f"the three together take at most {block['injection_share']:g} of line_regulation. A nMOS half there "
               "would conduct only once VDD is well above the trip point and would inject channel charge that "
-              "follows VDD, so its window is empty and the sizing leaves it out. Elsewhere the other half is added "
-              "at the least width, because its charge returns to a driven node.", "",
+              "follows VDD, so its window is empty and the sizing leaves it out. S4, S6 and S8 sit at the trip point "
+              "too and are pMOS alone as well, because the line bench at ff_hot found their nMOS halves moving VREF "
+              "with the supply. S1 and S2 on the core's nodes are transmission gates, the second half at the least "
+              "width.", "",
               "| Switch | Node | V at ss_cold | Needs (uS) | Conducting | W min (um) | W max (um) | nMOS W | pMOS W | "
               "Line share (mV/V) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for name, row in s["switch_rows"].items():
@@ -1256,9 +1263,10 @@ def report_md(sizing):
         lines.append(f"| {name} | {node} | {row['node']:.3f} | {row['need_s'] * 1e6:.2f} | {row['conducting']}MOS | "
                      f"{window['w_low']:.2f} | {high} | {part.get('n_w', '-')} | {part.get('p_w', '-')} | "
                      f"{row['share_v_per_v'] * 1e3:.2f} |")
-    dummy = s["switches"]["S5"].get("dummy_w")
-    lines += ["", f"S5 carries a {dummy:g} um dummy on X2, turned on by the opposite edge; the bound counts "
-              f"{block['dummy_residual']:g} of S5's overlap charge as left over.", "",
+    dummies = ", ".join(f"{name} {s['switches'][name]['dummy_w']:g} um" for name in INTEGRATING)
+    lines += ["", f"S3, S5 and S7 each carry a dummy {block['dummy_ratio']:g} times their own width on their island "
+              f"({dummies}), turned on by the opposite edge; the bound counts {block['dummy_residual']:g} of each "
+              "one's overlap charge as left over.", "",
               "## Follower and bias", "",
               f"The follower is {short_name(follower['model'])} {follower['w']:g}/{follower['l']:g} um, its cascode "
               f"{follower['cascode_w']:g}/{follower['l']:g} um with the same gate, so the wider cascode's lower VGS "

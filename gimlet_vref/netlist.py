@@ -26,6 +26,7 @@ STAGES = {"A1": ("X1", "Y1"), "A2": ("X2", "ZF"), "I3": ("VINV", "VINV")}
 PORTS = {
     "vref_clockgen": "VDD VSS CLK P1 P1B P2 P2B",
     "vref_integrator": "VDD VSS V1 V2 P1 P1B P2 P2B BP X2 ZF",
+    "vref_startup": "VDD VSS VREF P1 P2 BP ZF",
     "vref_top": "VDD VSS CLK VREF",
 }
 
@@ -185,13 +186,77 @@ def vref_integrator(design):
     for name, (node, plate, phase) in SWITCHES.items():
         lines += switch(kit, name, node, plate, phase, integrator["switch"][name])
 
-    # S5 opens at the end of phase 2; a half-width device turned on by the opposite edge
-    # takes back its overlap charge, which would otherwise step ZF every period.
-    dummy = integrator["switch"]["S5"].get("dummy_w")
-    if dummy:
-        part = integrator["switch"]["S5"]
-        lines += [f"XS5D X2 P2 X2 VDD {part['p_model']} {sizes(kit, {'w': dummy, 'l': part['p_l']})}"]
+    # S3, S5 and S7 open onto the integrating islands; a device on the island turned on by the
+    # opposite edge takes back their charge, which would otherwise step the island every period
+    for name, (node, _, phase) in SWITCHES.items():
+        part = integrator["switch"][name]
+        if part.get("dummy_w"):
+            lines.append(f"XS{name[1:]}D {node} P{phase} {node} VDD {part['p_model']} "
+                         f"{sizes(kit, {'w': part['dummy_w'], 'l': part['p_l']})}")
     lines += [".ends vref_integrator", ""]
+    return "\n".join(lines)
+
+
+# Start-up
+
+def device(kit, name, drain, gate, source, bulk, part):
+    return f"X{name} {drain} {gate} {source} {bulk} {part['model']} {sizes(kit, part)}"
+
+
+def stack(kit, name, top, bottom, part):
+    """A long pMOS drawn as series fingers, each gate at VSS."""
+    count = part["stack"]
+    nodes = [top] + [f"{name}_{index}" for index in range(1, count)] + [bottom]
+    return [device(kit, f"{name}_{index}", nodes[index + 1], "VSS", nodes[index], "VDD", part)
+            for index in range(count)]
+
+
+def nand(kit, name, a, b, y, logic):
+    return [device(kit, f"{name}NA", y, a, f"{name}_M", "VSS", logic["nmos"]),
+            device(kit, f"{name}NB", f"{name}_M", b, "VSS", "VSS", logic["nmos"]),
+            device(kit, f"{name}PA", y, a, "VDD", "VDD", logic["pmos"]),
+            device(kit, f"{name}PB", y, b, "VDD", "VDD", logic["pmos"])]
+
+
+def vref_startup(design):
+    kit = design["kit"]
+    startup, bias = design["startup"], design["bias"]
+    inverter, switch = startup["inverter"], startup["switch"]
+    lines = [
+        *header(kit, "* Start-up: VREF comparator, bias feed into the mirror diode and onto ZF, and the pump"),
+        f".subckt vref_startup {PORTS['vref_startup']}",
+        "",
+        "* comparator: M5 sets the threshold current, M6 compares VREF against it",
+        *stack(kit, "M5", "VDD", "SA", startup["bias"]),
+        device(kit, "M6", "SA", "VREF", "VSS", "VSS", startup["input"]),
+        device(kit, "I2N", "SB", "SA", "VSS", "VSS", inverter["nmos"]),
+        device(kit, "I2P", "SB", "SA", "VDD", "VDD", inverter["pmos"]),
+        device(kit, "I3N", "SU", "SB", "VSS", "VSS", inverter["nmos"]),
+        device(kit, "I3P", "SU", "SB", "VDD", "VDD", inverter["pmos"]),
+        "",
+        # a second copy of M5's bias, switched in only while SU is high (design review R12)
+        "* bias feed into the mirror diode",
+        *stack(kit, "MB", "VDD", "FB", startup["bias"]),
+        device(kit, "SF", "NS", "SB", "FB", "VDD", switch),
+        device(kit, "NS", "NS", "NS", "VSS", "VSS", bias["nmos"]),
+        device(kit, "NK", "NS", "SB", "VSS", "VSS", startup["clamp"]),
+        device(kit, "NF", "BP", "NS", "VSS", "VSS", bias["nmos"]),
+        "",
+        "* one load unit onto the follower gate",
+        device(kit, "SZ", "ZQ", "SB", "VDD", "VDD", switch),
+        device(kit, "PZ", "ZF", "BP", "ZQ", "VDD", bias["pmos"]),
+        "",
+        # C_SU charges to VDD in phase 1 and shares onto CF's ZF plate in phase 2, which lifts ZF
+        # whether or not A2 has its bias yet
+        "* pump, gated by SU",
+        *nand(kit, "G1", "P1", "SU", "G1", startup["logic"]),
+        *nand(kit, "G2", "P2", "SU", "G2", startup["logic"]),
+        device(kit, "SP1", "U", "G1", "VDD", "VDD", switch),
+        device(kit, "SP2", "ZF", "G2", "U", "VDD", switch),
+        capacitor(kit, "SU", "U", "VSS", startup["pump"]),
+        ".ends vref_startup",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -232,8 +297,7 @@ def vref_top(design):
         "",
         "* hold capacitor on VREF",
         capacitor(kit, "HOLD", "VREF", "VSS", hold),
-        "",
-        # the start-up of the next step joins at BP, ZF and X2 (the CF summing node)
+        *(["", "xstart VDD VSS VREF P1 P2 BP ZF vref_startup"] if "startup" in design else []),
         ".ends vref_top",
         "",
     ]
@@ -241,15 +305,17 @@ def vref_top(design):
 
 
 WRITERS = {"vref_core": vref_core, "vref_clockgen": vref_clockgen, "vref_integrator": vref_integrator,
-           "vref_top": vref_top}
+           "vref_startup": vref_startup, "vref_top": vref_top}
 CELLS = tuple(WRITERS)
 
 
 def cells(design):
     """The cells the design file sizes: the core always, the block once the integrator is sized."""
-    if "integrator" in design:
-        return CELLS
-    return ("vref_core",)
+    if "integrator" not in design:
+        return ("vref_core",)
+    if "startup" not in design:
+        return tuple(cell for cell in CELLS if cell != "vref_startup")
+    return CELLS
 
 
 def write(kit, out_dir, root=designs.ROOT):

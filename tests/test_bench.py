@@ -235,3 +235,172 @@ def test_period_means_are_parsed_once():
         bench.period_means("period means less the last, uV: -3.2 zero\n")
     with pytest.raises(BenchError, match="too few"):
         bench.period_means("period means less the last, uV: -3.2 0\n")
+
+
+# Ramped benches and the psrr bench
+
+def ramped_design(corner="tt"):
+    return {**op_design(corner), "startup": {"ramp_us": 20, "start_periods": 10}}
+
+
+RUN = {"corner": "tt", "temp": 27.0, "vdd": 1.2, "vdd_lo": 1.0, "vdd_nom": 1.2, "vdd_hi": 1.8}
+
+
+def test_line_holds_at_five_rising_supplies():
+    plan, points = bench.holds(ramped_design(), RUN, "line")
+    assert [level for level, _ in plan] == pytest.approx([1.0, 1.2, 1.4, 1.6, 1.8])
+    assert points[0] == (0.0, 0.0) and points[1] == (pytest.approx(20e-6), 1.0)
+    assert plan[0][1] == pytest.approx(20e-6 + (10 + 22) * 10e-6)
+    ends = [end for _, end in plan]
+    assert all(later - earlier == pytest.approx(23 * 10e-6) for earlier, later in zip(ends, ends[1:]))
+
+
+def test_release_lets_go_after_the_supply_has_settled():
+    plan, points = bench.holds(ramped_design(), RUN, "release")
+    assert plan == [(1.0, pytest.approx(20e-6 + (3 + 10 + 22) * 10e-6))]
+    params = bench.params_text(ramped_design(), RUN, "release")
+    assert ".param hold_end = 5e-05" in params
+
+
+def test_startup_ramps_to_the_corner_supply():
+    plan, _ = bench.holds(ramped_design(), {**RUN, "vdd": 1.8}, "startup")
+    assert [level for level, _ in plan] == [1.8]
+
+
+def test_ramped_bench_without_the_corner_supplies_fails():
+    run = {key: value for key, value in RUN.items() if key != "vdd_hi"}
+    with pytest.raises(BenchError, match="vdd_hi"):
+        bench.holds(ramped_design(), run, "line")
+
+
+def test_design_without_the_startup_timing_fails():
+    with pytest.raises(BenchError, match="ramp or start length"):
+        bench.holds(op_design(), RUN, "line")
+
+
+def write_wave(path, time, *columns):
+    path.write_text("\n".join(" ".join(f"{t:.12g} {value:.12g}" for value in row)
+                              for t, row in zip(time, zip(*columns))) + "\n")
+
+
+def line_wave(tmp_path, levels, settle_from=None):
+    """A line run whose VREF sits at one value a hold, with its supply alongside."""
+    plan, _ = bench.holds(ramped_design(), RUN, "line")
+    time = np.linspace(0.0, plan[-1][1], 8001)
+    vref = np.zeros_like(time)
+    vdd = np.zeros_like(time)
+    # each hold's value runs on into the ramp to the next, so no window straddles a step
+    start = -1.0
+    for (level, end), value in zip(plan, levels):
+        later = time > start
+        vref[later] = value
+        vdd[later] = level
+        start = end + 5e-6
+    write_wave(tmp_path / "wave.txt", time, vref, vdd)
+
+
+def test_line_figures_from_the_settled_holds(tmp_path):
+    predicted = bench.predicted_vref(ramped_design(), "tt", 27.0, 1.2)
+    levels = [predicted + offset for offset in (0.0, 0.001, 0.0005, -0.0005, 0.002)]
+    line_wave(tmp_path, levels)
+    figures = bench.ramped_figures("line", ramped_design(), RUN, tmp_path)
+    assert figures["vref_dev_pct"] == pytest.approx(100 * 0.001 / levels[1], rel=1e-6)
+    assert figures["line_mv_per_v"] == pytest.approx(2.5 / 0.8, rel=1e-6)
+    assert figures["drift_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("stuck", [0.05, 0.4])
+def test_line_level_of_a_stuck_reference_is_far_over_one_percent(tmp_path, stuck):
+    line_wave(tmp_path, [stuck] * 5)
+    assert bench.ramped_figures("line", ramped_design(), RUN, tmp_path)["level_pct"] > 30
+
+
+def test_line_level_picks_the_worst_hold_in_both_orders(tmp_path):
+    vdds = [1.0, 1.2, 1.4, 1.6, 1.8]
+    predicted = [bench.predicted_vref(ramped_design(), "tt", 27.0, vdd) for vdd in vdds]
+    for worst in (0, 4):
+        levels = list(predicted)
+        levels[worst] *= 1.02
+        line_wave(tmp_path, levels)
+        assert bench.ramped_figures("line", ramped_design(), RUN, tmp_path)["level_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(BenchError, match="no waveform file"):
+        bench.ramped_figures("line", ramped_design(), RUN, tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 0.6 0 1.0\n1e-6 x 1e-6 1.0\n")
+    with pytest.raises(BenchError, match="line 2"):
+        bench.ramped_figures("startup", ramped_design(), RUN, tmp_path)
+
+
+def test_startup_time_from_the_ramp(tmp_path):
+    plan, _ = bench.holds(ramped_design(), RUN, "startup")
+    time = np.linspace(0.0, plan[-1][1], 8001)
+    vref = np.where(time < 100e-6, 0.3, 0.62)
+    write_wave(tmp_path / "wave.txt", time, vref, np.full_like(time, 1.2))
+    figures = bench.ramped_figures("startup", ramped_design(), RUN, tmp_path)
+    assert figures["t_start_us"] == pytest.approx(100.0, abs=0.05)
+    assert figures["vref_v"] == pytest.approx(0.62)
+
+
+def test_release_that_never_settles_still_prints_its_level(tmp_path):
+    plan, _ = bench.holds(ramped_design(), RUN, "release")
+    time = np.linspace(0.0, plan[-1][1], 8001)
+    vref = 0.44 + 0.05 * np.sin(2 * np.pi * time / 37e-6)
+    write_wave(tmp_path / "wave.txt", time, vref, np.full_like(time, 1.0))
+    figures = bench.ramped_figures("release", ramped_design(), RUN, tmp_path)
+    assert figures["level_pct"] > 20 and "t_start_us" not in figures
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    plan, _ = bench.holds(ramped_design(), RUN, "startup")
+    time = np.linspace(0.0, plan[-1][1], 8001)
+    vref = 0.44 + 0.05 * np.sin(2 * np.pi * time / 37e-6)
+    write_wave(tmp_path / "wave.txt", time, vref, np.full_like(time, 1.2))
+    with pytest.raises(BenchError, match="outside"):
+        bench.ramped_figures("startup", ramped_design(), RUN, tmp_path)
+
+
+def test_run_over_its_time_points_fails(tmp_path):
+    plan, _ = bench.holds(ramped_design(), RUN, "startup")
+    count = bench.POINTS_PER_PERIOD * round(plan[-1][1] / 10e-6) + 10
+    time = np.linspace(0.0, plan[-1][1], count)
+    write_wave(tmp_path / "wave.txt", time, np.full_like(time, 0.62), np.full_like(time, 1.2))
+    with pytest.raises(BenchError, match="time points"):
+        bench.ramped_figures("startup", ramped_design(), RUN, tmp_path)
+
+
+def psrr_waves(tmp_path, amplitude, drift=0.0, end_shift=0.0):
+    start = 22 * 10e-6
+    stop = start + 1e-3
+    time = np.linspace(0.0, stop, 12001)
+    sine = np.where(time > start, np.sin(2 * np.pi * 1e3 * (time - start)), 0.0)
+    quiet_time = np.linspace(0.0, stop + end_shift, 9001)
+    quiet = 0.62 + drift * quiet_time / stop
+    write_wave(tmp_path / "quiet.txt", quiet_time, quiet, np.full_like(quiet_time, 1.2))
+    vref = 0.62 + drift * time / stop + amplitude * sine
+    write_wave(tmp_path / "sine.txt", time, vref, 1.2 + 10e-3 * sine)
+
+
+@pytest.mark.parametrize("amplitude, expected", [(0.1e-3, 40.0), (0.05e-3, 46.02)])
+def test_psrr_from_the_difference_of_the_runs(tmp_path, amplitude, expected):
+    psrr_waves(tmp_path, amplitude, drift=0.3e-3)
+    figures = bench.psrr_figures(op_design(), RUN, tmp_path)
+    assert figures["psrr_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["vdd_1k_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_psrr_runs_that_end_apart_fail(tmp_path):
+    psrr_waves(tmp_path, 0.1e-3, end_shift=1e-6)
+    with pytest.raises(BenchError, match="different times"):
+        bench.psrr_figures(op_design(), RUN, tmp_path)
+
+
+def test_psrr_without_the_quiet_run_fails(tmp_path):
+    psrr_waves(tmp_path, 0.1e-3)
+    (tmp_path / "quiet.txt").unlink()
+    with pytest.raises(BenchError, match="quiet.txt"):
+        bench.psrr_figures(op_design(), RUN, tmp_path)

@@ -155,3 +155,104 @@ def test_core_alone_still_loads(tmp_path):
     path.write_text(path.read_text() + "\n[clock]\nfrequency_khz = 100\n")
     with pytest.raises(designs.DesignError, match="the block needs"):
         designs.load("sg13g2", root)
+
+
+# Start-up section
+
+def startup_text(root):
+    text = (root / "designs" / "sky130.toml").read_text()
+    return text[text.index("[startup]"):]
+
+
+def edit_startup(root, pattern, new):
+    """Edit the [startup] section only, so keys of the same name elsewhere stay."""
+    path = root / "designs" / "sky130.toml"
+    text = path.read_text()
+    start = text.index("[startup]")
+    section, count = re.subn(pattern, new, text[start:], count=1, flags=re.M)
+    assert count == 1, pattern
+    path.write_text(text[:start] + section)
+
+
+def test_sky130_design_carries_the_startup():
+    startup = designs.load("sky130")["startup"]
+    for name in designs.STARTUP_DEVICES:
+        assert isinstance(startup[name]["model"], str), name
+    assert startup["bias"]["stack"] >= 1 and startup["pump"]["side_um"] > 0
+    assert set(startup["inverter"]) == set(startup["logic"]) == {"nmos", "pmos"}
+
+
+@pytest.mark.parametrize("name", ["bias", "input", "switch", "clamp", "pump", "inverter", "logic"])
+def test_startup_without_one_part_fails(tmp_path, name):
+    root = project_copy(tmp_path)
+    edit_startup(root, rf"^{name} = .*\n", "")
+    with pytest.raises(designs.DesignError, match=f"startup.{name}"):
+        designs.load("sky130", root)
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (r"^(inverter = \{)nmos = \{[^}]*\}, ", "startup.inverter.nmos"),
+    (r"^(logic = \{nmos = \{[^}]*\}), pmos = \{[^}]*\}", "startup.logic.pmos"),
+])
+def test_startup_pair_without_one_half_fails(tmp_path, pattern, message):
+    root = project_copy(tmp_path)
+    edit_startup(root, pattern, r"\1")
+    with pytest.raises(designs.DesignError, match=message):
+        designs.load("sky130", root)
+
+
+def test_pump_without_its_side_fails(tmp_path):
+    root = project_copy(tmp_path)
+    edit_startup(root, r", side_um = [\d.]+", "")
+    with pytest.raises(designs.DesignError, match="startup.pump needs a model and side_um"):
+        designs.load("sky130", root)
+
+
+@pytest.mark.parametrize("old, new, ok", [
+    (r"stack = \d+", "stack = 1", True),
+    (r"stack = \d+", "stack = 0", False),
+    (r"stack = \d+", "stack = 1.5", False),
+])
+def test_startup_bias_stack_must_be_whole(tmp_path, old, new, ok):
+    root = project_copy(tmp_path)
+    edit_startup(root, old, new)
+    if ok:
+        assert designs.load("sky130", root)["startup"]["bias"]["stack"] == 1
+    else:
+        with pytest.raises(designs.DesignError, match="startup.bias.stack"):
+            designs.load("sky130", root)
+
+
+@pytest.mark.parametrize("old, new, ok", [
+    (r"^ramp_us = .*\n", "", False),
+    (r"^ramp_us = .*$", "ramp_us = 0", False),
+    (r"^start_periods = .*$", "start_periods = 1", True),
+    (r"^start_periods = .*$", "start_periods = 2.5", False),
+    (r"^start_periods = .*$", "start_periods = 0", False),
+])
+def test_startup_needs_a_ramp_and_whole_periods(tmp_path, old, new, ok):
+    root = project_copy(tmp_path)
+    edit_startup(root, old, new)
+    if ok:
+        assert designs.load("sky130", root)["startup"]["start_periods"] == 1
+    else:
+        with pytest.raises(designs.DesignError, match="ramp_us and a whole start_periods"):
+            designs.load("sky130", root)
+
+
+def test_startup_without_the_block_fails(tmp_path):
+    root = project_copy(tmp_path)
+    path = root / "designs" / "sg13g2.toml"
+    path.write_text(path.read_text() + "\n" + startup_text(root))
+    with pytest.raises(designs.DesignError, match=r"\[startup\] needs the block it starts"):
+        designs.load("sg13g2", root)
+
+
+def test_startup_that_is_not_a_table_fails(tmp_path):
+    root = project_copy(tmp_path)
+    path = root / "designs" / "sky130.toml"
+    text = path.read_text()
+    text = text[:text.index("[startup]")].replace('kit = "sky130"\n', 'kit = "sky130"\nstartup = "on"\n', 1)
+    path.write_text(text)
+    with pytest.raises(designs.DesignError, match="startup"):
+        designs.load("sky130", root)

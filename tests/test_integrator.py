@@ -63,7 +63,7 @@ def test_targets_of_a_kit_without_a_block_fail():
 @pytest.mark.parametrize("value, ok", [("0.99", True), ("1.0", False)])
 def test_loop_gain_aim_just_under_one(tmp_path, value, ok):
     root = project_copy(tmp_path)
-    edit(root / "designs" / "sky130.targets.toml", "loop_gain = 0.45", f"loop_gain = {value}")
+    edit(root / "designs" / "sky130.targets.toml", "loop_gain = 0.32", f"loop_gain = {value}")
     if ok:
         assert integrator.load_targets("sky130", root)["loop_gain"] == float(value)
     else:
@@ -274,7 +274,7 @@ class Tables:
 
 BLOCK = {"switch": {"n_model": "sky130_fd_pr__nfet_01v8_lvt", "p_model": "sky130_fd_pr__pfet_01v8_lvt",
                     "l": 0.35, "w_min": 0.42, "w_grid": 0.02},
-         "switch_taus": 10, "injection_share": 0.5}
+         "switch_taus": 10, "injection_share": 0.5, "dummy_ratio": 1.5}
 CAPS = {"cs": 3.0, "ct": 0.7, "ch": 0.35, "cf": 0.7, "hold": 1.4}
 POINT = {"v1": 0.21, "v2": 0.21, "trip": 0.55, "vdd": 1.0}
 CORNER_SS = {"name": "ss_cold", "process": "ss", "temp": -20.0}
@@ -288,21 +288,25 @@ def test_switch_loads_count_the_series_pair_on_ct():
 
 
 def test_injection_gains_follow_their_paths():
-    assert GAINS["S3"] == GAINS["S7"] == pytest.approx(1 / (3e-12 * 0.128))
+    assert GAINS["S3"] == GAINS["S7"] == pytest.approx(0.25 / (3e-12 * 0.128))
     assert GAINS["S5"] == pytest.approx(0.25 * 0.7 * 0.8 / (0.7e-12 * 0.128))
 
 
-def test_pmos_conducts_and_the_nmos_half_drops_on_the_islands():
+def test_pmos_conducts_and_the_nmos_half_drops_at_the_trip_point():
     tables = Tables(n=Half(1e-9, 2e-16, 2e-15), p=Half(5e-6, 2e-17, 1e-15))
     rows = integrator.size_switches(tables, BLOCK, CORNER_SS, POINT, CAPS, 3.97e-6, GAINS, 3e-3)
-    for name in ("S3", "S5", "S7"):
+    for name in ("S3", "S4", "S5", "S6", "S7", "S8"):
         assert rows[name]["conducting"] == "p" and "n_w" not in rows[name]["part"], name
-    for name in ("S4", "S6", "S8"):
-        assert rows[name]["part"]["n_w"] == 0.42, name
+    for name in ("S1", "S2"):
+        assert {rows[name]["part"].get("n_w"), rows[name]["part"].get("p_w")} >= {0.42}, name
+        assert "n_w" in rows[name]["part"] and "p_w" in rows[name]["part"], name
     # 10 time constants of 0.7 pF through two switches in 3.97 us
     need = 10 * 2 * 0.7e-12 / 3.97e-6
     assert rows["S3"]["width"] == pytest.approx(math.ceil(need / 5e-6 / 0.02 - 1e-9) * 0.02)
-    assert rows["S5"]["part"]["dummy_w"] == pytest.approx(rows["S5"]["width"] / 2)
+    for name in ("S3", "S5", "S7"):
+        assert rows[name]["part"]["dummy_w"] == pytest.approx(
+            math.ceil(1.5 * rows[name]["width"] / 0.02 - 1e-9) * 0.02), name
+    assert all("dummy_w" not in rows[name]["part"] for name in ("S1", "S2", "S4", "S6", "S8"))
 
 
 def test_weak_pmos_empties_the_window():

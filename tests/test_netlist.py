@@ -210,23 +210,24 @@ def test_block_cells_hold_kit_devices_and_subcircuits_only(cell):
         assert target.startswith("sky130_fd_pr__") or target in netlist.CELLS, line
 
 
-def test_integrator_switches_on_integrating_islands_keep_their_pmos_only():
+def test_integrator_switches_at_the_trip_point_keep_their_pmos_only():
     text = block_text("vref_integrator").splitlines()
-    for name in ("S3", "S5", "S7"):
+    for name in ("S3", "S4", "S5", "S6", "S7", "S8"):
         assert not any(line.startswith(f"X{name}N ") for line in text), name
         assert any(line.startswith(f"X{name}P ") for line in text), name
-    for name in ("S1", "S2", "S4", "S6", "S8"):
+    for name in ("S1", "S2"):
         assert any(line.startswith(f"X{name}N ") for line in text), name
         assert any(line.startswith(f"X{name}P ") for line in text), name
 
 
-def test_s5_dummy_is_half_width_with_both_ends_on_x2():
+@pytest.mark.parametrize("name, node, phase", [("S3", "X1", 1), ("S5", "X2", 2), ("S7", "X1", 2)])
+def test_island_dummies_sit_on_their_island_and_open_on_the_opposite_edge(name, node, phase):
     design = designs.load("sky130")
-    part = design["integrator"]["switch"]["S5"]
-    dummy = next(line for line in block_text("vref_integrator").splitlines() if line.startswith("XS5D "))
+    part = design["integrator"]["switch"][name]
+    dummy = next(line for line in block_text("vref_integrator").splitlines() if line.startswith(f"X{name}D "))
     fields = dummy.split()
-    assert fields[1] == fields[3] == "X2" and fields[2] == "P2"
-    assert part["dummy_w"] == pytest.approx(part["p_w"] / 2, abs=1e-3)
+    assert fields[1] == fields[3] == node and fields[2] == f"P{phase}"
+    assert part["dummy_w"] == pytest.approx(1.5 * part["p_w"], abs=0.02)
 
 
 def test_switch_gates_follow_their_phase():
@@ -267,3 +268,100 @@ def test_r1_length_override_reaches_r1_only(tmp_path):
     core = netlist.write("sky130", tmp_path / "out", root=tmp_path)[0].read_text().splitlines()
     assert all(line.endswith("l=39.39") for line in core if line.startswith("XR1_"))
     assert not any(line.endswith("l=39.39") for line in core if line.startswith(("XR2_", "XRT_")))
+
+
+# Start-up cell
+
+def startup_lines(design=None):
+    return netlist.vref_startup(design or designs.load("sky130")).splitlines()
+
+
+def fingers(text, name):
+    return [line.split() for line in text if line.startswith(f"X{name}_")]
+
+
+def models(part):
+    if isinstance(part, dict):
+        found = {part["model"]} if isinstance(part.get("model"), str) else set()
+        return found.union(*(models(value) for value in part.values()))
+    return set()
+
+
+def test_startup_cell_is_one_subcircuit_with_its_ports():
+    text = startup_lines()
+    subckts = [line for line in text if line.startswith(".subckt")]
+    assert subckts == [f".subckt vref_startup {netlist.PORTS['vref_startup']}"]
+    assert text[-1] == ".ends vref_startup"
+
+
+@pytest.mark.parametrize("name, end", [("M5", "SA"), ("MB", "FB")])
+def test_startup_bias_is_a_series_stack_with_gates_on_vss(name, end):
+    design = designs.load("sky130")
+    bias = design["startup"]["bias"]
+    stack = fingers(startup_lines(design), name)
+    assert [fields[0] for fields in stack] == [f"X{name}_{index}" for index in range(bias["stack"])]
+    assert {fields[2] for fields in stack} == {"VSS"}
+    assert {fields[4] for fields in stack} == {"VDD"}
+    assert stack[0][3] == "VDD" and stack[-1][1] == end
+    for upper, lower in zip(stack, stack[1:]):
+        assert lower[3] == upper[1]
+    assert {fields[5] for fields in stack} == {bias["model"]}
+    assert {" ".join(fields[6:]) for fields in stack} == {f"w={bias['w']:g} l={bias['l']:g}"}
+
+
+@pytest.mark.parametrize("name, end", [("M5", "SA"), ("MB", "FB")])
+def test_single_finger_bias_runs_from_vdd_to_its_node(name, end):
+    design = designs.load("sky130")
+    design["startup"]["bias"] = {**design["startup"]["bias"], "stack": 1}
+    stack = fingers(startup_lines(design), name)
+    assert [fields[:5] for fields in stack] == [[f"X{name}_0", end, "VSS", "VDD", "VDD"]]
+
+
+def test_startup_input_compares_vref():
+    design = designs.load("sky130")
+    m6 = next(line.split() for line in startup_lines(design) if line.startswith("XM6 "))
+    assert m6[1:5] == ["SA", "VREF", "VSS", "VSS"]
+    assert m6[5] == design["startup"]["input"]["model"]
+
+
+def test_startup_devices_name_models_of_the_design():
+    design = designs.load("sky130")
+    allowed = models(design["startup"]) | models(design["bias"])
+    body = [line for line in startup_lines(design) if line and not line.startswith(("*", "."))]
+    assert body
+    for line in body:
+        name, *fields = line.split()
+        assert name[0] == "X", line
+        assert [field for field in fields if "=" not in field][-1] in allowed, line
+
+
+def test_startup_cell_follows_the_chosen_length():
+    design = designs.load("sky130")
+    design["startup"]["input"] = {**design["startup"]["input"], "l": 2.5}
+    m6 = next(line for line in startup_lines(design) if line.startswith("XM6 "))
+    assert m6.endswith("l=2.5")
+
+
+def test_top_instantiates_the_startup_once_with_its_ports():
+    text = netlist.vref_top(designs.load("sky130")).splitlines()
+    instances = [line.split() for line in text if line.split()[-1:] == ["vref_startup"]]
+    assert len(instances) == 1
+    assert instances[0][1:-1] == netlist.PORTS["vref_startup"].split()
+
+
+def test_top_without_startup_leaves_it_out():
+    design = designs.load("sky130")
+    del design["startup"]
+    text = netlist.vref_top(design)
+    assert "vref_startup" not in text
+    assert text.splitlines()[-1] == ".ends vref_top"
+
+
+def test_startup_cell_is_written_only_with_its_section():
+    design = designs.load("sky130")
+    assert "vref_startup" in netlist.cells(design)
+    del design["startup"]
+    cells = netlist.cells(design)
+    assert "vref_startup" not in cells
+    assert cells == tuple(cell for cell in netlist.CELLS if cell != "vref_startup")
+    assert netlist.cells(designs.load("sg13g2")) == ("vref_core",)

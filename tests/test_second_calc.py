@@ -83,20 +83,22 @@ def test_duplicate_row_fails(tmp_path):
         second_calc.bench_values(path)
 
 
-def block_lines(supply, decay):
+def block_lines(supply, decay, psrr=50.0):
     return (f"supply_current,tt temp=27 vdd=1.2,{supply},uA,schematic\n"
             f"supply_current,ff_hot temp=27 vdd=1.2,9.9,uA,schematic\n"
-            f"loop_decay,tt,{decay},periods,schematic\n")
+            f"loop_decay,tt,{decay},periods,schematic\n"
+            f"psrr_1k,tt,{psrr},dB,schematic\n")
 
 
 def test_cli_exit_codes(tmp_path):
     block = designs.load("sky130")["integrator"]
-    supply, tau = block["supply_ua_tt"], block["loop_tau_periods"]
+    # the PSRR comparison is a listed miss, so the bench stands 9 dB from the estimate as it does
+    supply, tau, psrr = block["supply_ua_tt"], block["loop_tau_periods"], block["psrr_db_tt"] + 9.0
     good = write_values(tmp_path, 0.628, 0.230)
-    good.write_text(good.read_text() + block_lines(supply, tau))
+    good.write_text(good.read_text() + block_lines(supply, tau, psrr))
     assert second_calc.main(["sky130", str(good)]) == 0
     bad = write_values(tmp_path, 0.70, 0.230)
-    bad.write_text(bad.read_text() + block_lines(supply, tau))
+    bad.write_text(bad.read_text() + block_lines(supply, tau, psrr))
     assert second_calc.main(["sky130", str(bad)]) == 1
     assert second_calc.main(["nokit", str(good)]) == 1
 
@@ -115,17 +117,29 @@ def test_schematic_values_fail(tmp_path):
 
 # The block's predictions
 
-INTEGRATOR = {"supply_ua_tt": 1.60, "loop_tau_periods": 2.0}
+INTEGRATOR = {"supply_ua_tt": 1.60, "loop_tau_periods": 2.0, "psrr_db_tt": 50.0}
 
 
-def block_verdicts(tmp_path, supply, decay):
+def block_verdicts(tmp_path, supply, decay, psrr=50.0):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + block_lines(supply, decay))
-    return [row[-1] for row in second_calc.compare_block(INTEGRATOR, second_calc.read_values(path))]
+    path.write_text(HEADER + block_lines(supply, decay, psrr))
+    return [row[-1] for row in second_calc.compare_block(INTEGRATOR, second_calc.read_values(path))][:2]
+
+
+def psrr_verdict(tmp_path, psrr):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + block_lines(1.60, 2.0, psrr))
+    return second_calc.compare_block(INTEGRATOR, second_calc.read_values(path))[-1][-1]
 
 
 def test_block_agreement_passes(tmp_path):
     assert block_verdicts(tmp_path, 1.57, 2.7) == [True, True]
+
+
+# a factor of 2 in the 1 kHz amplitude is 6.02 dB, above or below the estimate
+@pytest.mark.parametrize("psrr, ok", [(55.9, True), (56.1, False), (44.1, True), (43.9, False)])
+def test_psrr_within_a_factor_of_two_either_way(tmp_path, psrr, ok):
+    assert psrr_verdict(tmp_path, psrr) == ok
 
 
 @pytest.mark.parametrize("scale", [1.101, 0.899])
@@ -145,7 +159,8 @@ def test_loop_time_constant_within_a_factor_of_one_and_a_half_either_way(tmp_pat
 
 def test_block_row_at_another_corner_only_fails(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + "supply_current,ff_hot temp=27 vdd=1.2,1.6,uA,schematic\nloop_decay,tt,2.0,periods,schematic\n")
+    path.write_text(HEADER + "supply_current,ff_hot temp=27 vdd=1.2,1.6,uA,schematic\nloop_decay,tt,2.0,periods,schematic\n"
+                    "psrr_1k,tt,50,dB,schematic\n")
     with pytest.raises(CompareError, match="supply_current at tt temp=27 vdd=1.2"):
         second_calc.compare_block(INTEGRATOR, second_calc.read_values(path))
 
@@ -162,3 +177,23 @@ def test_non_positive_bench_value_fails(tmp_path):
     path.write_text(HEADER + block_lines(1.6, 0.0))
     with pytest.raises(CompareError, match="not positive"):
         second_calc.compare_block(INTEGRATOR, second_calc.read_values(path))
+
+
+def block_run(tmp_path, monkeypatch, psrr, listed):
+    monkeypatch.setattr(second_calc, "LISTED", listed)
+    block = designs.load("sky130")["integrator"]
+    path = write_values(tmp_path, 0.628, 0.230)
+    path.write_text(path.read_text() + block_lines(block["supply_ua_tt"], block["loop_tau_periods"], psrr))
+    return second_calc.main(["sky130", str(path)])
+
+
+def test_listed_miss_that_misses_does_not_fail(tmp_path, monkeypatch):
+    far = designs.load("sky130")["integrator"]["psrr_db_tt"] + 9.0
+    assert block_run(tmp_path, monkeypatch, far, {"psrr_db_tt": "reason"}) == 0
+    assert block_run(tmp_path, monkeypatch, far, {}) == 1
+
+
+def test_listed_miss_that_is_met_fails(tmp_path, monkeypatch):
+    near = designs.load("sky130")["integrator"]["psrr_db_tt"] + 1.0
+    assert block_run(tmp_path, monkeypatch, near, {"psrr_db_tt": "reason"}) == 1
+    assert block_run(tmp_path, monkeypatch, near, {}) == 0

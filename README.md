@@ -1,6 +1,6 @@
 # gimlet-vref
 
-gimlet-vref sizes sub-1 V, MOS-only voltage references of the Kuijk type from equations and signs them off on open process kits. The core is the modified Kuijk core of Ria, Catania, Bruschi and Piotto, "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 2.2): two weak-inversion nMOS devices with their gates at VREF, a PTAT resistor RT between their sources and equal resistors R1 = R2 to ground, so that VREF = VGS1 + (R / RT) UT ln N (Eq. 6). We add a native cascode in each drain, which keeps drain-induced barrier lowering out of VREF. A Kirchhoff solver on device models fitted to each kit sizes the core. The first block is the SKY130 core cell, drawn from rectangles with gdstk and checked through DRC, LVS and extraction. Around it the SKY130 reference block closes the loop at schematic level with the paper's switched-capacitor CDS integrator, sized from our own gm/ID tables; its start-up circuit and layout come later. The SG13G2 core cell follows at schematic level.
+gimlet-vref sizes sub-1 V, MOS-only voltage references of the Kuijk type from equations and signs them off on open process kits. The core is the modified Kuijk core of Ria, Catania, Bruschi and Piotto, "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 2.2): two weak-inversion nMOS devices with their gates at VREF, a PTAT resistor RT between their sources and equal resistors R1 = R2 to ground, so that VREF = VGS1 + (R / RT) UT ln N (Eq. 6). We add a native cascode in each drain, which keeps drain-induced barrier lowering out of VREF. A Kirchhoff solver on device models fitted to each kit sizes the core. The first block is the SKY130 core cell, drawn from rectangles with gdstk and checked through DRC, LVS and extraction. Around it the SKY130 reference block closes the loop at schematic level with the paper's switched-capacitor CDS integrator, sized from our own gm/ID tables, and with the paper's start-up comparator and charge pump; its layout comes later. The SG13G2 core cell follows at schematic level.
 
 ## Set-up
 
@@ -17,12 +17,13 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | `make netlists` | rewrites the committed cell netlists in cells/KIT/ from designs/KIT.toml, for SKY130 and SG13G2 |
 | `make layout` | writes build/gds/vref_core.gds |
 | `make check-layout` | our own layout check: the guard ring must be one closed loop around the core |
-| `make size` | sizes the core from the fits, then the SKY130 block around it from the gm/ID tables, and rewrites designs/KIT.toml and docs/sizing/sky130.md |
+| `make size` | sizes the core from the fits, then the SKY130 block around it from the gm/ID tables and its start-up from ngspice sweeps, and rewrites designs/KIT.toml and docs/sizing/sky130.md |
 | `make check-size` | sizes into build/ and fails when the result differs from the committed design files or sizing report |
 | `make tables` | builds the gm/ID tables alone into build/gmid (`make size` builds its own into build/size/sky130) |
 | `make agreement` | solves both cores of both kits and compares them with an ngspice study bench of the same network |
 | `make study` | the same, and rewrites docs/study/KIT.md with its plots |
-| `make second-calc` | compares the solver's VREF and branch current with the core bench, and the sizing's supply current and loop time constant with the block's benches, of the last sign-off run |
+| `make second-calc` | compares the solver's VREF and branch current with the core bench, and the sizing's supply current, loop time constant and PSRR with the block's benches, of the last sign-off run |
+| `make dead-start` | patches the start-up off in a copy (tests/faults/startup_disabled.patch) and runs the release bench at every corner |
 | `make mc` | runs 300 mismatch samples of the extracted SKY130 core bench at tt and compares their spread with the solver's prediction |
 | `make fit` | sweeps single devices on both kits in ngspice, runs the SKY130 matching Monte Carlo, and rewrites fits/KIT.toml and docs/study/fit_KIT.md |
 | `make check-fits` | refits into build/ and fails when the result differs from the committed fits or study pages |
@@ -39,7 +40,7 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | VCAS | input of the core | cascode gate bias, the follower's gate about 0.25 V above VREF (vref_core on SG13G2 only) |
 | V1, V2 | outputs of the core | resistor tops that the amplifier holds equal (vref_core only) |
 
-Inside vref_top the start-up circuit of the next step will join at BP (the pMOS mirror diode), ZF (the follower's gate) and X2 (the summing node of CF), which vref_integrator has as ports.
+Inside vref_top the start-up joins at BP (the pMOS mirror diode) and ZF (the follower's gate and CF's output plate), and takes the phases P1 and P2.
 
 ## Core solver
 
@@ -107,96 +108,23 @@ benches/core.sp runs the core with an amplifier stand-in in the deck, a transcon
 
 ### Figures
 
-The core bench on the extracted vref_core (parasitics "rc") gave these figures in `signoff run signoff/vref_sky130.toml` on this commit. Line sensitivity is taken over 1.0 to 1.8 V, and the box TC over -20 to 85 C at the corner's supply.
+`signoff run signoff/vref_sky130.toml` on this commit gave these figures on the vref_top schematic. The prediction beside the settled VREF comes from designs/sky130.toml, the core with an ideal amplifier at the same corner, temperature and supply.
 
-| Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
-|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 0.624 V | 0.220 uA | 0.28 mV/V | 58 ppm/C | 500 mV | 394 mV |
-| ss_cold (1.0 V, -20 C) | 0.638 V | | 0.29 mV/V | 48 ppm/C | 368 mV | 367 mV |
-| ff_hot (1.8 V, 85 C) | 0.618 V | | 0.28 mV/V | 69 ppm/C | 1005 mV | 437 mV |
+| Corner | Settled VREF | Predicted | tc_ppm at 1.2 V | idd_ua at 1.2 V, 27 C | vref_dev_pct | line_mv_per_v | psrr_db | t_start_us |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.62167 V | 0.62374 V | 44.1 ppm/C | 1.466 uA | 0.05 % | 0.62 mV/V | 58.1 dB | 149 us |
+| ss_cold | 0.63692 V | 0.63783 V | 40.2 ppm/C | 1.262 uA | 0.03 % | 1.09 mV/V | 51.2 dB | 178 us |
+| ff_hot | 0.61300 V | 0.61767 V | 52.1 ppm/C | 1.742 uA | 0.19 % | 2.16 mV/V | 63.2 dB | 119 us |
 
-The solver predicts 0.6225 V and 0.2200 uA at tt, within 0.3 % of the bench (`make second-calc`, which fails beyond 5 %). The cell measures 71.5 x 99.1 um (7079 um2 in signoff's area figure). The sizing draws every candidate that it places to take its area, and tests/test_layout_check.py bounds the rectangles drawn for the largest candidate at 5000 (4597 now). Its older twin, which timed the same call against 15 ms, took 21 ms in a 2-core run of .ci/run and stays in as a listed miss (xfail).
+Every corner meets tc_box (150 ppm/C), supply_current (3 uA), vref_low_supply (1 %), line_regulation (3 mV/V), psrr_1k (40 dB) and startup_time (500 us) on the schematic. The closed loop settles 0.9 to 4.7 mV below the ideal-amplifier point, most at ff_hot. In the settle runs behind R13 in docs/review.md, the dummies of S3, S5 and S7 moved it there by 3.0 mV at 1.8 V. After a start from 0 V, the line, startup and release benches settle within 0.78 % of the prediction (line_level at ff_hot), against the 1 % of their goals. The worst drift of any bench is 17.5 uV (temp at ff_hot), under its 50 uV goal. vref_spread over 30 samples is 0.433 %, against 1 %.
 
-## SG13G2 core
+`make second-calc` compares three of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 %, the loop time constant with the decay of the tt settle run (2.73 periods against 2.78) within a factor of 1.5, and the PSRR estimate with the psrr bench within a factor of 2 in the 1 kHz amplitude. The PSRR estimate (49.0 dB) misses by a factor of 2.85 and stands as a listed miss, because the sizing's open-loop dVREF/dVDD is 1.8 times an open-loop ngspice run (docs/review.md, R2).
 
-SG13G2 has no native or low-threshold device, so the cascodes are sg13_lv_nmos like the input pair. With their gates at VREF they would leave M1 and M2 almost no drain-source voltage. Both cascode gates therefore go to the port VCAS, which the block will take from the follower's gate, about 0.25 V above VREF. M1 and M2 then keep about 0.25 V plus the difference between their VGS and the cascodes' VGS, or some 220 mV. The input devices are 10/4 um a unit (M2 = 4 units), the cascodes 10/8 um, and R1, R2 and RT are rppd segments 0.5 um wide and 322.55 um long, with RT = 1 and R = 5 segments. No whole-segment ratio up to 8 segments of RT comes within 1 % of the solved R/RT of 4.942, so the design's TC null sits at 43.5 C. `make size` writes this into designs/sg13g2.toml. The cell has a schematic only, signed off by signoff/vref_sg13g2.toml.
+The start-up is not needed to leave the all-zero state in these runs. With its pump, feed and load unit held off (`make dead-start`), the release bench still settles within 0.30, 0.14 and 0.53 % of the prediction at tt, ss_cold and ff_hot, because the A2 load's leakage lifts ZF once it is let go. It does so 140 us after the release at ss_cold, against 7 us with the start-up. The dead-start case is a listed miss on signoff/pending and has no `[[fault]]` entry.
 
-benches/core_vcas.sp is the core bench for a core with a VCAS port. Next to the amplifier stand-in it drives VCAS from a behavioural source at min(VDD, VREF + 0.25 V). The core also has a state with no current in it, so the deck sets nodesets near the running operating point.
+Each bench records its single-core seconds, and .ci/run prints them after each configuration.
 
-### Figures
-
-The core bench on the schematic gave these figures in `signoff run signoff/vref_sg13g2.toml` on this commit. Line sensitivity is taken over 1.0 to 1.5 V, and the box TC over -20 to 85 C at the corner's supply.
-
-| Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
-|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 0.370 V | 0.248 uA | 0.38 mV/V | 29 ppm/C | 731 mV | 224 mV |
-| ss_cold (1.0 V, -20 C) | 0.400 V | | 0.32 mV/V | 24 ppm/C | 566 mV | 229 mV |
-| ff_hot (1.5 V, 85 C) | 0.343 V | | 0.46 mV/V | 85 ppm/C | 984 mV | 220 mV |
-
-The TC null moves with the process corner, which costs 85 ppm/C at ff_hot against 29 ppm/C at tt.
-
-## SKY130 reference block
-
-vref_top closes the core's loop with the two-stage CDS integrator of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 3, Figure 6). vref_integrator holds A1 with its CDS capacitor CT, the hold capacitor CH that keeps A1's offset between phases, A2 with its feedback capacitor CF, and I3, the self-biased stage that makes V_inv. The sampling capacitor CS takes V1 in phase 1 and V2 in phase 2, so a difference between the resistor tops is integrated on CF once a period. vref_clockgen makes the two non-overlapping phases from CLK with cross-coupled NOR gates. A native nfet_03v3_nvt follower, its drain cascoded, drives VREF and a 1.4 pF hold capacitor from CF's output node ZF. Every cell is plain SPICE of kit devices, written by `make netlists` from designs/sky130.toml.
-
-| Cell | Contents |
-|---|---|
-| vref_integrator | A1 (3 units), A2 and I3 (1 unit each), nfet_01v8 3/1 um inputs with pfet_01v8_lvt 8/4 um current-source loads; switches S1 to S8; CS 3.15 pF, CT 0.7 pF, CH 0.35 pF, CF 0.7 pF of cap_mim_m3_1 |
-| vref_clockgen | NOR non-overlap generator of low-threshold devices, phases and their complements for the switches |
-| vref_top | vref_core, vref_integrator, vref_clockgen, the replica bias branch, the follower with its cascode and sink, and the hold capacitor |
-
-The loads mirror the core's PTAT current from a replica branch, a copy of M1 (45/4 um) with its gate at VREF and its own copy of R1 in five 151.5 um segments, with the pMOS mirror diode in its drain. No pMOS sits in a core drain (design review R11). The stage inputs have the regular threshold, which puts their trip point near 0.55 V at ss_cold and 1.0 V. A pMOS switch conducts well there and an nMOS switch does not, so S3, S5 and S7 on the integrating nodes are pMOS alone, while S1, S2, S4, S6 and S8 are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt. S5 carries a half-width dummy on X2 against its charge injection.
-
-### Sizing
-
-`make size` builds the gm/ID tables into build/size/sky130/gmid from 63 ngspice sweeps (`make tables` builds the same into build/gmid). They hold gm/ID, ID/W, gm/gds, Cgg and VGS against VGS at tt 27 C, ss -20 C and ff 85 C, for nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at lengths of 1, 2 and 4 um and several widths, and for nfet_03v3_nvt at its binned lengths of 0.5, 0.6 and 0.8 um. For the switch devices, nfet_01v8_lvt and pfet_01v8_lvt at 0.35 um, they hold the on-conductance against node voltage at 1.0 V. gimlet_vref/gmid.py looks them up in the manner of pygmid's look_up, and a query outside a swept range, a missing table or a garbled raw file is an error.
-
-gimlet_vref/integrator.py then picks the stage inputs and loads, the mirror ratios, each switch's width inside its window, the capacitors, the follower and the clock, and writes them into designs/sky130.toml with the predicted operating point of every node at each corner, temperature and supply. docs/sizing/sky130.md is its report, with the branch table, the stage choice, the loop figures and every switch's window. The sizing stops with an error that names the budget when k reaches 1, the total at ff is over 3 uA, the follower cannot reach its output at 1.0 V and -20 C on ss, a core device or cascode has under 4 UT at 1.0 V at any corner, or a switch window is empty. The main choices are:
-
-| Figure | Value |
-|---|---|
-| clock | 100 kHz, 50 % duty, 40 % in the ss_cold runs |
-| per-cycle loop gain k at tt | 0.410 |
-| loop time constant, tt and the longest (ff_hot) | 1.89 and 1.91 periods |
-| settle run length, ten time constants stretched by 1.5 and two periods | 31 periods |
-| predicted supply current at 1.2 V and 27 C, tt and ff | 1.597 and 1.919 uA |
-| open-loop dVREF/dVDD with CF's charge held | 16.5 mV/V |
-| capacitor area | 3519 um2 |
-| non-overlap time over the corners | 1.1 to 4.2 ns |
-
-### Benches
-
-Three benches run on the vref_top schematic at tt (1.2 V, 27 C), ss_cold (1.0 V, -20 C) and ff_hot (1.8 V, 85 C). They are `command` benches. gimlet_vref/bench.py writes the deck from the corner's header, the netlist and the design's predicted operating point, which it sets with `.ic` on VREF, ZF, X2, the core's nodes and the integrator's nodes. It runs ngspice on one thread and reads the figures back.
-
-| Bench | What it runs | Figures |
-|---|---|---|
-| benches/settle.sp | 31 clock periods from the predicted operating point | settle.vref_v (mean of the last period), settle.drift_uv (change of the period mean over the last four periods), the core's cascode and M1, M2 VDS, and the loop's decay in periods |
-| benches/temp.sp | one 31-period run at each of -20, 0, 27, 50 and 85 C at the run's supply, each from that temperature's predicted point | temp.tc_ppm, the worst drift of the five runs, VREF at each temperature |
-| benches/supply.sp | 31 periods at 1.2 V and 27 C, then the mean of I(VDD) over the last four whole periods, clocks included | supply.idd_ua and the drift over those four periods |
-
-A pass is bounded by 300 time points a period. A bench whose loop ends with VREF or ZF on a rail, or V1 or V2 outside the supply, prints an error and no figure. The runs use Gear integration at reltol 5e-5, because the trapezoidal rule rang on the switched nodes and moved the settled VREF by 0.6 mV.
-
-signoff/vref_sky130.toml binds tc_box to temp.tc_ppm and supply_current to supply.idd_ua, and vref_spread to settle.vref_v over 30 mismatch samples. vref_top has no layout yet, so these rows are held on the schematic and stay on signoff/pending for the extracted block. Each drift is held by a [[goal]] to 50 uV, 0.5 % of the VREF range that tc_box allows at 150 ppm/C, so that no figure is read from a loop still moving (design review R6). The stretch rows block_cascode_vds and block_input_vds take the settle run at 1.0 V on every corner and ask 125 mV, 4 UT at 85 C, of the core's cascodes and of M1 and M2 on the closed loop (R11). The stretch row loop_decay gives the decay of the tt run.
-
-tests/faults/r1_mis_sized.patch makes R1 30 % longer in designs/sky130.toml, which the netlist writer then builds into vref_core. It is a [[fault]] of signoff/vref_sky130.toml that must fail tc_box on the schematic, and tests/test_r1_fault.py applies it to a copy and checks that the rebuilt netlist carries the longer R1. In the run below the fault raised the box TC to 162 to 216 ppm/C at the three corners.
-
-### Figures
-
-`signoff run signoff/vref_sky130.toml` on this commit gave these figures on the vref_top schematic. The prediction beside each figure comes from designs/sky130.toml, the core with an ideal amplifier at the same corner, temperature and supply. The sizing predicts the supply current at ss only at 1.0 V and -20 C (1.132 uA), not at the bench's 1.2 V and 27 C.
-
-| Corner | Settled VREF | Predicted | tc_ppm at 1.2 V | Predicted | idd_ua at 1.2 V, 27 C | Predicted | Settle drift |
-|---|---|---|---|---|---|---|---|
-| tt | 0.62320 V | 0.62374 V | 64.9 ppm/C | 57.7 ppm/C | 1.578 uA | 1.597 uA | 3.0 uV |
-| ss_cold | 0.63764 V | 0.63783 V | 49.1 ppm/C | 48.6 ppm/C | 1.357 uA | | 1.8 uV |
-| ff_hot | 0.61647 V | 0.61767 V | 90.9 ppm/C | 68.3 ppm/C | 1.884 uA | 1.919 uA (ff, 1.2 V, 27 C) | 6.2 uV |
-
-All three corners meet tc_box (150 ppm/C) and supply_current (3 uA) on the schematic, and the supply current at ff stays under the plan's 2 uA. The closed loop settles 0.2 to 1.2 mV below the ideal-amplifier point. At ff_hot that offset grows from -0.6 mV at -20 C to +1.3 mV at 85 C, which adds about 22 ppm/C to the core's own TC. We have not yet separated its causes (the integrator's finite gain, switch injection and junction leakage at 85 C are the candidates). The worst temp drift is 10.6 uV (ff_hot) and every drift is under its 50 uV goal. vref_spread over 30 samples is 0.476 %, against 1 %.
-
-`make second-calc` compares two of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 %, and it is 1.2 % high. The loop time constant must agree with the decay of the tt settle run within a factor of 1.5, and the run decays with 2.77 periods against the predicted 1.89, a factor of 1.47, close to the bound. The decay is slower still at ss_cold, 3.97 periods, so the 31-period run there lasts 7.8 measured time constants, not ten. The open-loop dVREF/dVDD, injection and PSRR estimates of the sizing wait for the line and psrr benches, which are not built.
-
-Each bench records its single-core seconds, and .ci/run prints them after each configuration. In a run of .ci/run held to two cores (`taskset -c 0,1`), a settle run took 26.5 s on average, a supply run 27 s and a temp run 129 s, against the 8 s and 30 s that the plan aims for. The 36 settle runs (three corners, three at 1.0 V and 30 mismatch samples) took 955 of the 1422 bench seconds, the vref_sky130 stage took 1170 s, and the whole run 29 min.
-
-Not built yet: the start-up circuit, which will join vref_top at BP, ZF and X2; the line, psrr and ripple benches; and the block's layout. They stand on signoff/pending.
+Not built yet: the ripple and noise benches, the 30-sample drift row, and the block's layout. They stand on signoff/pending.
 
 ## Device fits
 

@@ -11,13 +11,13 @@ The diode has 2 load units, so each unit carries half the replica's current. The
 |---|---|---|---|---|
 | core | 2 branches | 0.441 | 0.523 | 0.333 |
 | replica | 1 | 0.225 | 0.269 | 0.160 |
-| A1 | 3 | 0.345 | 0.417 | 0.237 |
+| A1 | 2 | 0.230 | 0.278 | 0.158 |
 | A2 | 1 | 0.115 | 0.139 | 0.078 |
 | I3 | 1 | 0.115 | 0.139 | 0.079 |
 | nMOS leg | 1 | 0.115 | 0.139 | 0.079 |
 | follower | 2 sink units | 0.230 | 0.278 | 0.159 |
-| clock | clock generator and switch gates | 0.012 | 0.014 | 0.008 |
-| total | | 1.597 | 1.919 | 1.132 |
+| clock | clock generator and switch gates | 0.013 | 0.015 | 0.008 |
+| total | | 1.482 | 1.781 | 1.054 |
 
 The supply_current row allows 3 uA, and the plan aims for at most 2 uA at ff.
 
@@ -25,7 +25,7 @@ The supply_current row allows 3 uA, and the plan aims for at most 2 uA at ff.
 
 | Stage | Units | Trip point tt (V) | Trip point ss_cold, 1.0 V (V) | Trip point ff_hot, 1.0 V (V) | Gain ss_cold, 1.0 V |
 |---|---|---|---|---|---|
-| A1 | 3 | 0.500 | 0.546 | 0.452 | 87 |
+| A1 | 2 | 0.500 | 0.546 | 0.452 | 87 |
 | A2 | 1 | 0.499 | 0.545 | 0.452 | 87 |
 | I3 | 1 | 0.500 | 0.546 | 0.452 | 87 |
 
@@ -57,60 +57,60 @@ The integrator's DC gain is of the order of A1^2 A2, 6.6e+05 at ss_cold and 1.0 
 
 ## Loop
 
-beta from Eq. 11 is 0.1280. The follower passes 0.792 of ZF to VREF at tt, less than its own 1 / n because its sink current follows VREF through the replica. k is beta CS / CF times that gain, the share of charge that A1 moves in phase 1 and A2 in phase 2, and 1 - (CS / CH) / A1, 0.900 for A1's gain of 90: 0.410 at tt, where the loop time constant -1 / ln(1 - k) is 1.89 clock periods. It is longest at ff_hot, 1.91 periods. make second-calc holds the settle run's measured decay to the prediction within a factor of 1.5, so each settle run lasts ten of these stretched by that factor and two periods more, 31 periods. The loop gain at 1 kHz is 6.5.
+beta from Eq. 11 is 0.1280. The follower passes 0.792 of ZF to VREF at tt, less than its own 1 / n because its sink current follows VREF through the replica. k is beta CS / CF times that gain, the share of charge that A1 moves in phase 1 and A2 in phase 2, and 1 - (CS / CH) / A1, 0.928 for A1's gain of 90: 0.302 at tt, where the loop time constant -1 / ln(1 - k) is 2.78 clock periods. It is longest at ss_cold, 2.80 periods. make second-calc holds the settle run's measured decay to the prediction within a factor of 1.5, so each settle run lasts ten of these stretched by that factor and two periods more, 45 periods. The loop gain at 1 kHz is 4.8.
 
 | Corner | Supply (V) | CLK duty | k | Time constant (periods) | Follower gain | Transfer | 1 - (CS / CH) / A1 |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 50 % | 0.410 | 1.89 | 0.792 | 1.000 | 0.900 |
-| ss_cold | 1 | 40 % | 0.408 | 1.91 | 0.796 | 0.993 | 0.897 |
-| ff_hot | 1.8 | 50 % | 0.407 | 1.91 | 0.786 | 1.000 | 0.899 |
+| tt | 1.2 | 50 % | 0.302 | 2.78 | 0.792 | 0.999 | 0.928 |
+| ss_cold | 1 | 40 % | 0.300 | 2.80 | 0.796 | 0.989 | 0.926 |
+| ff_hot | 1.8 | 50 % | 0.300 | 2.80 | 0.786 | 1.000 | 0.928 |
 
 | Figure | Value |
 |---|---|
 | open-loop dVREF/dVDD, CF's charge held | 16.52 mV/V |
-| switch injection, which the loop does not suppress | 0.21 mV/V |
-| PSRR estimate at 1 kHz | 51.3 dB |
-| non-overlap time, least and most over the corners | 1.1 and 4.2 ns |
+| switch injection, which the loop does not suppress | 0.12 mV/V |
+| PSRR estimate at 1 kHz | 49.0 dB |
+| non-overlap time, least and most over the corners | 1.1 and 4.4 ns |
 
-The first inverter after each NOR of the clock generator is 1.2 um long, the shortest of the lengths tried that keeps 1 ns between the phases at every corner (L = 0.35 um: 0.77 to 3.2 ns; L = 0.5 um: 0.83 to 3.3 ns; L = 0.8 um: 0.93 to 3.6 ns; L = 1.2 um: 1.09 to 4.2 ns).
+The first inverter after each NOR of the clock generator is 0.8 um long, the shortest of the lengths tried that keeps 1 ns between the phases at every corner (L = 0.35 um: 0.92 to 4.0 ns; L = 0.5 um: 0.98 to 4.1 ns; L = 0.8 um: 1.08 to 4.4 ns).
 
 Each transfer's closed-loop time constant, against the 995 ns that 4 of them may take in the 40 % phase less the non-overlap time:
 
 | Corner, vdd_lo | A1 phase 1 (ns) | A1 phase 2 (ns) | A2 dump (ns) | VINV (ns) |
 |---|---|---|---|---|
-| tt | 661 | 427 | 285 | 268 |
-| ss_cold | 797 | 515 | 343 | 323 |
-| ff_hot | 534 | 345 | 230 | 216 |
+| tt | 728 | 458 | 285 | 268 |
+| ss_cold | 878 | 553 | 343 | 323 |
+| ff_hot | 588 | 370 | 230 | 216 |
 
 ## Capacitors
 
-CF is set by the kT/C noise m kT / (2 beta CF) at m = 2 against 220 uV, CS by the aim of k = 0.45, CT equals CF and CH is half of it. A larger CH would keep A1's output step in phase 2 smaller, but it loads A1 in phase 1. The hold capacitor puts the follower's output pole 4 times under the 1 MHz ripple, with the 1.74 pF of gates that VREF already drives counted. All are cap_mim_m3_1 at 2.00 fF/um2.
+CF is set by the kT/C noise m kT / (2 beta CF) at m = 2 against 220 uV, CS by the aim of k = 0.32, CT equals CF and CH is half of it. A larger CH would keep A1's output step in phase 2 smaller, but it loads A1 in phase 1. The hold capacitor puts the follower's output pole 4 times under the 1 MHz ripple, with the 1.74 pF of gates that VREF already drives counted. All are cap_mim_m3_1 at 2.00 fF/um2.
 
 | Capacitor | pF | Side (um) | Area with margin (um2) |
 |---|---|---|---|
-| CS | 3.15 | 39.54 | 1726 |
+| CS | 2.25 | 33.4 | 1253 |
 | CT | 0.7 | 18.56 | 423 |
 | CH | 0.35 | 13.08 | 227 |
 | CF | 0.7 | 18.56 | 423 |
 | HOLD | 1.25 | 24.85 | 721 |
-| total | | | 3519 |
+| total | | | 3047 |
 
 ## Switches
 
-Every switch is sized at ss_cold and 1.0 V at its own node voltage, for 10 time constants in the 40 % phase less 20 ns. On the islands that carry the integrated charge (S3 and S7 on X1, S5 on X2) the width is also bounded from above by the VDD-proportional charge each edge leaves there, times 1/beta, so that the three together take at most 0.5 of line_regulation. A nMOS half there would conduct only once VDD is well above the trip point and would inject channel charge that follows VDD, so its window is empty and the sizing leaves it out. Elsewhere the other half is added at the least width, because its charge returns to a driven node.
+Every switch is sized at ss_cold and 1.0 V at its own node voltage, for 10 time constants in the 40 % phase less 20 ns. On the islands that carry the integrated charge (S3 and S7 on X1, S5 on X2) the width is also bounded from above by the VDD-proportional charge each edge leaves there, times 1/beta, so that the three together take at most 0.5 of line_regulation. A nMOS half there would conduct only once VDD is well above the trip point and would inject channel charge that follows VDD, so its window is empty and the sizing leaves it out. S4, S6 and S8 sit at the trip point too and are pMOS alone as well, because the line bench at ff_hot found their nMOS halves moving VREF with the supply. S1 and S2 on the core's nodes are transmission gates, the second half at the least width.
 
 | Switch | Node | V at ss_cold | Needs (uS) | Conducting | W min (um) | W max (um) | nMOS W | pMOS W | Line share (mV/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| S1 | V1 | 0.214 | 7.91 | nMOS | 0.08 | driven node | 0.42 | 0.42 | 0.00 |
-| S2 | V2 | 0.214 | 7.91 | nMOS | 0.08 | driven node | 0.42 | 0.42 | 0.00 |
-| S3 | X1 | 0.546 | 3.52 | pMOS | 2.27 | 10.45 | - | 2.28 | 0.11 |
-| S4 | Y1 | 0.546 | 3.52 | pMOS | 2.27 | driven node | 0.42 | 2.28 | 0.00 |
+| S1 | V1 | 0.214 | 5.65 | nMOS | 0.06 | driven node | 0.42 | 0.42 | 0.00 |
+| S2 | V2 | 0.214 | 5.65 | nMOS | 0.06 | driven node | 0.42 | 0.42 | 0.00 |
+| S3 | X1 | 0.546 | 3.52 | pMOS | 2.27 | 29.85 | - | 2.28 | 0.04 |
+| S4 | Y1 | 0.546 | 3.52 | pMOS | 2.27 | driven node | - | 2.28 | 0.00 |
 | S5 | X2 | 0.546 | 3.52 | pMOS | 2.27 | 15.69 | - | 2.28 | 0.07 |
-| S6 | VINV | 0.546 | 3.52 | pMOS | 2.27 | driven node | 0.42 | 2.28 | 0.00 |
-| S7 | X1 | 0.546 | 0.88 | pMOS | 0.57 | 10.45 | - | 0.58 | 0.03 |
-| S8 | VINV | 0.546 | 0.88 | pMOS | 0.57 | driven node | 0.42 | 0.58 | 0.00 |
+| S6 | VINV | 0.546 | 3.52 | pMOS | 2.27 | driven node | - | 2.28 | 0.00 |
+| S7 | X1 | 0.546 | 0.88 | pMOS | 0.57 | 29.85 | - | 0.58 | 0.01 |
+| S8 | VINV | 0.546 | 0.88 | pMOS | 0.57 | driven node | - | 0.58 | 0.00 |
 
-S5 carries a 1.14 um dummy on X2, turned on by the opposite edge; the bound counts 0.25 of S5's overlap charge as left over.
+S3, S5 and S7 each carry a dummy 1.5 times their own width on their island (S3 3.42 um, S5 3.42 um, S7 0.88 um), turned on by the opposite edge; the bound counts 0.25 of each one's overlap charge as left over.
 
 ## Follower and bias
 
@@ -123,3 +123,33 @@ The follower is nfet_03v3_nvt 0.42/0.5 um, its cascode 4.2/0.5 um with the same 
 | ff_hot | 0.428 | 548 | 145 | 238 | 438 | 235 | 406 |
 
 The core figures come from ngspice operating points of vref_core with an ideal amplifier at vdd_lo; the sizing stops when any of them falls under 4 UT at any corner and temperature (design review R11).
+
+## Start-up
+
+The start-up follows Section 3.1 and Figure 7 of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V": a comparator of three inverters whose first stage (M5, M6) sets the threshold, and a charge pump C_SU clocked by the phases. M5 is 40 fingers of pfet_01v8_lvt 0.42/20 um in series with their gates at VSS, and M6 is nfet_01v8_lvt 1/8 um with its gate on VREF. While VREF is under the threshold, a second copy of M5's bias is mirrored into the pMOS mirror diode, one load unit of that mirror drives the follower gate, and C_SU, charged to VDD in phase 1, is shared onto CF's ZF plate in phase 2 (0.05 pF). Above the threshold the feed, the load unit and the pump switches are off (design review R12).
+
+The release level is the VREF at which the replica carries as much current as the feed gave the mirror diode, so the integrator's bias does not fall when the comparator lets go. The threshold must lie between it and VREF less 50 mV at every corner, at both temperature ends and both supply ends (R14). VREF is the design file's predicted operating point. Currents are from ngspice DC sweeps of the start-up cell with its own copy of the mirror diode.
+
+| Corner | Temp (C) | VDD (V) | Release level (V) | Threshold (V) | VREF less margin (V) | Core current at release (nA) | Bias, released (nA) | Feed (nA) | Start-up supply, active (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -20 | 1 | 0.237 | 0.386 | 0.576 | 46.7 | 2.8 | 2.0 | 4.8 |
+| tt | -20 | 1.8 | 0.355 | 0.471 | 0.576 | 97.3 | 30.9 | 34.0 | 81.6 |
+| tt | 85 | 1 | 0.118 | 0.304 | 0.578 | 60.8 | 3.9 | 3.7 | 9.0 |
+| tt | 85 | 1.8 | 0.228 | 0.393 | 0.577 | 110.9 | 25.7 | 29.3 | 70.2 |
+| ss_cold | -20 | 1 | 0.245 | 0.392 | 0.588 | 36.6 | 1.7 | 1.3 | 3.3 |
+| ss_cold | -20 | 1.8 | 0.361 | 0.484 | 0.588 | 83.4 | 23.5 | 26.2 | 63.2 |
+| ss_cold | 85 | 1 | 0.125 | 0.312 | 0.589 | 50.3 | 2.6 | 2.6 | 6.4 |
+| ss_cold | 85 | 1.8 | 0.236 | 0.406 | 0.589 | 95.9 | 20.2 | 23.4 | 56.0 |
+| ff_hot | -20 | 1 | 0.226 | 0.377 | 0.565 | 58.4 | 4.3 | 2.7 | 6.6 |
+| ff_hot | -20 | 1.8 | 0.344 | 0.459 | 0.565 | 115.5 | 39.1 | 42.4 | 101.6 |
+| ff_hot | 85 | 1 | 0.109 | 0.293 | 0.568 | 72.3 | 5.9 | 4.7 | 12.7 |
+| ff_hot | 85 | 1.8 | 0.217 | 0.379 | 0.568 | 129.8 | 32.0 | 35.5 | 85.8 |
+
+The threshold comes nearest its window at ss_cold, -20 C and 1.8 V, 103 mV inside. Of the lengths of M6 tried, the sizing takes the one with the most room at its worst point:
+
+| M6 W/L (um) | Least room under (mV) | Least room above (mV) | Note |
+|---|---|---|---|
+| 1/1 | 73 | 135 |  |
+| 1/2 | 77 | 136 |  |
+| 1/4 | 91 | 124 |  |
+| 1/8 | 114 | 103 | chosen |
