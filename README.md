@@ -108,6 +108,92 @@ benches/core.sp runs the core with an amplifier stand-in in the deck, a transcon
 
 ### Figures
 
+The core bench on the extracted vref_core (parasitics "rc") gave these figures in `signoff run signoff/vref_sky130.toml` on this commit. Line sensitivity is taken over 1.0 to 1.8 V, and the box TC over -20 to 85 C at the corner's supply.
+
+| Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
+|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 0.624 V | 0.220 uA | 0.28 mV/V | 58 ppm/C | 500 mV | 394 mV |
+| ss_cold (1.0 V, -20 C) | 0.638 V | | 0.29 mV/V | 48 ppm/C | 368 mV | 367 mV |
+| ff_hot (1.8 V, 85 C) | 0.618 V | | 0.28 mV/V | 69 ppm/C | 1005 mV | 437 mV |
+
+The solver predicts 0.6225 V and 0.2200 uA at tt, within 0.3 % of the bench (`make second-calc`, which fails beyond 5 %). The cell measures 71.5 x 99.1 um (7079 um2 in signoff's area figure). The sizing draws every candidate that it places to take its area, and tests/test_layout_check.py bounds the rectangles drawn for the largest candidate at 5000 (4597 now). Its older twin, which timed the same call against 15 ms, took 21 ms in a 2-core run of .ci/run and stays in as a listed miss (xfail).
+
+## SG13G2 core
+
+SG13G2 has no native or low-threshold device, so the cascodes are sg13_lv_nmos like the input pair. With their gates at VREF they would leave M1 and M2 almost no drain-source voltage. Both cascode gates therefore go to the port VCAS, which the block will take from the follower's gate, about 0.25 V above VREF. M1 and M2 then keep about 0.25 V plus the difference between their VGS and the cascodes' VGS, or some 220 mV. The input devices are 10/4 um a unit (M2 = 4 units), the cascodes 10/8 um, and R1, R2 and RT are rppd segments 0.5 um wide and 322.55 um long, with RT = 1 and R = 5 segments. No whole-segment ratio up to 8 segments of RT comes within 1 % of the solved R/RT of 4.942, so the design's TC null sits at 43.5 C. `make size` writes this into designs/sg13g2.toml. The cell has a schematic only, signed off by signoff/vref_sg13g2.toml.
+
+benches/core_vcas.sp is the core bench for a core with a VCAS port. Next to the amplifier stand-in it drives VCAS from a behavioural source at min(VDD, VREF + 0.25 V). The core also has a state with no current in it, so the deck sets nodesets near the running operating point.
+
+### Figures
+
+The core bench on the schematic gave these figures in `signoff run signoff/vref_sg13g2.toml` on this commit. Line sensitivity is taken over 1.0 to 1.5 V, and the box TC over -20 to 85 C at the corner's supply.
+
+| Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
+|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 0.370 V | 0.248 uA | 0.38 mV/V | 29 ppm/C | 731 mV | 224 mV |
+| ss_cold (1.0 V, -20 C) | 0.400 V | | 0.32 mV/V | 24 ppm/C | 566 mV | 229 mV |
+| ff_hot (1.5 V, 85 C) | 0.343 V | | 0.46 mV/V | 85 ppm/C | 984 mV | 220 mV |
+
+The TC null moves with the process corner, which costs 85 ppm/C at ff_hot against 29 ppm/C at tt.
+
+## SKY130 reference block
+
+vref_top closes the core's loop with the two-stage CDS integrator of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 3, Figure 6). vref_integrator holds A1 with its CDS capacitor CT, the hold capacitor CH that keeps A1's offset between phases, A2 with its feedback capacitor CF, and I3, the self-biased stage that makes V_inv. The sampling capacitor CS takes V1 in phase 1 and V2 in phase 2, so a difference between the resistor tops is integrated on CF once a period. vref_clockgen makes the two non-overlapping phases from CLK with cross-coupled NOR gates. A native nfet_03v3_nvt follower, its drain cascoded, drives VREF and a 1.4 pF hold capacitor from CF's output node ZF. Every cell is plain SPICE of kit devices, written by `make netlists` from designs/sky130.toml.
+
+| Cell | Contents |
+|---|---|
+| vref_integrator | A1 (2 units), A2 and I3 (1 unit each), nfet_01v8 3/1 um inputs with pfet_01v8_lvt 8/4 um current-source loads; switches S1 to S8 and the dummies of S3, S5 and S7; CS 2.25 pF, CT 0.7 pF, CH 0.35 pF, CF 0.7 pF of cap_mim_m3_1 |
+| vref_clockgen | NOR non-overlap generator of low-threshold devices, phases and their complements for the switches |
+| vref_startup | the comparator of M5 (40 fingers of pfet_01v8_lvt 0.42/20 um in series, gates at VSS) and M6 (nfet_01v8_lvt 1/8 um, gate at VREF) with two inverters, a second copy of M5 switched into an nMOS mirror that feeds the pMOS mirror diode, one load unit switched onto ZF, and a 0.05 pF pump C_SU with its gates |
+| vref_top | vref_core, vref_integrator, vref_clockgen, vref_startup, the replica bias branch, the follower with its cascode and sink, and the hold capacitor |
+
+The loads mirror the core's PTAT current from a replica branch, a copy of M1 (45/4 um) with its gate at VREF and its own copy of R1 in five 151.5 um segments, with the pMOS mirror diode in its drain. No pMOS sits in a core drain (design review R11). The stage inputs have the regular threshold, which puts their trip point near 0.55 V at ss_cold and 1.0 V. A pMOS switch conducts well there and an nMOS switch does not, so the six switches at the trip point (S3 to S8) are pfet_01v8_lvt alone, while S1 and S2 on the core's nodes are transmission gates. S3 and S7 on X1 and S5 on X2 each carry a dummy 1.5 times their width, turned on by the opposite edge, against their charge injection.
+
+### Sizing
+
+`make size` builds the gm/ID tables into build/size/sky130/gmid from 63 ngspice sweeps (`make tables` builds the same into build/gmid). They hold gm/ID, ID/W, gm/gds, Cgg and VGS against VGS at tt 27 C, ss -20 C and ff 85 C, for nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at lengths of 1, 2 and 4 um and several widths, and for nfet_03v3_nvt at its binned lengths of 0.5, 0.6 and 0.8 um. For the switch devices, nfet_01v8_lvt and pfet_01v8_lvt at 0.35 um, they hold the on-conductance against node voltage at 1.0 V. gimlet_vref/gmid.py looks them up in the manner of pygmid's look_up, and a query outside a swept range, a missing table or a garbled raw file is an error.
+
+gimlet_vref/integrator.py then picks the stage inputs and loads, the mirror ratios, each switch's width inside its window, the capacitors, the follower and the clock, and writes them into designs/sky130.toml with the predicted operating point of every node at each corner, temperature and supply. docs/sizing/sky130.md is its report, with the branch table, the stage choice, the loop figures and every switch's window. The sizing stops with an error that names the budget when k reaches 1, the total at ff is over 3 uA, the follower cannot reach its output at 1.0 V and -20 C on ss, a core device or cascode has under 4 UT at 1.0 V at any corner, or a switch window is empty. The main choices are:
+
+| Figure | Value |
+|---|---|
+| clock | 100 kHz, 50 % duty, 40 % in the ss_cold runs |
+| per-cycle loop gain k at tt | 0.302 |
+| loop time constant, tt and the longest (ss_cold) | 2.78 and 2.80 periods |
+| settle run length, ten time constants stretched by 1.5 and two periods | 45 periods |
+| predicted supply current at 1.2 V and 27 C, tt and ff | 1.482 and 1.781 uA |
+| open-loop dVREF/dVDD with CF's charge held | 16.5 mV/V |
+| capacitor area | 3047 um2 |
+| non-overlap time over the corners | 1.1 to 4.4 ns |
+
+### Start-up
+
+The all-zero state has VREF at 0 V, no core current and, because the mirrors take their current from the replica, no bias in the integrator either. vref_startup follows Section 3.1 and Figure 7 of the paper. M5, a long pMOS with its gate at VSS, sets the comparator's threshold current, and M6 compares VREF against it. Two inverters make the decision sharp (SU high while VREF is under the threshold). While SU is high, a second copy of M5's bias is mirrored into the pMOS mirror diode, so the stages and the follower sink get a bias before the core carries any current (design review R12). One load unit of that mirror pulls the follower gate up, and the pump C_SU, charged to VDD in phase 1 and shared onto CF's ZF plate in phase 2, lifts ZF whether or not A2 is biased yet. Above the threshold every one of them is switched off by regular-threshold switches 1 um long, and only M5's own current is left, 1.7 to 39 nA over the corners and supply ends.
+
+`python -m gimlet_vref.startup sky130`, the last step of `make size`, sweeps VREF on the start-up cell and a copy of the mirror diode at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and picks M6's length. The threshold must lie above the release level, the VREF at which the replica carries as much current as the feed gave the diode, and under VREF less 50 mV (R14). The chosen 1/8 um M6 keeps at least 103 mV on either side (ss_cold, -20 C, 1.8 V). docs/sizing/sky130.md gives the whole table, with the core current at release and the start-up's own current at each point.
+
+### Benches
+
+Seven benches run on the vref_top schematic at tt (1.2 V, 27 C), ss_cold (1.0 V, -20 C) and ff_hot (1.8 V, 85 C). They are `command` benches. gimlet_vref/bench.py writes the deck from the corner's header, the netlist and the design's run parameters. It runs ngspice on one thread and reads the figures back. The settle, temp, supply and psrr benches start from the design's predicted operating point, which bench.py sets with `.ic` on VREF, ZF, X2, the core's nodes and the integrator's nodes. The line, startup and release benches ramp VDD from 0 V in 20 us with no initial condition, so a block that does not start fails them (R4). For these four, ngspice writes VREF and VDD with wrdata, and gimlet_vref/waves.py takes the figures from the waveform.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| benches/settle.sp | 45 clock periods from the predicted operating point | settle.vref_v (mean of the last period), settle.drift_uv (change of the period mean over the last four periods), the core's cascode and M1, M2 VDS, and the loop's decay in periods |
+| benches/temp.sp | one 45-period run at each of -20, 0, 27, 50 and 85 C at the run's supply, each from that temperature's predicted point | temp.tc_ppm, the worst drift of the five runs, VREF at each temperature |
+| benches/supply.sp | 45 periods at 1.2 V and 27 C, then the mean of I(VDD) over the last four whole periods, clocks included | supply.idd_ua and the drift over those four periods |
+| benches/line.sp | VDD ramps to 1.0 V and holds 75 periods, then steps in 10 us to 1.2, 1.4, 1.6 and 1.8 V and holds 45 periods at each | line.vref_dev_pct (1.0 against 1.2 V), line.line_mv_per_v ((max - min) over the five, divided by 0.8 V), the worst drift, and line.level_pct, the worst difference from the predicted operating point at the same supply |
+| benches/startup.sp | VDD ramps to the corner's supply and holds 75 periods | startup.t_start_us (ramp start to the last entry into 1 % of the settled VREF), the drift and the level against the prediction |
+| benches/release.sp | VDD ramps to 1.0 V while bench switches hold VREF and ZF at 0 V, which let go 3 periods after the ramp; 75 periods follow | release.vref_v, its drift and its level against the prediction |
+| benches/psrr.sp | 45 periods from the predicted point, then 1 ms of a 10 mV, 1 kHz sine on VDD, and the same run without the sine | psrr.psrr_db from the 1 kHz component of the difference of the two runs against that of VDD, and the drift of the quiet run |
+
+A pass is bounded by 300 time points a period. A bench whose loop ends with VREF or ZF on a rail, or V1 or V2 outside the supply, prints an error and no figure. The runs use Gear integration at reltol 5e-5, because the trapezoidal rule rang on the switched nodes and moved the settled VREF by 0.6 mV.
+
+signoff/vref_sky130.toml binds tc_box to temp.tc_ppm, supply_current to supply.idd_ua, vref_low_supply and line_regulation to the line bench, psrr_1k to psrr.psrr_db, startup_time to startup.t_start_us, and vref_spread to settle.vref_v over 30 mismatch samples. vref_top has no layout yet, so these rows are held on the schematic and stay on signoff/pending for the extracted block. Each drift is held by a [[goal]] to 50 uV, 0.5 % of the VREF range that tc_box allows at 150 ppm/C, so that no figure is read from a loop still moving (design review R6). The rows line_level and startup_level hold the settled VREF after a start from 0 V within 1 % of the predicted operating point with a [[goal]] each, so a reference stuck at 50 mV or at any level above the threshold fails (the second review's case 1). The release bench's rows release_level and release_drift have a goal each as well. The stretch rows block_cascode_vds and block_input_vds take the settle run at 1.0 V on every corner and ask 125 mV, 4 UT at 85 C, of the core's cascodes and of M1 and M2 on the closed loop (R11). The stretch row loop_decay gives the decay of the tt run.
+
+tests/faults/r1_mis_sized.patch makes R1 30 % longer in designs/sky130.toml, which the netlist writer then builds into vref_core. It is a [[fault]] of signoff/vref_sky130.toml that must fail tc_box on the schematic, and tests/test_r1_fault.py applies it to a copy and checks that the rebuilt netlist carries the longer R1. In the run below the fault raised the box TC to 224 to 227 ppm/C at the three corners.
+
+### Figures
+
 `signoff run signoff/vref_sky130.toml` on this commit gave these figures on the vref_top schematic. The prediction beside the settled VREF comes from designs/sky130.toml, the core with an ideal amplifier at the same corner, temperature and supply.
 
 | Corner | Settled VREF | Predicted | tc_ppm at 1.2 V | idd_ua at 1.2 V, 27 C | vref_dev_pct | line_mv_per_v | psrr_db | t_start_us |
@@ -118,11 +204,11 @@ benches/core.sp runs the core with an amplifier stand-in in the deck, a transcon
 
 Every corner meets tc_box (150 ppm/C), supply_current (3 uA), vref_low_supply (1 %), line_regulation (3 mV/V), psrr_1k (40 dB) and startup_time (500 us) on the schematic. The closed loop settles 0.9 to 4.7 mV below the ideal-amplifier point, most at ff_hot. In the settle runs behind R13 in docs/review.md, the dummies of S3, S5 and S7 moved it there by 3.0 mV at 1.8 V. After a start from 0 V, the line, startup and release benches settle within 0.78 % of the prediction (line_level at ff_hot), against the 1 % of their goals. The worst drift of any bench is 17.5 uV (temp at ff_hot), under its 50 uV goal. vref_spread over 30 samples is 0.433 %, against 1 %.
 
-`make second-calc` compares three of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 %, the loop time constant with the decay of the tt settle run (2.73 periods against 2.78) within a factor of 1.5, and the PSRR estimate with the psrr bench within a factor of 2 in the 1 kHz amplitude. The PSRR estimate (49.0 dB) misses by a factor of 2.85 and stands as a listed miss, because the sizing's open-loop dVREF/dVDD is 1.8 times an open-loop ngspice run (docs/review.md, R2).
+`make second-calc` compares three of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 % (+1.1 %), the loop time constant with the decay of the tt settle run (2.73 periods against 2.78) within a factor of 1.5, and the PSRR estimate with the psrr bench within a factor of 2 in the 1 kHz amplitude. The PSRR estimate (49.0 dB) misses by a factor of 2.85 and stands as a listed miss, because the sizing's open-loop dVREF/dVDD is 1.8 times an open-loop ngspice run (docs/review.md, R2).
 
 The start-up is not needed to leave the all-zero state in these runs. With its pump, feed and load unit held off (`make dead-start`), the release bench still settles within 0.30, 0.14 and 0.53 % of the prediction at tt, ss_cold and ff_hot, because the A2 load's leakage lifts ZF once it is let go. It does so 140 us after the release at ss_cold, against 7 us with the start-up. The dead-start case is a listed miss on signoff/pending and has no `[[fault]]` entry.
 
-Each bench records its single-core seconds, and .ci/run prints them after each configuration.
+Each bench records its single-core seconds, and .ci/run prints them after each configuration. In the run above on 8 cores the benches took 4736 single-core seconds: 36 settle runs 1738 s (48 s each), three psrr runs 895 s, three line runs 767 s, three temp runs 654 s, and the startup, release and supply runs 683 s together. The vref_sky130 run took 18.5 min.
 
 Not built yet: the ripple and noise benches, the 30-sample drift row, and the block's layout. They stand on signoff/pending.
 

@@ -4,7 +4,7 @@ Each finding of the design review is listed with the test or run that shows its 
 
 | ID | Finding | Test or run that shows the fix | State |
 |---|---|---|---|
-| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml and on the SG13G2 schematic; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against a DC sweep of VDD in the study bench (`make agreement`) | Shown on both cores with their cascodes (0.28 mV/V extracted on SKY130, 0.38 mV/V on the SG13G2 schematic, tt). The fitted-sigma estimate is 0.59 times the SKY130 core bench. The solver's prediction is 0.68 times the study bench on SG13G2 and 0.61 times on SKY130. Both SKY130 figures miss the factor of 1.5 and stand under gimlet:solver:line_sensitivity with the comparison against the line bench, which is not built |
+| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml and on the SG13G2 schematic; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against a DC sweep of VDD in the study bench (`make agreement`) | Shown on both cores with their cascodes (0.28 mV/V extracted on SKY130, 0.38 mV/V on the SG13G2 schematic, tt). The fitted-sigma estimate is 0.59 times the SKY130 core bench. The solver's prediction is 0.68 times the study bench on SG13G2 and 0.61 times on SKY130. Both SKY130 figures miss the factor of 1.5 and stand under gimlet:solver:line_sensitivity with the comparison against the line bench, which is not made yet |
 | R2 | Integrator and follower follow VDD | psrr and ripple benches, open-loop sensitivity in the sizing report | Partly shown on the schematic. The psrr bench gives 58.1, 51.2 and 63.2 dB at tt, ss_cold and ff_hot against the 40 dB row. The sizing estimates 49.0 dB at tt from 16.5 mV/V of open-loop dVREF/dVDD over a loop gain of 4.8 at 1 kHz, plus 0.12 mV/V of switch injection. `make second-calc` holds the estimate to the bench within a factor of 2 in amplitude, and it misses: the bench is 2.85 times better. An open-loop run of the tt settle deck with CLK held high and VDD stepped from 1.1 to 1.3 V (tests/cases/open_loop_tt.sp) gives 9.3 mV/V, so the sizing's open-loop figure is 1.8 times high. Its model moves A2's trip point by 10.9 mV/V, where the run moves ZF by 1.5 mV/V. The comparison stands as a listed miss in gimlet_vref/second_calc.py. The ripple bench is not built |
 | R3 | Self-biased stages overrun the current at ff | supply bench at ff_hot, branch table in the sizing report | Shown on the schematic. The supply bench gives 1.578, 1.357 and 1.884 uA at tt, ss and ff, each at 1.2 V and 27 C, against the 3 uA row. The sizing's branch table predicts 1.597 uA at tt and 1.919 uA at ff, and `make second-calc` holds the tt figure to the bench within 10 % (+1.2 %) |
 | R4 | No binding bench starts from 0 V | line bench ramps VDD from 0 V, dead-start case gimlet:fault:startup_disabled | Shown on the schematic. The line, startup and release benches ramp VDD from 0 V in 20 us with no initial condition or nodeset, and a run that ends with VREF or ZF on a rail prints no figure, so vref_low_supply and line_regulation fail when the block does not start. The dead-start case (tests/faults/startup_disabled.patch, `make dead-start`) is not caught: with the pump, the feed and the load unit onto ZF held off, the release bench still settles within 0.30, 0.14 and 0.53 % of the predicted point at tt, ss_cold and ff_hot. The A2 load's leakage lifts ZF once it is let go, and the native follower floats VREF with it, so the block leaves the all-zero state at every corner without its start-up, 140 us after the release at ss_cold against 7 us with it (time to half the settled VREF). These three corners are listed misses, and the case has no `[[fault]]` entry |
@@ -13,7 +13,7 @@ Each finding of the design review is listed with the test or run that shows its 
 | R7 | Ripple bench subtracts the aliased error | quiet-window mean, four phases against CLK | Open until the ripple bench is built |
 | R8 | Noise band cannot be simulated whole in CI | split-band noise, `make noise` against it | Open until the noise bench is built |
 | R9 | Noise leaves out kT/C | kT/C sources, hand figure m kT / (2 beta CF) | Open until the noise bench is built |
-| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | .ci/run prints every stage's time and, after each sign-off, the single-core seconds of each command bench's runs (gimlet_vref/run_times.py). In a run of .ci/run held to two cores (`taskset -c 0,1`), a settle run took 26.5 s on average against the plan's 8 s and a temp run 129 s against 30 s. The vref_sky130 stage took 1170 s and the whole run 29 min, inside the 120 min that CI allows |
+| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | .ci/run prints every stage's time and, after each sign-off, the single-core seconds of each command bench's runs (gimlet_vref/run_times.py). In `signoff run signoff/vref_sky130.toml` on 8 cores, the benches took 4736 single-core seconds: a settle run 48 s (45 periods), a psrr run 298 s, a line run 256 s and a temp run 218 s, against the plan's 8 s and 30 s. The vref_sky130 run took 18.5 min, so on two cores it will take about 40 min, over the 25 min that the plan gives this stage |
 | R11 | A pMOS bias tap in a core drain starves the cascodes below 1.3 V | core and cascode VDS at vdd_lo in the sizing's stop list, line bench at ss_cold | Shown on the closed loop. The mirrors take their current from a replica of M1 and R1 with the pMOS diode in its drain, and no pMOS sits in a core drain. The sizing stops when any core device or cascode has under 4 UT at vdd_lo at any corner and temperature. The settle bench at 1.0 V (rows block_cascode_vds and block_input_vds, 125 mV each) gives cascode VDS of 310, 368 and 238 mV and M1, M2 VDS of 385, 367 and 406 mV at tt, ss_cold and ff_hot. The line bench at ss_cold, which ramps to 1.0 V and climbs to 1.8 V, gives 1.09 mV/V against the 3 mV/V row |
 | R12 | The start-up pump acts through an integrator with no bias | release bench, core current at release, dead-start fault | Shown on the schematic. While VREF is under the threshold, a second copy of the comparator's bias is mirrored into the pMOS mirror diode and one load unit drives ZF (vref_startup). The sizing prints the core current at release, 37 to 130 nA over the corners and supply ends, and the feed, 1.3 to 42 nA (docs/sizing/sky130.md). The release bench holds VREF and ZF at 0 V until VDD has settled at 1.0 V and settles within 0.30, 0.14 and 0.53 % of the predicted point at tt, ss_cold and ff_hot. The loop gain aim fell from 0.45 to 0.32 (k = 0.302) for this bench: at k = 0.41 the loop swung between about 0.45 and 0.9 V from period to period for over 80 periods after the release at ff_hot. The dead-start fault is a listed miss (R4) |
 | R13 | Switches at the trip point nearly open at ss_cold and 1.0 V | switch window in the sizing, settle and line at 40 % duty at ss_cold | Shown on the schematic. Each switch is sized at ss_cold and 1.0 V at its own node for ten time constants in the 40 % phase. The first line bench read 6.04 mV/V at ff_hot against 0.21 mV/V of injection in the sizing. Runs of the ff_hot settle deck at 1.0 and 1.8 V put 3.1 of its 4.8 mV on the phases' VDD swing. With the six switches at the trip point pMOS alone and dummies 1.5 times the width of S3, S5 and S7 (of 1, 1.5 and 2 times, the ratio with the least change over the three corners), the line bench gives 0.62, 1.09 and 2.16 mV/V at tt, ss_cold (40 % duty) and ff_hot. The sizing's injection estimate is not compared with the bench yet |
