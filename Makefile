@@ -103,7 +103,7 @@ signoff: all
 clean:
 	rm -rf build
 
-# The dead-start case, run by hand: the start-up patched off in a copy of the committed tree, and the
+# The dead-start case, run on demand: the start-up patched off in a copy of the committed tree, and the
 # release bench at every corner. It is a listed miss (signoff/pending), so CI does not run it.
 dead-start: $(VENV)/done
 	rm -rf build/dead-start && mkdir -p build/dead-start/build
