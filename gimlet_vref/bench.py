@@ -141,13 +141,6 @@ def line_supplies(corner):
     return [low, nominal, *[nominal + share * (high - nominal) for share in LINE_BETWEEN], high]
 
 
-def corner_params(env):
-    try:
-        return {key: float(env[f"SIGNOFF_{key.upper()}"]) for key in ("vdd_lo", "vdd_nom", "vdd_hi")}
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"signoff's environment lacks the corner's supplies ({error})") from error
-
-
 def holds(design, run, bench):
     """The supply's ramp and holds of a ramped bench: (level, end of hold) pairs and the pwl points."""
     clk = clock(design, run["corner"])

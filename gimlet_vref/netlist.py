@@ -262,13 +262,24 @@ def vref_startup(design):
 
 # Top
 
+def replica(design, drain="BP", diode="BP"):
+    """The copy of M1 and R1 with its gate at VREF and the pMOS mirror diode; the drain and the diode
+    are one node in the block, and apart where a bench puts a current probe between them."""
+    kit = design["kit"]
+    core, bias = design["core"], design["bias"]
+    fet, res, pmos = core["input"], core["resistor"], bias["pmos"]
+    length = res["l"] * res["r_units"] / bias["replica_segments"]
+    return [f"XMR {drain} VREF VR VSS {fet['model']} {sizes(kit, fet)}",
+            *resistor_chain(kit, "RR", "VR", "VSS", bias["replica_segments"], res, length),
+            *[f"XPD_{index} {diode} {diode} VDD VDD {pmos['model']} {sizes(kit, pmos)}"
+              for index in range(bias["diode_units"])]]
+
+
 def vref_top(design):
     kit = design["kit"]
-    core, bias, follower = design["core"], design["bias"], design["follower"]
-    fet, res = core["input"], core["resistor"]
+    bias, follower = design["bias"], design["follower"]
     pmos, nmos = bias["pmos"], bias["nmos"]
     hold = design["integrator"]["caps"]["hold"]
-    replica_l = res["l"] * res["r_units"] / bias["replica_segments"]
     cascode = {"w": follower["cascode_w"], "l": follower["cascode_l"]}
 
     lines = [
@@ -281,9 +292,7 @@ def vref_top(design):
         "",
         # the replica sets the bias, so no pMOS sits in a core drain (design review R11)
         "* replica of M1 and R1, and the pMOS mirror diode",
-        f"XMR BP VREF VR VSS {fet['model']} {sizes(kit, fet)}",
-        *resistor_chain(kit, "RR", "VR", "VSS", bias["replica_segments"], res, replica_l),
-        *[f"XPD_{index} BP BP VDD VDD {pmos['model']} {sizes(kit, pmos)}" for index in range(bias["diode_units"])],
+        *replica(design),
         "",
         "* nMOS bias for the follower sink",
         *[f"XPN_{index} NB BP VDD VDD {pmos['model']} {sizes(kit, pmos)}" for index in range(bias["leg_units"])],

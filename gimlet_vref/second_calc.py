@@ -139,9 +139,9 @@ def main(argv=None):
     return 1 if failed else 0
 
 
-def verdict_of(key, ok, limit, listed=LISTED):
-    if key in listed:
-        return f"listed miss: {listed[key]}" if not ok else "met, but still listed as a miss; take it off LISTED"
+def verdict_of(key, ok, limit):
+    if key in LISTED:
+        return f"listed miss: {LISTED[key]}" if not ok else "met, but still listed as a miss; take it off LISTED"
     return "ok" if ok else f"over {limit}"
 
 

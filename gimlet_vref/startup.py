@@ -87,20 +87,6 @@ def op_vref(design, corner, temp, vdd):
 
 # Window runs
 
-def replica_lines(design):
-    """The replica of M1 and R1 with its pMOS mirror diode, as vref_top draws them, its current through vrep."""
-    kit = design["kit"]
-    core, bias = design["core"], design["bias"]
-    res, pmos = core["resistor"], bias["pmos"]
-    length = res["l"] * res["r_units"] / bias["replica_segments"]
-    chain = netlist.resistor_chain(kit, "RR", "VR", "VSS", bias["replica_segments"], res, length)
-    return ["vrep BPX BPY 0",
-            f"XMR BPY VREF VR 0 {core['input']['model']} {netlist.sizes(kit, core['input'])}",
-            *[line.replace("VSS", "0") for line in chain],
-            *[f"XPDX_{unit} BPX BPX VDD VDD {pmos['model']} {netlist.sizes(kit, pmos)}"
-              for unit in range(bias["diode_units"])]]
-
-
 def diode_lines(design, index):
     kit = design["kit"]
     pmos = design["bias"]["pmos"]
@@ -116,8 +102,8 @@ def window_deck(kit, design, candidates, corner, vdds):
         text = netlist.vref_startup({**design, "startup": part})
         lines.append(text.replace("vref_startup", f"vref_startup_{index}"))
     lines += ["vsup VDD 0 dc 1", "vref VREF 0 dc 0", "vp1 P1 0 0", "vp2 P2 0 0", "vzf ZF 0 0",
-              "* the replica, for its current against VREF",
-              *replica_lines(design)]
+              "* the replica, its current through vrep", "vss VSS 0 0", "vrep BPX BPY 0",
+              *netlist.replica(design, drain="BPY", diode="BPX")]
     for index in range(len(candidates)):
         lines += [f"vsu{index} VSU{index} 0 dc 1", f"vf{index} BP{index} BPF{index} 0",
                   f"xs{index} VSU{index} 0 VREF P1 P2 BPF{index} ZF vref_startup_{index}",
