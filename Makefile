@@ -88,7 +88,7 @@ fit-check: $(VENV)/done
 second-calc: $(VENV)/done
 	$(PY) -m gimlet_vref.second_calc sky130 build/signoff/vref_sky130/spec/values.csv
 
-# 300 mismatch samples of the extracted core at tt, outside CI, against the solver's predicted spread
+# 300 mismatch samples of the extracted core at tt, outside CI, against the 0.5 % bound and the solver's predicted spread
 MC_SAMPLES := 300
 mc: all $(VENV)/done
 	signoff sim signoff/vref_sky130.toml core --corner tt --samples $(MC_SAMPLES)

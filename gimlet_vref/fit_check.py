@@ -204,6 +204,8 @@ def pending_rows(path):
     for line in path.read_text().splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             key, _, reason = line.strip().partition(" ")
+            if key in rows:
+                raise CheckError(f"{path}: {key} is listed twice")
             rows[key] = reason.strip()
     return rows
 

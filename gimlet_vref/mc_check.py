@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from gimlet_vref import core as solver
 from gimlet_vref import design as designs
 
 TOLERANCE = 0.25
-SPREAD_BOUND = 0.005
+SPREAD_BOUND = solver.SPREAD_BOUND
 FIGURE = re.compile(r"^vref_v = (\S+)\s*$")
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 
@@ -85,11 +86,11 @@ def main(argv=None):
         print(f"mc check: {error}", file=sys.stderr)
         return 1
     print(f"{measured['samples']} samples at tt: mean {measured['mean']:.5f} V, sigma {measured['sigma'] * 1e3:.3f} mV, "
-          f"sigma/mean {measured['fraction'] * 100:.3f} % "
-          f"({'within' if result['under_bound'] else 'over'} {SPREAD_BOUND * 100:g} %)")
+          f"sigma/mean {measured['fraction'] * 100:.3f} %  "
+          f"{'ok' if result['under_bound'] else 'over'} the {SPREAD_BOUND * 100:g} % bound")
     print(f"solver: {core['sigma_vref_pct']:.3f} %, {result['ratio']:.3f} times the measured spread  "
           f"{'ok' if result['met'] else f'outside {TOLERANCE * 100:g} %'}")
-    return 0 if result["met"] else 1
+    return 0 if result["met"] and result["under_bound"] else 1
 
 
 if __name__ == "__main__":

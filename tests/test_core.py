@@ -205,11 +205,22 @@ def test_line_sensitivity_follows_sigma():
     assert 1e-5 < core.line_sensitivity(leaky, 1.0, 1.8) < 0.02 * 0.1
 
 
-def test_quantize_takes_the_fewest_rt_segments_within_one_percent(monkeypatch):
+def test_quantize_takes_the_fewest_rt_segments_within_half_a_percent(monkeypatch):
     monkeypatch.setattr(core.fit, "segment_length", lambda entry, ohms, temp_k: ohms / 1e3)
     segments = core.quantize(2.0e5, 2.0e5 * 5.33, {})
     assert (segments["rt_units"], segments["r_units"]) == (3, 16)
     assert segments["l"] == pytest.approx(2.0e5 / 3 / 1e3, abs=0.05)
+
+
+# 16 / 3 comes 0.49 % or 0.51 % off the solved R/RT; 37 / 7 is the next count within 0.5 % of the second
+@pytest.mark.parametrize("error, counts", [(0.0049, (3, 16)), (0.0051, (7, 37)),
+                                           (-0.0049, (3, 16)), (-0.0051, (8, 43))])
+def test_quantize_just_inside_and_past_half_a_percent(monkeypatch, error, counts):
+    monkeypatch.setattr(core.fit, "segment_length", lambda entry, ohms, temp_k: ohms / 1e3)
+    segments = core.quantize(2.0e5, 2.0e5 * 16 / 3 / (1 + error), {})
+    assert (segments["rt_units"], segments["r_units"]) == counts
+    if counts == (3, 16):
+        assert segments["ratio_error"] == pytest.approx(abs(error), rel=1e-9)
 
 
 # Inputs

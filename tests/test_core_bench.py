@@ -12,11 +12,11 @@ LINE = re.compile(r"^(\w+) = (\S+)$")
 FIGURES = {"vref_v", "ibranch_ua", "casc_vds_mv", "input_vds_mv", "line_mv_per_v", "tc_ppm"}
 
 
-def run_deck(tmp_path, core=STANDIN, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=1.2):
+def run_deck(tmp_path, core=STANDIN, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=1.2, extra=""):
     # the same parameters and cell inclusion that signoff puts ahead of the deck
     body = BENCH.read_text().split("\n", 1)[1]
     body = body.replace("xdut VDD 0 VREF V1 V2 vref_core",
-                        f"xdut VDD 0 VREF V1 V2 vref_core base={base} line={line} tc1={tc1} tc2={tc2}")
+                        f"xdut VDD 0 VREF V1 V2 vref_core base={base} line={line} tc1={tc1} tc2={tc2} {extra}")
     deck = "\n".join([
         "* core bench against a stand-in",
         f".param vdd={vdd} vdd_lo=1.0 vdd_nom=1.2 vdd_hi=1.8",
@@ -114,3 +114,32 @@ def test_landing_below_ground_voids_the_run(tmp_path):
     log = run_deck(tmp_path, base=-0.1)
     assert errors_of(log)
     assert not figures_of(log)
+
+
+# the 10 mV margin at each rail, 1 mV inside and 1 mV past, with VREF = base + line * VDD
+@pytest.mark.parametrize("base, line, landed", [
+    (0.011, 0.0, False), (0.009, 0.0, True),
+    (-0.011, 1.0, False), (-0.009, 1.0, True)])
+def test_vref_just_inside_and_past_the_rail_margin(tmp_path, base, line, landed):
+    log = run_deck(tmp_path, base=base, line=line)
+    if landed:
+        assert errors_of(log)[0].startswith("Error: the core left its operating point in the op analysis")
+        assert not figures_of(log)
+    else:
+        assert not errors_of(log), log
+        assert set(figures_of(log)) == FIGURES
+
+
+# V1 and V2 at top * VDD + offset: 1 mV inside and past VDD, and inside and past 10 mV below ground
+@pytest.mark.parametrize("top, offset, landed", [
+    (1, -0.001, False), (1, 0.001, True),
+    (0, -0.009, False), (0, -0.011, True)])
+def test_taps_just_inside_and_past_the_supply(tmp_path, top, offset, landed):
+    log = run_deck(tmp_path, core=CASES / "core_taps_outside.spice", line=0.0, extra=f"top={top} offset={offset}")
+    if landed:
+        assert errors_of(log)[0].startswith("Error: the core left its operating point in the op analysis")
+        assert not figures_of(log)
+    else:
+        assert not errors_of(log), log
+        assert set(figures_of(log)) == FIGURES
+        assert figures_of(log)["vref_v"] == pytest.approx(0.6, abs=1e-4)

@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,6 @@ from gimlet_vref.fit import FitError
 from tests.cases import fit_synthetic
 
 CASE = Path(__file__).parent / "cases" / "fit_synthetic.csv"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def synthetic():
@@ -164,10 +162,14 @@ def test_window_edges():
     assert inside.tolist() == [False, False, True, True, False]
 
 
-def test_leakage_floor_is_per_sweep():
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [1, 0, 3, 2]])
+def test_leakage_floor_is_per_sweep(order):
+    # the floor comes from the least VGS of each sweep, whichever way the sweep is stored
     data = {"temp_k": np.full(4, 300.15), "vgs": np.array([0.0, 0.5, 0.0, 0.5]),
             "vds": np.array([0.1, 0.1, 1.0, 1.0]), "vsb": np.zeros(4), "id": np.array([1e-12, 1e-9, 1e-11, 1e-9])}
-    assert fit.leakage_floor(data).tolist() == pytest.approx([1e-11, 1e-11, 1e-10, 1e-10])
+    data = {key: values[order] for key, values in data.items()}
+    expected = np.array([1e-11, 1e-11, 1e-10, 1e-10])[order]
+    assert fit.leakage_floor(data).tolist() == pytest.approx(expected.tolist())
 
 
 def test_window_near_zero_vds_uses_forward_current():
@@ -240,21 +242,18 @@ def test_garbled_raw_fails(tmp_path):
         spice.read_raw(path)
 
 
-@needs_ngspice
 def test_missing_model_in_run_fails(tmp_path):
     device = dict(fit.PLANS["sky130"]["devices"][0], model="sky130_fd_pr__nfet_nokit", lengths=(1.0,))
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="(?s)ngspice failed on .*unknown subckt: x00 .* sky130_fd_pr__nfet_nokit"):
         spice.run(fit.sweep_deck("sky130", device, 27.0), tmp_path, "sweep", kit="sky130")
 
 
-@needs_ngspice
 def test_failed_ngspice_run_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="ngspice"):
+    with pytest.raises(spice.SpiceError, match="(?s)ngspice failed on .*run_nothing_here: no such command"):
         spice.run("* broken\nvd d 0 dc 1\n.control\nrun_nothing_here\nwrite sweep.raw v(d)\n.endc\n.end\n",
                   tmp_path, "sweep", kit="sky130")
 
 
-@needs_ngspice
 def test_sg13g2_run_gets_spiceinit(tmp_path):
     device = dict(fit.PLANS["sg13g2"]["devices"][0], lengths=(4.0,))
     deck = fit.sweep_deck("sg13g2", device, 27.0).replace("vd 0 1.2 0.02", "vd 0 0.5 0.5")

@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +13,6 @@ ENTRY = {"name": "nfet_01v8_lvt", "model": "sky130_fd_pr__nfet_01v8_lvt", "w_um"
          "n": 1.38, "nb": 1.18, "vth0_v": 0.496, "alpha_v_per_k": -0.205e-3, "is0_a": 5.9e-6,
          "gamma": 0.29, "sigma": 0.0113}
 CASCODE = {"name": "nfet_03v3_nvt", "sigma": 0.0387, "nb": 1.152}
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # Agreement within 10 %
@@ -23,6 +21,12 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
                                         (1.0 / 0.901, True), (1.0 / 0.899, False)])
 def test_agreement_just_inside_and_past_ten_percent(second, ok):
     assert fit_check.agreement("n", 1.0, second)["ok"] is ok
+
+
+# sigma within 25 %, a looser bound because gds / gm at one point scatters more than n
+@pytest.mark.parametrize("error, ok", [(0.24, True), (0.26, False), (-0.24, True), (-0.26, False)])
+def test_sigma_just_inside_and_past_a_quarter(error, ok):
+    assert fit_check.agreement("sigma", 0.0113 * (1 + error), 0.0113, fit_check.SIGMA_TOLERANCE)["ok"] is ok
 
 
 @pytest.mark.parametrize("fitted", [2.0 * -0.2e-3, 0.5 * -0.2e-3, 0.2e-3])
@@ -99,9 +103,18 @@ def test_line_prediction_by_hand():
     assert fit_check.line_prediction(ENTRY, CASCODE) == pytest.approx(0.3639, abs=1e-4)
 
 
-def test_line_prediction_of_negative_sigma_fails():
-    with pytest.raises(CheckError):
-        fit_check.line_prediction(dict(ENTRY, sigma=-0.01), CASCODE)
+@pytest.mark.parametrize("input_fit, cascode_fit", [
+    (dict(ENTRY, sigma=-0.01), CASCODE), (dict(ENTRY, sigma=0.0), CASCODE),
+    (ENTRY, dict(CASCODE, sigma=-0.01)), (ENTRY, dict(CASCODE, sigma=0.0)),
+    (ENTRY, dict(CASCODE, nb=0.999))])
+def test_line_prediction_of_unusable_dibl_terms_fails(input_fit, cascode_fit):
+    with pytest.raises(CheckError, match="not usable"):
+        fit_check.line_prediction(input_fit, cascode_fit)
+
+
+def test_line_prediction_at_nb_of_one():
+    # 0.0113 * 0.0387 / (1 + 0.0387 + 0.0113) = 0.4165e-3
+    assert fit_check.line_prediction(ENTRY, dict(CASCODE, nb=1.0)) == pytest.approx(0.4165, abs=1e-4)
 
 
 @pytest.mark.parametrize("predicted, ok", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
@@ -131,6 +144,14 @@ def test_pending_rows(tmp_path):
     assert not fit_check.miss_listed({"vref_sky130:spec:tc_box": "the fitted sigma misses"})
     with pytest.raises(CheckError, match="no pending list"):
         fit_check.pending_rows(tmp_path / "none")
+
+
+def test_pending_key_listed_twice_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("gimlet:solver:line_sensitivity   the fitted sigma misses\n"
+                    "gimlet:solver:line_sensitivity   met\n")
+    with pytest.raises(CheckError, match="listed twice"):
+        fit_check.pending_rows(path)
 
 
 def values_file(tmp_path, line):
@@ -166,7 +187,6 @@ def test_missing_fits_file_fails(tmp_path):
     assert fit_check.main(["sky130", "--fits", str(tmp_path / "none.toml")]) == 1
 
 
-@needs_ngspice
 def test_device_checks_on_committed_sky130_fits(tmp_path):
     fits = fit.load("sky130", ROOT / "fits" / "sky130.toml")
     entry, result = fit_check.device_checks("sky130", fits, tmp_path)

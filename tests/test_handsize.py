@@ -40,7 +40,7 @@ def test_missing_model_library_fails(monkeypatch, tmp_path):
 
 def test_failed_ngspice_run_fails(tmp_path):
     deck = "* broken\nX1 a b nosuchdevice\n.control\nop\nwrite run.raw\n.endc\n.end\n"
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="(?s)ngspice failed on .*unknown subckt: x1 a b nosuchdevice"):
         spice.run(deck, tmp_path)
 
 

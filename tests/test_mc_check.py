@@ -70,3 +70,37 @@ def test_failed_or_garbled_sample_fails(tmp_path, text, match):
     (folder / "tt_sample_2" / "run.log").write_text(text)
     with pytest.raises(MonteCarloError, match=match):
         mc_check.sample_values(folder, 2)
+
+
+def spread_samples(folder, fraction, count=40, mean=0.62):
+    """count samples with exactly that sigma/mean, alternating about the mean."""
+    pattern = np.array([(-1.0) ** index for index in range(count)])
+    pattern /= np.std(pattern, ddof=1)
+    return write_samples(folder, [f"{value:.9f}" for value in mean * (1 + fraction * pattern)])
+
+
+# exit code of make mc: the prediction within 25 % and the spread within 0.5 %
+@pytest.mark.parametrize("fraction, ratio, code", [
+    (0.00499, 1.0, 0), (0.00501, 1.0, 1),
+    (0.004, 1.249, 0), (0.004, 1.251, 1), (0.004, 0.751, 0), (0.004, 0.749, 1)])
+def test_exit_code_just_inside_and_past_each_bound(tmp_path, monkeypatch, fraction, ratio, code):
+    monkeypatch.setattr(mc_check.designs, "load", lambda kit: {"core": {"sigma_vref_pct": 100 * fraction * ratio}})
+    folder = spread_samples(tmp_path, fraction)
+    assert mc_check.main(["sky130", str(folder), "--samples", "40"]) == code
+
+
+def test_synthetic_spread_is_the_one_asked_for(tmp_path):
+    values = mc_check.sample_values(spread_samples(tmp_path, 0.0055), 40)
+    assert mc_check.statistics(values)["fraction"] == pytest.approx(0.0055, rel=1e-5)
+
+
+def test_design_without_a_prediction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(mc_check.designs, "load", lambda kit: {"core": {}})
+    assert mc_check.main(["sky130", str(spread_samples(tmp_path, 0.004)), "--samples", "40"]) == 1
+
+
+@pytest.mark.parametrize("value", ["0", "-0.62"])
+def test_sample_at_or_below_zero_fails(tmp_path, value):
+    folder = write_samples(tmp_path, [0.6, value])
+    with pytest.raises(MonteCarloError, match=f"vref_v = {float(value)}"):
+        mc_check.sample_values(folder, 2)

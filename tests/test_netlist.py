@@ -2,6 +2,7 @@ import re
 import subprocess
 import tomllib
 
+import klayout.db as klayout
 import pytest
 
 from gimlet_vref import design as designs
@@ -57,7 +58,6 @@ def test_one_instance_per_m2_and_c2_finger(kit):
 
 def test_layout_draws_one_finger_per_instance(tmp_path):
     # the mismatch model counts instances, so each must be exactly one drawn finger
-    klayout = pytest.importorskip("klayout.db")
     from gimlet_vref.layout import core as layout
     from gimlet_vref.layout import layers
 

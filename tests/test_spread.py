@@ -266,3 +266,12 @@ def test_rounding_keeps_the_ratio_before_the_area(tmp_path, monkeypatch):
     monkeypatch.setattr(core, "cell_area", lambda model, units, w, l, segments: 1000.0 + abs(segments["rt_units"] - 3))
     segments, area = core.place(model, 6, 67.0, 4.0, 2.0e5, 1.012e6)
     assert (segments["rt_units"], area) == (3, 1000.0)
+
+
+@pytest.mark.parametrize("error, rt_units", [(0.0049, 3), (0.0051, 7), (-0.0049, 3), (-0.0051, 8)])
+def test_rounding_just_inside_and_past_half_a_percent(tmp_path, monkeypatch, error, rt_units):
+    # the fewest RT segments draw the least area, so the pick is the fewest within 0.5 %
+    model = Model(tmp_path).kit
+    monkeypatch.setattr(core, "cell_area", lambda model, units, w, l, segments: 1000.0 + segments["rt_units"])
+    segments, area = core.place(model, 8, 45.0, 4.0, 2.0e5, 2.0e5 * 16 / 3 / (1 + error))
+    assert (segments["rt_units"], area) == (rt_units, 1000.0 + rt_units)

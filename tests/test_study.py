@@ -143,12 +143,17 @@ def test_bench_reads_its_figures(monkeypatch, tmp_path):
     assert result["line_v_per_v"] == pytest.approx(1e-4 / 0.5)
 
 
-def test_bench_on_the_clamp_is_an_error(monkeypatch, tmp_path):
+# the clamp margin is 1 uV at each rail, tried at half and twice that
+@pytest.mark.parametrize("value, clamped", [(0.5e-6, True), (2e-6, False), (1.2 - 0.5e-6, True), (1.2 - 2e-6, False)])
+def test_bench_on_the_clamp_is_an_error(monkeypatch, tmp_path, value, clamped):
     vref = 0.37 + 0 * TEMPS
-    vref[30] = 1.2
+    vref[30] = value
     monkeypatch.setattr(spice, "run", fake_run(traces(vref)))
-    with pytest.raises(StudyError, match="clamp"):
-        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+    if clamped:
+        with pytest.raises(StudyError, match="clamp at 10 C"):
+            study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+    else:
+        assert study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)["vref"][30] == value
 
 
 def test_bench_with_a_short_sweep_is_an_error(monkeypatch, tmp_path):

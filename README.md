@@ -24,7 +24,7 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | `make study` | the same, and rewrites docs/study/KIT.md with its plots |
 | `make second-calc` | compares the solver's VREF and branch current with the core bench, and the sizing's supply current, loop time constant and PSRR with the block's benches, of the last sign-off run |
 | `make dead-start` | patches the start-up off in a copy (tests/faults/startup_disabled.patch) and runs the release bench at every corner |
-| `make mc` | runs 300 mismatch samples of the extracted SKY130 core bench at tt and compares their spread with the solver's prediction |
+| `make mc` | runs 300 mismatch samples of the extracted SKY130 core bench at tt and fails when their spread is over 0.5 % or more than 25 % from the solver's prediction |
 | `make fit` | sweeps single devices on both kits in ngspice, runs the SKY130 matching Monte Carlo, and rewrites fits/KIT.toml and docs/study/fit_KIT.md |
 | `make check-fits` | refits into build/ and fails when the result differs from the committed fits or study pages |
 | `make fit-check` | compares the fitted n, alpha and sigma with ngspice operating points, and the line sensitivity predicted from sigma with the last sign-off run |
@@ -96,7 +96,7 @@ L = 2 um needs W over 80 um at every N. The resistors' column is their share alo
 | `make mc`, extracted core | 300 | 0.468 % (mean 0.6239 V, sigma 2.92 mV) |
 | `signoff run signoff/vref_sky130.toml`, row core_spread | 30 | 0.438 % |
 
-`make mc` fails when the prediction lies more than 25 % from the 300-sample figure. Here it is 0.96 times. The 300-sample figure is under the 0.5 % bound, and the stretch row core_spread bounds the 30-sample figure by the specification's 1 %.
+`make mc` fails when the 300-sample figure is over the sizing's 0.5 % bound or the prediction lies more than 25 % from it. Here the prediction is 0.96 times the measured figure. The stretch row core_spread bounds the 30-sample figure by the specification's 1 %.
 
 ## SKY130 core
 

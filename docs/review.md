@@ -18,7 +18,7 @@ Each finding of the design review is listed with the test or run that shows its 
 | R12 | The start-up pump acts through an integrator with no bias | release bench, core current at release, dead-start fault | Shown on the schematic. While VREF is under the threshold, a second copy of the comparator's bias is mirrored into the pMOS mirror diode and one load unit drives ZF (vref_startup). The sizing prints the core current at release, 37 to 130 nA over the corners and supply ends, and the feed, 1.3 to 42 nA (docs/sizing/sky130.md). The release bench holds VREF and ZF at 0 V until VDD has settled at 1.0 V and settles within 0.30, 0.14 and 0.53 % of the predicted point at tt, ss_cold and ff_hot. The loop gain aim fell from 0.45 to 0.32 (k = 0.302) for this bench: at k = 0.41 the loop swung between about 0.45 and 0.9 V from period to period for over 80 periods after the release at ff_hot. The dead-start fault is a listed miss (R4) |
 | R13 | Switches at the trip point nearly open at ss_cold and 1.0 V | switch window in the sizing, settle and line at 40 % duty at ss_cold | Shown on the schematic. Each switch is sized at ss_cold and 1.0 V at its own node for ten time constants in the 40 % phase. The first line bench read 6.04 mV/V at ff_hot against 0.21 mV/V of injection in the sizing. Runs of the ff_hot settle deck at 1.0 and 1.8 V put 3.1 of its 4.8 mV on the phases' VDD swing. With the six switches at the trip point pMOS alone and dummies 1.5 times the width of S3, S5 and S7 (of 1, 1.5 and 2 times, the ratio with the least change over the three corners), the line bench gives 0.62, 1.09 and 2.16 mV/V at tt, ss_cold (40 % duty) and ff_hot. The sizing's injection estimate is not compared with the bench yet |
 | R14 | The start-up margin is checked where it is largest | threshold at every corner and both temperature and supply ends | Shown in the sizing. `make size` sweeps VREF on the start-up cell at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and stops unless the threshold lies above the release level and under VREF less 50 mV. With M6 at 1/8 um the threshold is 0.29 to 0.48 V and keeps at least 103 mV on either side (ss_cold, -20 C, 1.8 V). The line bench at ss_cold settles within 0.24 % of the predicted point at every supply up to 1.8 V, so the pump stays off there. The threshold's own mismatch is not simulated |
-| R15 | Core mismatch spreads VREF 2.7 times over the spread row | Pelgrom coefficients from `make fit`, offset gains against their closed form in tests/test_spread.py, the sizing's trade-off table (`make size`), `make mc` (300 samples of the extracted core against the prediction within 25 %), and the stretch row core_spread (30 samples) in signoff/vref_sky130.toml | Shown on the SKY130 core at tt: 0.468 % sigma/mean over 300 samples against 0.448 % predicted, and 0.438 % over the 30 samples of CI. The outliers of the 300-sample run were Newton landing on the stand-in's clamp, mended in the bench. The SG13G2 core is not sized for mismatch yet |
+| R15 | Core mismatch spreads VREF 2.7 times over the spread row | Pelgrom coefficients from `make fit`, offset gains against their closed form in tests/test_spread.py, the sizing's trade-off table (`make size`), `make mc` (300 samples of the extracted core, held within 0.5 % and within 25 % of the prediction), and the stretch row core_spread (30 samples) in signoff/vref_sky130.toml | Shown on the SKY130 core at tt: 0.468 % sigma/mean over 300 samples against 0.448 % predicted, and 0.438 % over the 30 samples of CI. The outliers of the 300-sample run were Newton landing on the stand-in's clamp, mended in the bench. The SG13G2 core is not sized for mismatch yet |
 
 ## What the device fit shows for R1
 
