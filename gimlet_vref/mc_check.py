@@ -87,7 +87,7 @@ def main(argv=None):
         return 1
     print(f"{measured['samples']} samples at tt: mean {measured['mean']:.5f} V, sigma {measured['sigma'] * 1e3:.3f} mV, "
           f"sigma/mean {measured['fraction'] * 100:.3f} %  "
-          f"{'ok' if result['under_bound'] else 'over'} the {SPREAD_BOUND * 100:g} % bound")
+          f"{'within' if result['under_bound'] else 'over'} the {SPREAD_BOUND * 100:g} % bound")
     print(f"solver: {core['sigma_vref_pct']:.3f} %, {result['ratio']:.3f} times the measured spread  "
           f"{'ok' if result['met'] else f'outside {TOLERANCE * 100:g} %'}")
     return 0 if result["met"] and result["under_bound"] else 1

@@ -116,18 +116,23 @@ def test_landing_below_ground_voids_the_run(tmp_path):
     assert not figures_of(log)
 
 
-# the 10 mV margin at each rail, 1 mV inside and 1 mV past, with VREF = base + line * VDD
-@pytest.mark.parametrize("base, line, landed", [
-    (0.011, 0.0, False), (0.009, 0.0, True),
-    (-0.011, 1.0, False), (-0.009, 1.0, True)])
-def test_vref_just_inside_and_past_the_rail_margin(tmp_path, base, line, landed):
-    log = run_deck(tmp_path, base=base, line=line)
+def assert_landed(log, landed):
+    """A landing at the op point is one error and no figures; a healthy run prints every figure."""
     if landed:
         assert errors_of(log)[0].startswith("Error: the core left its operating point in the op analysis")
         assert not figures_of(log)
     else:
         assert not errors_of(log), log
         assert set(figures_of(log)) == FIGURES
+
+
+# the 10 mV margin at each rail, 1 mV inside and 1 mV past, with VREF = base + line * VDD
+@pytest.mark.parametrize("base, line, landed", [
+    (0.011, 0.0, False), (0.009, 0.0, True),
+    (-0.011, 1.0, False), (-0.009, 1.0, True)])
+def test_vref_just_inside_and_past_the_rail_margin(tmp_path, base, line, landed):
+    log = run_deck(tmp_path, base=base, line=line)
+    assert_landed(log, landed)
 
 
 # V1 and V2 at top * VDD + offset: 1 mV inside and past VDD, and inside and past 10 mV below ground
@@ -136,10 +141,6 @@ def test_vref_just_inside_and_past_the_rail_margin(tmp_path, base, line, landed)
     (0, -0.009, False), (0, -0.011, True)])
 def test_taps_just_inside_and_past_the_supply(tmp_path, top, offset, landed):
     log = run_deck(tmp_path, core=CASES / "core_taps_outside.spice", line=0.0, extra=f"top={top} offset={offset}")
-    if landed:
-        assert errors_of(log)[0].startswith("Error: the core left its operating point in the op analysis")
-        assert not figures_of(log)
-    else:
-        assert not errors_of(log), log
-        assert set(figures_of(log)) == FIGURES
+    assert_landed(log, landed)
+    if not landed:
         assert figures_of(log)["vref_v"] == pytest.approx(0.6, abs=1e-4)
