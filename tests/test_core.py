@@ -212,7 +212,7 @@ def test_quantize_takes_the_fewest_rt_segments_within_half_a_percent(monkeypatch
     assert segments["l"] == pytest.approx(2.0e5 / 3 / 1e3, abs=0.05)
 
 
-# 16 / 3 comes 0.49 % or 0.51 % off the solved R/RT; 37 / 7 is the next count within 0.5 % of the second
+# 16 / 3 comes 0.49 % or 0.51 % off the solved R/RT; past 0.5 % the pick moves to 37 / 7 or 43 / 8
 @pytest.mark.parametrize("error, counts", [(0.0049, (3, 16)), (0.0051, (7, 37)),
                                            (-0.0049, (3, 16)), (-0.0051, (8, 43))])
 def test_quantize_just_inside_and_past_half_a_percent(monkeypatch, error, counts):
