@@ -46,11 +46,11 @@ handsize: $(VENV)/done
 
 # Committed fits and their study pages; check-fits refits into build/ and compares
 fit: $(VENV)/done
-	@for kit in $(KITS); do $(PY) -m gimlet_vref.fit $$kit --doc docs/study || exit 1; done
+	@for kit in $(KITS); do $(PY) -m gimlet_vref.fit_command $$kit --doc docs/study || exit 1; done
 
 check-fits: $(VENV)/done
 	@for kit in $(KITS); do \
-	    $(PY) -m gimlet_vref.fit $$kit --out build/fits --doc build/study --folder build/fit || exit 1; \
+	    $(PY) -m gimlet_vref.fit_command $$kit --out build/fits --doc build/study --folder build/fit || exit 1; \
 	    diff -u fits/$$kit.toml build/fits/$$kit.toml || { echo "fits/$$kit.toml differs from make fit"; exit 1; }; \
 	    diff -u docs/study/fit_$$kit.md build/study/fit_$$kit.md || { echo "docs/study/fit_$$kit.md differs from make fit"; exit 1; }; \
 	done

@@ -1,7 +1,6 @@
-import argparse
 import math
 import os
-import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,7 +21,7 @@ CORE_NAMES = ("n", "n_vsb", "nb", "vth_v", "sigma")
 CORE_MODEL = ("ID = IS (F(xf) - F(xr)), F(x) = ln(1 + exp(x / 2))^2, "
               "xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT), xr = xf - VDS / UT, "
               "n, n_vsb, nb, Vth and sigma at each temperature, IS from gm/ID")
-COMMAND = "python -m gimlet_vref.fit"
+COMMAND = "python -m gimlet_vref.fit_command"
 MODEL = ("ID = IS exp((VGS - Vth + sigma VDS) / (n UT)) exp(-VSB (nb - 1) / (n UT)) (1 - exp(-VDS / UT)), "
          "IS = IS0 (T / T0)^(2 + gamma), Vth = Vth0 + alpha (T - T0)")
 
@@ -647,7 +646,6 @@ def fits_toml(kit, results, left_out=(), resistors=(), matching=()):
 
 
 def load(kit, path):
-    import tomllib
     path = Path(path)
     if not path.is_file():
         raise FitError(f"no fits for kit {kit!r} at {path}; run make fit")
@@ -737,38 +735,3 @@ def segment_length(entry, ohms, temp_k):
     if not np.all(np.isfinite(length) & (length > 0)):
         raise FitError(f"{entry.get('name', 'resistor')}: no positive length gives {ohms} ohm at {temp_k} K")
     return length
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description="fit the weak-inversion model and the core resistors to single-device sweeps")
-    parser.add_argument("kit")
-    parser.add_argument("--out", default="fits", help="folder of KIT.toml")
-    parser.add_argument("--doc", help="folder of the study page and its plots (none when omitted)")
-    parser.add_argument("--folder", default="build/fit", help="run folders")
-    parser.add_argument("--workers", type=int)
-    args = parser.parse_args(argv)
-    from gimlet_vref import matching
-    try:
-        results, left_out = fit_kit(args.kit, args.folder, args.workers)
-        resistors = fit_resistors(args.kit, args.folder, args.workers)
-        matched = matching.measure(args.kit, args.folder) if args.kit in matching.PLANS else []
-    except (FitError, kits.KitError, spice.SpiceError) as error:
-        print(f"fit: {error}", file=sys.stderr)
-        return 1
-    out = Path(args.out) / f"{args.kit}.toml"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(fits_toml(args.kit, results, left_out, resistors, matched))
-    print(out)
-    if args.doc:
-        from gimlet_vref import fit_doc
-        for path in fit_doc.write(args.kit, results, left_out, Path(args.doc), resistors, matched):
-            print(path)
-    return 0
-
-
-if __name__ == "__main__":
-    # Run main from the imported module, because matching raises that module's FitError,
-    # not the one of this __main__ copy.
-    from gimlet_vref.fit import main as imported_main
-    sys.exit(imported_main())

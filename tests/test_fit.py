@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gimlet_vref import fit, kits, spice
+from gimlet_vref import fit, fit_command, kits, spice
 from gimlet_vref.fit import FitError
 from tests.cases import fit_synthetic
 
@@ -78,7 +78,7 @@ def test_residual_just_past_bound_stops_naming_the_device(monkeypatch, capsys):
     assert left_out == []
 
     monkeypatch.setitem(fit.PLANS, "sky130", {"vdd_hi": 1.8, "bound": worst * 0.999, "devices": [device]})
-    assert fit.main(["sky130", "--out", "unused"]) == 1
+    assert fit_command.main(["sky130", "--out", "unused"]) == 1
     assert "nfet_01v8_lvt W/L = 10/1 um" in capsys.readouterr().err
 
 
@@ -212,7 +212,7 @@ def test_unknown_kit_fails():
         fit.plan("nokit")
     with pytest.raises(kits.KitError, match="nokit"):
         fit.resistor_plan("nokit")
-    assert fit.main(["nokit", "--out", "unused"]) == 1
+    assert fit_command.main(["nokit", "--out", "unused"]) == 1
 
 
 def test_missing_model_library_fails(tmp_path, monkeypatch):

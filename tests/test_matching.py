@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gimlet_vref import fit, matching, spice
+from gimlet_vref import fit, fit_command, matching, spice
 from gimlet_vref.fit import FitError
 
 MINIMUM = fit.MATCHING_MIN_SAMPLES
@@ -181,7 +181,7 @@ def test_spice_failure_stops_make_fit(monkeypatch, tmp_path, capsys, error):
     monkeypatch.setattr(fit, "fit_kit", lambda kit, folder, workers=None: ([], []))
     monkeypatch.setattr(fit, "fit_resistors", lambda kit, folder, workers=None: [])
     monkeypatch.setattr(matching.spice, "run", failing)
-    assert fit.main(["sky130", "--out", str(tmp_path)]) == 1
+    assert fit_command.main(["sky130", "--out", str(tmp_path)]) == 1
     assert error in capsys.readouterr().err
     assert not (tmp_path / "sky130.toml").exists()
 
