@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -93,13 +94,7 @@ def temperature_deck(kit, entry, low, high):
 
 # Figures from ngspice
 
-def trace(traces, name, source):
-    if name not in traces:
-        raise CheckError(f"{source} has no trace {name}")
-    values = np.real(np.asarray(traces[name]))
-    if len(values) == 0 or not np.all(np.isfinite(values)):
-        raise CheckError(f"{source}: trace {name} is empty or not finite")
-    return values
+trace = partial(spice.trace, error=CheckError)
 
 
 def slope_factor(current, gm, temp_k=fit.T0):

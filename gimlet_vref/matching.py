@@ -4,6 +4,7 @@ Every coefficient uses Pelgrom's pair convention: sigma of the difference of two
 is A / sqrt(W L), so A is sqrt(2) sqrt(W L) times the sample sigma of one device.
 """
 import math
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -152,13 +153,7 @@ def run(kit, folder, samples=SAMPLES):
 
 # Reading the runs
 
-def trace(traces, key, label):
-    if key not in traces:
-        raise FitError(f"{label}: the run has no trace {key}")
-    values = np.real(np.asarray(traces[key]))
-    if not np.all(np.isfinite(values)):
-        raise FitError(f"{label}: {key} holds non-finite values")
-    return values
+trace = partial(spice.trace, error=FitError)
 
 
 def sweep_index(traces, value, label):

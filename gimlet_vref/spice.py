@@ -2,6 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 from spicelib import RawRead
 
 from gimlet_vref import kits
@@ -58,3 +59,13 @@ def read_raw(path):
     if not traces or any(len(wave) == 0 for wave in traces.values()):
         raise SpiceError(f"unreadable raw file {path}: no traces or no points")
     return traces
+
+
+def trace(traces, name, label, error=SpiceError):
+    """The real part of one trace of a run, which must be there and finite."""
+    if name not in traces:
+        raise error(f"{label}: the run has no trace {name}")
+    values = np.real(np.asarray(traces[name]))
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise error(f"{label}: trace {name} is empty or holds non-finite values")
+    return values

@@ -92,8 +92,10 @@ def test_alpha_from_slope_recovers_the_model_alpha(alpha):
 def test_missing_trace_fails():
     with pytest.raises(CheckError, match="no trace"):
         fit_check.trace({"v(g)": np.zeros(3)}, "i(vm)", "cold.raw")
-    with pytest.raises(CheckError, match="not finite"):
+    with pytest.raises(CheckError, match="non-finite"):
         fit_check.trace({"i(vm)": np.array([np.nan])}, "i(vm)", "cold.raw")
+    with pytest.raises(CheckError, match="empty"):
+        fit_check.trace({"i(vm)": np.array([])}, "i(vm)", "cold.raw")
 
 
 # Line prediction
