@@ -58,12 +58,12 @@ check-fits: $(VENV)/done
 # Committed sizing: the core from the fits, then the block around it from the gm/ID tables, which
 # go into build/size/KIT. check-size sizes into build/ and compares both the design files and reports.
 size: $(VENV)/done
-	@for kit in $(KITS); do $(PY) -m gimlet_vref.core $$kit || exit 1; done
+	@for kit in $(KITS); do $(PY) -m gimlet_vref.core_sizing $$kit || exit 1; done
 	@for kit in $(BLOCK_KITS); do $(PY) -m gimlet_vref.integrator $$kit || exit 1; done
 	@for kit in $(BLOCK_KITS); do $(PY) -m gimlet_vref.startup $$kit || exit 1; done
 
 check-size: $(VENV)/done
-	@for kit in $(KITS); do $(PY) -m gimlet_vref.core $$kit --out build/designs >/dev/null || exit 1; done
+	@for kit in $(KITS); do $(PY) -m gimlet_vref.core_sizing $$kit --out build/designs >/dev/null || exit 1; done
 	@for kit in $(BLOCK_KITS); do \
 	    $(PY) -m gimlet_vref.integrator $$kit --designs build/designs --doc build/sizing || exit 1; \
 	    $(PY) -m gimlet_vref.startup $$kit --designs build/designs --doc build/sizing || exit 1; \

@@ -15,7 +15,7 @@ import numpy as np
 
 from gimlet_vref import core as solver
 from gimlet_vref import design as designs
-from gimlet_vref import fit, gmid, kits, netlist, spice
+from gimlet_vref import core_sizing, fit, gmid, kits, netlist, spice
 
 COMMAND = "python -m gimlet_vref.integrator"
 K_BOLTZMANN = 1.380649e-23
@@ -415,7 +415,7 @@ def gmid_tables(kit, folder, workers=None):
 
 def core_small_signal(kit, root=designs.ROOT, design_root=None):
     """beta of Eq. 11 and dV1/dVREF of the solved core at 27 C, on the fitted model."""
-    model = solver.Kit(kit, root=root)
+    model = core_sizing.Kit(kit, root=root)
     design = core_design(kit, design_root or root)
     core = design["core"]
     model.choose(core["n"], float(core["input"]["w"]), float(core["input"]["l"]))
@@ -1127,7 +1127,7 @@ def core_text(text):
 
 
 def design_text(kit, core_lines, sizing):
-    lines = [DESIGN_HEADER.format(core=solver.COMMAND, command=COMMAND, kit=kit), *core_lines[1:]]
+    lines = [DESIGN_HEADER.format(core=core_sizing.COMMAND, command=COMMAND, kit=kit), *core_lines[1:]]
     return "\n".join(lines) + "\n" + design_toml_block(sizing)
 
 

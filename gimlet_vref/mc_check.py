@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from gimlet_vref import core as solver
 from gimlet_vref import design as designs
+from gimlet_vref import spread
 
 TOLERANCE = 0.25
-SPREAD_BOUND = solver.SPREAD_BOUND
+SPREAD_BOUND = spread.SPREAD_BOUND
 FIGURE = re.compile(r"^vref_v = (\S+)\s*$")
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from gimlet_vref import core as solver
 from gimlet_vref import design as designs
-from gimlet_vref import fit_check, kits, spice
+from gimlet_vref import core_sizing, fit_check, kits, spice
 
 COMMAND = "python -m gimlet_vref.study"
 VREF_TOLERANCE = 0.03
@@ -275,7 +275,7 @@ def timing(kit, model, layout, point, folder):
 # Whole kit
 
 def study_kit(kit, folder, fits_path=None, root=designs.ROOT, timed=True):
-    sizing = solver.size_kit(kit, fits_path, root)
+    sizing = core_sizing.size_kit(kit, fits_path, root)
     model = sizing["model"]
     low, high = SUPPLY[kit]
     cores = {"modified": (sizing["core"], sizing["segments"])}

@@ -7,6 +7,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from gimlet_vref import core as solver  # noqa: E402
+from gimlet_vref import core_sizing, fit, spread  # noqa: E402
 
 KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 RANGE_TITLES = {"paper": "0 to 80 C (lead paper)", "spec": "-20 to 85 C (specification)"}
@@ -52,7 +53,7 @@ def plot_vds(kit, results, path):
         axis.plot(result.temp_c, result["vds1"] / ut, label="M1, solver")
         axis.plot(result.temp_c, result["vds2"] / ut, label="M2, solver")
         spiced = entry["spiced"]
-        ut_spice = solver.K_OVER_Q * (spiced["temp_c"] + 273.15)
+        ut_spice = fit.K_OVER_Q * (spiced["temp_c"] + 273.15)
         axis.plot(spiced["temp_c"][::5], spiced["vds1"][::5] / ut_spice[::5], "k.", label="M1, ngspice")
         axis.plot(spiced["temp_c"][::5], spiced["vds2"][::5] / ut_spice[::5], "kx", label="M2, ngspice")
         axis.axhline(solver.SATURATION_UT, color="red", linewidth=1, label=f"{solver.SATURATION_UT:g} UT")
@@ -72,7 +73,7 @@ def plot_beta(kit, results, path):
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=80)
     axis.plot(units, [row["beta11"] for row in table], "o-", label="Eq. 11, solved gm, nb and resistors")
     axis.plot(units, [row["beta12"] for row in table], "s--", label="Eq. 12, G(T0), n and N")
-    axis.axhspan(*solver.PAPER_BETA, color="grey", alpha=0.15, label="lead paper, 0.05 to 0.15")
+    axis.axhspan(*core_sizing.PAPER_BETA, color="grey", alpha=0.15, label="lead paper, 0.05 to 0.15")
     modified = results["cores"]["modified"]
     axis.plot([results["sizing"]["model"].units], [modified["spiced"]["beta_ac"]], "k*", markersize=10,
               label="ngspice AC, segmented design")
@@ -125,7 +126,7 @@ def page(kit, results):
     for row in sizing["table"]:
         lines.append(f"| {row['n']} | {row['rt_ohm'] / 1e3:.1f} | {row['r_ohm'] / 1e3:.1f} | {row['ratio']:.3f} | "
                      f"{row['vref']:.4f} | {row['beta11']:.4f} | {row['beta12']:.4f} | "
-                     f"{solver.PAPER_BETA[0]:g} to {solver.PAPER_BETA[1]:g} |")
+                     f"{core_sizing.PAPER_BETA[0]:g} to {core_sizing.PAPER_BETA[1]:g} |")
     lines += [
         "",
         "Eq. 11 takes the solved gm = I / (n UT) and the fitted body factor nb as its n = 1 + gmb/gm. Eq. 12 takes "
@@ -221,17 +222,17 @@ def mismatch_section(kit, sizing):
         "",
         f"For every N from 2 to 8 and every candidate length, `make size` takes the narrowest unit (one finger, "
         f"{float(core['spread']['w_min']):g} to {float(core['spread']['w_max']):g} um wide) whose predicted "
-        f"sigma/mean of VREF is at most {aim:g} %, {(1 - aim / (solver.SPREAD_BOUND * 100)) * 100:.0f} % under the "
-        f"{solver.SPREAD_BOUND * 100:g} % bound. Of the units that also keep M1's "
-        f"inversion coefficient under {solver.IC_MAX:g}, it places the even N on the layout generator's common-centroid "
+        f"sigma/mean of VREF is at most {aim:g} %, {(1 - aim / (spread.SPREAD_BOUND * 100)) * 100:.0f} % under the "
+        f"{spread.SPREAD_BOUND * 100:g} % bound. Of the units that also keep M1's "
+        f"inversion coefficient under {spread.IC_MAX:g}, it places the even N on the layout generator's common-centroid "
         f"row, rounds RT and R to the whole segments that give the least cell, and keeps the least area within "
         f"{budget:g} um2 of the block's 15000 um2. The resistors' share does not fall with W, and it decides which N "
         "can reach the aim at all.",
         "",
-        "| " + " | ".join(solver.TRADEOFF_HEADER) + " |",
-        "|" + "---|" * len(solver.TRADEOFF_HEADER),
+        "| " + " | ".join(core_sizing.TRADEOFF_HEADER) + " |",
+        "|" + "---|" * len(core_sizing.TRADEOFF_HEADER),
     ]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in solver.tradeoff_rows(matched)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in core_sizing.tradeoff_rows(matched)]
     lines += [
         "",
         f"The chosen core predicts sigma(VREF) = {result['sigma_v'] * 1e3:.3f} mV, {result['fraction'] * 100:.3f} % of "
@@ -244,7 +245,7 @@ def mismatch_section(kit, sizing):
         threshold = part["name"].endswith("_vth")
         sigma = f"{part['sigma'] * 1e3:.4f} mV" if threshold else f"{part['sigma'] * 100:.4f} %"
         gain = f"{part['gain']:.3f} V/V" if threshold else f"{part['gain']:.3f} V"
-        lines.append(f"| {solver.CONTRIBUTOR_NAMES[part['name']]} | {sigma} | {gain} | {part['volts'] * 1e3:.3f} |")
+        lines.append(f"| {spread.CONTRIBUTOR_NAMES[part['name']]} | {sigma} | {gain} | {part['volts'] * 1e3:.3f} |")
     lines += [
         "",
         "M1 leads because it is one unit against M2's N. The kit's current-factor term is not independent: in the "

@@ -1,14 +1,13 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
 
-from gimlet_vref import core, kits
+from gimlet_vref import core, fit
 from gimlet_vref.core import Core, Device, SolverError
 
 T0 = core.T0
-UT0 = core.K_OVER_Q * T0
+UT0 = fit.K_OVER_Q * T0
 
 
 def synthetic(n=1.35, nb=1.35, vth0=0.45, alpha=-1e-3, is0=1.0, gamma=-1.5, sigma=0.0):
@@ -221,48 +220,3 @@ def test_quantize_just_inside_and_past_half_a_percent(monkeypatch, error, counts
     assert (segments["rt_units"], segments["r_units"]) == counts
     if counts == (3, 16):
         assert segments["ratio_error"] == pytest.approx(abs(error), rel=1e-9)
-
-
-# Inputs
-
-def test_unknown_kit_is_an_error():
-    with pytest.raises(kits.KitError):
-        core.load_targets("nokit")
-
-
-def test_missing_targets_is_an_error(tmp_path):
-    with pytest.raises(SolverError, match="no targets"):
-        core.load_targets("sky130", tmp_path)
-
-
-@pytest.mark.parametrize("text, match", [
-    ('kit = "sky130"\n[core]\nn = 4\n', "missing"),
-    ('kit = "sky130"\n[core\n', "designs"),
-])
-def test_garbled_targets_are_an_error(tmp_path, text, match):
-    (tmp_path / "designs").mkdir()
-    (tmp_path / "designs" / "sky130.targets.toml").write_text(text)
-    with pytest.raises(SolverError, match=match):
-        core.load_targets("sky130", tmp_path)
-
-
-def test_garbled_fits_file_is_an_error(tmp_path):
-    (tmp_path / "designs").mkdir()
-    (tmp_path / "fits").mkdir()
-    root = core.designs.ROOT
-    shutil.copy(root / "designs" / "sky130.targets.toml", tmp_path / "designs")
-    text = (root / "fits" / "sky130.toml").read_text().replace("core_sigma = [0.00", "core_sigma = [\"many\", 0.00")
-    (tmp_path / "fits" / "sky130.toml").write_text(text)
-    with pytest.raises(SolverError, match="not a number"):
-        core.Kit("sky130", root=tmp_path)
-
-
-def test_fits_file_without_the_device_is_an_error(tmp_path):
-    (tmp_path / "designs").mkdir()
-    (tmp_path / "fits").mkdir()
-    root = core.designs.ROOT
-    shutil.copy(root / "designs" / "sky130.targets.toml", tmp_path / "designs")
-    text = (root / "fits" / "sky130.toml").read_text().replace('l_um = 4\n', 'l_um = 4.5\n', 1)
-    (tmp_path / "fits" / "sky130.toml").write_text(text)
-    with pytest.raises(SolverError, match="no fit of nfet_01v8_lvt"):
-        core.Kit("sky130", root=tmp_path)

@@ -126,7 +126,7 @@ def test_core_text_leaves_out_an_earlier_block():
 
 
 def test_design_text_names_both_steps():
-    first = integrator.DESIGN_HEADER.format(core="python -m gimlet_vref.core", command=integrator.COMMAND,
+    first = integrator.DESIGN_HEADER.format(core="python -m gimlet_vref.core_sizing", command=integrator.COMMAND,
                                             kit="sky130")
     assert (designs.ROOT / "designs" / "sky130.toml").read_text().splitlines()[0] == first
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gimlet_vref import core
+from gimlet_vref import core, core_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "vds_term_dropped.patch"
@@ -39,7 +39,7 @@ def test_patch_says_it_is_a_test_bug():
 
 
 def test_clean_solver_flags_the_sg13g2_plain_core_at_85c():
-    model = core.Kit("sg13g2")
+    model = core_sizing.Kit("sg13g2")
     plain = model.segmented("plain", core.quantize(*model.size("plain"), model.resistor))
     result = core.sweep(plain, -20, 85)
     hot = result.at(85.0)

@@ -48,7 +48,7 @@ gimlet_vref/core.py writes the Kirchhoff equations of the core with an ideal amp
 
 The devices follow the core fit of fits/KIT.toml, which is Eq. 2 carried into moderate inversion by the EKV interpolation, with n, its slope against VSB, nb, Vth and sigma fitted at each temperature (docs/study/fit_KIT.md). The single Eq. 2 fit with temperature-free n and nb put the SKY130 core's PTAT voltage 2 to 10 % off ngspice and its TC null at the end of the range, so the solver does not use it. The resistors follow the resistor fit of the same file.
 
-`make size` reads designs/KIT.targets.toml (branch current, devices, and N on SG13G2), sets RT for the branch current at 27 C and R for a zero first derivative of VREF there, rounds both to whole segments of one length, and writes designs/KIT.toml. On SKY130 the targets hold a spread aim instead of N and the unit, and the sizing picks them for it (see Core mismatch). It prints the sizing for N from 2 to 8 with beta from Eq. 11 and Eq. 12 beside the paper's 0.05 to 0.15, which gates nothing.
+`make size` runs gimlet_vref/core_sizing.py, which reads designs/KIT.targets.toml (branch current, devices, and N on SG13G2), sets RT for the branch current at 27 C and R for a zero first derivative of VREF there, rounds both to whole segments of one length, and writes designs/KIT.toml. On SKY130 the targets hold a spread aim instead of N and the unit, and the sizing picks them for it (see Core mismatch). It prints the sizing for N from 2 to 8 with beta from Eq. 11 and Eq. 12 beside the paper's 0.05 to 0.15, which gates nothing.
 
 `make agreement` builds the same networks in ngspice with a behavioural amplifier stand-in clamped to 0..VDD and nodesets on every node from the solver. VREF at 27 C must agree within 3 % and the TC null within 10 C, beta from Eq. 11 must agree with an AC run within 15 %, and the solver's line sensitivity must agree with a DC sweep of VDD within a factor of 1.5. A miss fails the run unless signoff/pending names it, and a met figure that the list still names also fails. These are the figures of `make agreement` at tt on this commit:
 
@@ -79,7 +79,7 @@ Mismatch of the core's own devices reaches VREF through the PTAT term, multiplie
 
 A coefficient more than 15 % from its model-card figure stops `make fit`.
 
-The solver perturbs the solved core at 27 C by each device's threshold shift, M1's and M2's current-factor error and each resistor's ratio error in turn, and sums the terms' shares of sigma(VREF) from the coefficients. On a weak-inversion core without DIBL, tests/test_spread.py holds these offset gains to their closed forms, for example dVREF/dVth1 = 1 + R/RT + 1/ln N. For every N from 2 to 8 and unit lengths of 2 and 4 um, `make size` takes the narrowest one-finger unit that meets the aim of designs/sky130.targets.toml, 0.45 % sigma/mean at tt, 10 % under the 0.5 % bound. It keeps M1's inversion coefficient under 0.1, places the even N on the layout generator's common-centroid row, rounds RT and R to the whole segments of the least cell area, and keeps the least cell within 9000 um2 of the block's 15000 um2. It prints this trade-off table (`make size` on this commit):
+gimlet_vref/spread.py perturbs the solved core at 27 C by each device's threshold shift, M1's and M2's current-factor error and each resistor's ratio error in turn, and sums the terms' shares of sigma(VREF) from the coefficients. On a weak-inversion core without DIBL, tests/test_spread.py holds these offset gains to their closed forms, for example dVREF/dVth1 = 1 + R/RT + 1/ln N. For every N from 2 to 8 and unit lengths of 2 and 4 um, `make size` takes the narrowest one-finger unit that meets the aim of designs/sky130.targets.toml, 0.45 % sigma/mean at tt, 10 % under the 0.5 % bound. It keeps M1's inversion coefficient under 0.1, places the even N on the layout generator's common-centroid row, rounds RT and R to the whole segments of the least cell area, and keeps the least cell within 9000 um2 of the block's 15000 um2. It prints this trade-off table (`make size` on this commit):
 
 | N | Unit W/L (um) | Unit area (um2) | IC of M1 | Resistors (%) | sigma/mean (%) | Cell area (um2) | Note |
 |---|---|---|---|---|---|---|---|
@@ -233,7 +233,7 @@ IS at each temperature comes from the gm/ID curve of the saturated sweep and anc
 
 | Folder | Contents |
 |---|---|
-| gimlet_vref/ | device fitter, core solver and study, hand calculation, gm/ID tables, integrator sizing, netlist writer, ngspice and bench runners, comparisons |
+| gimlet_vref/ | device fitter, core solver, core sizing and its mismatch spread, study, hand calculation, gm/ID tables, integrator sizing, netlist writer, ngspice and bench runners, comparisons |
 | gimlet_vref/layout/ | layer map, device drawing, core cell, own layout check |
 | designs/, cells/KIT/ | sizing targets, generated sizing and the generated cell netlists |
 | docs/sizing/ | generated block sizing reports |
