@@ -7,9 +7,8 @@ import numpy as np
 
 from gimlet_vref import design as designs
 from gimlet_vref import kits, spice
+from gimlet_vref.fit import K_OVER_Q, T0
 
-K_OVER_Q = 8.617333e-5
-T0 = 300.15
 DELTA_T = 20.0
 
 

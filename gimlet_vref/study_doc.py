@@ -17,6 +17,12 @@ def command(kit):
     return f"`make study` (python -m gimlet_vref.study {kit} --doc docs/study)"
 
 
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plot_vref(kit, results, path):
     figure, axes = plt.subplots(2, 2, figsize=(10, 7), dpi=80)
     for row, kind in enumerate(("plain", "modified")):
@@ -39,9 +45,7 @@ def plot_vref(kit, results, path):
             axis.set_ylabel("VREF (mV)")
             axis.grid(True, alpha=0.3)
             axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_vds(kit, results, path):
@@ -62,9 +66,7 @@ def plot_vds(kit, results, path):
         axis.set_xlabel("temperature (C)")
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_beta(kit, results, path):
@@ -81,9 +83,7 @@ def plot_beta(kit, results, path):
     axis.set_ylabel("beta = (v1 - v2) / vref")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, path)
 
 
 def temps(values):
