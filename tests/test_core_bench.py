@@ -6,20 +6,24 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "core.sp"
+VCAS_BENCH = ROOT / "benches" / "core_vcas.sp"
 CASES = ROOT / "tests" / "cases"
 STANDIN = CASES / "core_standin.spice"
+VCAS_STANDIN = CASES / "core_vcas_standin.spice"
 LINE = re.compile(r"^(\w+) = (\S+)$")
 FIGURES = {"vref_v", "ibranch_ua", "casc_vds_mv", "input_vds_mv", "line_mv_per_v", "tc_ppm"}
 
 
-def run_deck(tmp_path, core=STANDIN, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=1.2, extra=""):
+def run_deck(tmp_path, core=STANDIN, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=1.2, extra="",
+             bench=BENCH, vdd_hi=1.8):
     # the same parameters and cell inclusion that signoff puts ahead of the deck
-    body = BENCH.read_text().split("\n", 1)[1]
-    body = body.replace("xdut VDD 0 VREF V1 V2 vref_core",
-                        f"xdut VDD 0 VREF V1 V2 vref_core base={base} line={line} tc1={tc1} tc2={tc2} {extra}")
+    body = bench.read_text().split("\n", 1)[1]
+    body, count = re.subn(r"^xdut .* vref_core$", rf"\g<0> base={base} line={line} tc1={tc1} tc2={tc2} {extra}",
+                          body, flags=re.MULTILINE)
+    assert count == 1, f"{bench} instantiates vref_core {count} times"
     deck = "\n".join([
         "* core bench against a stand-in",
-        f".param vdd={vdd} vdd_lo=1.0 vdd_nom=1.2 vdd_hi=1.8",
+        f".param vdd={vdd} vdd_lo=1.0 vdd_nom=1.2 vdd_hi={vdd_hi}",
         ".temp 27",
         f".include {core}",
         body])
@@ -144,3 +148,79 @@ def test_taps_just_inside_and_past_the_supply(tmp_path, top, offset, landed):
     assert_landed(log, landed)
     if not landed:
         assert figures_of(log)["vref_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+# SG13G2 bench: VCAS is driven 0.25 V above VREF and the stand-ins' drains sit 0.2 V under it
+def run_vcas_deck(tmp_path, core=VCAS_STANDIN, base=0.37, **parameters):
+    return run_deck(tmp_path, core=core, base=base, bench=VCAS_BENCH, vdd_hi=1.5, **parameters)
+
+
+def test_vcas_bench_prints_every_figure(tmp_path):
+    log = run_vcas_deck(tmp_path, line=2e-3, tc1=1e-5, tc2=-4e-7)
+    assert_landed(log, False)
+    figures = figures_of(log)
+    assert figures["vref_v"] == pytest.approx(0.37 + 2e-3 * 1.2, rel=1e-4)
+    assert figures["line_mv_per_v"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["tc_ppm"] == pytest.approx(box_tc(0.37, 2e-3, 1e-5, -4e-7, 1.2), rel=1e-3)
+
+
+def test_vcas_follows_vref_into_the_headroom(tmp_path):
+    log = run_vcas_deck(tmp_path)
+    assert_landed(log, False)
+    figures = figures_of(log)
+    drain = figures["vref_v"] + 0.05
+    assert figures["casc_vds_mv"] == pytest.approx((1.2 - drain) * 1e3, rel=1e-4)
+    assert figures["input_vds_mv"] == pytest.approx((drain - 0.3 * figures["vref_v"]) * 1e3, rel=1e-4)
+    # both drain resistors carry (VDD - drain) / 100k, halved
+    assert figures["ibranch_ua"] == pytest.approx((1.2 - drain) / 100e3 * 1e6, rel=1e-4)
+
+
+def test_vcas_step_in_temperature_voids_the_run(tmp_path):
+    log = run_vcas_deck(tmp_path, core=CASES / "core_vcas_step.spice")
+    assert errors_of(log) == [
+        "Error: the core left its operating point in the temperature sweep at -8 C,"
+        " with VREF within 0.01 V of a rail or V1, V2 outside the supply"]
+    assert not figures_of(log)
+
+
+# the step's VREF 1 mV inside and past the 10 mV margin at each rail, at 40 C alone
+@pytest.mark.parametrize("peak, landed", [
+    (1.189, False), (1.191, True),
+    (0.011, False), (0.009, True)])
+def test_vcas_step_just_inside_and_past_the_rail_margin(tmp_path, peak, landed):
+    log = run_vcas_deck(tmp_path, core=CASES / "core_vcas_step.spice", extra=f"peak={peak} celsius=40")
+    if landed:
+        assert errors_of(log) == [
+            "Error: the core left its operating point in the temperature sweep at 40 C,"
+            " with VREF within 0.01 V of a rail or V1, V2 outside the supply"]
+        assert not figures_of(log)
+    else:
+        assert not errors_of(log), log
+        assert set(figures_of(log)) == FIGURES
+
+
+def test_vcas_supply_sweep_landing_names_the_supply(tmp_path):
+    # VREF = 1.5 - 0.5 VDD meets VDD at vdd_lo
+    log = run_vcas_deck(tmp_path, base=1.5, line=-0.5)
+    errors = errors_of(log)
+    assert len(errors) == 1 and "supply sweep at VDD = 1 V" in errors[0]
+    assert not figures_of(log)
+
+
+@pytest.mark.parametrize("base, line, landed", [
+    (0.011, 0.0, False), (0.009, 0.0, True),
+    (-0.011, 1.0, False), (-0.009, 1.0, True)])
+def test_vcas_vref_just_inside_and_past_the_rail_margin(tmp_path, base, line, landed):
+    log = run_vcas_deck(tmp_path, base=base, line=line)
+    assert_landed(log, landed)
+
+
+@pytest.mark.parametrize("top, offset, landed", [
+    (1, -0.001, False), (1, 0.001, True),
+    (0, -0.009, False), (0, -0.011, True)])
+def test_vcas_taps_just_inside_and_past_the_supply(tmp_path, top, offset, landed):
+    log = run_vcas_deck(tmp_path, core=CASES / "core_vcas_taps_outside.spice", line=0.0,
+                        extra=f"top={top} offset={offset}")
+    assert_landed(log, landed)
+    if not landed:
+        assert figures_of(log)["vref_v"] == pytest.approx(0.37, abs=1e-4)

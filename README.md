@@ -122,7 +122,7 @@ The solver predicts 0.6225 V and 0.2200 uA at tt, within 0.3 % of the bench (`ma
 
 SG13G2 has no native or low-threshold device, so the cascodes are sg13_lv_nmos like the input pair. With their gates at VREF they would leave M1 and M2 almost no drain-source voltage. Both cascode gates therefore go to the port VCAS, which the block will take from the follower's gate, about 0.25 V above VREF. M1 and M2 then keep about 0.25 V plus the difference between their VGS and the cascodes' VGS, or some 220 mV. The input devices are 10/4 um a unit (M2 = 4 units), the cascodes 10/8 um, and R1, R2 and RT are rppd segments 0.5 um wide and 322.55 um long, with RT = 1 and R = 5 segments. No whole-segment ratio up to 8 segments of RT comes within 1 % of the solved R/RT of 4.942, so the design's TC null sits at 43.5 C. `make size` writes this into designs/sg13g2.toml. The cell has a schematic only, signed off by signoff/vref_sg13g2.toml.
 
-benches/core_vcas.sp is the core bench for a core with a VCAS port. Next to the amplifier stand-in it drives VCAS from a behavioural source at min(VDD, VREF + 0.25 V). The core also has a state with no current in it, so the deck sets nodesets near the running operating point.
+benches/core_vcas.sp is the core bench for a core with a VCAS port. It has the same amplifier stand-in, reltol and rail check as benches/core.sp, with the transconductor's offset at 0.37 V, and it drives VCAS from a behavioural source at min(VDD, VREF + 0.25 V). The core also has a state with no current in it, so the deck sets nodesets near the running operating point. In 30 mismatch samples at tt (`signoff sim signoff/vref_sg13g2.toml core --corner tt --schematic --samples 30`) no sample left its operating point.
 
 ### Figures
 
@@ -132,7 +132,7 @@ The core bench on the schematic gave these figures in `signoff run signoff/vref_
 |---|---|---|---|---|---|---|
 | tt (1.2 V, 27 C) | 0.370 V | 0.248 uA | 0.38 mV/V | 29 ppm/C | 731 mV | 224 mV |
 | ss_cold (1.0 V, -20 C) | 0.400 V | | 0.32 mV/V | 24 ppm/C | 566 mV | 229 mV |
-| ff_hot (1.5 V, 85 C) | 0.343 V | | 0.46 mV/V | 85 ppm/C | 984 mV | 220 mV |
+| ff_hot (1.5 V, 85 C) | 0.343 V | | 0.44 mV/V | 85 ppm/C | 984 mV | 220 mV |
 
 The TC null moves with the process corner, which costs 85 ppm/C at ff_hot against 29 ppm/C at tt.
 
