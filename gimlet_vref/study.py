@@ -2,6 +2,7 @@
 import argparse
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,6 @@ NULL_TOLERANCE_C = 10.0
 BETA_TOLERANCE = 0.15
 LINE_FACTOR = 1.5
 GAIN = 1e5
-SUPPLY = {"sky130": (1.0, 1.8), "sg13g2": (1.0, 1.5)}
 KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 FIGURE_WORDS = {"vref_27c": "VREF at 27 C", "null_paper": "TC null over 0 to 80 C",
                 "null_spec": "TC null over -20 to 85 C"}
@@ -25,6 +25,36 @@ TIMING_POINTS = 21
 
 class StudyError(Exception):
     pass
+
+
+# Supply range
+
+def supply_range(kit, root=designs.ROOT):
+    """vdd_lo and vdd_hi from the corners of the kit's locked limits file, which all corners must share."""
+    path = Path(root) / "signoff" / f"vref_{kit}.limits.toml"
+    try:
+        corners = tomllib.loads(path.read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read the supply range of kit {kit!r}: {error}") from error
+    ranges = {}
+    for corner in corners if isinstance(corners, list) else [corners]:
+        name = corner.get("name") if isinstance(corner, dict) else None
+        params = corner.get("params") if isinstance(corner, dict) else None
+        if not isinstance(params, dict) or "vdd_lo" not in params or "vdd_hi" not in params:
+            raise StudyError(f"{path}: corner {name!r} lacks params vdd_lo or vdd_hi")
+        low, high = params["vdd_lo"], params["vdd_hi"]
+        # bool is a subclass of int
+        numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (low, high))
+        if not numbers or not 0 < low < high:
+            raise StudyError(f"{path}: corner {name!r} has vdd_lo = {low!r} and vdd_hi = {high!r}, "
+                             "not two supplies in rising order")
+        ranges[name] = (float(low), float(high))
+    if "tt" not in ranges:
+        raise StudyError(f"{path}: no tt corner to take the supply range from")
+    differing = sorted(str(name) for name, pair in ranges.items() if pair != ranges["tt"])
+    if differing:
+        raise StudyError(f"{path}: the supply range of {', '.join(differing)} differs from tt's {ranges['tt']}")
+    return ranges["tt"]
 
 
 # The network in ngspice
@@ -128,8 +158,9 @@ def real(trace):
     return np.real(np.asarray(trace))
 
 
-def run_bench(kit, layout, kind, point, vdd, folder):
-    deck = bench_deck(kit, layout, kind, point, vdd, SUPPLY[kit])
+def run_bench(kit, layout, kind, point, vdd, folder, supplies=None):
+    low, high = supplies or supply_range(kit)
+    deck = bench_deck(kit, layout, kind, point, vdd, (low, high))
     op, temp, supply, ac = spice.run(deck, folder, "study", kit=kit,
                                      raws=["op.raw", "temp.raw", "vdd.raw", "ac.raw"])
     try:
@@ -155,7 +186,7 @@ def run_bench(kit, layout, kind, point, vdd, folder):
         raise StudyError(f"{kit} {kind} bench: VREF sits on the stand-in's clamp at "
                          f"{temps[np.argmax(clamped)]:g} C, so there is no operating point to compare")
     return {"point": spice_point, "temp_c": np.round(temps, 6), "vref": vref_t, "vds1": vds1, "vds2": vds2,
-            "line_v_per_v": float((vref_v.max() - vref_v.min()) / (SUPPLY[kit][1] - SUPPLY[kit][0])),
+            "line_v_per_v": float((vref_v.max() - vref_v.min()) / (high - low)),
             "beta_ac": beta_ac.real}
 
 
@@ -277,7 +308,7 @@ def timing(kit, model, layout, point, folder):
 def study_kit(kit, folder, fits_path=None, root=designs.ROOT, timed=True):
     sizing = solver.size_kit(kit, fits_path, root)
     model = sizing["model"]
-    low, high = SUPPLY[kit]
+    low, high = supply_range(kit, root)
     cores = {"modified": (sizing["core"], sizing["segments"])}
     plain_segments = solver.quantize(*model.size("plain"), model.resistor)
     cores["plain"] = (model.segmented("plain", plain_segments), plain_segments)
@@ -290,7 +321,8 @@ def study_kit(kit, folder, fits_path=None, root=designs.ROOT, timed=True):
         else:
             solved = solver.summary(network)
         layout = layout_of(model, segments)
-        spiced = run_bench(kit, layout, kind, solved["point"], model.vdd, Path(folder) / kit / kind)
+        spiced = run_bench(kit, layout, kind, solved["point"], model.vdd, Path(folder) / kit / kind,
+                           (low, high))
         rows += compare(kit, kind, solved, spiced)
         if kind == "modified":
             rows.append(compare_beta(kit, solved, spiced))

@@ -173,3 +173,60 @@ def test_bench_missing_a_trace_is_an_error(monkeypatch, tmp_path):
 def test_unknown_kit_is_an_error():
     with pytest.raises(Exception, match="nokit"):
         study.study_kit("nokit", "build/none")
+
+
+
+# supply range from the locked limits files
+def limits_root(tmp_path, tt="vdd_lo = 1.0, vdd_hi = 1.5", ss_cold="vdd_lo = 1.0, vdd_hi = 1.5", tail=""):
+    text = "\n".join([
+        "[[corner]]", 'name = "tt"', f"params = {{vdd_nom = 1.2, {tt}}}", "",
+        "[[corner]]", 'name = "ss_cold"', f"params = {{vdd_nom = 1.2, {ss_cold}}}", tail])
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "vref_sg13g2.limits.toml").write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("kit, supplies", [("sky130", (1.0, 1.8)), ("sg13g2", (1.0, 1.5))])
+def test_supply_range_of_each_kit(kit, supplies):
+    assert study.supply_range(kit) == supplies
+
+
+def test_supply_range_of_agreeing_corners(tmp_path):
+    assert study.supply_range("sg13g2", limits_root(tmp_path)) == (1.0, 1.5)
+
+
+def test_supply_range_missing_file_is_an_error(tmp_path):
+    with pytest.raises(StudyError, match="cannot read the supply range of kit 'sg13g2'"):
+        study.supply_range("sg13g2", tmp_path)
+
+
+def test_supply_range_garbled_file_is_an_error(tmp_path):
+    with pytest.raises(StudyError, match="cannot read the supply range"):
+        study.supply_range("sg13g2", limits_root(tmp_path, tail="[[corner]"))
+
+
+@pytest.mark.parametrize("tt", ["vdd_lo = 1.0", "vdd_hi = 1.5"])
+def test_supply_range_missing_key_is_an_error(tmp_path, tt):
+    with pytest.raises(StudyError, match="corner 'tt' lacks params vdd_lo or vdd_hi"):
+        study.supply_range("sg13g2", limits_root(tmp_path, tt=tt))
+
+
+def test_supply_range_missing_tt_corner_is_an_error(tmp_path):
+    root = limits_root(tmp_path)
+    path = root / "signoff" / "vref_sg13g2.limits.toml"
+    path.write_text(path.read_text().replace('name = "tt"', 'name = "typical"'))
+    with pytest.raises(StudyError, match="no tt corner"):
+        study.supply_range("sg13g2", root)
+
+
+@pytest.mark.parametrize("tt", ['vdd_lo = "1.0", vdd_hi = 1.5', "vdd_lo = true, vdd_hi = 1.5",
+                                "vdd_lo = 1.5, vdd_hi = 1.0", "vdd_lo = 0, vdd_hi = 1.5"])
+def test_supply_range_garbled_value_is_an_error(tmp_path, tt):
+    with pytest.raises(StudyError, match="corner 'tt' has vdd_lo"):
+        study.supply_range("sg13g2", limits_root(tmp_path, tt=tt))
+
+
+@pytest.mark.parametrize("ss_cold", ["vdd_lo = 1.0, vdd_hi = 1.6", "vdd_lo = 0.9, vdd_hi = 1.5"])
+def test_supply_range_of_disagreeing_corners_is_an_error(tmp_path, ss_cold):
+    with pytest.raises(StudyError, match="supply range of ss_cold differs from tt's"):
+        study.supply_range("sg13g2", limits_root(tmp_path, ss_cold=ss_cold))

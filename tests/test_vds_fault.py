@@ -15,7 +15,8 @@ def copy_project(target):
     for folder in ("gimlet_vref", "designs", "fits"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (target / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "pending", target / "signoff" / "pending")
+    for name in ("pending", "vref_sg13g2.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, target / "signoff" / name)
 
 
 def agreement(project, folder):
