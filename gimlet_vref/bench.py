@@ -335,7 +335,7 @@ def run(bench, kit, env, root=designs.ROOT):
     deck = deck_text(body, where["header"], where["netlist"], params_text(design, where, bench))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        spice.run(deck, where["dir"], bench, raws=[])
+        spice.run(deck, where["dir"], bench, kit=kit, raws=[])
     except spice.SpiceError as error:
         raise BenchError(str(error)) from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

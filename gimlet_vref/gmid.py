@@ -37,6 +37,7 @@ COMMAND = "python -m gimlet_vref.gmid"
 # in the core and it conducts below VGS = 0, so its sweep starts at -0.6 V.
 # ID/W at one width does not carry over on SKY130: at a fixed ID/W, VGS moves by 10 to 30 mV across
 # these widths. VDS ends at 1.85 V, the first 0.1 V step from 0.05 V past 1.8 V.
+# nfet_01v8_lvt reaches 80 um, the widest core unit that the spread sizing may pick (its w_max).
 PLANS = {
     "sky130": {
         "vds": (0.05, 1.85),
@@ -44,7 +45,7 @@ PLANS = {
             {"name": "nfet_01v8", "model": "sky130_fd_pr__nfet_01v8", "polarity": "n",
              "widths": (0.42, 1.0, 3.0), "lengths": (1.0, 2.0, 4.0), "vsb": (0.0,), "vgs": (0.0, 1.2)},
             {"name": "nfet_01v8_lvt", "model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n",
-             "widths": (1.0, 4.0, 45.0), "lengths": (1.0, 2.0, 4.0), "vsb": (0.0, 0.3), "vgs": (0.0, 1.2)},
+             "widths": (1.0, 4.0, 45.0, 80.0), "lengths": (1.0, 2.0, 4.0), "vsb": (0.0, 0.3), "vgs": (0.0, 1.2)},
             {"name": "pfet_01v8_lvt", "model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p",
              "widths": (1.0, 2.0, 4.0, 8.0), "lengths": (1.0, 2.0, 4.0), "vsb": (0.0,), "vgs": (0.0, 1.2)},
             {"name": "nfet_03v3_nvt", "model": "sky130_fd_pr__nfet_03v3_nvt", "polarity": "n",

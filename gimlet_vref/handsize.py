@@ -51,12 +51,12 @@ def resistor_deck(kit, design, temp_c):
 
 
 def unit_resistance(kit, design, temp_c, folder):
-    traces = spice.run(resistor_deck(kit, design, temp_c), folder, "hand")
+    traces = spice.run(resistor_deck(kit, design, temp_c), folder, "hand", kit=kit)
     return 0.1 / abs(float(np.real(traces["i(vr)"][0])))
 
 
 def device_sweep(kit, design, temp_c, current, folder):
-    traces = spice.run(sweep_deck(kit, design, temp_c, current), folder, "hand")
+    traces = spice.run(sweep_deck(kit, design, temp_c, current), folder, "hand", kit=kit)
     gate = np.real(traces["v(g)"])
     return gate, np.real(traces["v(s1)"]), np.real(traces["v(s2)"])
 

@@ -16,7 +16,9 @@ KITS = {
         },
         "length_unit": "",
         "env": {},
-        "spiceinit": None,
+        # The kit's own start-up file sets ngbehavior=hsa, as signoff's SKY130 runs do. Without it a
+        # seed draws another mismatch sample, and the 0.5 um nfet_01v8_lvt moves at 50 and 85 C.
+        "spiceinit": "sky130A/libs.tech/ngspice/spinit",
     },
     "sg13g2": {
         "libraries": {

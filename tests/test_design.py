@@ -142,7 +142,7 @@ def test_block_values_out_of_range_fail(tmp_path, old, new, message):
 @pytest.mark.parametrize("value", ["0", "-30.3"])
 def test_r1_length_must_be_positive(tmp_path, value):
     root = project_copy(tmp_path)
-    edit(root, "sky130", "r_units = 25\n", f"r_units = 25\nr1_l = {value}\n")
+    edit(root, "sky130", "[core.resistor]\n", f"[core.resistor]\nr1_l = {value}\n")
     with pytest.raises(designs.DesignError, match="r1_l"):
         designs.load("sky130", root)
 

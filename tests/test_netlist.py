@@ -264,7 +264,7 @@ def test_top_replica_copies_m1_and_r1():
 def test_r1_length_override_reaches_r1_only(tmp_path):
     (tmp_path / "designs").mkdir()
     text = (designs.ROOT / "designs" / "sky130.toml").read_text()
-    (tmp_path / "designs" / "sky130.toml").write_text(text.replace("r_units = 25\n", "r_units = 25\nr1_l = 39.39\n"))
+    (tmp_path / "designs" / "sky130.toml").write_text(text.replace("[core.resistor]\n", "[core.resistor]\nr1_l = 39.39\n"))
     core = netlist.write("sky130", tmp_path / "out", root=tmp_path)[0].read_text().splitlines()
     assert all(line.endswith("l=39.39") for line in core if line.startswith("XR1_"))
     assert not any(line.endswith("l=39.39") for line in core if line.startswith(("XR2_", "XRT_")))

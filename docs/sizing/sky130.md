@@ -9,15 +9,15 @@ The diode has 2 load units, so each unit carries half the replica's current. The
 
 | Branch | Units | tt, 1.2 V, 27 C (uA) | ff, 1.2 V, 27 C (uA) | ss, 1.0 V, -20 C (uA) |
 |---|---|---|---|---|
-| core | 2 branches | 0.441 | 0.523 | 0.333 |
-| replica | 1 | 0.225 | 0.269 | 0.160 |
-| A1 | 2 | 0.230 | 0.278 | 0.158 |
-| A2 | 1 | 0.115 | 0.139 | 0.078 |
+| core | 2 branches | 0.440 | 0.522 | 0.332 |
+| replica | 1 | 0.224 | 0.269 | 0.160 |
+| A1 | 3 | 0.344 | 0.417 | 0.236 |
+| A2 | 1 | 0.114 | 0.139 | 0.078 |
 | I3 | 1 | 0.115 | 0.139 | 0.079 |
 | nMOS leg | 1 | 0.115 | 0.139 | 0.079 |
-| follower | 2 sink units | 0.230 | 0.278 | 0.159 |
+| follower | 2 sink units | 0.230 | 0.278 | 0.158 |
 | clock | clock generator and switch gates | 0.013 | 0.015 | 0.008 |
-| total | | 1.482 | 1.781 | 1.054 |
+| total | | 1.595 | 1.917 | 1.128 |
 
 The supply_current row allows 3 uA, and the plan aims for at most 2 uA at ff.
 
@@ -25,75 +25,75 @@ The supply_current row allows 3 uA, and the plan aims for at most 2 uA at ff.
 
 | Stage | Units | Trip point tt (V) | Trip point ss_cold, 1.0 V (V) | Trip point ff_hot, 1.0 V (V) | Gain ss_cold, 1.0 V |
 |---|---|---|---|---|---|
-| A1 | 2 | 0.500 | 0.546 | 0.452 | 87 |
-| A2 | 1 | 0.499 | 0.545 | 0.452 | 87 |
-| I3 | 1 | 0.500 | 0.546 | 0.452 | 87 |
+| A1 | 3 | 0.500 | 0.546 | 0.452 | 89 |
+| A2 | 1 | 0.499 | 0.545 | 0.452 | 89 |
+| I3 | 1 | 0.500 | 0.546 | 0.452 | 89 |
 
-The integrator's DC gain is of the order of A1^2 A2, 6.6e+05 at ss_cold and 1.0 V. Of the input geometries that hold a gain of 40 at every corner, the sizing takes the one whose trip point sits furthest inside both the pMOS switches' need at ss_cold and the load's headroom.
+The integrator's DC gain is of the order of A1^2 A2, 6.9e+05 at ss_cold and 1.0 V. Of the input geometries that hold a gain of 40 at every corner, the sizing takes the one whose trip point sits furthest inside both the pMOS switches' need at ss_cold and the load's headroom.
 
 | Input W/L (um) | Trip point ss_cold (V) | Margin | Note |
 |---|---|---|---|
-| 0.42/1 | 0.633 | 3.77 |  |
+| 0.42/1 | 0.632 | 3.77 |  |
 | 0.5/1 | 0.626 | 3.83 |  |
 | 0.75/1 | 0.609 | 3.97 |  |
 | 1/1 | 0.597 | 4.07 |  |
 | 1.5/1 | 0.577 | 4.21 |  |
 | 2/1 | 0.564 | 4.30 |  |
 | 3/1 | 0.546 | 4.44 | chosen |
-| 0.42/2 | 0.639 | 3.60 |  |
+| 0.42/2 | 0.638 | 3.60 |  |
 | 0.5/2 | 0.632 | 3.67 |  |
 | 0.75/2 | 0.618 | 3.82 |  |
 | 1/2 | 0.609 | 3.92 |  |
 | 1.5/2 | 0.591 | 4.08 |  |
-| 2/2 | 0.579 | 4.19 |  |
-| 3/2 | 0.562 | 4.34 |  |
+| 2/2 | 0.578 | 4.19 |  |
+| 3/2 | 0.562 | 4.35 |  |
 | 0.42/4 | 0.667 | 3.29 |  |
-| 0.5/4 | 0.659 | 3.36 |  |
-| 0.75/4 | 0.640 | 3.51 |  |
-| 1/4 | 0.627 | 3.61 |  |
-| 1.5/4 | 0.606 | 3.82 |  |
+| 0.5/4 | 0.659 | 3.37 |  |
+| 0.75/4 | 0.640 | 3.52 |  |
+| 1/4 | 0.628 | 3.62 |  |
+| 1.5/4 | 0.607 | 3.83 |  |
 | 2/4 | 0.592 | 3.97 |  |
-| 3/4 | 0.573 | 4.16 |  |
+| 3/4 | 0.573 | 4.17 |  |
 
 ## Loop
 
-beta from Eq. 11 is 0.1280. The follower passes 0.792 of ZF to VREF at tt, less than its own 1 / n because its sink current follows VREF through the replica. k is beta CS / CF times that gain, the share of charge that A1 moves in phase 1 and A2 in phase 2, and 1 - (CS / CH) / A1, 0.928 for A1's gain of 90: 0.302 at tt, where the loop time constant -1 / ln(1 - k) is 2.78 clock periods. It is longest at ss_cold, 2.80 periods. make second-calc holds the settle run's measured decay to the prediction within a factor of 1.5, so each settle run lasts ten of these stretched by that factor and two periods more, 45 periods. The loop gain at 1 kHz is 4.8.
+beta from Eq. 11 is 0.1109. The follower passes 0.794 of ZF to VREF at tt, less than its own 1 / n because its sink current follows VREF through the replica. k is beta CS / CF times that gain, the share of charge that A1 moves in phase 1 and A2 in phase 2, and 1 - (CS / CH) / A1, 0.918 for A1's gain of 90: 0.298 at tt, where the loop time constant -1 / ln(1 - k) is 2.83 clock periods. It is longest at ff_hot, 2.86 periods. make second-calc holds the settle run's measured decay to the prediction within a factor of 1.5, so each settle run lasts ten of these stretched by that factor and two periods more, 45 periods. The loop gain at 1 kHz is 4.7.
 
 | Corner | Supply (V) | CLK duty | k | Time constant (periods) | Follower gain | Transfer | 1 - (CS / CH) / A1 |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 50 % | 0.302 | 2.78 | 0.792 | 0.999 | 0.928 |
-| ss_cold | 1 | 40 % | 0.300 | 2.80 | 0.796 | 0.989 | 0.926 |
-| ff_hot | 1.8 | 50 % | 0.300 | 2.80 | 0.786 | 1.000 | 0.928 |
+| tt | 1.2 | 50 % | 0.298 | 2.83 | 0.794 | 1.000 | 0.918 |
+| ss_cold | 1 | 40 % | 0.297 | 2.83 | 0.798 | 0.995 | 0.917 |
+| ff_hot | 1.8 | 50 % | 0.295 | 2.86 | 0.789 | 1.000 | 0.916 |
 
 | Figure | Value |
 |---|---|
-| open-loop dVREF/dVDD, CF's charge held | 16.52 mV/V |
-| switch injection, which the loop does not suppress | 0.12 mV/V |
-| PSRR estimate at 1 kHz | 49.0 dB |
-| non-overlap time, least and most over the corners | 1.1 and 4.4 ns |
+| open-loop dVREF/dVDD, CF's charge held | 16.45 mV/V |
+| switch injection, which the loop does not suppress | 0.13 mV/V |
+| PSRR estimate at 1 kHz | 48.9 dB |
+| non-overlap time, least and most over the corners | 1.0 and 4.3 ns |
 
-The first inverter after each NOR of the clock generator is 0.8 um long, the shortest of the lengths tried that keeps 1 ns between the phases at every corner (L = 0.35 um: 0.92 to 4.0 ns; L = 0.5 um: 0.98 to 4.1 ns; L = 0.8 um: 1.08 to 4.4 ns).
+The first inverter after each NOR of the clock generator is 0.5 um long, the shortest of the lengths tried that keeps 1 ns between the phases at every corner (L = 0.35 um: 0.95 to 4.1 ns; L = 0.5 um: 1.00 to 4.3 ns).
 
 Each transfer's closed-loop time constant, against the 995 ns that 4 of them may take in the 40 % phase less the non-overlap time:
 
 | Corner, vdd_lo | A1 phase 1 (ns) | A1 phase 2 (ns) | A2 dump (ns) | VINV (ns) |
 |---|---|---|---|---|
-| tt | 728 | 458 | 285 | 268 |
-| ss_cold | 878 | 553 | 343 | 323 |
-| ff_hot | 588 | 370 | 230 | 216 |
+| tt | 628 | 398 | 323 | 306 |
+| ss_cold | 758 | 480 | 391 | 370 |
+| ff_hot | 507 | 321 | 261 | 247 |
 
 ## Capacitors
 
-CF is set by the kT/C noise m kT / (2 beta CF) at m = 2 against 220 uV, CS by the aim of k = 0.32, CT equals CF and CH is half of it. A larger CH would keep A1's output step in phase 2 smaller, but it loads A1 in phase 1. The hold capacitor puts the follower's output pole 4 times under the 1 MHz ripple, with the 1.74 pF of gates that VREF already drives counted. All are cap_mim_m3_1 at 2.00 fF/um2.
+CF is set by the kT/C noise m kT / (2 beta CF) at m = 2 against 220 uV, CS by the aim of k = 0.32, CT equals CF and CH is half of it. A larger CH would keep A1's output step in phase 2 smaller, but it loads A1 in phase 1. The hold capacitor puts the follower's output pole 4 times under the 1 MHz ripple, with the 1.73 pF of gates that VREF already drives counted. All are cap_mim_m3_1 at 2.00 fF/um2.
 
 | Capacitor | pF | Side (um) | Area with margin (um2) |
 |---|---|---|---|
-| CS | 2.25 | 33.4 | 1253 |
-| CT | 0.7 | 18.56 | 423 |
-| CH | 0.35 | 13.08 | 227 |
-| CF | 0.7 | 18.56 | 423 |
-| HOLD | 1.25 | 24.85 | 721 |
-| total | | | 3047 |
+| CS | 2.95 | 38.26 | 1621 |
+| CT | 0.8 | 19.85 | 477 |
+| CH | 0.4 | 14 | 256 |
+| CF | 0.8 | 19.85 | 477 |
+| HOLD | 1.3 | 25.35 | 748 |
+| total | | | 3580 |
 
 ## Switches
 
@@ -101,16 +101,16 @@ Every switch is sized at ss_cold and 1.0 V at its own node voltage, for 10 time 
 
 | Switch | Node | V at ss_cold | Needs (uS) | Conducting | W min (um) | W max (um) | nMOS W | pMOS W | Line share (mV/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| S1 | V1 | 0.214 | 5.65 | nMOS | 0.06 | driven node | 0.42 | 0.42 | 0.00 |
-| S2 | V2 | 0.214 | 5.65 | nMOS | 0.06 | driven node | 0.42 | 0.42 | 0.00 |
-| S3 | X1 | 0.546 | 3.52 | pMOS | 2.27 | 29.85 | - | 2.28 | 0.04 |
-| S4 | Y1 | 0.546 | 3.52 | pMOS | 2.27 | driven node | - | 2.28 | 0.00 |
-| S5 | X2 | 0.546 | 3.52 | pMOS | 2.27 | 15.69 | - | 2.28 | 0.07 |
-| S6 | VINV | 0.546 | 3.52 | pMOS | 2.27 | driven node | - | 2.28 | 0.00 |
-| S7 | X1 | 0.546 | 0.88 | pMOS | 0.57 | 29.85 | - | 0.58 | 0.01 |
-| S8 | VINV | 0.546 | 0.88 | pMOS | 0.57 | driven node | - | 0.58 | 0.00 |
+| S1 | V1 | 0.220 | 7.41 | nMOS | 0.08 | driven node | 0.42 | 0.42 | 0.00 |
+| S2 | V2 | 0.220 | 7.41 | nMOS | 0.08 | driven node | 0.42 | 0.42 | 0.00 |
+| S3 | X1 | 0.546 | 4.02 | pMOS | 2.55 | 33.90 | - | 2.56 | 0.04 |
+| S4 | Y1 | 0.546 | 4.02 | pMOS | 2.55 | driven node | - | 2.56 | 0.00 |
+| S5 | X2 | 0.546 | 4.02 | pMOS | 2.55 | 15.43 | - | 2.56 | 0.08 |
+| S6 | VINV | 0.546 | 4.02 | pMOS | 2.55 | driven node | - | 2.56 | 0.00 |
+| S7 | X1 | 0.546 | 1.01 | pMOS | 0.64 | 33.90 | - | 0.64 | 0.01 |
+| S8 | VINV | 0.546 | 1.01 | pMOS | 0.64 | driven node | - | 0.64 | 0.00 |
 
-S3, S5 and S7 each carry a dummy 1.5 times their own width on their island (S3 3.42 um, S5 3.42 um, S7 0.88 um), turned on by the opposite edge; the bound counts 0.25 of each one's overlap charge as left over.
+S3, S5 and S7 each carry a dummy 1.5 times their own width on their island (S3 3.84 um, S5 3.84 um, S7 0.96 um), turned on by the opposite edge; the bound counts 0.25 of each one's overlap charge as left over.
 
 ## Follower and bias
 
@@ -118,9 +118,9 @@ The follower is nfet_03v3_nvt 0.42/0.5 um, its cascode 4.2/0.5 um with the same 
 
 | Corner, vdd_lo | ZF (V) | A2 load VSD (mV) | Follower VDS (mV) | Cascode VDS (mV) | Replica VDS (mV) | Core cascode VDS (mV) | M1, M2 VDS (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.545 | 455 | 131 | 246 | 311 | 309 | 385 |
-| ss_cold | 0.655 | 345 | 119 | 243 | 183 | 368 | 367 |
-| ff_hot | 0.428 | 548 | 145 | 238 | 438 | 235 | 406 |
+| tt | 0.544 | 456 | 131 | 246 | 304 | 317 | 379 |
+| ss_cold | 0.654 | 346 | 119 | 245 | 178 | 375 | 361 |
+| ff_hot | 0.427 | 548 | 145 | 238 | 430 | 244 | 399 |
 
 The core figures come from ngspice operating points of vref_core with an ideal amplifier at vdd_lo; the sizing stops when any of them falls under 4 UT at any corner and temperature (design review R11).
 
@@ -132,24 +132,24 @@ The release level is the VREF at which the replica carries as much current as th
 
 | Corner | Temp (C) | VDD (V) | Release level (V) | Threshold (V) | VREF less margin (V) | Core current at release (nA) | Bias, released (nA) | Feed (nA) | Start-up supply, active (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 1 | 0.237 | 0.386 | 0.576 | 46.7 | 2.8 | 2.0 | 4.8 |
-| tt | -20 | 1.8 | 0.355 | 0.471 | 0.576 | 97.3 | 30.9 | 34.0 | 81.6 |
-| tt | 85 | 1 | 0.118 | 0.304 | 0.578 | 60.8 | 3.9 | 3.7 | 9.0 |
-| tt | 85 | 1.8 | 0.228 | 0.393 | 0.577 | 110.9 | 25.7 | 29.3 | 70.2 |
-| ss_cold | -20 | 1 | 0.245 | 0.392 | 0.588 | 36.6 | 1.7 | 1.3 | 3.3 |
-| ss_cold | -20 | 1.8 | 0.361 | 0.484 | 0.588 | 83.4 | 23.5 | 26.2 | 63.2 |
-| ss_cold | 85 | 1 | 0.125 | 0.312 | 0.589 | 50.3 | 2.6 | 2.6 | 6.4 |
-| ss_cold | 85 | 1.8 | 0.236 | 0.406 | 0.589 | 95.9 | 20.2 | 23.4 | 56.0 |
-| ff_hot | -20 | 1 | 0.226 | 0.377 | 0.565 | 58.4 | 4.3 | 2.7 | 6.6 |
-| ff_hot | -20 | 1.8 | 0.344 | 0.459 | 0.565 | 115.5 | 39.1 | 42.4 | 101.6 |
-| ff_hot | 85 | 1 | 0.109 | 0.293 | 0.568 | 72.3 | 5.9 | 4.7 | 12.7 |
-| ff_hot | 85 | 1.8 | 0.217 | 0.379 | 0.568 | 129.8 | 32.0 | 35.5 | 85.8 |
+| tt | -20 | 1 | 0.230 | 0.386 | 0.574 | 49.5 | 2.8 | 2.0 | 4.8 |
+| tt | -20 | 1.8 | 0.349 | 0.471 | 0.574 | 99.5 | 30.9 | 34.0 | 81.6 |
+| tt | 85 | 1 | 0.109 | 0.304 | 0.577 | 64.5 | 3.9 | 3.7 | 9.0 |
+| tt | 85 | 1.8 | 0.220 | 0.393 | 0.577 | 114.1 | 25.7 | 29.3 | 70.2 |
+| ss_cold | -20 | 1 | 0.238 | 0.392 | 0.586 | 38.9 | 1.7 | 1.3 | 3.3 |
+| ss_cold | -20 | 1.8 | 0.356 | 0.484 | 0.586 | 85.3 | 23.5 | 26.2 | 63.3 |
+| ss_cold | 85 | 1 | 0.115 | 0.314 | 0.588 | 53.9 | 2.6 | 2.6 | 6.4 |
+| ss_cold | 85 | 1.8 | 0.227 | 0.406 | 0.588 | 98.7 | 20.2 | 23.4 | 56.1 |
+| ff_hot | -20 | 1 | 0.219 | 0.377 | 0.564 | 61.6 | 4.3 | 2.7 | 6.6 |
+| ff_hot | -20 | 1.8 | 0.339 | 0.459 | 0.563 | 118.2 | 39.1 | 42.4 | 101.5 |
+| ff_hot | 85 | 1 | 0.099 | 0.292 | 0.567 | 76.6 | 5.9 | 4.7 | 12.7 |
+| ff_hot | 85 | 1.8 | 0.209 | 0.378 | 0.567 | 133.0 | 32.0 | 35.4 | 85.7 |
 
-The threshold comes nearest its window at ss_cold, -20 C and 1.8 V, 103 mV inside. Of the lengths of M6 tried, the sizing takes the one with the most room at its worst point:
+The threshold comes nearest its window at ss_cold, -20 C and 1.8 V, 102 mV inside. Of the lengths of M6 tried, the sizing takes the one with the most room at its worst point:
 
 | M6 W/L (um) | Least room under (mV) | Least room above (mV) | Note |
 |---|---|---|---|
-| 1/1 | 73 | 135 |  |
-| 1/2 | 77 | 136 |  |
-| 1/4 | 91 | 124 |  |
-| 1/8 | 114 | 103 | chosen |
+| 1/1 | 78 | 133 |  |
+| 1/2 | 82 | 134 |  |
+| 1/4 | 97 | 122 |  |
+| 1/8 | 120 | 102 | chosen |

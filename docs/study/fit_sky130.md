@@ -14,7 +14,7 @@ A residual is ln(ID) of the fit less ln(ID) of ngspice. `make fit` stops when a 
 
 | Device | W/L (um) | n | nb | Vth0 (V) | alpha (mV/K) | IS0 (A) | gamma | sigma | worst | rms | worst, nb = n | vds_max (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8_lvt | 10/0.5 | 1.452 | 1.171 | 0.543 | -0.198 | 1.62e-05 | -0.03 | 0.0141 | 0.292 | 0.053 | 0.933 | 1.57 |
+| nfet_01v8_lvt | 10/0.5 | 1.453 | 1.171 | 0.544 | -0.187 | 1.63e-05 | 0.05 | 0.0141 | 0.292 | 0.053 | 0.935 | 1.57 |
 | nfet_01v8_lvt | 10/1 | 1.381 | 1.179 | 0.496 | -0.205 | 5.9e-06 | 0.29 | 0.0113 | 0.220 | 0.050 | 0.639 | 1.57 |
 | nfet_01v8_lvt | 10/2 | 1.319 | 1.186 | 0.457 | -0.209 | 2.25e-06 | 0.52 | 0.0090 | 0.208 | 0.052 | 0.469 | 1.57 |
 | nfet_01v8_lvt | 10/4 | 1.291 | 1.197 | 0.430 | -0.229 | 9.76e-07 | 0.62 | 0.0051 | 0.207 | 0.057 | 0.373 | 1.57 |
@@ -27,11 +27,11 @@ These lengths are swept and fitted the same way but left out of the fits file, b
 
 | Device | W/L (um) | worst |
 |---|---|---|
-| pfet_01v8_lvt | 5/0.35 | 0.519 |
+| pfet_01v8_lvt | 5/0.35 | 0.556 |
 | pfet_01v8_lvt | 5/0.5 | 0.420 |
 | pfet_01v8_lvt | 5/8 | 0.378 |
-| nfet_03v3_nvt | 10/0.5 | 0.546 |
-| nfet_03v3_nvt | 10/0.6 | 0.406 |
+| nfet_03v3_nvt | 10/0.5 | 0.540 |
+| nfet_03v3_nvt | 10/0.6 | 0.421 |
 
 ## Plots
 
@@ -57,8 +57,8 @@ IS is the anchor of each temperature, and the window is a forward current from 0
 | nfet_01v8_lvt | 10/0.5 | -20 | 1.4173 | -0.1153 | 1.1572 | 0.5447 | 0.0138 |
 | nfet_01v8_lvt | 10/0.5 | 0 | 1.4110 | -0.1193 | 1.1569 | 0.5403 | 0.0140 |
 | nfet_01v8_lvt | 10/0.5 | 27 | 1.4042 | -0.1236 | 1.1567 | 0.5337 | 0.0142 |
-| nfet_01v8_lvt | 10/0.5 | 50 | 1.3992 | -0.1268 | 1.1567 | 0.5273 | 0.0143 |
-| nfet_01v8_lvt | 10/0.5 | 85 | 1.3932 | -0.1305 | 1.1569 | 0.5167 | 0.0145 |
+| nfet_01v8_lvt | 10/0.5 | 50 | 1.3998 | -0.1267 | 1.1567 | 0.5277 | 0.0143 |
+| nfet_01v8_lvt | 10/0.5 | 85 | 1.3950 | -0.1302 | 1.1567 | 0.5183 | 0.0145 |
 | nfet_01v8_lvt | 10/1 | -20 | 1.3500 | -0.1102 | 1.1676 | 0.4980 | 0.0114 |
 | nfet_01v8_lvt | 10/1 | 0 | 1.3442 | -0.1126 | 1.1665 | 0.4935 | 0.0114 |
 | nfet_01v8_lvt | 10/1 | 27 | 1.3371 | -0.1142 | 1.1653 | 0.4867 | 0.0114 |
@@ -68,7 +68,7 @@ IS is the anchor of each temperature, and the window is a forward current from 0
 | nfet_01v8_lvt | 10/2 | 0 | 1.2842 | -0.0863 | 1.1754 | 0.4550 | 0.0092 |
 | nfet_01v8_lvt | 10/2 | 27 | 1.2765 | -0.0878 | 1.1760 | 0.4477 | 0.0091 |
 | nfet_01v8_lvt | 10/2 | 50 | 1.2707 | -0.0889 | 1.1767 | 0.4407 | 0.0090 |
-| nfet_01v8_lvt | 10/2 | 85 | 1.2637 | -0.0902 | 1.1779 | 0.4295 | 0.0088 |
+| nfet_01v8_lvt | 10/2 | 85 | 1.2638 | -0.0902 | 1.1779 | 0.4295 | 0.0088 |
 | nfet_01v8_lvt | 10/4 | -20 | 1.2672 | -0.0607 | 1.1866 | 0.4348 | 0.0054 |
 | nfet_01v8_lvt | 10/4 | 0 | 1.2582 | -0.0620 | 1.1879 | 0.4293 | 0.0052 |
 | nfet_01v8_lvt | 10/4 | 27 | 1.2473 | -0.0642 | 1.1897 | 0.4208 | 0.0050 |
@@ -97,9 +97,9 @@ IS is the anchor of each temperature, and the window is a forward current from 0
 
 | Device | W/L (um) | worst residual | points |
 |---|---|---|---|
-| nfet_01v8_lvt | 10/0.5 | 0.148 | 42876 |
+| nfet_01v8_lvt | 10/0.5 | 0.153 | 42899 |
 | nfet_01v8_lvt | 10/1 | 0.114 | 40856 |
-| nfet_01v8_lvt | 10/2 | 0.159 | 39127 |
+| nfet_01v8_lvt | 10/2 | 0.159 | 39126 |
 | nfet_01v8_lvt | 10/4 | 0.185 | 38367 |
 | pfet_01v8_lvt | 5/1 | 0.199 | 41555 |
 | pfet_01v8_lvt | 5/2 | 0.162 | 43162 |
@@ -135,14 +135,14 @@ The coefficients use Pelgrom's pair convention, in which the sigma of the differ
 
 | Device | W/L (um) | AVT by geometry (mV·um) | AVT (mV·um) | model card (mV·um) | off card | Abeta (%·um) | rho | Abeta apart from dVth (%·um) |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8_lvt | 10/1, 20/2, 40/4 | 8.01, 8.15, 7.72 | 7.96 | 7.72 | +3.2 % | 0.137 | -0.982 | 0.026 |
-| nfet_03v3_nvt | 10/0.8, 40/0.8 | 10.71, 10.66 | 10.68 | 11.62 | -8.1 % | 0.606 | -0.998 | 0.042 |
+| nfet_01v8_lvt | 10/1, 20/2, 40/4 | 8.48, 7.09, 7.08 | 7.58 | 7.72 | -1.8 % | 0.127 | -0.982 | 0.024 |
+| nfet_03v3_nvt | 10/0.8, 40/0.8 | 11.11, 10.80 | 10.96 | 11.62 | -5.8 % | 0.620 | -0.998 | 0.043 |
 
 The card gives nfet_01v8_lvt a threshold term alone, 5.456 mV·um for one device. The cascode nfet_03v3_nvt takes its threshold term from the native device, 1.37 times 6.0 mV·um at W = 10 um, so it matches worse than the input devices. Neither has a current-factor term. The current-factor error found here follows the threshold shift (rho, its correlation with dVth, is close to -1), because the mobility of the model depends on the threshold, so the solver can carry it with the threshold. Only the part apart from dVth, Abeta sqrt(1 - rho^2), is held against the card's zero, and `make fit` stops when it is over 0.1 %·um.
 
 | Resistor | W (um) | L (um) | AR by length (%·um) | AR (%·um) | model card (%·um) | off card |
 |---|---|---|---|---|---|---|
-| res_xhigh_po_0p69 | 0.69 | 20, 80 | 6.33, 7.50 | 6.94 | 6.56 | +5.8 % |
-| res_xhigh_po_1p41 | 1.41 | 20, 80 | 6.47, 6.48 | 6.47 | 6.56 | -1.4 % |
+| res_xhigh_po_0p69 | 0.69 | 20, 80 | 6.35, 6.67 | 6.52 | 6.56 | -0.7 % |
+| res_xhigh_po_1p41 | 1.41 | 20, 80 | 6.33, 6.39 | 6.36 | 6.56 | -3.0 % |
 
 The card's figure of 4.64 %·um for one resistor covers the body alone. The heads carry their own term, which is under 0.1 % of the body's variance in segments of 20 um and longer. Both widths give the same AR, but a 1.41 um segment is about 2.1 times as long as a 0.69 um one of the same resistance. Its area is therefore about 4.4 times as large, and its sigma(dR/R) is about half.
