@@ -56,7 +56,7 @@ def core_lines(kit, layout, kind, r_length=None):
                   ("RT", "V2", "D2", res["rt_units"], res["l"])]
     else:
         gate = "VCAS" if layout["gate_shift"] else "VREF"
-        lines = [mos("C1", "D1", gate, "VDD", cascode), mos("C2", "D2", gate, "VDD", cascode, units),
+        lines = [mos("C1", "VDD", gate, "D1", cascode), mos("C2", "VDD", gate, "D2", cascode, units),
                  mos("M1", "D1", "VREF", "V1", fet), mos("M2", "D2", "VREF", "S2", fet, units)]
         pieces = [("RT", "S2", "V2", res["rt_units"], res["l"]), ("R1", "V1", "0", res["r_units"], r_length),
                   ("R2", "V2", "0", res["r_units"], r_length)]

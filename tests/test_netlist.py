@@ -53,7 +53,10 @@ def test_one_instance_per_m2_and_c2_finger(kit):
     assert [fields[0] for fields in m2] == [f"XM2_{index}" for index in range(n)]
     assert [fields[0] for fields in c2] == [f"XC2_{index}" for index in range(n)]
     assert {" ".join(fields[1:4]) for fields in m2} == {"D2 VREF S2"}
-    assert {fields[1] for fields in c2} == {"D2"}
+    # a cascode conducts from VDD down into its core drain
+    gate = design["core"]["cascode"]["gate"]
+    assert {" ".join(fields[1:4]) for fields in c2} == {f"VDD {gate} D2"}
+    assert [line.split()[1:4] for line in text if line.startswith("XC1 ")] == [["VDD", gate, "D1"]]
 
 
 def test_layout_draws_one_finger_per_instance(tmp_path):
@@ -115,8 +118,8 @@ def test_sg13g2_ports_and_devices():
     assert f"XM1 D1 VREF V1 VSS sg13_lv_nmos {size}" in text
     assert f"XM2_0 D2 VREF S2 VSS sg13_lv_nmos {size}" in text
     cascode_size = f"w={cascode['w']:g}u l={cascode['l']:g}u"
-    assert f"XC1 D1 VCAS VDD VSS sg13_lv_nmos {cascode_size}" in text
-    assert f"XC2_0 D2 VCAS VDD VSS sg13_lv_nmos {cascode_size}" in text
+    assert f"XC1 VDD VCAS D1 VSS sg13_lv_nmos {cascode_size}" in text
+    assert f"XC2_0 VDD VCAS D2 VSS sg13_lv_nmos {cascode_size}" in text
     segments = [line for line in text if line.startswith("XR")]
     after = "RT_1" if resistor["rt_units"] > 1 else "V2"
     assert segments[0] == f"XRT_0 S2 {after} VSS rppd w={resistor['w']:g}u l={resistor['l']:g}u"
