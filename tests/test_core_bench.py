@@ -33,6 +33,11 @@ def run_deck(tmp_path, core=STANDIN, base=0.6, line=1e-3, tc1=0.0, tc2=0.0, vdd=
     return result.stdout
 
 
+# SG13G2 bench: VCAS is driven 0.25 V above VREF and the stand-ins' drains sit 0.2 V under it
+def run_vcas_deck(tmp_path, core=VCAS_STANDIN, base=0.37, **parameters):
+    return run_deck(tmp_path, core=core, base=base, bench=VCAS_BENCH, vdd_hi=1.5, **parameters)
+
+
 def figures_of(log):
     figures = {}
     for text in log.splitlines():
@@ -130,29 +135,32 @@ def assert_landed(log, landed):
         assert set(figures_of(log)) == FIGURES
 
 
+# each kit's deck, its stand-in with taps that can leave the supply, and that stand-in's VREF
+DECKS = {"sky130": (run_deck, CASES / "core_taps_outside.spice", 0.6),
+         "sg13g2": (run_vcas_deck, CASES / "core_vcas_taps_outside.spice", 0.37)}
+
+
 # the 10 mV margin at each rail, 1 mV inside and 1 mV past, with VREF = base + line * VDD
+@pytest.mark.parametrize("kit", DECKS)
 @pytest.mark.parametrize("base, line, landed", [
     (0.011, 0.0, False), (0.009, 0.0, True),
     (-0.011, 1.0, False), (-0.009, 1.0, True)])
-def test_vref_just_inside_and_past_the_rail_margin(tmp_path, base, line, landed):
-    log = run_deck(tmp_path, base=base, line=line)
+def test_vref_just_inside_and_past_the_rail_margin(tmp_path, kit, base, line, landed):
+    log = DECKS[kit][0](tmp_path, base=base, line=line)
     assert_landed(log, landed)
 
 
 # V1 and V2 at top * VDD + offset: 1 mV inside and past VDD, and inside and past 10 mV below ground
+@pytest.mark.parametrize("kit", DECKS)
 @pytest.mark.parametrize("top, offset, landed", [
     (1, -0.001, False), (1, 0.001, True),
     (0, -0.009, False), (0, -0.011, True)])
-def test_taps_just_inside_and_past_the_supply(tmp_path, top, offset, landed):
-    log = run_deck(tmp_path, core=CASES / "core_taps_outside.spice", line=0.0, extra=f"top={top} offset={offset}")
+def test_taps_just_inside_and_past_the_supply(tmp_path, kit, top, offset, landed):
+    runner, taps, vref = DECKS[kit]
+    log = runner(tmp_path, core=taps, line=0.0, extra=f"top={top} offset={offset}")
     assert_landed(log, landed)
     if not landed:
-        assert figures_of(log)["vref_v"] == pytest.approx(0.6, abs=1e-4)
-
-
-# SG13G2 bench: VCAS is driven 0.25 V above VREF and the stand-ins' drains sit 0.2 V under it
-def run_vcas_deck(tmp_path, core=VCAS_STANDIN, base=0.37, **parameters):
-    return run_deck(tmp_path, core=core, base=base, bench=VCAS_BENCH, vdd_hi=1.5, **parameters)
+        assert figures_of(log)["vref_v"] == pytest.approx(vref, abs=1e-4)
 
 
 def test_vcas_bench_prints_every_figure(tmp_path):
@@ -205,22 +213,3 @@ def test_vcas_supply_sweep_landing_names_the_supply(tmp_path):
     errors = errors_of(log)
     assert len(errors) == 1 and "supply sweep at VDD = 1 V" in errors[0]
     assert not figures_of(log)
-
-
-@pytest.mark.parametrize("base, line, landed", [
-    (0.011, 0.0, False), (0.009, 0.0, True),
-    (-0.011, 1.0, False), (-0.009, 1.0, True)])
-def test_vcas_vref_just_inside_and_past_the_rail_margin(tmp_path, base, line, landed):
-    log = run_vcas_deck(tmp_path, base=base, line=line)
-    assert_landed(log, landed)
-
-
-@pytest.mark.parametrize("top, offset, landed", [
-    (1, -0.001, False), (1, 0.001, True),
-    (0, -0.009, False), (0, -0.011, True)])
-def test_vcas_taps_just_inside_and_past_the_supply(tmp_path, top, offset, landed):
-    log = run_vcas_deck(tmp_path, core=CASES / "core_vcas_taps_outside.spice", line=0.0,
-                        extra=f"top={top} offset={offset}")
-    assert_landed(log, landed)
-    if not landed:
-        assert figures_of(log)["vref_v"] == pytest.approx(0.37, abs=1e-4)
