@@ -102,9 +102,11 @@ def test_open_branch_reports_error_and_no_figures(tmp_path):
     assert not figures_of(log)
 
 
-def test_one_temperature_on_the_rail_voids_the_run(tmp_path):
+@pytest.mark.parametrize("kit, runner, step", [
+    ("sky130", run_deck, "core_clamp_step.spice"), ("sg13g2", run_vcas_deck, "core_vcas_step.spice")])
+def test_one_temperature_on_the_rail_voids_the_run(tmp_path, kit, runner, step):
     # op and supply sweep are healthy; only the -8 C point of the temperature sweep lands
-    log = run_deck(tmp_path, core=CASES / "core_clamp_step.spice")
+    log = runner(tmp_path, core=CASES / step)
     assert errors_of(log) == [
         "Error: the core left its operating point in the temperature sweep at -8 C,"
         " with VREF within 0.01 V of a rail or V1, V2 outside the supply"]
@@ -181,14 +183,6 @@ def test_vcas_follows_vref_into_the_headroom(tmp_path):
     assert figures["input_vds_mv"] == pytest.approx((drain - 0.3 * figures["vref_v"]) * 1e3, rel=1e-4)
     # both drain resistors carry (VDD - drain) / 100k, halved
     assert figures["ibranch_ua"] == pytest.approx((1.2 - drain) / 100e3 * 1e6, rel=1e-4)
-
-
-def test_vcas_step_in_temperature_voids_the_run(tmp_path):
-    log = run_vcas_deck(tmp_path, core=CASES / "core_vcas_step.spice")
-    assert errors_of(log) == [
-        "Error: the core left its operating point in the temperature sweep at -8 C,"
-        " with VREF within 0.01 V of a rail or V1, V2 outside the supply"]
-    assert not figures_of(log)
 
 
 # the step's VREF 1 mV inside and past the 10 mV margin at each rail, at 40 C alone
