@@ -215,7 +215,7 @@ Not built yet: the ripple and noise benches, the 30-sample drift row, and the bl
 
 ## Device fits
 
-The sizing rests on the weak-inversion drain current of Eq. 2 of the paper, with its VDS term and a DIBL term sigma, fitted to each kit's own models. `make fit` runs gimlet_vref/fit_command.py, which sweeps nfet_01v8_lvt, pfet_01v8_lvt and the nfet_03v3_nvt cascode on SKY130, and sg13_lv_nmos and sg13_lv_pmos on SG13G2, at -20, 0, 27, 50 and 85 C, and fits each device and length with scipy's least squares on ln(ID). fits/sky130.toml and fits/sg13g2.toml hold the parameters, and docs/study/fit_sky130.md and docs/study/fit_sg13g2.md show the fits against ngspice. A fit whose worst residual in ln(ID) is over 0.35 stops the run. Our SKY130 runs load the kit's own ngspice start-up file (ngbehavior=hsa), as signoff's runs do (gimlet_vref/kits.py), so a seed draws the same mismatch sample in both.
+The sizing rests on the weak-inversion drain current of Eq. 2 of the paper, with its VDS term and a DIBL term sigma, fitted to each kit's own models. `make fit` runs gimlet_vref/fit_command.py, which sweeps nfet_01v8_lvt, pfet_01v8_lvt and the nfet_03v3_nvt cascode on SKY130, and sg13_lv_nmos and sg13_lv_pmos on SG13G2, at -20, 0, 27, 50 and 85 C, and fits each device and length with scipy's least squares on ln(ID). fits/sky130.toml and fits/sg13g2.toml hold the parameters, and docs/study/fit_sky130.md and docs/study/fit_sg13g2.md show the fits against ngspice. A fit whose worst residual in ln(ID) is over 0.35 stops the run. Our SKY130 runs load the kit's own ngspice start-up file (ngbehavior=hsa), as signoff's runs do (gimlet_vref/kits.py). Before they did, the fits of the 0.5 um nfet_01v8_lvt differed at 50 and 85 C, and every matching coefficient came out 2 to 7 % off its figure of today (`make check-fits` against the earlier fits), which moved the spread sizing from N = 8 to N = 6.
 
 The body term of Eq. 2 assumes that the body factor equals the slope factor n. On both kits the fit needs its own body factor nb, about 1.18 on SKY130 against n = 1.38 for the core's input device, and the study pages give the worst residual of the tied fit beside the free one. In the modified core this scales the PTAT voltage to (n / nb) UT ln N.
 
