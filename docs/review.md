@@ -13,7 +13,7 @@ Each finding of the design review is listed with the test or run that shows its 
 | R7 | Ripple bench subtracts the aliased error | quiet-window mean, four phases against CLK | Open until the ripple bench is built |
 | R8 | Noise band cannot be simulated whole in CI | split-band noise, `make noise` against it | Open until the noise bench is built |
 | R9 | Noise leaves out kT/C | kT/C sources, hand figure m kT / (2 beta CF) | Open until the noise bench is built |
-| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | .ci/run prints every stage's time and, after each sign-off, the single-core seconds of each command bench's runs (gimlet_vref/run_times.py). In `signoff run signoff/vref_sky130.toml` on this commit, on 8 cores, the benches took 2412 single-core seconds: a settle run 24 s (45 periods), a psrr run 151 s, a line run 141 s and a temp run 114 s, against the plan's 8 s and 30 s. The run took 9 min 24 s of wall-clock time and 47 min of processor time (user and system), so on two cores it should take at least 23.5 min, close to the 25 min that the plan gives this stage. It has not been timed on two cores |
+| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | .ci/run prints every stage's time and, after each sign-off, the single-core seconds of each command bench's runs (gimlet_vref/run_times.py). In `signoff run signoff/vref_sky130.toml` on this commit, on 8 cores, the benches took 2412 single-core seconds: a settle run 24 s (45 periods), a psrr run 151 s, a line run 141 s and a temp run 114 s, against the plan's 8 s and 30 s. The run took 9 min 24 s of wall-clock time and 47 min of processor time (user and system), so on two cores it should take at least 23.5 min. A clean-clone `bash .ci/run` held to two cores with `taskset -c 0,1` (commit bbc2d06) took 1536 s for the vref_sky130 stage, against the 25 min that the plan gives it, and 2121 s, 35.4 min, in all |
 | R11 | A pMOS bias tap in a core drain starves the cascodes below 1.3 V | core and cascode VDS at vdd_lo in the sizing's stop list, line bench at ss_cold | Shown on the closed loop. The mirrors take their current from a replica of M1 and R1 with the pMOS diode in its drain, and no pMOS sits in a core drain. The sizing stops when any core device or cascode has under 4 UT at vdd_lo at any corner and temperature. The settle bench at 1.0 V (rows block_cascode_vds and block_input_vds, 125 mV each) gives cascode VDS of 318, 376 and 247 mV and M1, M2 VDS of 379, 361 and 399 mV at tt, ss_cold and ff_hot in the sign-off run on this commit. The line bench at ss_cold, which ramps to 1.0 V and climbs to 1.8 V, gives 1.18 mV/V against the 3 mV/V row |
 | R12 | The start-up pump acts through an integrator with no bias | release bench, core current at release, dead-start fault | Shown on the schematic. While VREF is under the threshold, a second copy of the comparator's bias is mirrored into the pMOS mirror diode and one load unit drives ZF (vref_startup). The sizing prints the core current at release, 39 to 133 nA over the corners and supply ends, and the feed, 1.3 to 42 nA (docs/sizing/sky130.md). The release bench holds VREF and ZF at 0 V until VDD has settled at 1.0 V and settles within 0.25, 0.14 and 0.44 % of the predicted point at tt, ss_cold and ff_hot in the sign-off run on this commit. The loop gain aim fell from 0.45 to 0.32 for this bench on the N = 8 design (k = 0.302 there, 0.298 now): at k = 0.41 the loop swung between about 0.45 and 0.9 V from period to period for over 80 periods after the release at ff_hot. The dead-start fault is a listed miss (R4) |
 | R13 | Switches at the trip point nearly open at ss_cold and 1.0 V | switch window in the sizing, settle and line at 40 % duty at ss_cold | Shown on the schematic. Each switch is sized at ss_cold and 1.0 V at its own node for ten time constants in the 40 % phase. On the N = 8 design the first line bench read 6.04 mV/V at ff_hot against 0.21 mV/V of injection in the sizing, and runs of the ff_hot settle deck at 1.0 and 1.8 V put 3.1 of its 4.8 mV on the phases' VDD swing. The six switches at the trip point became pMOS alone, and S3, S5 and S7 got dummies 1.5 times their width (of 1, 1.5 and 2 times, the ratio with the least change over the three corners in those runs). With them the line bench gives 0.96, 1.18 and 2.53 mV/V at tt, ss_cold (40 % duty) and ff_hot in the sign-off run on this commit. The sizing's injection estimate is not compared with the bench yet |
