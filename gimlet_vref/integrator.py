@@ -34,12 +34,8 @@ class SizingError(Exception):
     pass
 
 
-def kelvin(temp_c):
-    return temp_c + 273.15
-
-
 def ut(temp_c):
-    return fit.K_OVER_Q * kelvin(temp_c)
+    return fit.K_OVER_Q * solver.kelvin(temp_c)
 
 
 def short_name(model):
@@ -735,7 +731,7 @@ def size_block(kit, root=designs.ROOT, design_root=None, folder=None, workers=No
     tt_point = block_point(looks["tt"], block, {**sizes, "stage": provisional}, at(tt, 27, tt["vdd"]), 27.0)
     gain_f = loop_follower_gain(looks["tt"], follower, sizes["core_input"], tt_point,
                                 at(tt, 27, tt["vdd"]), 27.0)
-    kt = K_BOLTZMANN * kelvin(27.0)
+    kt = K_BOLTZMANN * solver.kelvin(27.0)
     cf = grid_up(block["kt_c_factor"] * kt / (2 * beta * (block["kt_c_uv"] * 1e-6) ** 2) * 1e12, cap["grid_pf"])
     cs = grid_up(block["loop_gain"] * cf / (beta * gain_f), cap["grid_pf"])
     ct = cf

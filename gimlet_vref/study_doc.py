@@ -57,7 +57,7 @@ def plot_vds(kit, results, path):
         axis.plot(result.temp_c, result["vds1"] / ut, label="M1, solver")
         axis.plot(result.temp_c, result["vds2"] / ut, label="M2, solver")
         spiced = entry["spiced"]
-        ut_spice = fit.K_OVER_Q * (spiced["temp_c"] + 273.15)
+        ut_spice = fit.thermal_voltage(solver.kelvin(spiced["temp_c"]))
         axis.plot(spiced["temp_c"][::5], spiced["vds1"][::5] / ut_spice[::5], "k.", label="M1, ngspice")
         axis.plot(spiced["temp_c"][::5], spiced["vds2"][::5] / ut_spice[::5], "kx", label="M2, ngspice")
         axis.axhline(solver.SATURATION_UT, color="red", linewidth=1, label=f"{solver.SATURATION_UT:g} UT")
