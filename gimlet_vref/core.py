@@ -38,20 +38,21 @@ def kelvin(temp_c):
 # Devices and networks
 
 class Device:
-    """One nMOS unit of the core fit: n, n_vsb, nb, Vth, sigma and ln IS at each fitted temperature.
+    """One nMOS unit of the core fit: n, n_vsb, nb, nb2, Vth, sigma and ln IS at each fitted temperature.
 
-    Between the fitted temperatures each is a quadratic in T, the least-squares one through them.
+    Between the fitted temperatures each follows the polynomial in T of degree up to four through them
+    (with the five fitted temperatures, the quartic that passes through every one).
     """
 
     def __init__(self, label, temps_k, table, w_ratio=1.0):
         self.label = label
         self.temps_k = np.asarray(temps_k, float)
         self.table = np.asarray(table, float)
-        if self.table.shape != (len(self.temps_k), 6) or not np.all(np.isfinite(self.table)):
-            raise SolverError(f"{label}: the core fit needs n, n_vsb, nb, Vth, sigma and IS at each temperature")
-        self.table[:, 5] += math.log(w_ratio)
+        if self.table.shape != (len(self.temps_k), 7) or not np.all(np.isfinite(self.table)):
+            raise SolverError(f"{label}: the core fit needs n, n_vsb, nb, nb2, Vth, sigma and IS at each temperature")
+        self.table[:, 6] += math.log(w_ratio)
         degree = min(4, len(self.temps_k) - 1)
-        self.coefficients = [np.polyfit(self.temps_k - T0, self.table[:, column], degree) for column in range(6)]
+        self.coefficients = [np.polyfit(self.temps_k - T0, self.table[:, column], degree) for column in range(7)]
         self.cache = {}
 
     def at(self, temp_k):
@@ -99,7 +100,7 @@ def device(fits, model, w, l):
     try:
         temps = [kelvin(float(t)) for t in fits["temperatures_c"]]
         columns = [entry[f"core_{key}"] for key in fit.CORE_NAMES]
-        columns.append([math.log(value) for value in entry["specific_current_a"]])
+        columns.append([math.log(value) for value in entry["core_specific_current_a"]])
         table = np.array(columns, float).T
         ratio = w / float(entry["w_um"])
     except (KeyError, TypeError, ValueError) as error:
@@ -186,9 +187,9 @@ def plain_equations(core, temp_k, vds_term):
 
 def invert_vgs(dev, temp_k, log_i, vds, vsb):
     """VGS of a saturated device at current exp(log_i) in weak inversion, without the VDS factor."""
-    n, n_vsb, nb, vth, sigma, log_is = dev.at(temp_k)
+    n, n_vsb, nb, nb2, vth, sigma, log_is = dev.at(temp_k)
     ut = thermal_voltage(temp_k)
-    return vth + (n + n_vsb * vsb) * ut * (log_i - log_is) + (nb - 1.0) * vsb - sigma * vds
+    return vth + (n + n_vsb * vsb) * ut * (log_i - log_is) + (nb - 1.0) * vsb + nb2 * vsb ** 2 - sigma * vds
 
 
 def analytic_start(core, temp_k):
@@ -205,7 +206,7 @@ def analytic_start(core, temp_k):
     if core.cascode is None:
         return np.array([vref, log_i])
     cas = core.cascode
-    nb, sigma = cas.at(temp_k)[2], cas.at(temp_k)[4]
+    nb, sigma = cas.at(temp_k)[2], cas.at(temp_k)[5]
     gate = vref + core.gate_shift
     drains = []
     for log_unit in (log_i, log_i - math.log(core.units)):

@@ -17,10 +17,12 @@ EKV_IC1 = 1.0 - math.exp(-1.0)
 # The core fit covers the inversion levels of the core's devices; its bound is tighter than Eq. 2's
 CORE_WINDOW = (3e-3, 0.3)
 CORE_BOUND = 0.3
-CORE_NAMES = ("n", "n_vsb", "nb", "vth_v", "sigma")
+CORE_NAMES = ("n", "n_vsb", "nb", "nb2", "vth_v", "sigma")
 CORE_MODEL = ("ID = IS (F(xf) - F(xr)), F(x) = ln(1 + exp(x / 2))^2, "
-              "xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT), xr = xf - VDS / UT, "
-              "n, n_vsb, nb, Vth and sigma at each temperature, IS from gm/ID")
+              "xf = (VGS - Vth + sigma VDS - (nb - 1) VSB - nb2 VSB^2) / ((n + n_vsb VSB) UT), xr = xf - VDS / UT, "
+              "n, n_vsb, nb, nb2, Vth and sigma at each temperature, nb2 = 0 where the plan's body term is linear, "
+              "IS = IS0 (T / T0)^(2 + gamma) of the Eq. 2 fit")
+CORE_BODY = ("linear", "quadratic")
 COMMAND = "python -m gimlet_vref.fit_command"
 MODEL = ("ID = IS exp((VGS - Vth + sigma VDS) / (n UT)) exp(-VSB (nb - 1) / (n UT)) (1 - exp(-VDS / UT)), "
          "IS = IS0 (T / T0)^(2 + gamma), Vth = Vth0 + alpha (T - T0)")
@@ -37,7 +39,8 @@ PLANS = {
         "devices": [
             {"name": "nfet_01v8_lvt", "model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n",
              "w": 10.0, "lengths": (0.5, 1.0, 2.0, 4.0), "plot_length": 1.0, "vgs": (-0.2, 0.9),
-             "source_v": 0.23, "vsb": (0.0, 0.2, 0.4), "vds_fit_min": 0.0},
+             "source_v": 0.23, "vsb": (0.0, 0.2, 0.4), "vds_fit_min": 0.0,
+             "core_vds": (0.1, 0.8), "core_body": "quadratic"},
             {"name": "pfet_01v8_lvt", "model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p",
              "w": 5.0, "lengths": (1.0, 2.0, 4.0), "left_out": (0.35, 0.5, 8.0), "plot_length": 2.0,
              "vgs": (-0.4, 1.0),
@@ -54,7 +57,8 @@ PLANS = {
         "devices": [
             {"name": "sg13_lv_nmos", "model": "sg13_lv_nmos", "polarity": "n",
              "w": 10.0, "lengths": (1.0, 2.0, 4.0, 8.0), "plot_length": 4.0, "vgs": (-0.3, 0.7),
-             "source_v": 0.3, "vsb": (0.0, 0.2, 0.4), "vds_fit_min": 0.0},
+             "source_v": 0.3, "vsb": (0.0, 0.2, 0.4), "vds_fit_min": 0.0,
+             "core_vds": (0.1, 0.8), "core_body": "linear"},
             {"name": "sg13_lv_pmos", "model": "sg13_lv_pmos", "polarity": "p",
              "w": 5.0, "lengths": (1.0, 2.0, 4.0, 8.0), "plot_length": 2.0, "vgs": (-0.3, 0.8),
              "source_v": 0.2, "vsb": (0.0, 0.2, 0.4), "vds_fit_min": 0.2},
@@ -369,12 +373,12 @@ def log_interpolation(x):
 def core_log_current(params, log_is, temp_k, vgs, vds, vsb, reverse=True):
     """ln ID = ln IS + ln(F(xf) - F(xr)), the EKV form whose weak-inversion limit is Eq. 2.
 
-    xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT) and xr = xf - VDS / UT.
+    xf = (VGS - Vth + sigma VDS - (nb - 1) VSB - nb2 VSB^2) / ((n + n_vsb VSB) UT) and xr = xf - VDS / UT.
     Without the reverse term the factor (1 - exp(-VDS/UT)) of Eq. 2 is left out.
     """
-    n, n_vsb, nb, vth, sigma = params
+    n, n_vsb, nb, nb2, vth, sigma = params
     ut = thermal_voltage(temp_k)
-    forward = (vgs - vth + sigma * vds - (nb - 1.0) * vsb) / ((n + n_vsb * vsb) * ut)
+    forward = (vgs - vth + sigma * vds - (nb - 1.0) * vsb - nb2 * vsb ** 2) / ((n + n_vsb * vsb) * ut)
     value = log_is + log_interpolation(forward)
     if reverse:
         with np.errstate(divide="ignore", invalid="ignore"):
@@ -382,15 +386,31 @@ def core_log_current(params, log_is, temp_k, vgs, vds, vsb, reverse=True):
     return value
 
 
-def fit_core(data, specific, start, label="device", vds_min=0.0):
-    """n, its slope with VSB, nb, Vth and sigma at each temperature, inside the core window, with IS from the anchors.
+def smooth_specific(start, temps_k):
+    """IS at each temperature from the Eq. 2 fit, IS0 (T / T0)^(2 + gamma).
+
+    The gm/ID anchors scatter a few per cent about this line from one temperature to the next
+    (about +4 % at 27 C and -4 % at -20 and 85 C for nfet_01v8_lvt at L = 4 um). A core fit pinned
+    to them carries that scatter into n, which halved the curvature of VREF against temperature
+    in the SKY130 solver (docs/study/sky130.md, "Curvature").
+    """
+    return {float(t): math.exp(start["log_is0"] + (2.0 + start["gamma"]) * math.log(t / T0)) for t in temps_k}
+
+
+def fit_core(data, specific, start, label="device", vds_min=0.0, vds_max=math.inf, body="linear"):
+    """n, its slope with VSB, nb, nb2, Vth and sigma at each temperature, inside the core window.
 
     The core runs its input devices near IS/30 and their N-unit copies lower still, where the
     single exponential of Eq. 2 with temperature-free n and nb misses the PTAT voltage by a few
     per cent. start is the Eq. 2 fit, whose values at each temperature begin the search.
+    specific holds IS at each temperature (smooth_specific). Only points with VDS from vds_min to
+    vds_max enter. With body "linear" nb2 stays 0; with "quadratic" the body term bends with VSB.
     """
-    inside = window(data, specific, vds_min, CORE_WINDOW)
+    if body not in CORE_BODY:
+        raise FitError(f"{label}: body term {body!r} is neither linear nor quadratic")
+    inside = window(data, specific, vds_min, CORE_WINDOW) & (data["vds"] <= vds_max + 1e-9)
     columns = {name: [] for name in CORE_NAMES}
+    free = [0, 1, 2, 3, 4, 5] if body == "quadratic" else [0, 1, 2, 4, 5]
     worst = 0.0
     points = 0
     for temp_k in sorted(specific):
@@ -400,24 +420,31 @@ def fit_core(data, specific, start, label="device", vds_min=0.0):
         vgs, vds, vsb = data["vgs"][pick], data["vds"][pick], data["vsb"][pick]
         measured = np.log(data["id"][pick])
         log_is = math.log(specific[temp_k])
-        guess = np.array([start["n"], 0.0, start["nb"], start["vth0_v"] + start["alpha_v_per_k"] * (temp_k - T0),
-                          start["sigma"]])
-        lower = np.array([1.0, -1.0, 1.0, guess[3] - 0.3, -0.2])
-        upper = np.array([3.0, 1.0, 3.0, guess[3] + 0.3, 0.3])
+        vth = start["vth0_v"] + start["alpha_v_per_k"] * (temp_k - T0)
+        guess = np.array([start["n"], 0.0, start["nb"], 0.0, vth, start["sigma"]])
+        lower = np.array([1.0, -1.0, 1.0, -0.5, vth - 0.3, -0.2])
+        upper = np.array([3.0, 1.0, 3.0, 0.5, vth + 0.3, 0.3])
+
+        def full(values):
+            params = np.zeros(len(CORE_NAMES))
+            params[free] = values
+            return params
+
         solution = least_squares(
-            lambda params: core_log_current(params, log_is, temp_k, vgs, vds, vsb) - measured,
-            np.clip(guess, lower + 1e-6, upper - 1e-6), bounds=(lower, upper), x_scale="jac",
-            xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
+            lambda values: core_log_current(full(values), log_is, temp_k, vgs, vds, vsb) - measured,
+            np.clip(guess[free], lower[free] + 1e-6, upper[free] - 1e-6), bounds=(lower[free], upper[free]),
+            x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
         if not solution.success:
             raise FitError(f"{label}: core fit at {temp_k - 273.15:g} C did not converge ({solution.message})")
-        if np.any(np.isclose(solution.x, lower, rtol=0, atol=1e-9)) or np.any(
-                np.isclose(solution.x, upper, rtol=0, atol=1e-9)):
+        if np.any(np.isclose(solution.x, lower[free], rtol=0, atol=1e-9)) or np.any(
+                np.isclose(solution.x, upper[free], rtol=0, atol=1e-9)):
             raise FitError(f"{label}: core fit at {temp_k - 273.15:g} C stopped on a bound ({solution.x})")
-        for name, value in zip(CORE_NAMES, solution.x):
+        for name, value in zip(CORE_NAMES, full(solution.x)):
             columns[name].append(float(value))
         worst = max(worst, float(np.max(np.abs(solution.fun))))
         points += int(pick.sum())
-    return {**columns, "worst_residual": worst, "points": points}
+    return {**columns, "specific_current": [specific[t] for t in sorted(specific)], "worst_residual": worst,
+            "points": points}
 
 
 def check_core_residual(label, core, bound=CORE_BOUND):
@@ -443,7 +470,9 @@ def fit_kit(kit, folder, workers=None):
             result = fit(points, specific, label, vds_min=device["vds_fit_min"])
             check_residual(label, result, kit_plan["bound"])
             tied = fit(points, specific, label, tied=True, vds_min=device["vds_fit_min"])
-            core = fit_core(points, specific, result, label, vds_min=device["vds_fit_min"])
+            low, high = device.get("core_vds", (device["vds_fit_min"], math.inf))
+            core = fit_core(points, smooth_specific(result, specific), result, label, vds_min=low, vds_max=high,
+                            body=device.get("core_body", "linear"))
             check_core_residual(label, core)
             results.append({"device": device, "length": length, "fit": result, "tied": tied, "core": core,
                             "data": points, "specific": specific})
@@ -623,6 +652,9 @@ def fits_toml(kit, results, left_out=(), resistors=(), matching=()):
             f"vds_window_v = [{number(result['vds_window'][0])}, {number(result['vds_window'][1])}]",
             f"vsb_v = [{', '.join(f'{v:g}' for v in device['vsb'])}]",
             f"specific_current_a = [{', '.join(number(v) for v in result['specific_current'])}]",
+            f'core_body = "{device.get("core_body", "linear")}"',
+            f"core_vds_v = [{', '.join(f'{v:g}' for v in device.get('core_vds', (device['vds_fit_min'], vds_max(kit, device))))}]",
+            f"core_specific_current_a = [{', '.join(number(v) for v in entry['core']['specific_current'])}]",
             *(f"core_{name} = [{', '.join(number(v) for v in entry['core'][name])}]" for name in CORE_NAMES),
             f"core_worst_residual = {number(entry['core']['worst_residual'])}",
             ""]

@@ -205,25 +205,33 @@ def core_section(results):
         "tends to Eq. 2 in weak inversion:",
         "",
         "    ID = IS (F(xf) - F(xr)),  F(x) = ln(1 + exp(x / 2))^2",
-        "    xf = (VGS - Vth + sigma VDS - (nb - 1) VSB) / ((n + n_vsb VSB) UT),  xr = xf - VDS / UT",
+        "    xf = (VGS - Vth + sigma VDS - (nb - 1) VSB - nb2 VSB^2) / ((n + n_vsb VSB) UT),  xr = xf - VDS / UT",
         "",
-        f"IS is the anchor of each temperature, and the window is a forward current from {low:g} IS to "
-        f"{high:g} IS. The reverse term F(xr) is Eq. 2's factor (1 - exp(-VDS/UT)) in weak inversion. "
+        "IS at each temperature is IS0 (T / T0)^(2 + gamma) of the Eq. 2 fit above, not the gm/ID anchor of that "
+        f"temperature, and the window is a forward current from {low:g} IS to {high:g} IS inside the VDS range of "
+        "the table below. The reverse term F(xr) is Eq. 2's factor (1 - exp(-VDS/UT)) in weak inversion. "
+        "nb2 bends the body term with VSB where the plan's body term is quadratic and is 0 where it is linear. "
         "Between the fitted temperatures the solver takes the polynomial through the five values. "
         f"`make fit` stops when a worst residual of this fit is over {fit.CORE_BOUND:g}.",
         "",
-        "| Device | W/L (um) | T (C) | n | n_vsb (1/V) | nb | Vth (V) | sigma |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Device | W/L (um) | T (C) | IS (A) | n | n_vsb (1/V) | nb | nb2 (1/V) | Vth (V) | sigma |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for entry in results:
         device, core = entry["device"], entry["core"]
         for index, temp_c in enumerate(fit.TEMPERATURES_C):
             lines.append(f"| {device['name']} | {device['w']:g}/{entry['length']:g} | {temp_c:g} "
+                         f"| {core['specific_current'][index]:.4g} "
                          f"| {core['n'][index]:.4f} | {core['n_vsb'][index]:.4f} | {core['nb'][index]:.4f} "
-                         f"| {core['vth_v'][index]:.4f} | {core['sigma'][index]:.4f} |")
-    lines += ["", "| Device | W/L (um) | worst residual | points |", "|---|---|---|---|"]
-    lines += [f"| {entry['device']['name']} | {entry['device']['w']:g}/{entry['length']:g} "
-              f"| {entry['core']['worst_residual']:.3f} | {entry['core']['points']} |" for entry in results]
+                         f"| {core['nb2'][index]:.4f} | {core['vth_v'][index]:.4f} | {core['sigma'][index]:.4f} |")
+    lines += ["", "| Device | W/L (um) | body term | VDS range (V) | worst residual | points |",
+              "|---|---|---|---|---|---|"]
+    for entry in results:
+        device = entry["device"]
+        vds = device.get("core_vds", (device["vds_fit_min"], None))
+        span = f"{vds[0]:g} to {vds[1]:g}" if vds[1] is not None else f"{vds[0]:g} to vds_max"
+        lines.append(f"| {device['name']} | {device['w']:g}/{entry['length']:g} | {device.get('core_body', 'linear')} "
+                     f"| {span} | {entry['core']['worst_residual']:.3f} | {entry['core']['points']} |")
     lines.append("")
     return lines
 

@@ -105,7 +105,7 @@ def cascode_area(model):
 
 def inversion_coefficient(point, dev):
     """ID / IS of M1 at 27 C, IS being the fitted specific current of the unit."""
-    return point["current"] / math.exp(dev.at(solver.T0)[5])
+    return point["current"] / math.exp(dev.at(solver.T0)[6])
 
 
 # N and the unit for the aimed spread

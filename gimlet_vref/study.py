@@ -122,6 +122,8 @@ def bench_deck(kit, layout, kind, point, vdd, supply):
     deck = [f"* study bench: {kind} core of {kit} against the solver",
             *kits.model_lines(kit, "tt"),
             ".temp 27",
+            "* the default reltol leaves steps of up to 0.4 mV in VREF between 1 C steps, as large as its curvature",
+            ".option reltol=1e-6",
             f"vsup VDD 0 dc {vdd:g}",
             *lines,
             "* amplifier stand-in, clamped to 0..VDD, and its AC injection",

@@ -13,7 +13,7 @@ UT0 = fit.K_OVER_Q * T0
 def synthetic(n=1.35, nb=1.35, vth0=0.45, alpha=-1e-3, is0=1.0, gamma=-1.5, sigma=0.0):
     """A unit deep in weak inversion at 0.1 uA, tabled at three temperatures so that its quadratics are exact there."""
     temps = np.array([T0 - 50, T0, T0 + 50])
-    table = [[n, 0.0, nb, vth0 + alpha * (t - T0), sigma, math.log(is0) + (2 + gamma) * math.log(t / T0)]
+    table = [[n, 0.0, nb, 0.0, vth0 + alpha * (t - T0), sigma, math.log(is0) + (2 + gamma) * math.log(t / T0)]
              for t in temps]
     return Device("synthetic", temps, table)
 

@@ -270,6 +270,7 @@ def test_fits_file_round_trip(tmp_path):
     result = fit.fit(data, stated_specific(data), "synthetic")
     device = fit.PLANS["sky130"]["devices"][0]
     core = {name: [0.1 * index for index in range(5)] for name in fit.CORE_NAMES}
+    core["specific_current"] = [1e-6 * (index + 1) for index in range(5)]
     entry = {"device": device, "length": 1.0, "fit": result, "tied": result, "core": {**core, "worst_residual": 0.1}}
     path = tmp_path / "sky130.toml"
     path.write_text(fit.fits_toml("sky130", [entry], [(device, 8.0, 0.5)]))
@@ -279,23 +280,26 @@ def test_fits_file_round_trip(tmp_path):
     assert loaded["sigma"] == pytest.approx(fit_synthetic.PARAMETERS["sigma"], rel=1e-4)
     assert fits["left_out"][0]["l_um"] == 8.0
     assert loaded["core_n_vsb"] == pytest.approx([0.0, 0.1, 0.2, 0.3, 0.4])
+    assert loaded["core_specific_current_a"] == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6, 5e-6])
+    assert loaded["core_body"] == device["core_body"]
     with pytest.raises(FitError, match="no fit"):
         fit.device_fit(fits, "nfet_01v8_lvt", 8.0)
 
 
 # Core fit
 
-CORE_STATED = {"n": 1.32, "n_vsb": -0.1, "nb": 1.17, "vth_v": 0.48, "sigma": 0.012}
+CORE_STATED = {"n": 1.32, "n_vsb": -0.1, "nb": 1.17, "nb2": -0.05, "vth_v": 0.48, "sigma": 0.012}
 
 
-def core_data(specific=4e-6):
+def core_data(specific=4e-6, nb2=CORE_STATED["nb2"]):
     """EKV sweeps of one device at the five temperatures, with the stated core parameters at each."""
     grid = np.array(np.meshgrid(np.arange(0.1, 0.6, 0.01), [0.05, 0.3, 0.8], [0.0, 0.2, 0.4],
                                 fit.TEMPERATURES_C, indexing="ij")).reshape(4, -1)
     vgs, vds, vsb, temp_c = grid
     temp_k = temp_c + 273.15
     params = [CORE_STATED[name] for name in fit.CORE_NAMES]
-    params[3] = CORE_STATED["vth_v"] - 1e-3 * (temp_k - fit.T0)
+    params[3] = nb2
+    params[4] = CORE_STATED["vth_v"] - 1e-3 * (temp_k - fit.T0)
     current = np.exp(fit.core_log_current(params, math.log(specific), temp_k, vgs, vds, vsb))
     data = {"temp_k": temp_k, "vgs": vgs, "vds": vds, "vsb": vsb, "id": current}
     return data, {float(t): specific for t in np.unique(temp_k)}
@@ -304,15 +308,51 @@ def core_data(specific=4e-6):
 def test_core_fit_recovers_stated_parameters():
     data, specific = core_data()
     start = {"n": 1.4, "nb": 1.2, "vth0_v": 0.45, "alpha_v_per_k": -1e-3, "sigma": 0.01}
-    core = fit.fit_core(data, specific, start, "synthetic")
+    core = fit.fit_core(data, specific, start, "synthetic", body="quadratic")
     assert core["worst_residual"] < 1e-6
-    for name in ("n", "n_vsb", "nb", "sigma"):
+    for name in ("n", "n_vsb", "nb", "nb2", "sigma"):
         assert core[name] == pytest.approx([CORE_STATED[name]] * 5, abs=1e-5)
     assert core["vth_v"][2] == pytest.approx(CORE_STATED["vth_v"] - 1e-3 * (300.15 - fit.T0), abs=1e-5)
+    assert core["specific_current"] == pytest.approx([4e-6] * 5)
+
+
+def test_linear_body_term_keeps_nb2_at_zero_and_misses_a_bent_body_effect():
+    data, specific = core_data()
+    start = {"n": 1.4, "nb": 1.2, "vth0_v": 0.45, "alpha_v_per_k": -1e-3, "sigma": 0.01}
+    core = fit.fit_core(data, specific, start, "synthetic", body="linear")
+    assert core["nb2"] == [0.0] * 5
+    assert core["worst_residual"] > 1e-3
+    straight, _ = core_data(nb2=0.0)
+    assert fit.fit_core(straight, specific, start, "synthetic", body="linear")["worst_residual"] < 1e-6
+
+
+def test_unknown_body_term_fails():
+    data, specific = core_data()
+    start = {"n": 1.4, "nb": 1.2, "vth0_v": 0.45, "alpha_v_per_k": -1e-3, "sigma": 0.01}
+    with pytest.raises(FitError, match="neither linear nor quadratic"):
+        fit.fit_core(data, specific, start, "synthetic", body="cubic")
+
+
+def test_core_fit_takes_only_the_stated_vds_range():
+    data, specific = core_data()
+    start = {"n": 1.4, "nb": 1.2, "vth0_v": 0.45, "alpha_v_per_k": -1e-3, "sigma": 0.01}
+    whole = fit.fit_core(data, specific, start, "synthetic", body="quadratic")
+    inside = fit.fit_core(data, specific, start, "synthetic", vds_min=0.1, vds_max=0.5, body="quadratic")
+    assert inside["points"] < whole["points"]
+    # the sweep steps VDS at 0.05, 0.3 and 0.8 V; a range that holds only 0.3 V cannot tell sigma from Vth
+    with pytest.raises(FitError, match="core window"):
+        fit.fit_core(data, specific, start, "synthetic", vds_min=0.9, vds_max=1.0, body="quadratic")
+
+
+def test_smooth_specific_follows_the_eq2_power_law():
+    start = {"log_is0": math.log(2e-6), "gamma": -1.5}
+    smooth = fit.smooth_specific(start, [fit.T0, 2 * fit.T0])
+    assert smooth[fit.T0] == pytest.approx(2e-6)
+    assert smooth[2 * fit.T0] == pytest.approx(2e-6 * 2 ** 0.5)
 
 
 def test_core_model_tends_to_eq2_in_weak_inversion():
-    params = (1.3, 0.0, 1.2, 0.45, 0.01)
+    params = (1.3, 0.0, 1.2, 0.0, 0.45, 0.01)
     core = fit.core_log_current(params, math.log(1e-6), 300.15, 0.0, 0.05, 0.2)
     eq2 = fit.log_current((1.3, 1.2, 0.45, 0.0, math.log(1e-6), -2.0, 0.01), 300.15, 0.0, 0.05, 0.2)
     assert core == pytest.approx(eq2, abs=1e-3)

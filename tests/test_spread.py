@@ -15,7 +15,7 @@ UT0 = fit.K_OVER_Q * T0
 def synthetic(n=1.4, nb=1.2, vth0=0.45):
     """A weak-inversion unit without DIBL or a VSB slope, so that the offset gains have a closed form."""
     temps = np.array([T0 - 50, T0, T0 + 50])
-    table = [[n, 0.0, nb, vth0 - 1e-3 * (t - T0), 0.0, 0.5 * math.log(t / T0)] for t in temps]
+    table = [[n, 0.0, nb, 0.0, vth0 - 1e-3 * (t - T0), 0.0, 0.5 * math.log(t / T0)] for t in temps]
     return Device("synthetic", temps, table)
 
 
