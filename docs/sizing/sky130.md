@@ -9,15 +9,15 @@ The diode has 2 load units, so each unit carries half the replica's current. The
 
 | Branch | Units | tt, 1.2 V, 27 C (uA) | ff, 1.2 V, 27 C (uA) | ss, 1.0 V, -20 C (uA) |
 |---|---|---|---|---|
-| core | 2 branches | 0.440 | 0.522 | 0.332 |
-| replica | 1 | 0.224 | 0.269 | 0.160 |
-| A1 | 3 | 0.344 | 0.417 | 0.236 |
+| core | 2 branches | 0.438 | 0.520 | 0.331 |
+| replica | 1 | 0.224 | 0.268 | 0.160 |
+| A1 | 2 | 0.229 | 0.277 | 0.157 |
 | A2 | 1 | 0.114 | 0.139 | 0.078 |
-| I3 | 1 | 0.115 | 0.139 | 0.079 |
-| nMOS leg | 1 | 0.115 | 0.139 | 0.079 |
-| follower | 2 sink units | 0.230 | 0.278 | 0.158 |
+| I3 | 1 | 0.114 | 0.138 | 0.079 |
+| nMOS leg | 1 | 0.114 | 0.138 | 0.079 |
+| follower | 2 sink units | 0.229 | 0.277 | 0.158 |
 | clock | clock generator and switch gates | 0.013 | 0.015 | 0.008 |
-| total | | 1.595 | 1.917 | 1.128 |
+| total | | 1.475 | 1.772 | 1.049 |
 
 The supply_current row allows 3 uA, and the plan aims for at most 2 uA at ff.
 
@@ -25,7 +25,7 @@ The supply_current row allows 3 uA, and the plan aims for at most 2 uA at ff.
 
 | Stage | Units | Trip point tt (V) | Trip point ss_cold, 1.0 V (V) | Trip point ff_hot, 1.0 V (V) | Gain ss_cold, 1.0 V |
 |---|---|---|---|---|---|
-| A1 | 3 | 0.500 | 0.546 | 0.452 | 89 |
+| A1 | 2 | 0.500 | 0.546 | 0.452 | 89 |
 | A2 | 1 | 0.499 | 0.545 | 0.452 | 89 |
 | I3 | 1 | 0.500 | 0.546 | 0.452 | 89 |
 
@@ -34,11 +34,11 @@ The integrator's DC gain is of the order of A1^2 A2, 6.9e+05 at ss_cold and 1.0 
 | Input W/L (um) | Trip point ss_cold (V) | Margin | Note |
 |---|---|---|---|
 | 0.42/1 | 0.632 | 3.77 |  |
-| 0.5/1 | 0.626 | 3.83 |  |
+| 0.5/1 | 0.626 | 3.84 |  |
 | 0.75/1 | 0.609 | 3.97 |  |
 | 1/1 | 0.597 | 4.07 |  |
 | 1.5/1 | 0.577 | 4.21 |  |
-| 2/1 | 0.564 | 4.30 |  |
+| 2/1 | 0.564 | 4.31 |  |
 | 3/1 | 0.546 | 4.44 | chosen |
 | 0.42/2 | 0.638 | 3.60 |  |
 | 0.5/2 | 0.632 | 3.67 |  |
@@ -47,7 +47,7 @@ The integrator's DC gain is of the order of A1^2 A2, 6.9e+05 at ss_cold and 1.0 
 | 1.5/2 | 0.591 | 4.08 |  |
 | 2/2 | 0.578 | 4.19 |  |
 | 3/2 | 0.562 | 4.35 |  |
-| 0.42/4 | 0.667 | 3.29 |  |
+| 0.42/4 | 0.667 | 3.30 |  |
 | 0.5/4 | 0.659 | 3.37 |  |
 | 0.75/4 | 0.640 | 3.52 |  |
 | 1/4 | 0.628 | 3.62 |  |
@@ -57,43 +57,43 @@ The integrator's DC gain is of the order of A1^2 A2, 6.9e+05 at ss_cold and 1.0 
 
 ## Loop
 
-beta from Eq. 11 is 0.1109. The follower passes 0.794 of ZF to VREF at tt, less than its own 1 / n because its sink current follows VREF through the replica. k is beta CS / CF times that gain, the share of charge that A1 moves in phase 1 and A2 in phase 2, and 1 - (CS / CH) / A1, 0.918 for A1's gain of 90: 0.298 at tt, where the loop time constant -1 / ln(1 - k) is 2.83 clock periods. It is longest at ff_hot, 2.86 periods. make second-calc holds the settle run's measured decay to the prediction within a factor of 1.5, so each settle run lasts ten of these stretched by that factor and two periods more, 45 periods. The loop gain at 1 kHz is 4.7.
+beta from Eq. 11 is 0.1316. The follower passes 0.789 of ZF to VREF at tt, less than its own 1 / n because its sink current follows VREF through the replica. k is beta CS / CF times that gain, the share of charge that A1 moves in phase 1 and A2 in phase 2, and 1 - (CS / CH) / A1, 0.930 for A1's gain of 90: 0.303 at tt, where the loop time constant -1 / ln(1 - k) is 2.77 clock periods. It is longest at ff_hot, 2.80 periods. make second-calc holds the settle run's measured decay to the prediction within a factor of 1.5, so each settle run lasts ten of these stretched by that factor and two periods more, 44 periods. The loop gain at 1 kHz is 4.8.
 
 | Corner | Supply (V) | CLK duty | k | Time constant (periods) | Follower gain | Transfer | 1 - (CS / CH) / A1 |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 50 % | 0.298 | 2.83 | 0.794 | 1.000 | 0.918 |
-| ss_cold | 1 | 40 % | 0.297 | 2.83 | 0.798 | 0.995 | 0.917 |
-| ff_hot | 1.8 | 50 % | 0.295 | 2.86 | 0.789 | 1.000 | 0.916 |
+| tt | 1.2 | 50 % | 0.303 | 2.77 | 0.789 | 0.999 | 0.930 |
+| ss_cold | 1 | 40 % | 0.302 | 2.79 | 0.793 | 0.990 | 0.929 |
+| ff_hot | 1.8 | 50 % | 0.301 | 2.80 | 0.783 | 1.000 | 0.928 |
 
 | Figure | Value |
 |---|---|
-| open-loop dVREF/dVDD, CF's charge held | 16.45 mV/V |
-| switch injection, which the loop does not suppress | 0.13 mV/V |
-| PSRR estimate at 1 kHz | 48.9 dB |
-| non-overlap time, least and most over the corners | 1.0 and 4.3 ns |
+| open-loop dVREF/dVDD, CF's charge held | 16.11 mV/V |
+| switch injection, which the loop does not suppress | 0.12 mV/V |
+| PSRR estimate at 1 kHz | 49.2 dB |
+| non-overlap time, least and most over the corners | 1.1 and 4.4 ns |
 
-The first inverter after each NOR of the clock generator is 0.5 um long, the shortest of the lengths tried that keeps 1 ns between the phases at every corner (L = 0.35 um: 0.95 to 4.1 ns; L = 0.5 um: 1.00 to 4.3 ns).
+The first inverter after each NOR of the clock generator is 0.8 um long, the shortest of the lengths tried that keeps 1 ns between the phases at every corner (L = 0.35 um: 0.92 to 4.0 ns; L = 0.5 um: 0.97 to 4.1 ns; L = 0.8 um: 1.08 to 4.4 ns).
 
 Each transfer's closed-loop time constant, against the 995 ns that 4 of them may take in the 40 % phase less the non-overlap time:
 
 | Corner, vdd_lo | A1 phase 1 (ns) | A1 phase 2 (ns) | A2 dump (ns) | VINV (ns) |
 |---|---|---|---|---|
-| tt | 628 | 398 | 323 | 306 |
-| ss_cold | 758 | 480 | 391 | 370 |
-| ff_hot | 507 | 321 | 261 | 247 |
+| tt | 717 | 450 | 286 | 269 |
+| ss_cold | 863 | 542 | 344 | 324 |
+| ff_hot | 579 | 364 | 231 | 217 |
 
 ## Capacitors
 
-CF is set by the kT/C noise m kT / (2 beta CF) at m = 2 against 220 uV, CS by the aim of k = 0.32, CT equals CF and CH is half of it. A larger CH would keep A1's output step in phase 2 smaller, but it loads A1 in phase 1. The hold capacitor puts the follower's output pole 4 times under the 1 MHz ripple, with the 1.73 pF of gates that VREF already drives counted. All are cap_mim_m3_1 at 2.00 fF/um2.
+CF is set by the kT/C noise m kT / (2 beta CF) at m = 2 against 220 uV, CS by the aim of k = 0.32, CT equals CF and CH is half of it. A larger CH would keep A1's output step in phase 2 smaller, but it loads A1 in phase 1. The hold capacitor puts the follower's output pole 4 times under the 1 MHz ripple, with the 1.60 pF of gates that VREF already drives counted. All are cap_mim_m3_1 at 2.00 fF/um2.
 
 | Capacitor | pF | Side (um) | Area with margin (um2) |
 |---|---|---|---|
-| CS | 2.95 | 38.26 | 1621 |
-| CT | 0.8 | 19.85 | 477 |
-| CH | 0.4 | 14 | 256 |
-| CF | 0.8 | 19.85 | 477 |
-| HOLD | 1.3 | 25.35 | 748 |
-| total | | | 3580 |
+| CS | 2.2 | 33.02 | 1226 |
+| CT | 0.7 | 18.56 | 423 |
+| CH | 0.35 | 13.08 | 227 |
+| CF | 0.7 | 18.56 | 423 |
+| HOLD | 1.4 | 26.31 | 801 |
+| total | | | 3101 |
 
 ## Switches
 
@@ -101,16 +101,16 @@ Every switch is sized at ss_cold and 1.0 V at its own node voltage, for 10 time 
 
 | Switch | Node | V at ss_cold | Needs (uS) | Conducting | W min (um) | W max (um) | nMOS W | pMOS W | Line share (mV/V) |
 |---|---|---|---|---|---|---|---|---|---|
-| S1 | V1 | 0.220 | 7.41 | nMOS | 0.08 | driven node | 0.42 | 0.42 | 0.00 |
-| S2 | V2 | 0.220 | 7.41 | nMOS | 0.08 | driven node | 0.42 | 0.42 | 0.00 |
-| S3 | X1 | 0.546 | 4.02 | pMOS | 2.55 | 33.90 | - | 2.56 | 0.04 |
-| S4 | Y1 | 0.546 | 4.02 | pMOS | 2.55 | driven node | - | 2.56 | 0.00 |
-| S5 | X2 | 0.546 | 4.02 | pMOS | 2.55 | 15.43 | - | 2.56 | 0.08 |
-| S6 | VINV | 0.546 | 4.02 | pMOS | 2.55 | driven node | - | 2.56 | 0.00 |
-| S7 | X1 | 0.546 | 1.01 | pMOS | 0.64 | 33.90 | - | 0.64 | 0.01 |
-| S8 | VINV | 0.546 | 1.01 | pMOS | 0.64 | driven node | - | 0.64 | 0.00 |
+| S1 | V1 | 0.207 | 5.53 | nMOS | 0.05 | driven node | 0.42 | 0.42 | 0.00 |
+| S2 | V2 | 0.207 | 5.53 | nMOS | 0.05 | driven node | 0.42 | 0.42 | 0.00 |
+| S3 | X1 | 0.546 | 3.52 | pMOS | 2.23 | 30.00 | - | 2.24 | 0.04 |
+| S4 | Y1 | 0.546 | 3.52 | pMOS | 2.23 | driven node | - | 2.24 | 0.00 |
+| S5 | X2 | 0.546 | 3.52 | pMOS | 2.23 | 16.20 | - | 2.24 | 0.07 |
+| S6 | VINV | 0.546 | 3.52 | pMOS | 2.23 | driven node | - | 2.24 | 0.00 |
+| S7 | X1 | 0.546 | 0.88 | pMOS | 0.56 | 30.00 | - | 0.56 | 0.01 |
+| S8 | VINV | 0.546 | 0.88 | pMOS | 0.56 | driven node | - | 0.56 | 0.00 |
 
-S3, S5 and S7 each carry a dummy 1.5 times their own width on their island (S3 3.84 um, S5 3.84 um, S7 0.96 um), turned on by the opposite edge; the bound counts 0.25 of each one's overlap charge as left over.
+S3, S5 and S7 each carry a dummy 1.5 times their own width on their island (S3 3.36 um, S5 3.36 um, S7 0.84 um), turned on by the opposite edge; the bound counts 0.25 of each one's overlap charge as left over.
 
 ## Follower and bias
 
@@ -118,9 +118,9 @@ The follower is nfet_03v3_nvt 0.42/0.5 um, its cascode 4.2/0.5 um with the same 
 
 | Corner, vdd_lo | ZF (V) | A2 load VSD (mV) | Follower VDS (mV) | Cascode VDS (mV) | Replica VDS (mV) | Core cascode VDS (mV) | M1, M2 VDS (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.544 | 456 | 131 | 246 | 304 | 317 | 379 |
-| ss_cold | 0.654 | 346 | 119 | 245 | 178 | 375 | 361 |
-| ff_hot | 0.427 | 548 | 145 | 238 | 430 | 244 | 399 |
+| tt | 0.536 | 464 | 131 | 252 | 320 | 315 | 388 |
+| ss_cold | 0.648 | 352 | 119 | 249 | 191 | 373 | 369 |
+| ff_hot | 0.417 | 548 | 145 | 246 | 450 | 242 | 409 |
 
 The core figures come from ngspice operating points of vref_core with an ideal amplifier at vdd_lo; the sizing stops when any of them falls under 4 UT at any corner and temperature (design review R11).
 
@@ -132,24 +132,24 @@ The release level is the VREF at which the replica carries as much current as th
 
 | Corner | Temp (C) | VDD (V) | Release level (V) | Threshold (V) | VREF less margin (V) | Core current at release (nA) | Bias, released (nA) | Feed (nA) | Start-up supply, active (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 1 | 0.230 | 0.386 | 0.574 | 49.5 | 2.8 | 2.0 | 4.8 |
-| tt | -20 | 1.8 | 0.349 | 0.471 | 0.574 | 99.5 | 30.9 | 34.0 | 81.6 |
-| tt | 85 | 1 | 0.109 | 0.304 | 0.577 | 64.5 | 3.9 | 3.7 | 9.0 |
-| tt | 85 | 1.8 | 0.220 | 0.393 | 0.577 | 114.1 | 25.7 | 29.3 | 70.2 |
-| ss_cold | -20 | 1 | 0.238 | 0.392 | 0.586 | 38.9 | 1.7 | 1.3 | 3.3 |
-| ss_cold | -20 | 1.8 | 0.356 | 0.484 | 0.586 | 85.3 | 23.5 | 26.2 | 63.3 |
-| ss_cold | 85 | 1 | 0.115 | 0.314 | 0.588 | 53.9 | 2.6 | 2.6 | 6.4 |
-| ss_cold | 85 | 1.8 | 0.227 | 0.406 | 0.588 | 98.7 | 20.2 | 23.4 | 56.1 |
-| ff_hot | -20 | 1 | 0.219 | 0.377 | 0.564 | 61.6 | 4.3 | 2.7 | 6.6 |
-| ff_hot | -20 | 1.8 | 0.339 | 0.459 | 0.563 | 118.2 | 39.1 | 42.4 | 101.5 |
-| ff_hot | 85 | 1 | 0.099 | 0.292 | 0.567 | 76.6 | 5.9 | 4.7 | 12.7 |
-| ff_hot | 85 | 1.8 | 0.209 | 0.378 | 0.567 | 133.0 | 32.0 | 35.4 | 85.7 |
+| tt | -20 | 1 | 0.239 | 0.386 | 0.570 | 46.3 | 2.8 | 2.0 | 4.8 |
+| tt | -20 | 1.8 | 0.356 | 0.471 | 0.570 | 98.0 | 30.9 | 34.0 | 81.6 |
+| tt | 85 | 1 | 0.121 | 0.304 | 0.569 | 60.2 | 3.9 | 3.7 | 9.0 |
+| tt | 85 | 1.8 | 0.231 | 0.393 | 0.568 | 111.3 | 25.7 | 29.3 | 70.2 |
+| ss_cold | -20 | 1 | 0.247 | 0.392 | 0.582 | 36.1 | 1.7 | 1.3 | 3.3 |
+| ss_cold | -20 | 1.8 | 0.363 | 0.484 | 0.582 | 84.0 | 23.5 | 26.2 | 63.3 |
+| ss_cold | 85 | 1 | 0.128 | 0.314 | 0.580 | 50.1 | 2.6 | 2.6 | 6.4 |
+| ss_cold | 85 | 1.8 | 0.238 | 0.406 | 0.580 | 96.3 | 20.2 | 23.4 | 56.1 |
+| ff_hot | -20 | 1 | 0.228 | 0.377 | 0.559 | 57.9 | 4.3 | 2.7 | 6.6 |
+| ff_hot | -20 | 1.8 | 0.346 | 0.459 | 0.559 | 116.3 | 39.1 | 42.4 | 101.5 |
+| ff_hot | 85 | 1 | 0.112 | 0.292 | 0.559 | 71.6 | 5.9 | 4.7 | 12.7 |
+| ff_hot | 85 | 1.8 | 0.220 | 0.378 | 0.559 | 129.6 | 32.0 | 35.4 | 85.7 |
 
-The threshold comes nearest its window at ss_cold, -20 C and 1.8 V, 102 mV inside. Of the lengths of M6 tried, the sizing takes the one with the most room at its worst point:
+The threshold comes nearest its window at ss_cold, -20 C and 1.8 V, 97 mV inside. Of the lengths of M6 tried, the sizing takes the one with the most room at its worst point:
 
 | M6 W/L (um) | Least room under (mV) | Least room above (mV) | Note |
 |---|---|---|---|
-| 1/1 | 78 | 133 |  |
-| 1/2 | 82 | 134 |  |
-| 1/4 | 97 | 122 |  |
-| 1/8 | 120 | 102 | chosen |
+| 1/1 | 71 | 128 |  |
+| 1/2 | 75 | 129 |  |
+| 1/4 | 90 | 117 |  |
+| 1/8 | 113 | 97 | chosen |
