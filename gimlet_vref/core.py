@@ -3,7 +3,8 @@
 Two networks of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V"
 are solved with an ideal amplifier (V1 = V2): the plain diode-connected core of Figure 1b and the
 modified core of Figure 3a with a cascode in each drain. Every temperature is solved by continuation
-from 27 C, and a temperature with no valid solution stops the run with SolverError.
+from 27 C. A sweep with temperatures that have no valid solution raises SolverError, which names the
+device and voltage at fault and keeps the temperatures that were solved.
 """
 import math
 from dataclasses import dataclass, field
@@ -28,7 +29,11 @@ PREFIX = "sky130_fd_pr__"
 
 
 class SolverError(Exception):
-    pass
+    """A core with no operating point. A sweep that failed part way leaves its solved part in partial."""
+
+    def __init__(self, message, partial=None):
+        super().__init__(message)
+        self.partial = partial
 
 
 def kelvin(temp_c):
@@ -242,16 +247,42 @@ def operating_point(core, temp_k, x):
     return point
 
 
+def cutoff(core, point, floor=0.0, label="under zero"):
+    """The device with the least VDS at or below floor, as a phrase, or None.
+
+    The plain core's devices are diode-connected, so their VGS is named along with VDS there.
+    """
+    cascode = "C1" if point["d1"] >= point["d2"] else "C2"
+    devices = [("M1", "VDS1", point["vds1"]), ("M2", "VDS2", point["vds2"]), (cascode, "VDS", point["cascode_vds"])]
+    low = [entry for entry in devices if not entry[2] > floor]
+    if not low:
+        return None
+    # a NaN is not above the floor, and it sorts first
+    device, quantity, vds = min(low, key=lambda entry: -math.inf if math.isnan(entry[2]) else entry[2])
+    if core.kind == "plain" and device in ("M1", "M2"):
+        quantity = f"VGS{quantity[-1]} = {quantity}"
+    return f"{device} has {quantity} = {vds:.4g} V, {label}"
+
+
 def validity(core, point):
     """Why a converged vector is not an operating point, or None."""
     if not (0.0 < point["vref"] <= core.vdd):
-        return f"VREF = {point['vref']:.4g} V lies outside 0 to VDD"
+        return f"VREF = {point['vref']:.4g} V lies outside 0 to VDD = {core.vdd:g} V"
     if not point["current"] > 0.0:
-        return "no branch current"
-    for name in ("vds1", "vds2", "cascode_vds"):
-        if not point[name] > 0.0:
-            return f"{name} = {point[name]:.4g} V"
-    return None
+        return f"no branch current (I = {point['current']:.4g} A)"
+    return cutoff(core, point)
+
+
+def stall(core, point, residual, message):
+    """Why the root finder stopped short: its message, the residual and the device at fault at its last vector."""
+    if np.all(np.isfinite(residual)):
+        size = f"{np.max(np.abs(residual)):.3g}"
+        state = cutoff(core, point, SATURATION_UT * point["ut"], f"under {SATURATION_UT:g} UT")
+    else:
+        size = "not finite"
+        state = cutoff(core, point) or validity(core, point)
+    cause = f"no convergence ({message}), residual {size} at the last vector"
+    return f"{cause}, where {state}" if state else cause
 
 
 def solve_point(core, temp_k, start=None, vds_term=True):
@@ -260,13 +291,13 @@ def solve_point(core, temp_k, start=None, vds_term=True):
     with np.errstate(all="ignore"):
         result = root(equations, x0, method="hybr", options={"xtol": 1e-13, "maxfev": 4000})
         residual = equations(result.x)
-    where = f"{core.kind} core at {temp_k - 273.15:.1f} C"
+        point = operating_point(core, temp_k, result.x)
+    where = f"{core.kind} core at {temp_k - 273.15:.1f} C: no valid solution"
     if not np.all(np.isfinite(residual)) or np.max(np.abs(residual)) > RESIDUAL:
-        raise SolverError(f"{where}: no valid solution ({result.message.strip()})")
-    point = operating_point(core, temp_k, result.x)
+        raise SolverError(f"{where}, {stall(core, point, residual, ' '.join(result.message.split()))}")
     reason = validity(core, point)
     if reason:
-        raise SolverError(f"{where}: no valid solution ({reason})")
+        raise SolverError(f"{where}, {reason}")
     point["x"] = result.x
     return point
 
@@ -275,6 +306,8 @@ def solve_point(core, temp_k, start=None, vds_term=True):
 class Sweep:
     temp_c: np.ndarray
     points: list
+    # (first C, last C, cause at the first one the continuation reached) of each run of failed temperatures
+    failed: list = field(default_factory=list)
 
     def __getitem__(self, name):
         return np.array([point[name] for point in self.points])
@@ -288,23 +321,50 @@ class Sweep:
     def flagged(self):
         return [float(t) for t, point in zip(self.temp_c, self.points) if point["flag"]]
 
+    def describe(self, kind):
+        parts = [f"{kind} core solved from {self.temp_c[0]:g} to {self.temp_c[-1]:g} C"]
+        for low, high, cause in self.failed:
+            span = f"at {low:g} C" if low == high else f"from {low:g} to {high:g} C"
+            parts.append(f"no solution {span}: {cause}")
+        return "; ".join(parts)
 
-def sweep(core, low_c, high_c, vds_term=True, step=STEP_C):
-    """Continuation in temperature from 27 C outward, both ways."""
+
+def sweep(core, low_c, high_c, vds_term=True, step=STEP_C, partial=False):
+    """Continuation in temperature from 27 C outward, both ways.
+
+    A temperature with no solution is passed over, and the next one starts from the last solved point,
+    so every temperature of the range is tried. Any failure raises SolverError with the solved part in
+    its partial, or with partial set the Sweep comes back with its failed ranges. A core with no solution
+    at 27 C has nothing to continue from and always raises.
+    """
     if not low_c <= T0_C <= high_c:
         raise SolverError(f"the range {low_c:g} to {high_c:g} C does not hold 27 C")
     up = np.arange(T0_C, high_c + step / 2, step)
     down = np.arange(T0_C - step, low_c - step / 2, -step)
     first = solve_point(core, T0, vds_term=vds_term)
     solved = {float(T0_C): first}
+    failed = []
     for temps in (up[1:], down):
         previous = first["x"]
+        run = None
         for temp_c in temps:
-            point = solve_point(core, kelvin(temp_c), previous, vds_term)
+            try:
+                point = solve_point(core, kelvin(temp_c), previous, vds_term)
+            except SolverError as error:
+                if run is None:
+                    run = [float(temp_c), float(temp_c), str(error)]
+                    failed.append(run)
+                run[1] = float(temp_c)
+                continue
+            run = None
             solved[float(temp_c)] = point
             previous = point["x"]
     order = sorted(solved)
-    return Sweep(np.array(order), [solved[t] for t in order])
+    result = Sweep(np.array(order), [solved[t] for t in order],
+                   sorted((min(low, high), max(low, high), cause) for low, high, cause in failed))
+    if result.failed and not partial:
+        raise SolverError(result.describe(core.kind), result)
+    return result
 
 
 # Figures of a solved core
@@ -422,24 +482,32 @@ def size_core(kind, units, input_device, cascode, gate_shift, tc, current, vdd, 
     def residual(x):
         rt0, r0 = math.exp(x[0]), math.exp(x[1])
         core = build_core(kind, units, input_device, cascode, gate_shift, rt0, r0, tc, vdd)
-        result = sweep(core, T0_C - 1.0, T0_C + 1.0, vds_term)
+        try:
+            result = sweep(core, T0_C - 1.0, T0_C + 1.0, vds_term)
+        except SolverError as error:
+            raise SolverError(f"at RT = {rt0:.4g} ohm and R = {r0:.4g} ohm, {error}") from error
         centre = result.points[1]
         slope = (result.points[2]["vref"] - result.points[0]["vref"]) / 2.0
         return np.array([math.log(centre["current"] / current), slope / 1e-4])
 
+    # starts, keeping why each one failed
     best = None
+    causes = []
     for ratio in (5.0, 3.0, 8.0, 12.0):
         try:
             result = root(residual, np.log([rt_start, ratio * rt_start]), method="hybr",
                           options={"xtol": 1e-12, "maxfev": 400})
-        except SolverError:
+        except SolverError as error:
+            causes.append(f"from R = {ratio:g} RT, {error}")
             continue
         if result.success and np.max(np.abs(result.fun)) < 1e-7:
             best = result
             break
+        causes.append(f"from R = {ratio:g} RT, residual {np.max(np.abs(result.fun)):.3g} "
+                      f"({' '.join(result.message.split())})")
     if best is None:
         raise SolverError(f"{kind} core, N = {units}: no RT and R give {current * 1e6:.3g} uA "
-                          f"and a TC null at 27 C")
+                          f"and a TC null at 27 C ({'; '.join(causes)})")
     rt0, r0 = np.exp(best.x)
     return float(rt0), float(r0)
 

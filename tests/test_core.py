@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from gimlet_vref import core, fit
 from gimlet_vref.core import Core, Device, SolverError
 
 T0 = core.T0
+T0_C = core.T0_C
 UT0 = fit.K_OVER_Q * T0
 
 
@@ -114,6 +116,161 @@ def test_validity_names_a_vref_above_the_supply():
     assert "outside 0 to VDD" in core.validity(network, point)
 
 
+# Messages of a failed solve
+
+def point(**values):
+    """A hand-made operating point with every device on."""
+    return {"vref": 0.6, "current": 1e-7, "vds1": 0.3, "vds2": 0.3, "d1": 1.0, "d2": 1.0, "cascode_vds": 0.2,
+            **values}
+
+
+@pytest.mark.parametrize("vref, fault", [(0.5, None), (0.5 + 1e-9, "VREF = 0.5 V lies outside 0 to VDD = 0.5 V"),
+                                         (0.0, "VREF = 0 V lies outside 0 to VDD = 0.5 V"), (1e-9, None)])
+def test_vref_just_inside_and_past_the_supply(vref, fault):
+    assert core.validity(modified(vdd=0.5), point(vref=vref)) == fault
+
+
+@pytest.mark.parametrize("values, fault", [
+    ({"vds1": 0.0}, "M1 has VDS1 = 0 V, under zero"),
+    ({"vds1": 1e-9}, None),
+    ({"vds2": -0.012}, "M2 has VDS2 = -0.012 V, under zero"),
+    ({"vds1": -0.02, "vds2": -0.01}, "M1 has VDS1 = -0.02 V, under zero"),
+    ({"vds1": -0.01, "vds2": -0.02}, "M2 has VDS2 = -0.02 V, under zero"),
+    ({"vds2": math.nan}, "M2 has VDS2 = nan V, under zero"),
+    ({"cascode_vds": -0.003, "d1": 1.203, "d2": 1.1}, "C1 has VDS = -0.003 V, under zero"),
+    ({"cascode_vds": -0.003, "d1": 1.1, "d2": 1.203}, "C2 has VDS = -0.003 V, under zero"),
+    ({"cascode_vds": -0.03, "vds2": -0.01}, "C1 has VDS = -0.03 V, under zero"),
+    ({"current": 0.0}, "no branch current (I = 0 A)"),
+])
+def test_validity_names_the_device_and_its_voltage(values, fault):
+    assert core.validity(modified(cascode=synthetic()), point(**values)) == fault
+
+
+@pytest.mark.parametrize("values, fault", [({"vds1": -0.02, "vds2": -0.01}, "M1 has VGS1 = VDS1 = -0.02 V"),
+                                           ({"vds1": -0.01, "vds2": -0.02}, "M2 has VGS2 = VDS2 = -0.02 V")])
+def test_validity_names_the_gate_of_a_diode(values, fault):
+    network = Core("plain", 4, synthetic(), flat(1.0e6), flat(2.0e5))
+    assert core.validity(network, point(cascode_vds=math.inf, **values)) == f"{fault}, under zero"
+
+
+@pytest.mark.parametrize("ratio, fault", [(4.01, None), (3.99, f"M2 has VDS2 = {3.99 * UT0:.4g} V, under 4 UT")])
+def test_stall_names_a_device_just_under_four_ut(ratio, fault):
+    stopped = point(vds2=ratio * UT0, ut=UT0)
+    cause = core.stall(modified(), stopped, np.array([0.01, -0.001]), "stopped")
+    expected = "no convergence (stopped), residual 0.01 at the last vector"
+    assert cause == (f"{expected}, where {fault}" if fault else expected)
+
+
+def test_solve_names_m2_of_the_modified_core_and_the_temperature():
+    with pytest.raises(SolverError) as caught:
+        core.solve_point(modified(vdd=0.2), core.kelvin(85.0))
+    assert re.fullmatch(r"modified core at 85\.0 C: no valid solution, no convergence \(.+\), residual not finite "
+                        r"at the last vector, where M2 has VDS2 = -0\.\d+ V, under zero", str(caught.value))
+
+
+def test_solve_names_a_diode_gate_under_zero():
+    network = Core("plain", 8, synthetic(vth0=-0.1), flat(1.0e6), flat(5.0e7))
+    with pytest.raises(SolverError, match=r"^plain core at -20\.0 C: .*, where M2 has VGS2 = VDS2 = -0\.\d+ V, "
+                                          r"under zero$"):
+        core.solve_point(network, core.kelvin(-20.0))
+
+
+def test_solve_names_the_cascode_whose_drain_is_above_the_supply():
+    network = modified(cascode=synthetic(), shift=1.5)
+    with pytest.raises(SolverError, match=r"^modified core at 27\.0 C: .*, where C2 has VDS = -0\.\d+ V, under zero$"):
+        core.solve_point(network, T0, vds_term=False)
+
+
+def test_solve_names_a_converged_vref_over_the_supply():
+    with pytest.raises(SolverError, match=r"^modified core at -20\.0 C: no valid solution, VREF = 0\.6\d+ V lies "
+                                          r"outside 0 to VDD = 0\.6 V$"):
+        core.solve_point(modified(synthetic(vth0=0.9), vdd=0.6), core.kelvin(-20.0))
+
+
+# A sweep that fails part way
+
+def diode_core(alpha):
+    """A plain core whose VGS2 crosses zero inside -20 to 85 C: above 27 C when Vth falls, below it when Vth rises."""
+    return Core("plain", 4, synthetic(vth0=0.2, alpha=alpha, is0=1e-5), flat(1.0e6), flat(2.0e5))
+
+
+def check_partial(result, kind, solved, failed):
+    """Solved temperatures from end to end in 1 C steps, and each failed run's cause at the end nearer 27 C."""
+    assert list(result.temp_c) == list(np.arange(solved[0], solved[1] + 0.5))
+    assert [(low, high) for low, high, _ in result.failed] == failed
+    for low, high, cause in result.failed:
+        first = high if high < T0_C else low
+        assert cause.startswith(f"{kind} core at {first:.1f} C: no valid solution")
+
+
+def test_sweep_failing_above_keeps_the_cold_side():
+    with pytest.raises(SolverError) as caught:
+        core.sweep(diode_core(-1e-3), -20, 85, vds_term=False)
+    result = caught.value.partial
+    last = result.temp_c[-1]
+    check_partial(result, "plain", (-20.0, last), [(last + 1, 85.0)])
+    # the continuation stops where VGS2 crosses zero, the plain core's failure in the paper
+    assert 0.0 < result.points[-1]["vgs2"] < 0.003 and last > T0_C
+    assert re.fullmatch(rf"plain core solved from -20 to {last:g} C; no solution from {last + 1:g} to 85 C: "
+                        rf"plain core at {last + 1:.1f} C: no valid solution, no convergence \(.+\), residual "
+                        r"[0-9.e-]+ at the last vector, where M2 has VGS2 = VDS2 = [0-9.e-]+ V, under 4 UT",
+                        str(caught.value))
+    returned = core.sweep(diode_core(-1e-3), -20, 85, vds_term=False, partial=True)
+    assert list(returned.temp_c) == list(result.temp_c) and returned.failed == result.failed
+
+
+def test_sweep_failing_below_keeps_the_hot_side():
+    result = core.sweep(diode_core(2e-3), -20, 85, vds_term=False, partial=True)
+    first = result.temp_c[0]
+    check_partial(result, "plain", (first, 85.0), [(-20.0, first - 1)])
+    assert 0.0 < result.points[0]["vgs2"] < 0.003 and first < T0_C
+    assert "M2 has VGS2 = VDS2" in result.failed[0][2]
+
+
+def test_sweep_failed_range_is_where_vref_passes_the_supply():
+    # without the VDS term and DIBL, VREF does not move with the supply
+    whole = core.sweep(modified(synthetic(vth0=0.9), vdd=1.2), -20, 85, vds_term=False)
+    over = whole.temp_c[whole["vref"] > 0.62]
+    assert len(over) and over[0] == -20.0 and over[-1] < T0_C
+    result = core.sweep(modified(synthetic(vth0=0.9), vdd=0.62), -20, 85, vds_term=False, partial=True)
+    check_partial(result, "modified", (over[-1] + 1, 85.0), [(-20.0, over[-1])])
+    vref = whole.at(over[-1])["vref"]
+    assert result.failed[0][2].endswith(f"VREF = {vref:.4g} V lies outside 0 to VDD = 0.62 V")
+
+
+def test_sweep_failing_on_both_sides():
+    result = core.sweep(modified(vdd=0.22), -20, 85, partial=True)
+    assert len(result.failed) == 2
+    (_, cold_high, cold), (hot_low, _, hot) = result.failed
+    check_partial(result, "modified", (cold_high + 1, hot_low - 1), [(-20.0, cold_high), (hot_low, 85.0)])
+    assert "VREF = 0.22" in cold and "VREF = -" in hot
+    with pytest.raises(SolverError, match=rf"^modified core solved from {cold_high + 1:g} to {hot_low - 1:g} C; "
+                                          rf"no solution from -20 to {cold_high:g} C: .*; "
+                                          rf"no solution from {hot_low:g} to 85 C: .*outside 0 to VDD = 0\.22 V$"):
+        core.sweep(modified(vdd=0.22), -20, 85)
+
+
+def test_sweep_with_one_failed_temperature():
+    temps = core.sweep(modified(synthetic(vth0=0.9), vdd=1.2), 26, 28, vds_term=False)
+    vdd = (temps.at(26.0)["vref"] + temps.at(27.0)["vref"]) / 2
+    with pytest.raises(SolverError, match=r"^modified core solved from 27 to 28 C; no solution at 26 C: "
+                                          r"modified core at 26\.0 C: ") as caught:
+        core.sweep(modified(synthetic(vth0=0.9), vdd=vdd), 26, 28, vds_term=False)
+    assert list(caught.value.partial.temp_c) == [27.0, 28.0]
+
+
+def test_sweep_failing_at_27c_keeps_nothing():
+    network = Core("plain", 8, synthetic(vth0=-0.1), flat(1.0e6), flat(5.0e7))
+    for partial in (False, True):
+        with pytest.raises(SolverError, match=r"^plain core at 27\.0 C: no valid solution") as caught:
+            core.sweep(network, -20, 85, partial=partial)
+        assert caught.value.partial is None
+
+
+def test_whole_sweep_has_no_failed_range():
+    assert core.sweep(modified(), -20, 85, partial=True).failed == []
+
+
 # TC null: the extremum of VREF
 
 def curve(shape):
@@ -178,6 +335,27 @@ def test_size_gives_the_current_and_a_zero_slope_at_27c():
     result = core.sweep(network, 26, 28)
     assert result.at(27.0)["current"] == pytest.approx(2e-7, rel=1e-6)
     assert abs(result.at(28.0)["vref"] - result.at(26.0)["vref"]) / 2 < 1e-9
+
+
+def test_size_error_names_the_cause_of_each_start():
+    # a gate 1.5 V over VREF puts both cascode drains above the supply
+    with pytest.raises(SolverError) as caught:
+        core.size_core("modified", 4, synthetic(), synthetic(), 1.5, flat(1.0), 2e-7, 1.2, True)
+    message = str(caught.value)
+    assert message.startswith("modified core, N = 4: no RT and R give 0.2 uA and a TC null at 27 C (from R = 5 RT, ")
+    starts = re.findall(r"from R = (\d+) RT, at RT = [0-9.e+]+ ohm and R = [0-9.e+]+ ohm, modified core at 27\.0 C: "
+                        r"no valid solution, no convergence \(.+?\), residual not finite at the last vector, "
+                        r"where C2 has VDS = -0\.\d+ V, under zero", message)
+    assert starts == ["5", "3", "8", "12"]
+
+
+def test_size_error_gives_the_residual_where_root_stops_short():
+    # a threshold rising 3 mV/K leaves VREF rising at every R, so no R sets a TC null
+    with pytest.raises(SolverError) as caught:
+        core.size_core("modified", 4, synthetic(vth0=0.9, alpha=3e-3), None, 0.0, flat(1.0), 2e-7, 1.2, False)
+    starts = re.findall(r"from R = (\d+) RT, residual ([0-9.e+-]+) \(", str(caught.value))
+    assert [ratio for ratio, _ in starts] == ["5", "3", "8", "12"]
+    assert all(float(residual) >= 1e-7 for _, residual in starts)
 
 
 def test_beta_eq11_meets_eq12_under_the_papers_assumptions():
