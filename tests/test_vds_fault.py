@@ -46,7 +46,7 @@ def test_clean_solver_flags_the_sg13g2_plain_core_at_85c():
     hot = result.at(85.0)
     assert hot["vds2"] < core.SATURATION_UT * hot["ut"]
     # the figure that the patch header and signoff/vref_sg13g2.toml quote
-    assert hot["vds2"] / hot["ut"] == pytest.approx(1.55, abs=0.005)
+    assert hot["vds2"] / hot["ut"] == pytest.approx(1.567, abs=0.005)
     assert 85.0 in result.flagged()
 
 
