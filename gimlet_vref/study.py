@@ -16,10 +16,17 @@ VREF_TOLERANCE = 0.03
 NULL_TOLERANCE_C = 10.0
 BETA_TOLERANCE = 0.15
 LINE_FACTOR = 1.5
+# our own bound on the box TC, not the specification's
+BOX_TOLERANCE = 0.20
+# A span of VREF under 1 uV over a range is within ngspice's own tolerance (reltol 1e-6 of a node near
+# 0.5 V, vntol 1 uV), so such a curve is taken as a stuck bench and never as a reference of 0 ppm/C.
+SPAN_FLOOR_V = 1e-6
+SWEEP_C = np.arange(-20.0, 86.0)
 GAIN = 1e5
 KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 FIGURE_WORDS = {"vref_27c": "VREF at 27 C", "null_paper": "TC null over 0 to 80 C",
-                "null_spec": "TC null over -20 to 85 C"}
+                "null_spec": "TC null over -20 to 85 C", "box_paper": "box TC over 0 to 80 C",
+                "box_spec": "box TC over -20 to 85 C"}
 TIMING_POINTS = 21
 
 
@@ -165,6 +172,8 @@ def run_bench(kit, layout, kind, point, vdd, folder, supplies=None):
     deck = bench_deck(kit, layout, kind, point, vdd, (low, high))
     op, temp, supply, ac = spice.run(deck, folder, "study", kit=kit,
                                      raws=["op.raw", "temp.raw", "vdd.raw", "ac.raw"])
+    if "temp-sweep" not in temp and "temp" not in temp:
+        raise StudyError(f"{kit} {kind} bench: the raw file of the temperature sweep lacks its temperature trace")
     try:
         temps = real(temp["temp-sweep"]) if "temp-sweep" in temp else real(temp["temp"])
         vref_t = real(temp["v(vref)"])
@@ -181,15 +190,37 @@ def run_bench(kit, layout, kind, point, vdd, folder, supplies=None):
         beta_ac = (complex(np.asarray(ac["v(v1)"])[0]) - complex(np.asarray(ac["v(v2)"])[0])) / vref_ac
     except KeyError as error:
         raise StudyError(f"{kit} {kind} bench: the raw file lacks {error}") from error
-    if len(temps) != 106 or not np.all(np.isfinite(vref_t)):
-        raise StudyError(f"{kit} {kind} bench: the temperature sweep has {len(temps)} points, not 106")
+    label = f"{kit} {kind} bench"
+    check_sweep(label, temps, vref_t)
     clamped = (vref_t <= 1e-6) | (vref_t >= vdd - 1e-6)
     if np.any(clamped):
         raise StudyError(f"{kit} {kind} bench: VREF sits on the stand-in's clamp at "
                          f"{temps[np.argmax(clamped)]:g} C, so there is no operating point to compare")
+    check_span(label, temps, vref_t)
     return {"point": spice_point, "temp_c": np.round(temps, 6), "vref": vref_t, "vds1": vds1, "vds2": vds2,
             "line_v_per_v": float((vref_v.max() - vref_v.min()) / (high - low)),
             "beta_ac": beta_ac.real}
+
+
+def check_sweep(label, temps, vref):
+    if len(temps) != len(vref):
+        raise StudyError(f"{label}: the temperature sweep has {len(temps)} temperatures and "
+                         f"{len(vref)} VREF points")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(vref))):
+        raise StudyError(f"{label}: the temperature sweep holds non-finite temperatures or VREF values")
+    if len(temps) != len(SWEEP_C) or not np.allclose(temps, SWEEP_C, rtol=0, atol=1e-6):
+        span = f"from {temps[0]:g} to {temps[-1]:g} C" if len(temps) else "with no points"
+        raise StudyError(f"{label}: the temperature sweep has {len(temps)} points {span}, "
+                         f"not {len(SWEEP_C)} in 1 C steps from -20 to 85 C")
+
+
+def check_span(label, temps, vref):
+    for low, high in solver.RANGES.values():
+        _, inside = window(temps, vref, low, high)
+        span = float(inside.max() - inside.min())
+        if span < SPAN_FLOOR_V:
+            raise StudyError(f"{label}: VREF moves by {span * 1e6:.3g} uV over {low:g} to {high:g} C, under "
+                             f"{SPAN_FLOOR_V * 1e6:g} uV, so the bench is stuck and gives no box TC")
 
 
 # Agreement
@@ -200,7 +231,8 @@ def window(temp_c, values, low, high):
 
 
 def compare(kit, kind, solved, spiced):
-    """Solver against ngspice: VREF at 27 C within 3 % and the TC null within 10 C, over each range."""
+    """Solver against ngspice: VREF at 27 C within 3 %, and over each range the TC null within 10 C and the
+    box TC within 20 %."""
     rows = []
     vref_solver = solved["point"]["vref"]
     vref_spice = spiced["point"]["vref"]
@@ -215,6 +247,16 @@ def compare(kit, kind, solved, spiced):
         rows.append({"kit": kit, "core": kind, "figure": f"null_{name}", "solver": null_solver,
                      "spice": null_spice, "difference": difference, "bound": NULL_TOLERANCE_C,
                      "met": abs(difference) <= NULL_TOLERANCE_C})
+    for name, (low, high) in solver.RANGES.items():
+        box_spice = solver.box_tc_ppm(*window(spiced["temp_c"], spiced["vref"], low, high))
+        if not np.isfinite(box_spice) or box_spice <= 0:
+            raise StudyError(f"{kit} {kind} bench: the box TC over {low:g} to {high:g} C is {box_spice:g} ppm/C, "
+                             "so the bench is stuck")
+        box_solver = solved[f"vds_{name}"]["tc_ppm"]
+        ratio = box_solver / box_spice
+        rows.append({"kit": kit, "core": kind, "figure": f"box_{name}", "solver": box_solver, "spice": box_spice,
+                     "difference": ratio - 1, "bound": BOX_TOLERANCE,
+                     "met": abs(ratio - 1) <= BOX_TOLERANCE})
     return rows
 
 
@@ -229,6 +271,24 @@ def compare_line(kit, solved, spiced):
     met = 1 / LINE_FACTOR <= ratio <= LINE_FACTOR
     return {"kit": kit, "core": "modified", "figure": "line", "solver": solved["line_v_per_v"],
             "spice": spiced["line_v_per_v"], "difference": ratio, "bound": LINE_FACTOR, "met": met}
+
+
+def bound_text(row):
+    figure, bound = row["figure"], row["bound"]
+    if figure.startswith("line"):
+        return f"factor {bound:g}"
+    if figure.startswith("null_"):
+        return f"within {bound:g} C"
+    return f"within {bound * 100:g} %"
+
+
+def difference_text(row):
+    figure, difference = row["figure"], row["difference"]
+    if figure.startswith("line"):
+        return f"ratio {difference:.3g}"
+    if figure.startswith("null_"):
+        return f"{difference:+.1f} C"
+    return f"{difference * 100:+.1f} %"
 
 
 def pending_rows(path):
@@ -358,7 +418,7 @@ def main(argv=None):
             for row in results["rows"]:
                 state = "met" if row["met"] else "MISSED"
                 print(f"{kit:7} {row['core']:8} {row['figure']:12} solver {row['solver']:10.5g} "
-                      f"ngspice {row['spice']:10.5g}  {state}")
+                      f"ngspice {row['spice']:10.5g} {difference_text(row):>11} {bound_text(row):12} {state}")
             failures += verdict(results["rows"], pending)
             if args.doc:
                 from gimlet_vref import study_doc

@@ -23,6 +23,10 @@ def save(figure, path):
     plt.close(figure)
 
 
+def agreement_row(results, kind, figure):
+    return next(row for row in results["rows"] if row["core"] == kind and row["figure"] == figure)
+
+
 def plot_vref(kit, results, path):
     figure, axes = plt.subplots(2, 2, figsize=(10, 7), dpi=80)
     for row, kind in enumerate(("plain", "modified")):
@@ -31,11 +35,14 @@ def plot_vref(kit, results, path):
             axis = axes[row][column]
             low, high = solver.RANGES[name]
             for tag, style, label in (("vds", "-", "solver, VDS term"), ("ideal", "--", "solver, no VDS term")):
-                result = entry["solved"][f"{tag}_{name}"]["sweep"]
-                axis.plot(result.temp_c, result["vref"] * 1e3, style, label=label)
+                solved = entry["solved"][f"{tag}_{name}"]
+                axis.plot(solved["sweep"].temp_c, solved["sweep"]["vref"] * 1e3, style,
+                          label=f"{label}, box TC {solved['tc_ppm']:.1f} ppm/C")
             spiced = entry["spiced"]
             inside = (spiced["temp_c"] >= low) & (spiced["temp_c"] <= high)
-            axis.plot(spiced["temp_c"][inside][::5], spiced["vref"][inside][::5] * 1e3, "k.", label="ngspice")
+            box = agreement_row(results, kind, f"box_{name}")["spice"]
+            axis.plot(spiced["temp_c"][inside][::5], spiced["vref"][inside][::5] * 1e3, "k.",
+                      label=f"ngspice, box TC {box:.1f} ppm/C")
             flagged = entry["solved"][f"vds_{name}"]["flagged_c"]
             if flagged:
                 axis.axvspan(min(flagged), max(flagged), color="red", alpha=0.08,
@@ -115,8 +122,10 @@ def page(kit, results):
         f"RT sets the branch current at 27 C and R gives a zero first derivative of VREF there.",
         "",
         "Every figure and table on this page comes from " + command(kit) + ", which runs the solver and an "
-        "ngspice study bench of the same network at tt. The bench uses the kit's devices and resistor segments, a "
-        "behavioural amplifier stand-in clamped to 0..VDD, and nodesets on every core node from the solver.",
+        "ngspice study bench of the same network at tt. The bench is the schematic netlist of the core, without "
+        "layout parasitics, with the kit's devices and resistor segments, a behavioural amplifier stand-in clamped "
+        "to 0..VDD, and nodesets on every core node from the solver. It runs at reltol 1e-6 and sweeps temperature "
+        "from -20 to 85 C in 1 C steps, and the solver's sweeps take the same steps.",
         "",
         "## Sizing against N",
         "",
@@ -148,10 +157,14 @@ def page(kit, results):
     ]
     for row in results["rows"]:
         lines.append(row_line(row))
+    box_bound = next(row["bound"] for row in results["rows"] if row["figure"].startswith("box_"))
     lines += [
         "",
         "VREF at 27 C must agree within 3 % and the TC null (the extremum of VREF) within 10 C. For a monotonic "
-        "curve the null lies beyond the end where VREF is flatter, and that end is printed. Beta from Eq. 11 is "
+        "curve the null lies beyond the end where VREF is flatter, and that end is printed. The box TC over a range "
+        "is (max - min) of VREF over the range divided by VREF at 27 C and the span. Each range's box TC from the "
+        f"solver must lie within {box_bound * 100:g} % of the bench's over the same range, a bound we "
+        "set ourselves rather than one from the specification. Beta from Eq. 11 is "
         "compared with an ngspice AC run of the same bench, as the ratio of v(V1) - v(V2) to v(VREF), within 15 %. "
         f"The line figure is (max - min) of VREF over {SUPPLY_TEXT[kit]} divided by the span, from the solver with the "
         "fitted sigma of every device against a DC sweep of VDD in the bench, and must agree within a factor of 1.5.",
@@ -265,6 +278,10 @@ def row_line(row):
         name = figure.removeprefix("null_")
         cells = (f"{row['core']} TC null, {RANGE_TITLES[name]}", f"{row['solver']:.1f} C", f"{row['spice']:.1f} C",
                  f"{row['difference']:+.1f} C", "10 C")
+    elif figure.startswith("box_"):
+        name = figure.removeprefix("box_")
+        cells = (f"{row['core']} box TC, {RANGE_TITLES[name]}", f"{row['solver']:.1f} ppm/C",
+                 f"{row['spice']:.1f} ppm/C", f"{row['difference'] * 100:+.1f} %", f"{row['bound'] * 100:g} %")
     elif figure == "beta":
         cells = ("beta at 27 C", f"{row['solver']:.4f}", f"{row['spice']:.4f}", f"{row['difference'] * 100:+.1f} %",
                  "15 %")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gimlet_vref import spice, study
+from gimlet_vref import core, spice, study
 from gimlet_vref.study import StudyError
 
 TEMPS = np.arange(-20.0, 86.0)
@@ -12,8 +12,16 @@ def spiced(vref_27c=0.6, null=27.0, beta=0.1, line=5e-4):
     return {"point": {"vref": vref_27c}, "temp_c": TEMPS, "vref": vref, "beta_ac": beta, "line_v_per_v": line}
 
 
-def solved(vref_27c=0.6, null=27.0, beta=0.1, line=5e-4):
-    return {"point": {"vref": vref_27c}, "vds_paper": {"null_c": null}, "vds_spec": {"null_c": null},
+def bench_box(bench, name):
+    return core.box_tc_ppm(*study.window(bench["temp_c"], bench["vref"], *core.RANGES[name]))
+
+
+def solved(vref_27c=0.6, null=27.0, beta=0.1, line=5e-4, box_paper=1.0, box_spec=1.0, bench_null=None):
+    """The box TC of each range is given as a multiple of the bench's, whose null is the solver's unless given."""
+    bench = spiced(null=null if bench_null is None else bench_null)
+    return {"point": {"vref": vref_27c},
+            "vds_paper": {"null_c": null, "tc_ppm": box_paper * bench_box(bench, "paper")},
+            "vds_spec": {"null_c": null, "tc_ppm": box_spec * bench_box(bench, "spec")},
             "beta11": beta, "line_v_per_v": line}
 
 
@@ -41,6 +49,39 @@ def test_null_of_ngspice_is_taken_inside_each_range():
     assert figure(rows, "null_paper")["spice"] == 0.0
 
 
+def test_box_tc_of_ngspice_is_taken_over_each_range():
+    # VREF = 0.6 V - 1 uV/C2 (T - 27 C)^2 falls by 53^2 uV to 80 C and by 58^2 uV to 85 C
+    rows = study.compare("sky130", "modified", solved(), spiced())
+    assert figure(rows, "box_paper")["spice"] == pytest.approx(53.0 ** 2 / (0.6 * 80), rel=1e-9)
+    assert figure(rows, "box_spec")["spice"] == pytest.approx(58.0 ** 2 / (0.6 * 105), rel=1e-9)
+
+
+# solver above and below the bench, in one range at a time while the other agrees exactly
+@pytest.mark.parametrize("name, other", [("paper", "spec"), ("spec", "paper")])
+@pytest.mark.parametrize("ratio, met", [(1.199, True), (1.201, False), (0.801, True), (0.799, False)])
+def test_box_tc_agreement_at_twenty_percent(name, other, ratio, met):
+    rows = study.compare("sg13g2", "plain", solved(**{f"box_{name}": ratio}), spiced())
+    row = figure(rows, f"box_{name}")
+    assert row["met"] is bool(met)
+    assert row["difference"] == pytest.approx(ratio - 1)
+    assert row["bound"] == 0.20
+    assert figure(rows, f"box_{other}")["met"] is True
+
+
+# nothing picks the worse range: one row met and the other missed, in both orders
+@pytest.mark.parametrize("paper, spec", [(1.5, 1.1), (1.1, 1.5)])
+def test_box_tc_rows_are_judged_each_on_its_own(paper, spec):
+    rows = study.compare("sky130", "modified", solved(box_paper=paper, box_spec=spec), spiced())
+    assert figure(rows, "box_paper")["met"] is (paper < 1.2)
+    assert figure(rows, "box_spec")["met"] is (spec < 1.2)
+
+
+def test_flat_bench_curve_gives_no_box_tc():
+    bench = {**spiced(), "vref": 0.6 + 0 * TEMPS}
+    with pytest.raises(StudyError, match="box TC over 0 to 80 C is 0 ppm/C"):
+        study.compare("sky130", "modified", solved(), bench)
+
+
 @pytest.mark.parametrize("ratio, met", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
 def test_beta_agreement_at_fifteen_percent(ratio, met):
     row = study.compare_beta("sg13g2", solved(beta=0.1 * ratio), spiced(beta=0.1))
@@ -56,7 +97,7 @@ def test_line_agreement_within_a_factor_of_one_and_a_half(ratio, met):
 # Pending rows and the verdict
 
 def test_unlisted_miss_fails_and_listed_miss_passes():
-    rows = study.compare("sky130", "modified", solved(null=40.0), spiced(null=20.0))
+    rows = study.compare("sky130", "modified", solved(null=40.0, bench_null=20.0), spiced(null=20.0))
     assert any("null_spec" in failure for failure in study.verdict(rows, {}))
     pending = {"gimlet:solver:agreement_sky130": "misses the modified core's TC null over 0 to 80 C and "
                                                  "the modified core's TC null over -20 to 85 C: 40 against 20 C"}
@@ -75,6 +116,49 @@ def test_line_miss_is_listed_per_kit():
     pending = {"gimlet:solver:line_sensitivity": "the SG13G2 solver line is fine, the SKY130 solver line misses"}
     assert study.verdict([row], pending) == []
     assert study.verdict([row], {"gimlet:solver:line_sensitivity": "the SG13G2 solver line misses"})
+
+
+@pytest.mark.parametrize("name, words", [("paper", "modified core's box TC over 0 to 80 C"),
+                                         ("spec", "modified core's box TC over -20 to 85 C")])
+def test_box_tc_miss_is_listed_with_its_range(name, words):
+    rows = study.compare("sky130", "modified", solved(**{f"box_{name}": 1.3}), spiced())
+    row = figure(rows, f"box_{name}")
+    assert study.listing(row) == ("gimlet:solver:agreement_sky130", words)
+    assert study.verdict(rows, {"gimlet:solver:agreement_sky130": f"misses the {words}: 1.3 times the bench's"}) == []
+
+
+def test_box_tc_miss_not_named_fails():
+    rows = study.compare("sky130", "modified", solved(box_spec=0.7), spiced())
+    failures = study.verdict(rows, {})
+    assert len(failures) == 1 and "box_spec" in failures[0] and "box TC over -20 to 85 C" in failures[0]
+    # the other range's words do not name it
+    pending = {"gimlet:solver:agreement_sky130": "misses the modified core's box TC over 0 to 80 C"}
+    failures = study.verdict(rows, pending)
+    assert any("box_spec" in failure and "does not name" in failure for failure in failures)
+    assert any("box_paper" in failure and "still names" in failure for failure in failures)
+    # nor does another core's or kit's row
+    assert study.verdict(rows, {"gimlet:solver:agreement_sky130": "the plain core's box TC over -20 to 85 C",
+                                "gimlet:solver:agreement_sg13g2": "the modified core's box TC over -20 to 85 C"})
+
+
+def test_met_box_tc_still_named_fails():
+    rows = study.compare("sg13g2", "modified", solved(), spiced())
+    pending = {"gimlet:solver:agreement_sg13g2": "misses the modified core's box TC over -20 to 85 C"}
+    failures = study.verdict(rows, pending)
+    assert len(failures) == 1 and "box_spec is met" in failures[0]
+
+
+@pytest.mark.parametrize("name, bound", [("vref_27c", "within 3 %"), ("null_spec", "within 10 C"),
+                                         ("box_paper", "within 20 %"), ("beta", "within 15 %"),
+                                         ("line", "factor 1.5")])
+def test_printed_line_shows_the_bound(monkeypatch, capsys, tmp_path, name, bound):
+    rows = study.compare("sg13g2", "modified", solved(), spiced())
+    rows += [study.compare_beta("sg13g2", solved(), spiced()), study.compare_line("sg13g2", solved(), spiced())]
+    monkeypatch.setattr(study, "study_kit", lambda kit, folder, timed: {"rows": rows})
+    (tmp_path / "pending").write_text("gimlet:solver:beta   unrelated\n")
+    assert study.main(["sg13g2", "--check", "--pending", str(tmp_path / "pending")]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if f" {name} " in line)
+    assert bound in line and line.endswith("met")
 
 
 def test_pending_list_missing_fails(tmp_path):
@@ -126,6 +210,9 @@ def fake_run(traces):
     return run
 
 
+CURVE = 0.37 - 1e-6 * (TEMPS - 27.0) ** 2
+
+
 def traces(vref, temps=TEMPS):
     ones = np.ones(len(temps))
     temp = {"temp-sweep": temps, "v(vref)": vref, "v(v1)": 0.2 * ones, "v(v2)": 0.2 * ones,
@@ -137,7 +224,7 @@ def traces(vref, temps=TEMPS):
 
 
 def test_bench_reads_its_figures(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "run", fake_run(traces(0.37 + 0 * TEMPS)))
+    monkeypatch.setattr(spice, "run", fake_run(traces(CURVE)))
     result = study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
     assert result["beta_ac"] == pytest.approx(0.1)
     assert result["line_v_per_v"] == pytest.approx(1e-4 / 0.5)
@@ -146,7 +233,7 @@ def test_bench_reads_its_figures(monkeypatch, tmp_path):
 # the clamp margin is 1 uV at each rail, tried at half and twice that
 @pytest.mark.parametrize("value, clamped", [(0.5e-6, True), (2e-6, False), (1.2 - 0.5e-6, True), (1.2 - 2e-6, False)])
 def test_bench_on_the_clamp_is_an_error(monkeypatch, tmp_path, value, clamped):
-    vref = 0.37 + 0 * TEMPS
+    vref = CURVE.copy()
     vref[30] = value
     monkeypatch.setattr(spice, "run", fake_run(traces(vref)))
     if clamped:
@@ -163,10 +250,73 @@ def test_bench_with_a_short_sweep_is_an_error(monkeypatch, tmp_path):
 
 
 def test_bench_missing_a_trace_is_an_error(monkeypatch, tmp_path):
-    broken = traces(0.37 + 0 * TEMPS)
+    broken = traces(CURVE)
     del broken[1]["v(s2)"]
     monkeypatch.setattr(spice, "run", fake_run(broken))
     with pytest.raises(StudyError, match="lacks"):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+def test_bench_missing_its_temperature_trace_is_an_error(monkeypatch, tmp_path):
+    broken = traces(CURVE)
+    del broken[1]["temp-sweep"]
+    monkeypatch.setattr(spice, "run", fake_run(broken))
+    with pytest.raises(StudyError, match="lacks its temperature trace"):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+def test_bench_reads_a_temperature_trace_named_temp(monkeypatch, tmp_path):
+    renamed = traces(CURVE)
+    renamed[1]["temp"] = renamed[1].pop("temp-sweep")
+    monkeypatch.setattr(spice, "run", fake_run(renamed))
+    assert study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)["temp_c"][0] == -20.0
+
+
+@pytest.mark.parametrize("trace", ["v(vref)", "temp-sweep"])
+def test_bench_with_a_nan_in_the_sweep_is_an_error(monkeypatch, tmp_path, trace):
+    broken = traces(CURVE.copy(), TEMPS.copy())
+    broken[1][trace][40] = np.nan
+    monkeypatch.setattr(spice, "run", fake_run(broken))
+    with pytest.raises(StudyError, match="non-finite"):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+# 106 points that miss the -20 to 85 C grid, and a VREF trace of other length than its temperatures
+@pytest.mark.parametrize("temps, vref, message", [
+    (TEMPS + 1.0, CURVE, "from -19 to 86 C"),
+    (TEMPS[::-1], CURVE, "from 85 to -20 C"),
+    (np.linspace(-20.0, 85.0, 106) + np.where(TEMPS == 30.0, 0.5, 0.0), CURVE, "1 C steps"),
+    (np.arange(-20.0, 85.5, 0.5), 0.37 - 1e-6 * np.arange(-20.0, 85.5, 0.5) ** 2, "211 points"),
+    (TEMPS, CURVE[:-1], "106 temperatures and 105 VREF points")])
+def test_bench_sweep_off_the_grid_is_an_error(monkeypatch, tmp_path, temps, vref, message):
+    monkeypatch.setattr(spice, "run", fake_run(traces(vref, temps)))
+    with pytest.raises(StudyError, match=message):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+def test_flat_bench_is_stuck(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run(traces(0.37 + 0 * TEMPS)))
+    with pytest.raises(StudyError, match="bench is stuck"):
+        study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+
+
+# a straight VREF whose span over 0 to 80 C is half and twice the 1 uV floor; over -20 to 85 C it is larger
+@pytest.mark.parametrize("span, stuck", [(0.5e-6, True), (2e-6, False)])
+def test_bench_span_floor(monkeypatch, tmp_path, span, stuck):
+    vref = 0.37 + span / 80.0 * (TEMPS - 27.0)
+    monkeypatch.setattr(spice, "run", fake_run(traces(vref)))
+    if stuck:
+        with pytest.raises(StudyError, match="over 0 to 80 C, under 1 uV, so the bench is stuck"):
+            study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
+    else:
+        assert study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)["vref"][0] == vref[0]
+
+
+def test_bench_flat_over_one_range_only_is_stuck(monkeypatch, tmp_path):
+    # VREF moves below 0 C and above 80 C only
+    vref = 0.37 + 1e-6 * np.clip(-TEMPS, 0, None) + 1e-6 * np.clip(TEMPS - 80.0, 0, None)
+    monkeypatch.setattr(spice, "run", fake_run(traces(vref)))
+    with pytest.raises(StudyError, match="over 0 to 80 C"):
         study.run_bench("sg13g2", LAYOUT, "modified", POINT, 1.2, tmp_path)
 
 
