@@ -44,9 +44,9 @@ Inside vref_top the start-up joins at BP (the pMOS mirror diode) and ZF (the fol
 
 ## Core solver
 
-gimlet_vref/core.py writes the Kirchhoff equations of the core with an ideal amplifier (V1 = V2), for the plain diode-connected core of the paper's Figure 1b and for our modified core with its cascodes. It solves them with scipy from a closed-form start at 27 C and continues in temperature over 0 to 80 C and -20 to 85 C. A temperature with no valid solution stops the run. Every temperature where M1 or M2 has less than 4 UT across it is flagged.
+gimlet_vref/core.py writes the Kirchhoff equations of the core with an ideal amplifier (V1 = V2), for the plain diode-connected core of the paper's Figure 1b and for our modified core with its cascodes. It solves them with scipy from a closed-form start at 27 C and continues in temperature over 0 to 80 C and -20 to 85 C. A temperature with no valid solution stops the run with an error that names the device, the voltage that went under zero and the temperature; a sweep that fails part way names the range it solved and the ranges where it found no solution. Every temperature where M1 or M2 has less than 4 UT across it is flagged.
 
-The devices follow the core fit of fits/KIT.toml, which is Eq. 2 carried into moderate inversion by the EKV interpolation, with n, its slope against VSB, nb, Vth and sigma fitted at each temperature (docs/study/fit_KIT.md). The single Eq. 2 fit with temperature-free n and nb put the SKY130 core's PTAT voltage 2 to 10 % off ngspice and its TC null at the end of the range, so the solver does not use it. The resistors follow the resistor fit of the same file.
+The devices follow the core fit of fits/KIT.toml, which is Eq. 2 carried into moderate inversion by the EKV interpolation, with n, its slope against VSB, nb, a square term of the body effect (nb2, on nfet_01v8_lvt only), Vth and sigma fitted at each temperature, IS from the power law of the Eq. 2 fit, and the input devices fitted over VDS from 0.1 to 0.8 V (docs/study/fit_KIT.md). With the gm/ID anchor of each temperature as IS, a linear body term and the whole VDS range, the solver's VREF was half as curved as ngspice's on SKY130 (docs/study/curvature.md, R21). The single Eq. 2 fit with temperature-free n and nb put the SKY130 core's PTAT voltage 2 to 10 % off ngspice and its TC null at the end of the range, so the solver does not use it. The resistors follow the resistor fit of the same file.
 
 `make size` runs gimlet_vref/core_sizing.py, which reads designs/KIT.targets.toml (branch current, devices, and N on SG13G2), sets RT for the branch current at 27 C and R for a zero first derivative of VREF there, rounds both to whole segments of one length, and writes designs/KIT.toml. On SKY130 the targets hold a spread aim instead of N and the unit, and the sizing picks them for it (see Core mismatch). It prints the sizing for N from 2 to 8 with beta from Eq. 11 and Eq. 12 beside the paper's 0.05 to 0.15, which gates nothing.
 
