@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Haswell
 export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 
-.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement second-calc mc test signoff clean tables
+.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc test signoff clean tables
 
 all: build-netlists layout
 
@@ -79,6 +79,10 @@ study: $(VENV)/done
 
 agreement: $(VENV)/done
 	$(PY) -m gimlet_vref.study $(KITS) --check
+
+# The solver's d2VREF/dT2 at 27 C against a hand calculation from the fits, on the committed designs
+curvature: $(VENV)/done
+	$(PY) -m gimlet_vref.curvature $(KITS)
 
 # Fitted n, alpha and sigma against ngspice; the line prediction needs a sign-off run
 fit-check: $(VENV)/done

@@ -22,6 +22,7 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | `make tables` | builds the gm/ID tables alone into build/gmid (`make size` builds its own into build/size/sky130) |
 | `make agreement` | solves both cores of both kits and compares them with an ngspice study bench of the same network |
 | `make study` | the same, and rewrites docs/study/KIT.md with its plots |
+| `make curvature` | compares the solver's curvature of VREF at 27 C with a hand calculation from the fitted parameters, on the committed designs of both kits, and fails when they differ by more than a factor of 1.4 |
 | `make second-calc` | compares the solver's VREF and branch current with the core bench, and the sizing's supply current, loop time constant and PSRR with the block's benches, of the last sign-off run |
 | `make dead-start` | patches the start-up off in a copy (tests/faults/startup_disabled.patch) and runs the release bench at every corner |
 | `make mc` | runs 300 mismatch samples of the extracted SKY130 core bench at tt and fails when their spread is over 0.5 % or more than 25 % from the solver's prediction |
