@@ -51,16 +51,18 @@ The devices follow the core fit of fits/KIT.toml, which is Eq. 2 carried into mo
 
 `make size` runs gimlet_vref/core_sizing.py, which reads designs/KIT.targets.toml (branch current, devices, and N on SG13G2), sets RT for the branch current at 27 C and R for a zero first derivative of VREF there, rounds both to whole segments of one length, and writes designs/KIT.toml. On SKY130 the targets hold a spread aim instead of N and the unit, and the sizing picks them for it (see Core mismatch). It prints the sizing for N from 2 to 8 with beta from Eq. 11 and Eq. 12 beside the paper's 0.05 to 0.15, which gates nothing.
 
-`make agreement` builds the same networks in ngspice with a behavioural amplifier stand-in clamped to 0..VDD and nodesets on every node from the solver. VREF at 27 C must agree within 3 % and the TC null within 10 C, beta from Eq. 11 must agree with an AC run within 15 %, and the solver's line sensitivity must agree with a DC sweep of VDD within a factor of 1.5. A miss fails the run unless signoff/pending names it, and a met figure that the list still names also fails. These are the figures of `make agreement` at tt on this commit:
+`make agreement` builds the same networks in ngspice with a behavioural amplifier stand-in clamped to 0..VDD, nodesets on every node from the solver and reltol 1e-6, and sweeps temperature in 1 C steps. VREF at 27 C must agree within 3 %, the TC null within 10 C and the box TC over each range within 20 % (our own bound), beta from Eq. 11 must agree with an AC run within 15 %, and the solver's line sensitivity must agree with a DC sweep of VDD within a factor of 1.5. A miss fails the run unless signoff/pending names it, and a met figure that the list still names also fails. These are the figures of `make agreement` at tt on this commit (box TC in ppm/C):
 
-| Kit | Core | VREF at 27 C, solver and ngspice | TC null, solver and ngspice | beta, Eq. 11 and AC | Line, solver and ngspice |
-|---|---|---|---|---|---|
-| SKY130 | modified | 0.6221 V, 0.6227 V | 23.6 C, 15.8 C | 0.1109, 0.1085 | 0.173, 0.291 mV/V (missed) |
-| SKY130 | plain | 0.6105 V, 0.6074 V | 24.7 C, 23.3 C | | |
-| SG13G2 | modified | 0.3709 V, 0.3700 V | 43.5 C, 57.1 C (missed) | 0.1089, 0.1089 | 0.247, 0.364 mV/V |
-| SG13G2 | plain | 0.3564 V, 0.3553 V | -20 C, -20 C (range end) | | |
+| Kit | Core | VREF at 27 C, solver and ngspice | TC null, solver and ngspice | Box TC 0 to 80 C, solver and ngspice | Box TC -20 to 85 C, solver and ngspice | beta, Eq. 11 and AC | Line, solver and ngspice |
+|---|---|---|---|---|---|---|---|
+| SKY130 | modified | 0.6185 V, 0.6163 V | 28.9 C, 31.9 C | 36.6, 37.8 | 38.2, 52.8 (missed, -27.6 %) | 0.1316, 0.1283 | 0.206, 0.276 mV/V |
+| SKY130 | plain | 0.6178 V, 0.6164 V | 20.3 C, 21.9 C | 53.2, 58.3 | 46.7, 51.3 | | |
+| SG13G2 | modified | 0.3658 V, 0.3643 V | 15.0 C, 6.1 C | 46.2, 36.6 (missed, +26.0 %) | 41.3, 31.7 (missed, +30.2 %) | 0.1105, 0.1106 | 0.331, 0.379 mV/V |
+| SG13G2 | plain | 0.3567 V, 0.3553 V | 0 and -20 C, 0 and -20 C (range ends) | 1198, 1277 | 1111, 1170 | | |
 
-The modified cores' VREF curves are flat, a box TC of about 27 ppm/C over -20 to 85 C in the solver, so a slope error of 10 uV/K moves the null by more than 10 C. The SKY130 null lies 7.8 C from ngspice's, inside the bound, on the core that the mismatch sizing picked. The misses stand on signoff/pending under gimlet:solver:agreement_sg13g2 and gimlet:solver:line_sensitivity. docs/study/sky130.md and docs/study/sg13g2.md show VREF against temperature for both cores with and without the VDS term, the saturation flags, beta against N and the solver's speed against an ngspice sweep of R/RT.
+The SKY130 solver agrees with the bench above 27 C and misses below it: from 27 to -20 C its VREF rises 2.48 mV where the bench's rises 3.40 mV, because the fitted PTAT voltage at the bench's bias falls 0.20 mV further from 27 to -20 C than the bench's, and R/RT = 4 multiplies that (docs/study/curvature.md). On SG13G2 the box TC is set mostly by the slope, since the curvature is small (-0.61 uV/K2 at 27 C in the solver), so a slope error of a few uV/K moves it by a third. The misses stand on signoff/pending under gimlet:solver:agreement_sky130 and gimlet:solver:agreement_sg13g2. docs/study/sky130.md and docs/study/sg13g2.md show VREF against temperature for both cores with and without the VDS term, the saturation flags, beta against N and the solver's speed against an ngspice sweep of R/RT.
+
+`make curvature` compares the solver's d2VREF/dT2 at 27 C with a hand calculation from the fitted parameters (gimlet_vref/curvature.py): 1.606 against 1.586 uV/K2 on SKY130 and -0.610 against -0.680 uV/K2 on SG13G2, within the factor of 1.4 that it holds. The hand calculation reads the same fit, so it checks the solver's network and algebra, not the fit; the fit against ngspice is what the box TC rows check.
 
 The VDS term of Eq. 2 matters on the SG13G2 plain core, where M2 falls to 1.6 UT at 85 C and VREF falls by about 40 mV from 27 to 85 C. tests/faults/vds_term_dropped.patch drops it from the solver. tests/test_vds_fault.py asserts that the clean solver flags M2 there and that the patched solver then misses the plain core's TC null, and the same patch is a `[[fault]]` of signoff/vref_sg13g2.toml on `make agreement`. On SKY130 the plain core stays saturated, with at least 6.5 UT across M2 (docs/study/sky130.md).
 

@@ -19,6 +19,7 @@ Each finding of the design review is listed with the test or run that shows its 
 | R13 | Switches at the trip point nearly open at ss_cold and 1.0 V | switch window in the sizing, settle and line at 40 % duty at ss_cold | Shown on the schematic. Each switch is sized at ss_cold and 1.0 V at its own node for ten time constants in the 40 % phase. On the N = 8 design the first line bench read 6.04 mV/V at ff_hot against 0.21 mV/V of injection in the sizing, and runs of the ff_hot settle deck at 1.0 and 1.8 V put 3.1 of its 4.8 mV on the phases' VDD swing. The six switches at the trip point became pMOS alone, and S3, S5 and S7 got dummies 1.5 times their width (of 1, 1.5 and 2 times, the ratio with the least change over the three corners in those runs). With them the line bench gives 0.96, 1.18 and 2.53 mV/V at tt, ss_cold (40 % duty) and ff_hot in the sign-off run on this commit. The sizing's injection estimate is not compared with the bench yet |
 | R14 | The start-up margin is checked where it is largest | threshold at every corner and both temperature and supply ends | Shown in the sizing. `make size` sweeps VREF on the start-up cell at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and stops unless the threshold lies above the release level and under VREF less 50 mV. With M6 at 1/8 um the threshold is 0.29 to 0.48 V and keeps at least 102 mV on either side (ss_cold, -20 C, 1.8 V). The line bench at ss_cold settles within 0.25 % of the predicted point at every supply up to 1.8 V in the sign-off run on this commit, so the pump stays off there. The threshold's own mismatch is not simulated |
 | R15 | Core mismatch spreads VREF 2.7 times over the spread row | Pelgrom coefficients from `make fit`, offset gains against their closed form in tests/test_spread.py, the sizing's trade-off table (`make size`), `make mc` (300 samples of the extracted core, held within 0.5 % and within 25 % of the prediction), and the stretch row core_spread (30 samples) in signoff/vref_sky130.toml | Shown on the SKY130 core at tt: 0.453 % sigma/mean over 300 samples (`make mc` on this commit) against 0.450 % predicted, and 0.445 % over the 30 samples of the sign-off run. The outliers of the first core's 300-sample run were Newton landing on the stand-in's clamp, mended in the bench. The SG13G2 core is not sized for mismatch yet |
+| R21 | The solver's VREF curve is about half as curved as ngspice's | box TC of both cores of both kits against the study bench within 20 % over 0 to 80 C and -20 to 85 C (`make agreement`), the solver's d2VREF/dT2 at 27 C against a hand calculation from the fitted parameters (`make curvature`), the candidate runs of docs/study/curvature.md | Partly shown. The core fit now takes IS from the Eq. 2 power law instead of the gm/ID anchor of each temperature, bends the body term with VSB on nfet_01v8_lvt and fits the input devices over VDS from 0.1 to 0.8 V; the temperature interpolation, the resistor fit and the cascodes were ruled out by their runs. On the resized SKY130 core (N = 8) `make agreement` on this commit gives a box TC of 36.6 against 37.8 ppm/C over 0 to 80 C and 38.2 against 52.8 ppm/C over -20 to 85 C (missed, -27.6 %: the solver's rise from 27 to -20 C is 2.48 mV against 3.40 mV); the plain core agrees within 9 %. On SG13G2 the TC null now agrees (15.0 against 6.1 C) and the box TC misses by +26.0 % and +30.2 %. `make curvature` holds the solver to the hand calculation within 1.3 % on SKY130 and 10 % on SG13G2. The misses stand under gimlet:solver:agreement_sky130 and gimlet:solver:agreement_sg13g2 |
 
 ## What the device fit shows for R1
 
@@ -44,3 +45,9 @@ For R5 the plain core of Figure 1b was sized like the paper's, in the ideal case
 The spread of the first core came from M1 and M2 being 10 um2 each and from the netlist's `m=4` on M2: the kit draws one threshold shift an instance, so M2's four fingers moved as one. Two things made the N = 8 core, the first sized for mismatch, reach 0.45 %. The input units grew to 45/4 um at N = 8, where the gain from M1's threshold to VREF fell from about 7.1 (1 + R/RT + 1/ln N with R/RT = 5.4 and N = 4) to 5.7, and the resistors moved to the 1.41 um wide segment, because on the 0.69 um segment R1, R2 and RT alone spread VREF by 0.39 % or more at every N. M1's threshold was still the largest term, because M1 is one unit against M2's eight. Since our SKY130 runs load the kit's ngspice start-up file, every coefficient has moved, and the same sizing picks N = 6 with 58/4 um units, R/RT = 5 and 0.450 % predicted (`make size` on this commit). M1's threshold reaches VREF there with a gain of 6.65 and still leads, 2.34 of the 2.80 mV, one unit against M2's six.
 
 The three 9000 ppm/C outliers of the first 300-sample run were not a second state of the core. With VREF forced from 0 to VDD at each failing sample and temperature, V2 - V1 crosses zero once, near 0.61 V, and is about -70 mV at VREF = VDD, so an amplifier at its top rail would pull VREF back down. Newton failed at the cold points of the temperature sweep, ngspice restarted those points from zero, and one restart ended with the clamped voltage-source stand-in pinned at VDD and the loop open, on a state with over 1 kV across one resistor segment, where the kit's xhigh_po expression turns negative. Seed 160's error came from the same kind of restart, inside the resistor's `**2`. The bench now drives VREF with an unclamped transconductor, tightens reltol to 1e-6, and prints an error instead of figures whenever VREF comes within 10 mV of a rail. With it all 300 samples of the first core print their figures. tests/test_core_bench.py keeps a landing at -8 C as a case, with a stand-in in tests/cases/ that lands there on purpose, because seed 204 no longer lands.
+
+## What the solver shows for R21
+
+The curvature gap of R21 sat in the PTAT voltage VGS1 - VGS2, which reaches VREF multiplied by R/RT. docs/study/curvature.md lists each candidate with its run. Two causes were found in the core fit and one in its data range. The gm/ID anchors of IS scatter about +-4 % around the Eq. 2 power law from one temperature to the next, and n absorbed that scatter; taking IS from the power law halved the curvature error of VREF at the bench's bias (-0.87 to -0.44 uV/K2). The linear body term left -1.3 to +1.0 mV of VGS error across VSB = 0, 0.2 and 0.4 V on nfet_01v8_lvt, and M1 and M2 sit 50 mV of VSB apart, which gave a slope error of about -20 uV/K in VREF; a square term took it to +3 uV/K. Fitting the input devices over the core's own VDS range, 0.1 to 0.8 V, took it to -0.6 uV/K. On SG13G2 the square term moved the slope error from -3 to +12 uV/K, so sg13_lv_nmos keeps the linear term. With the power-law IS and the VDS range, and the core resized on the new fit (RT = 8 and R = 39 segments of 40.15 um), the solver's and the bench's TC nulls lie 8.9 C apart instead of 13.6 C.
+
+Three attempts did not close the SKY130 box TC over -20 to 85 C within 20 % and are recorded with their figures in docs/study/curvature.md: IS left free at each temperature (slope error +18.7 uV/K), narrower windows of inversion level (curvature error -0.77 and -0.63 uV/K2), and a joint fit of IS0 and its exponent over all temperatures (exponent 4.4 against 2.6, slope error +16.6 uV/K). The miss stands on signoff/pending with its figure.

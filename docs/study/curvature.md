@@ -39,4 +39,7 @@ On SG13G2 the same runs gave a curvature error of -0.09 uV/K2 and a slope error 
 
 The figures after the mend are those of `make agreement` and of the study pages (docs/study/sky130.md and docs/study/sg13g2.md), which compare the box TC over both ranges within 20 %.
 
-The model still leaves a slope in the PTAT voltage of SKY130. With the N = 8 design, relative to 27 C, the model's PTAT voltage at the bench's bias is 0.20 mV low at -20 C and 0.03 mV high at 85 C. Times R/RT = 4, that puts the solver's rise of VREF from 27 to -20 C at 2.48 mV against 3.40 mV in the bench, while the hot side agrees within 0.05 mV. A joint fit of IS0 and its exponent over all temperatures, tried as a last candidate, moved the exponent from 2.6 to 4.4 and the slope error to +16.6 uV/K, so it was not taken.
+The model still leaves a slope in the PTAT voltage of SKY130. With the N = 8 design, relative to 27 C, the model's PTAT voltage at the bench's bias is 0.20 mV low at -20 C and 0.03 mV high at 85 C. Times R/RT = 4, that puts the solver's rise of VREF from 27 to -20 C at 2.48 mV against 3.40 mV in the bench, while the hot side agrees within 0.05 mV. Two further attempts on the N = 8 design were not taken:
+
+- A joint fit of IS0 and its exponent over all temperatures moved the exponent from 2.6 to 4.4 and the slope error to +16.6 uV/K.
+- Other windows of inversion level, with the mend in place otherwise, measured as the VREF error at -20 C and at 85 C relative to 27 C: 3e-3 to 0.3 of IS (the mend) -0.76 and -0.05 mV; 3e-3 to 0.1, -2.36 and +1.19 mV; 3e-3 to 0.6, +0.15 and -0.60 mV; 3e-3 to 1, +0.58 and -0.68 mV; 1e-3 to 1, -0.21 and -0.19 mV. The last is the best on SKY130, but on SG13G2 it moved the slope error from +0.4 to +5.9 uV/K, and the figures swing by up to 3 mV for small moves of the window's ends. Picking the window that lands closest to the check would fit the check rather than the device, so the window stays at 3e-3 to 0.3 and the SKY130 box TC over -20 to 85 C stays a listed miss.
