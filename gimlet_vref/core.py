@@ -111,6 +111,19 @@ def device(fits, model, w, l):
     return Device(f"{name} {w:g}/{l:g}", temps, table, ratio)
 
 
+def with_sigma(dev, sigma, vds=None):
+    """A copy of dev whose sigma is the given value at every temperature.
+
+    With vds, Vth moves by the change of sigma times vds, so the copy carries the same current as dev
+    at that VDS and only the slope against VDS differs: the tangent at the bias where sigma was taken.
+    """
+    table = dev.table.copy()
+    if vds is not None:
+        table[:, 4] += (sigma - table[:, 5]) * vds
+    table[:, 5] = sigma
+    return Device(f"{dev.label} at sigma {sigma:.4g}", dev.temps_k, table)
+
+
 @dataclass
 class Core:
     kind: str
@@ -122,6 +135,8 @@ class Core:
     cascode: Device | None = None
     gate_shift: float = 0.0
     mismatch: dict = field(default_factory=dict)
+    # M1, M2, C1 or C2 as its own device (keys m1, m2, c1, c2); the others stay input or cascode
+    devices: dict = field(default_factory=dict)
 
 
 def resistors(core, temp_k):
@@ -150,6 +165,8 @@ def modified_equations(core, temp_k, vds_term):
     dvth_c1, dvth_c2 = error.get("c1_vth", 0.0), error.get("c2_vth", 0.0)
     beta1 = math.log1p(error.get("m1_beta", 0.0))
     beta2 = math.log1p(error.get("m2_beta", 0.0)) + math.log(core.units)
+    m1, m2 = (core.devices.get(name, core.input) for name in ("m1", "m2"))
+    c1, c2 = (core.devices.get(name, core.cascode) for name in ("c1", "c2"))
 
     def equations(x):
         vref, log_i = x[0], x[1]
@@ -163,12 +180,12 @@ def modified_equations(core, temp_k, vds_term):
             d1 = d2 = core.vdd
         else:
             d1, d2 = x[2], x[3]
-        lines = [core.input.log_current(temp_k, vref - v1 - dvth1, d1 - v1, v1, vds_term) + beta1 - log_i,
-                 core.input.log_current(temp_k, vref - vs2 - dvth2, d2 - vs2, vs2, vds_term) + beta2 - log_i2]
+        lines = [m1.log_current(temp_k, vref - v1 - dvth1, d1 - v1, v1, vds_term) + beta1 - log_i,
+                 m2.log_current(temp_k, vref - vs2 - dvth2, d2 - vs2, vs2, vds_term) + beta2 - log_i2]
         if core.cascode is not None:
             gate = vref + core.gate_shift
-            lines += [core.cascode.log_current(temp_k, gate - d1 - dvth_c1, core.vdd - d1, d1, vds_term) - log_i,
-                      core.cascode.log_current(temp_k, gate - d2 - dvth_c2, core.vdd - d2, d2, vds_term)
+            lines += [c1.log_current(temp_k, gate - d1 - dvth_c1, core.vdd - d1, d1, vds_term) - log_i,
+                      c2.log_current(temp_k, gate - d2 - dvth_c2, core.vdd - d2, d2, vds_term)
                       + math.log(core.units) - log_i2]
         return np.array(lines)
     return equations

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from gimlet_vref import core as solver
 from gimlet_vref import design as designs
-from gimlet_vref import fit, kits, second_calc, spice
+from gimlet_vref import core_sizing, fit, kits, second_calc, spice
 
 TOLERANCE = 0.10
 SIGMA_TOLERANCE = 0.25
@@ -22,6 +23,12 @@ LINE_MISS_MARK = "fitted sigma"
 
 # nMOS input device checked on each kit
 DEVICES = {"sky130": ("nfet_01v8_lvt", 1.0), "sg13g2": ("sg13_lv_nmos", 4.0)}
+
+# Local sigma: the fit's own steps, and the gate and drain steps of each instance about the bias
+LOCAL_VDS_STEP = fit.VDS_STEP
+LOCAL_VGS_STEP = fit.VGS_STEP
+LOCAL_POINTS = {"centre": (0, 0), "drain_low": (0, -1), "drain_high": (0, 1), "gate_low": (-1, 0), "gate_high": (1, 0)}
+CORE_DEVICES = ("M1", "M2", "C1", "C2")
 
 
 class CheckError(Exception):
@@ -190,6 +197,121 @@ def within_factor(predicted, measured, factor=LINE_FACTOR):
     return ratio, 1.0 / factor <= ratio <= factor
 
 
+# Local sigma at the solved bias of the core
+
+def core_biases(network, point):
+    """VGS, VDS and VSB of M1, M2, C1 and C2 at a solved point of the modified core (bodies at ground)."""
+    gate = point["vref"] + network.gate_shift
+    return {"M1": (point["vgs1"], point["vds1"], point["v1"]),
+            "M2": (point["vgs2"], point["vds2"], point["vs2"]),
+            "C1": (gate - point["d1"], network.vdd - point["d1"], point["d1"]),
+            "C2": (gate - point["d2"], network.vdd - point["d2"], point["d2"])}
+
+
+def local_deck(kit, devices, vds_step, vgs_step):
+    """Each device at its bias and a step off it either way in VDS and in VGS, its body at -VSB.
+
+    devices maps a name (m1) to its part (model, w and l) and its VGS, VDS and VSB.
+    """
+    lines = [f"* fit check: sigma of {', '.join(devices)} at the solved bias",
+             *kits.model_lines(kit),
+             f".temp {fit.T0 - 273.15:g}",
+             "* a VDS step moves ID by 0.3 to 3 %, so the default reltol of 0.1 % is too coarse",
+             ".option reltol=1e-6"]
+    saved = []
+    for device, (part, (vgs, vds, vsb)) in devices.items():
+        size = f"w={kits.size(kit, part['w'])} l={kits.size(kit, part['l'])}"
+        body = f"b_{device}"
+        lines += [f"* {device}: VGS = {vgs:.6f} V, VDS = {vds:.6f} V, VSB = {vsb:.6f} V",
+                  f"v{body} {body} 0 dc {-vsb:.6f}"]
+        for point, (gate, drain) in LOCAL_POINTS.items():
+            tag = f"{device}_{point}"
+            lines += [f"vg_{tag} g_{tag} 0 dc {vgs + gate * vgs_step:.6f}",
+                      f"vd_{tag} d_{tag} 0 dc {vds + drain * vds_step:.6f}",
+                      f"vm_{tag} d_{tag} m_{tag} 0",
+                      f"X{tag} m_{tag} g_{tag} 0 {body} {part['model']} {size}"]
+            saved.append(f"i(vm_{tag})")
+    lines += [".control",
+              "set num_threads=1",
+              "op",
+              "write local.raw " + " ".join(saved),
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def local_sigma(currents, vds_step, vgs_step):
+    """sigma = (d ln ID / d VDS) / (d ln ID / d VGS) from central differences about one bias.
+
+    The ratio is the VGS shift that holds ID against a VDS step, which is what sigma means in Eq. 2.
+    """
+    for name, step in (("VDS", vds_step), ("VGS", vgs_step)):
+        if not isinstance(step, (int, float)) or not step > 0:
+            raise CheckError(f"the {name} step of {step!r} V is not a positive step")
+    for name in LOCAL_POINTS:
+        value = currents.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+            raise CheckError(f"ID at {name} is {value!r}, not a positive current")
+    drain = (math.log(currents["drain_high"]) - math.log(currents["drain_low"])) / (2 * vds_step)
+    gate = (math.log(currents["gate_high"]) - math.log(currents["gate_low"])) / (2 * vgs_step)
+    if not gate > 0:
+        raise CheckError(f"ID does not rise with VGS (d ln ID / d VGS = {gate:.4g} /V)")
+    return drain / gate
+
+
+def local_sigmas(kit, network, point, parts, folder):
+    """Fitted and local sigma of M1, M2, C1 and C2 at a solved point, from one ngspice run.
+
+    parts holds the input and cascode devices of the design (model, w and l).
+    """
+    kinds = {name: "input" if name.startswith("M") else "cascode" for name in CORE_DEVICES}
+    biases = core_biases(network, point)
+    devices = {name.lower(): (parts[kinds[name]], biases[name]) for name in CORE_DEVICES}
+    traces = spice.run(local_deck(kit, devices, LOCAL_VDS_STEP, LOCAL_VGS_STEP), folder, "local", kit=kit)
+    result = {}
+    for name in CORE_DEVICES:
+        currents = {point_name: float(trace(traces, f"i(vm_{name.lower()}_{point_name})", "local.raw")[0])
+                    for point_name in LOCAL_POINTS}
+        try:
+            sigma = local_sigma(currents, LOCAL_VDS_STEP, LOCAL_VGS_STEP)
+        except CheckError as error:
+            raise CheckError(f"{name}: {error}") from error
+        result[name] = {"bias": biases[name], "current": currents["centre"], "local": sigma,
+                        "fitted": getattr(network, kinds[name]).at(fit.T0)[5]}
+    return result
+
+
+def local_core(network, sigmas):
+    """The network with each device's sigma replaced by its local value, tangent at its solved VDS."""
+    devices = {}
+    for name, entry in sigmas.items():
+        base = network.input if name.startswith("M") else network.cascode
+        devices[name.lower()] = solver.with_sigma(base, entry["local"], entry["bias"][1])
+    return solver.Core(**{**network.__dict__, "devices": devices})
+
+
+def local_line(kit, network, point, parts, supplies, folder):
+    """dVREF/dVDD of the solver with the local sigma of every core device, and those sigmas."""
+    sigmas = local_sigmas(kit, network, point, parts, folder)
+    return {"sigmas": sigmas, "line_v_per_v": solver.line_sensitivity(local_core(network, sigmas), *supplies)}
+
+
+def local_report(kit, fits_path, folder):
+    """Print the fitted and local sigma of each device of the sized core; make agreement holds the line figures."""
+    sizing = core_sizing.size_kit(kit, fits_path)
+    network = sizing["core"]
+    sigmas = local_sigmas(kit, network, sizing["figures"]["point"], sizing["model"].targets["core"],
+                          Path(folder) / kit / "local_sigma")
+    print(f"sigma at the solved bias of the {kit} core, 27 C, tt, VDD = {network.vdd:g} V "
+          f"(fit: straight line over the fitted VDS; local: ngspice, VDS +- {LOCAL_VDS_STEP * 1e3:g} mV)")
+    for name, entry in sigmas.items():
+        vgs, vds, vsb = entry["bias"]
+        label = (network.input if name.startswith("M") else network.cascode).label
+        print(f"{name}  {label:22} VGS {vgs:.4f} VDS {vds:.4f} VSB {vsb:.4f} V, ID {entry['current']:.4g} A: "
+              f"sigma fit {entry['fitted']:.5f}, local {entry['local']:.5f}")
+    return sigmas
+
+
 def pending_rows(path):
     """Reason of every row of a pending list, by key."""
     path = Path(path)
@@ -258,10 +380,11 @@ def main(argv=None):
             print(f"{check['name']:<13} fit {check['fitted']:.5g}, second {check['second']:.5g}, "
                   f"{check['error'] * 100:+.2f} %  {verdict}")
         passed = all(check["ok"] for check in result["checks"])
+        local_report(args.kit, args.fits, args.folder)
         if args.values:
             passed &= line_check(args.kit, fits, args.values, args.pending)
     except (CheckError, fit.FitError, kits.KitError, spice.SpiceError, designs.DesignError,
-            second_calc.CompareError) as error:
+            second_calc.CompareError, solver.SolverError) as error:
         print(f"fit check: {error}", file=sys.stderr)
         return 1
     return 0 if passed else 1

@@ -231,6 +231,18 @@ def compare_line(kit, solved, spiced):
             "spice": spiced["line_v_per_v"], "difference": ratio, "bound": LINE_FACTOR, "met": met}
 
 
+def compare_line_local(kit, network, layout, solved, spiced, supplies, folder):
+    """The line figure with the sigma of M1, M2, C1 and C2 taken at the solved bias, against the same sweep."""
+    try:
+        local = fit_check.local_line(kit, network, solved["point"], layout, supplies, folder)["line_v_per_v"]
+    except fit_check.CheckError as error:
+        raise StudyError(f"{kit} local sigma: {error}") from error
+    ratio = local / spiced["line_v_per_v"]
+    met = 1 / LINE_FACTOR <= ratio <= LINE_FACTOR
+    return {"kit": kit, "core": "modified", "figure": "line_local", "solver": local,
+            "spice": spiced["line_v_per_v"], "difference": ratio, "bound": LINE_FACTOR, "met": met}
+
+
 def pending_rows(path):
     try:
         return fit_check.pending_rows(path)
@@ -245,6 +257,8 @@ def listing(row):
         return "gimlet:solver:beta", f"{KIT_TITLES[kit]} beta"
     if figure == "line":
         return "gimlet:solver:line_sensitivity", f"{KIT_TITLES[kit]} solver line"
+    if figure == "line_local":
+        return "gimlet:solver:line_sensitivity", f"{KIT_TITLES[kit]} solver local line"
     return f"gimlet:solver:agreement_{kit}", f"{kind} core's {FIGURE_WORDS[figure]}"
 
 
@@ -329,6 +343,8 @@ def study_kit(kit, folder, fits_path=None, root=designs.ROOT, timed=True):
         if kind == "modified":
             rows.append(compare_beta(kit, solved, spiced))
             rows.append(compare_line(kit, solved, spiced))
+            rows.append(compare_line_local(kit, network, layout, solved, spiced, (low, high),
+                                           Path(folder) / kit / "local_sigma"))
         results["cores"][kind] = {"network": network, "segments": segments, "solved": solved,
                                   "spiced": spiced, "layout": layout}
     results["rows"] = rows

@@ -220,3 +220,37 @@ def test_quantize_just_inside_and_past_half_a_percent(monkeypatch, error, counts
     assert (segments["rt_units"], segments["r_units"]) == counts
     if counts == (3, 16):
         assert segments["ratio_error"] == pytest.approx(abs(error), rel=1e-9)
+
+
+# sigma of one device replaced
+
+def test_with_sigma_leaves_the_device_untouched():
+    dev = synthetic(sigma=0.01)
+    table = dev.table.copy()
+    before = list(dev.at(T0))
+    steep = core.with_sigma(dev, 0.03, vds=0.4)
+    assert np.array_equal(dev.table, table)
+    assert dev.at(T0) == before
+    assert [steep.at(t)[5] for t in (T0 - 50, T0, T0 + 30)] == pytest.approx([0.03] * 3, abs=1e-12)
+
+
+def test_with_sigma_is_a_tangent_at_its_vds():
+    dev = synthetic(sigma=0.01)
+    steep = core.with_sigma(dev, 0.03, vds=0.4)
+    assert steep.log_current(T0, 0.3, 0.4, 0.1) == pytest.approx(dev.log_current(T0, 0.3, 0.4, 0.1), abs=1e-9)
+    # 0.1 V past the tangent point the copy sees 0.02 * 0.1 V more of gate drive
+    assert steep.log_current(T0, 0.3, 0.5, 0.1) == pytest.approx(dev.log_current(T0, 0.302, 0.5, 0.1), abs=1e-9)
+    assert core.with_sigma(dev, 0.03).at(T0)[4] == pytest.approx(dev.at(T0)[4], abs=1e-12)
+
+
+def test_devices_override_only_the_named_device():
+    cascode = synthetic(vth0=-0.05, sigma=0.03)
+    network = modified(synthetic(sigma=0.02), cascode=cascode)
+    straight = core.line_sensitivity(network, 1.0, 1.8)
+    same = Core(**{**network.__dict__, "devices": {"m1": network.input, "c2": cascode}})
+    assert core.line_sensitivity(same, 1.0, 1.8) == pytest.approx(straight, rel=1e-9)
+    quiet = {"m1": core.with_sigma(network.input, 0.0), "m2": core.with_sigma(network.input, 0.0),
+             "c1": core.with_sigma(cascode, 0.0), "c2": core.with_sigma(cascode, 0.0)}
+    assert core.line_sensitivity(Core(**{**network.__dict__, "devices": quiet}), 1.0, 1.8) < 1e-7
+    assert network.devices == {}
+    assert core.line_sensitivity(network, 1.0, 1.8) == straight

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gimlet_vref import core as solver
 from gimlet_vref import design as designs
-from gimlet_vref import fit, fit_check
+from gimlet_vref import fit, fit_check, spice
 from gimlet_vref.fit_check import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -196,3 +197,162 @@ def test_device_checks_on_committed_sky130_fits(tmp_path):
     assert [check["name"] for check in result["checks"]] == ["n", "alpha_v_per_k", "sigma"]
     assert all(check["ok"] for check in result["checks"])
     assert result["slope"] < 0
+
+
+# Local sigma at the solved bias
+
+# n, n_vsb, nb, nb2, Vth, sigma of the core model, and its ln IS
+CORE_PARAMS = [1.4, 0.02, 1.2, 0.05, 0.45, 0.013]
+LOG_IS = math.log(2e-7)
+
+
+def model_currents(params, vgs, vds, vsb, vds_step=fit_check.LOCAL_VDS_STEP, vgs_step=fit_check.LOCAL_VGS_STEP):
+    return {name: math.exp(float(fit.core_log_current(params, LOG_IS, fit.T0, vgs + gate * vgs_step,
+                                                       vds + drain * vds_step, vsb)))
+            for name, (gate, drain) in fit_check.LOCAL_POINTS.items()}
+
+
+@pytest.mark.parametrize("sigma", [0.005, 0.013, 0.045])
+def test_local_sigma_gives_back_the_model_sigma(sigma):
+    # weak inversion, where ln ID is close to linear in VGS and VDS
+    params = CORE_PARAMS[:5] + [sigma]
+    currents = model_currents(params, 0.2, 0.4, 0.2)
+    assert fit_check.local_sigma(currents, fit_check.LOCAL_VDS_STEP, fit_check.LOCAL_VGS_STEP) \
+        == pytest.approx(sigma, rel=1e-4)
+
+
+def test_local_sigma_in_moderate_inversion():
+    # the VGS step spans 0.14 of xf there, so the central difference is off by a little
+    currents = model_currents(CORE_PARAMS, 0.5, 0.4, 0.0)
+    assert fit_check.local_sigma(currents, fit_check.LOCAL_VDS_STEP, fit_check.LOCAL_VGS_STEP) \
+        == pytest.approx(0.013, rel=1e-3)
+
+
+@pytest.mark.parametrize("vds_step, vgs_step", [(0.0, 0.005), (-0.02, 0.005), (0.02, 0.0), (None, 0.005)])
+def test_local_sigma_of_a_step_that_is_not_positive_fails(vds_step, vgs_step):
+    currents = model_currents(CORE_PARAMS, 0.3, 0.4, 0.2)
+    with pytest.raises(CheckError, match="not a positive step"):
+        fit_check.local_sigma(currents, vds_step, vgs_step)
+
+
+@pytest.mark.parametrize("name, value", [("drain_low", 0.0), ("gate_high", -1e-9), ("centre", float("nan")),
+                                         ("drain_high", None), ("gate_low", "1e-8")])
+def test_local_sigma_of_a_current_that_is_not_positive_fails(name, value):
+    currents = model_currents(CORE_PARAMS, 0.3, 0.4, 0.2)
+    currents[name] = value
+    with pytest.raises(CheckError, match=f"ID at {name}"):
+        fit_check.local_sigma(currents, 0.02, 0.005)
+
+
+def test_local_sigma_of_a_current_falling_with_vgs_fails():
+    currents = model_currents(CORE_PARAMS, 0.3, 0.4, 0.2)
+    currents["gate_low"], currents["gate_high"] = currents["gate_high"], currents["gate_low"]
+    with pytest.raises(CheckError, match="does not rise with VGS"):
+        fit_check.local_sigma(currents, 0.02, 0.005)
+
+
+def core_device(sigma, vth=0.45):
+    temps = fit.T0 + np.array([-50.0, 0.0, 50.0])
+    row = CORE_PARAMS[:4] + [vth, sigma, LOG_IS]
+    return solver.Device("synthetic", temps, [row] * 3)
+
+
+NETWORK = solver.Core("modified", 4, core_device(0.013), lambda t: 1e6, lambda t: 2e5, 1.2,
+                      core_device(0.04, vth=0.0), 0.1)
+SOLVED = {"vref": 0.5, "vgs1": 0.35, "vds1": 0.4, "v1": 0.15, "vgs2": 0.3, "vds2": 0.38, "vs2": 0.2,
+          "d1": 0.55, "d2": 0.58}
+PARTS = {"input": {"model": "sg13_lv_nmos", "w": 10.0, "l": 4.0},
+         "cascode": {"model": "sg13_lv_nmos", "w": 10.0, "l": 8.0}}
+
+
+def test_core_biases_of_each_device():
+    biases = fit_check.core_biases(NETWORK, SOLVED)
+    assert biases["M1"] == (0.35, 0.4, 0.15)
+    assert biases["M2"] == (0.3, 0.38, 0.2)
+    assert biases["C1"] == pytest.approx((0.05, 0.65, 0.55))
+    assert biases["C2"] == pytest.approx((0.02, 0.62, 0.58))
+
+
+def test_local_deck_steps_each_device_about_its_bias():
+    deck = fit_check.local_deck("sg13g2", {"m1": (PARTS["input"], (0.35, 0.4, 0.15))}, 0.02, 0.005)
+    assert ".option reltol=1e-6" in deck
+    assert "vb_m1 b_m1 0 dc -0.150000" in deck
+    assert "vd_m1_drain_low d_m1_drain_low 0 dc 0.380000" in deck
+    assert "vd_m1_drain_high d_m1_drain_high 0 dc 0.420000" in deck
+    assert "vg_m1_gate_high g_m1_gate_high 0 dc 0.355000" in deck
+    assert "Xm1_centre m_m1_centre g_m1_centre 0 b_m1 sg13_lv_nmos w=10u l=4u" in deck
+    assert sum(line.startswith("X") for line in deck.splitlines()) == len(fit_check.LOCAL_POINTS)
+
+
+def model_run(sigmas, drop=None, value=None):
+    """A stand-in for ngspice: each instance's current from the core model at the deck's own source values."""
+    def run(deck, folder, name, kit=None, raws=None):
+        sources = {}
+        for line in deck.splitlines():
+            fields = line.split()
+            if line.startswith(("vg_", "vd_", "vb_")):
+                sources[fields[0]] = float(fields[-1])
+        traces = {}
+        for device, sigma in sigmas.items():
+            params = CORE_PARAMS[:5] + [sigma]
+            for point in fit_check.LOCAL_POINTS:
+                tag = f"{device}_{point}"
+                log_id = fit.core_log_current(params, LOG_IS, fit.T0, sources[f"vg_{tag}"], sources[f"vd_{tag}"],
+                                              -sources[f"vb_{device}"])
+                traces[f"i(vm_{tag})"] = np.array([math.exp(float(log_id))])
+        if drop:
+            del traces[drop]
+        if value is not None:
+            traces["i(vm_m2_gate_low)"] = np.array([value])
+        return traces
+    return run
+
+
+SIGMAS = {"m1": 0.011, "m2": 0.012, "c1": 0.03, "c2": 0.035}
+
+
+def test_local_sigmas_from_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", model_run(SIGMAS))
+    result = fit_check.local_sigmas("sg13g2", NETWORK, SOLVED, PARTS, tmp_path)
+    assert {name: entry["local"] for name, entry in result.items()} == pytest.approx(
+        {name.upper(): sigma for name, sigma in SIGMAS.items()}, rel=1e-3)
+    assert result["M1"]["fitted"] == pytest.approx(0.013)
+    assert result["C2"]["fitted"] == pytest.approx(0.04)
+    assert result["C1"]["bias"] == pytest.approx((0.05, 0.65, 0.55))
+
+
+@pytest.mark.parametrize("drop, value, match", [("i(vm_c1_drain_high)", None, "no trace"),
+                                                (None, float("nan"), "non-finite"),
+                                                (None, 0.0, "M2: ID at gate_low")])
+def test_local_sigmas_of_a_missing_or_garbled_run_fail(monkeypatch, tmp_path, drop, value, match):
+    monkeypatch.setattr(spice, "run", model_run(SIGMAS, drop, value))
+    with pytest.raises(CheckError, match=match):
+        fit_check.local_sigmas("sg13g2", NETWORK, SOLVED, PARTS, tmp_path)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "local.raw"
+    path.write_text("Title: local\nNo. Variables: 2\nValues:\n garbled\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(path)
+
+
+def test_local_core_with_the_fitted_sigmas_gives_the_straight_line_figure():
+    network = solver.Core("modified", 4, core_device(0.013), lambda t: 1e6, lambda t: 2e5, 1.2,
+                          core_device(0.04, vth=0.05))
+    point = solver.solve_point(network, fit.T0)
+    biases = fit_check.core_biases(network, point)
+    own = {name: {"bias": bias, "local": 0.013 if name.startswith("M") else 0.04} for name, bias in biases.items()}
+    straight = solver.line_sensitivity(network, 1.0, 1.8)
+    assert solver.line_sensitivity(fit_check.local_core(network, own), 1.0, 1.8) == pytest.approx(straight, rel=1e-6)
+    steeper = {name: dict(entry, local=1.5 * entry["local"]) for name, entry in own.items()}
+    assert solver.line_sensitivity(fit_check.local_core(network, steeper), 1.0, 1.8) > 1.2 * straight
+    assert network.devices == {}
+
+
+def test_local_report_on_committed_sg13g2_fits(tmp_path):
+    sigmas = fit_check.local_report("sg13g2", None, tmp_path)
+    assert list(sigmas) == ["M1", "M2", "C1", "C2"]
+    for entry in sigmas.values():
+        assert 0.5 < entry["local"] / entry["fitted"] < 2
+        assert 1e-8 < entry["current"] < 1e-6

@@ -53,6 +53,40 @@ def test_line_agreement_within_a_factor_of_one_and_a_half(ratio, met):
     assert row["met"] is bool(met)
 
 
+def local_row(monkeypatch, line, spice_line=5e-4):
+    monkeypatch.setattr(study.fit_check, "local_line", lambda *args: {"line_v_per_v": line})
+    return study.compare_line_local("sky130", None, None, solved(), spiced(line=spice_line), (1.0, 1.8), "build/none")
+
+
+@pytest.mark.parametrize("ratio, met", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_local_line_agreement_within_a_factor_of_one_and_a_half(monkeypatch, ratio, met):
+    row = local_row(monkeypatch, 5e-4 * ratio)
+    assert row["figure"] == "line_local"
+    assert row["met"] is bool(met)
+    assert row["difference"] == pytest.approx(ratio)
+
+
+def test_local_line_miss_has_its_own_words(monkeypatch):
+    row = local_row(monkeypatch, 1e-4)
+    assert study.listing(row) == ("gimlet:solver:line_sensitivity", "SKY130 solver local line")
+    assert study.verdict([row], {"gimlet:solver:line_sensitivity": "the SKY130 solver local line misses"}) == []
+    assert study.verdict([row], {"gimlet:solver:line_sensitivity": "the SKY130 solver line misses"})
+
+
+def test_local_line_met_and_still_listed_fails(monkeypatch):
+    row = local_row(monkeypatch, 5e-4)
+    failures = study.verdict([row], {"gimlet:solver:line_sensitivity": "the SKY130 solver local line misses"})
+    assert len(failures) == 1 and "still names" in failures[0]
+
+
+def test_local_line_of_a_failed_check_is_a_study_error(monkeypatch):
+    def broken(*args):
+        raise study.fit_check.CheckError("the run has no trace i(vm_m1_centre)")
+    monkeypatch.setattr(study.fit_check, "local_line", broken)
+    with pytest.raises(StudyError, match="sky130 local sigma: the run has no trace"):
+        study.compare_line_local("sky130", None, None, solved(), spiced(), (1.0, 1.8), "build/none")
+
+
 # Pending rows and the verdict
 
 def test_unlisted_miss_fails_and_listed_miss_passes():
