@@ -167,7 +167,10 @@ def page(kit, results):
         "set ourselves rather than one from the specification. Beta from Eq. 11 is "
         "compared with an ngspice AC run of the same bench, as the ratio of v(V1) - v(V2) to v(VREF), within 15 %. "
         f"The line figure is (max - min) of VREF over {SUPPLY_TEXT[kit]} divided by the span, from the solver with the "
-        "fitted sigma of every device against a DC sweep of VDD in the bench, and must agree within a factor of 1.5.",
+        "fitted sigma of every device against a DC sweep of VDD in the bench, and must agree within a factor of 1.5. "
+        "The local-sigma figure solves the same network with each device's sigma replaced by the one that ngspice "
+        "gives at its solved bias, (d ln ID / d VDS) / (d ln ID / d VGS) over one 20 mV step of VDS at 27 C and "
+        "1.2 V (gimlet_vref/fit_check.py), and is held to the same factor.",
         "",
         f"The solved design gives VREF = {point['vref']:.4f} V and {point['current'] * 1e6:.4f} uA a branch at 27 C, "
         f"its TC null at {modified['solved']['vds_spec']['null_c']:.1f} C and a box TC of "
@@ -285,9 +288,12 @@ def row_line(row):
     elif figure == "beta":
         cells = ("beta at 27 C", f"{row['solver']:.4f}", f"{row['spice']:.4f}", f"{row['difference'] * 100:+.1f} %",
                  "15 %")
-    else:
-        cells = ("line sensitivity", f"{row['solver'] * 1e3:.3f} mV/V", f"{row['spice'] * 1e3:.3f} mV/V",
+    elif figure in ("line", "line_local"):
+        name = "line sensitivity, fitted sigma" if figure == "line" else "line sensitivity, local sigma"
+        cells = (name, f"{row['solver'] * 1e3:.3f} mV/V", f"{row['spice'] * 1e3:.3f} mV/V",
                  f"ratio {row['difference']:.2f}", "factor 1.5")
+    else:
+        raise ValueError(f"no table line for the figure {figure!r}")
     return "| " + " | ".join(cells) + f" | {'yes' if row['met'] else 'no'} |"
 
 

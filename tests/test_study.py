@@ -414,3 +414,13 @@ def test_supply_range_garbled_value_is_an_error(tmp_path, tt):
 def test_supply_range_of_disagreeing_corners_is_an_error(tmp_path, ss_cold):
     with pytest.raises(StudyError, match="supply range of ss_cold differs from tt's"):
         study.supply_range("sg13g2", limits_root(tmp_path, ss_cold=ss_cold))
+
+
+def test_study_page_names_both_line_rows_and_refuses_an_unknown_figure():
+    from gimlet_vref import study_doc
+    row = {"kit": "sky130", "core": "modified", "solver": 2e-4, "spice": 3e-4, "difference": 0.67,
+           "bound": 1.5, "met": True}
+    assert "fitted sigma" in study_doc.row_line({**row, "figure": "line"})
+    assert "local sigma" in study_doc.row_line({**row, "figure": "line_local"})
+    with pytest.raises(ValueError, match="no table line"):
+        study_doc.row_line({**row, "figure": "nokit_figure"})
