@@ -29,7 +29,8 @@ BLOCK = (
 # Comparisons that miss their bound and stand as listed misses: printed, and not failing the run. One
 # that meets its bound while listed fails, so the list cannot go stale.
 LISTED = {
-    "psrr_db_tt": "the sizing's open-loop dVREF/dVDD is 1.8 times an open-loop ngspice run (docs/review.md, R2)",
+    "psrr_db_tt": ("on the first N = 8 design (45/4 um units) the sizing's open-loop dVREF/dVDD was 1.8 times "
+                   "an open-loop ngspice run (docs/review.md, R2)"),
 }
 
 

@@ -82,76 +82,75 @@ Mismatch of the core's own devices reaches VREF through the PTAT term, multiplie
 
 A coefficient more than 15 % from its model-card figure stops `make fit`.
 
-gimlet_vref/spread.py perturbs the solved core at 27 C by each device's threshold shift, M1's and M2's current-factor error and each resistor's ratio error in turn, and sums the terms' shares of sigma(VREF) from the coefficients. On a weak-inversion core without DIBL, tests/test_spread.py holds these offset gains to their closed forms, for example dVREF/dVth1 = 1 + R/RT + 1/ln N. For every N from 2 to 8 and unit lengths of 2 and 4 um, `make size` takes the narrowest one-finger unit that meets the aim of designs/sky130.targets.toml, 0.45 % sigma/mean at tt, 10 % under the 0.5 % bound. It keeps M1's inversion coefficient under 0.1, places the even N on the layout generator's common-centroid row, rounds RT and R to the whole segments of the least cell area, and keeps the least cell within 9000 um2 of the block's 15000 um2. It prints this trade-off table (`make size` on this commit):
+gimlet_vref/spread.py perturbs the solved core at 27 C by each device's threshold shift, M1's and M2's current-factor error and each resistor's ratio error in turn, and sums the terms' shares of sigma(VREF) from the coefficients. On a weak-inversion core without DIBL, tests/test_spread.py holds these offset gains to their closed forms, for example dVREF/dVth1 = 1 + R/RT + 1/ln N. For every N from 2 to 8 and unit lengths of 2 and 4 um, `make size` takes the narrowest one-finger unit that meets the aim of designs/sky130.targets.toml, 0.45 % sigma/mean at tt, 10 % under the 0.5 % bound. It keeps M1's inversion coefficient under 0.1, places the even N on the layout generator's common-centroid row, rounds RT and R to the whole segments of the least cell area, and keeps the least cell within 9000 um2 of the block's 15000 um2. It printed this trade-off table in the `make size` run that wrote the design of commit acb924f:
 
 | N | Unit W/L (um) | Unit area (um2) | IC of M1 | Resistors (%) | sigma/mean (%) | Cell area (um2) | Note |
 |---|---|---|---|---|---|---|---|
-| 2 to 4 | | | | 0.211 to 0.321 | | | W over 80 um |
-| 5 | 79/4 | 316 | 0.027 | 0.201 | 0.450 | | odd N has no common-centroid row |
-| 6 | 58/4 | 232 | 0.037 | 0.190 | 0.450 | 7059 | chosen |
-| 7 | 47/4 | 188 | 0.046 | 0.183 | 0.448 | | odd N has no common-centroid row |
-| 8 | 39/4 | 156 | 0.056 | 0.177 | 0.449 | 7338 | |
+| 2 to 5 | | | | 0.204 to 0.327 | | | W over 80 um |
+| 6 | 60/4 | 240 | 0.038 | 0.193 | 0.450 | 7777 | |
+| 7 | 48/4 | 192 | 0.047 | 0.186 | 0.449 | | odd N has no common-centroid row |
+| 8 | 41/4 | 164 | 0.055 | 0.180 | 0.447 | 6323 | chosen |
 
-L = 2 um needs W over 80 um at every N. The resistors' column is their share alone, which does not fall with W. The core uses the 1.41 um wide resistor, whose four times the body area for the same resistance halves that share. In the earlier N = 8 sizing, with the coefficients measured before our runs took the kit's start-up file (AR 6.94 %um on the 0.69 um segment), the share on res_xhigh_po_0p69 ran from 0.39 to 0.73 %, and that sizing found no N that reached the aim with W up to 80 um. The chosen core predicts 2.801 mV, 0.450 % of VREF. M1's threshold gives 2.34 mV of it, RT 1.05 mV, M2's threshold 0.81 mV, R2 0.72 mV and R1 0.32 mV. Every other term is under 0.08 mV.
+L = 2 um needs W over 80 um at every N. The resistors' column is their share alone, which does not fall with W. The core uses the 1.41 um wide resistor, whose four times the body area for the same resistance halves that share. When the first N = 8 design (45/4 um units, up to commit b287a7c) was sized, with the coefficients measured before our runs took the kit's start-up file (AR 6.94 %um on the 0.69 um segment), the share on res_xhigh_po_0p69 ran from 0.39 to 0.73 %, and no N reached the aim on that segment with W up to 80 um. On its whole segments the chosen core predicts 2.762 mV, 0.446 % of VREF (the table's 0.447 % takes R and RT before they are rounded to segments). M1's threshold gives 2.39 mV of it, RT 0.94 mV, M2's threshold 0.70 mV, R2 0.69 mV and R1 0.29 mV. Every other term is under 0.08 mV.
 
 | Run | Samples | sigma/mean of VREF at tt |
 |---|---|---|
-| Solver (`make size`) | | 0.450 % |
-| `make mc`, extracted core | 300 | 0.453 % (mean 0.6227 V, sigma 2.82 mV) |
-| `signoff run signoff/vref_sky130.toml`, row core_spread | 30 | 0.445 % |
+| Solver (`make size`) | | 0.446 % |
+| `make mc`, extracted core | 300 | 0.469 % (mean 0.6166 V, sigma 2.89 mV) |
+| `signoff run signoff/vref_sky130.toml`, row core_spread | 30 | 0.487 % |
 
-These are the runs on this commit. `make mc` fails when the 300-sample figure is over the sizing's 0.5 % bound or the prediction lies more than 25 % from it. Here the prediction is 0.99 times the measured figure. The stretch row core_spread bounds the 30-sample figure by the specification's 1 %.
+The two runs were made on commit f286e79, whose design, netlists and benches are those of this commit. `make mc` fails when the 300-sample figure is over the sizing's 0.5 % bound or the prediction lies more than 25 % from it. Here the prediction is 0.95 times the measured figure. The stretch row core_spread bounds the 30-sample figure by the specification's 1 %.
 
 ## SKY130 core
 
-The core uses N = 6 and nfet_01v8_lvt input units of W/L = 58/4 um, one finger each. The cascodes are native nfet_03v3_nvt fingers of 10/0.8 um with their gates at VREF, one for M1 and one for each unit of M2. Each cascode has its drain on VDD and its source on M1's drain (D1) or M2's (D2). R1, R2 and RT are res_xhigh_po_1p41 segments 52 um long, RT = 3 and R = 15 segments. `make size` writes this into designs/sky130.toml, with the TC null at 23.6 C. `make handsize` is a hand calculation of the same segments from diode-connected kit sweeps and gives 0.6215 V and 0.2187 uA, against the solver's 0.6221 V and 0.2200 uA. The netlist writes one instance for each finger, because the kit's mismatch model draws one threshold shift for each instance and `m=` on an instance does not scale it.
+The core uses N = 8 and nfet_01v8_lvt input units of W/L = 41/4 um, one finger each. The cascodes are native nfet_03v3_nvt fingers of 10/0.8 um with their gates at VREF, one for M1 and one for each unit of M2. Each cascode has its drain on VDD and its source on M1's drain (D1) or M2's (D2). R1, R2 and RT are res_xhigh_po_1p41 segments 61.25 um long, RT = 3 and R = 12 segments. `make size` writes this into designs/sky130.toml, with the TC null at 28.9 C. `make handsize` is a hand calculation of the same segments from diode-connected kit sweeps and gives 0.6154 V and 0.2179 uA (on commit d08ba83), against the solver's 0.6185 V and 0.2199 uA. The two VREF figures lie 0.50 % apart, just past the 0.5 % that tests/test_handsize.py allows, and that test stays in as a listed miss (xfail). The netlist writes one instance for each finger, because the kit's mismatch model draws one threshold shift for each instance and `m=` on an instance does not scale it.
 
-The layout places M1 and M2 common-centroid in one row (dummy, three M2 units, M1, three M2 units, dummy) with substrate tap columns at both ends of the row and on either side of M1, because the fingers are too wide for the strips above and below the row to reach their middle. The cascodes stand in a column beside the row, C1 in the middle and three C2 fingers above and three below it, with a VDD line over their drains. R1, R2 and RT are interdigitated in one column of 33 segments below the row, R1 and R2 alternating with RT in the middle, and a p+ guard ring tied to VSS goes around all of it. The layout generator draws the resistors in up to four side-by-side columns and keeps the count that gives the least cell, here one.
+The layout places M1 and M2 common-centroid in one row (dummy, four M2 units, M1, four M2 units, dummy) with substrate tap columns at both ends of the row and on either side of M1, because the fingers are too wide for the strips above and below the row to reach their middle. The cascodes stand in a column beside the row, C1 in the middle and four C2 fingers above and four below it, with a VDD line over their drains. R1, R2 and RT are interdigitated in one column of 27 segments below the row, R1 and R2 alternating with RT in the middle, and a p+ guard ring tied to VSS goes around all of it. The layout generator draws the resistors in up to four side-by-side columns and keeps the count that gives the least cell, here one.
 
 benches/core.sp runs the core with an amplifier stand-in in the deck, a transconductor into 1 kOhm with a gain of 1e5 about 0.6 V and no clamp. It prints VREF, the branch current, the headroom of the cascodes and input devices, the line sensitivity over vdd_lo to vdd_hi and the box TC over -20 to 85 C. A point of any analysis with VREF within 10 mV of a rail, or V1 or V2 outside the supply, prints an error and no figure, and signoff voids that run.
 
 ### Figures
 
-The core bench on the extracted vref_core (parasitics "rc") gave these figures in `signoff run signoff/vref_sky130.toml` on this commit. Line sensitivity is taken over 1.0 to 1.8 V, and the box TC over -20 to 85 C at the corner's supply.
+The core bench on the extracted vref_core (parasitics "rc") gave these figures in `signoff run signoff/vref_sky130.toml` on commit f286e79. Line sensitivity is taken over 1.0 to 1.8 V, and the box TC over -20 to 85 C at the corner's supply.
 
 | Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 0.623 V | 0.220 uA | 0.29 mV/V | 65 ppm/C | 508 mV | 387 mV |
-| ss_cold (1.0 V, -20 C) | 0.636 V | | 0.30 mV/V | 54 ppm/C | 375 mV | 361 mV |
-| ff_hot (1.8 V, 85 C) | 0.617 V | | 0.29 mV/V | 78 ppm/C | 1014 mV | 429 mV |
+| tt (1.2 V, 27 C) | 0.616 V | 0.219 uA | 0.28 mV/V | 53 ppm/C | 506 mV | 396 mV |
+| ss_cold (1.0 V, -20 C) | 0.632 V | | 0.29 mV/V | 55 ppm/C | 372 mV | 369 mV |
+| ff_hot (1.8 V, 85 C) | 0.609 V | | 0.27 mV/V | 51 ppm/C | 1012 mV | 440 mV |
 
-The solver predicts 0.6221 V and 0.2200 uA at tt, within 0.2 % of the bench (`make second-calc`, which fails beyond 5 %). The cell measures 60.45 x 116.78 um (`make layout`), 7059 um2 in signoff's area figure. The sizing draws every candidate that it places to take its area, and tests/test_layout_check.py bounds the rectangles drawn for the largest candidate at 5000 (4597 now). Its older twin, which timed the same call against 15 ms, took 21 ms in a 2-core run of .ci/run and stays in as a listed miss (xfail).
+The solver predicts 0.6185 V and 0.2199 uA at tt, 0.33 % and 0.45 % over the bench (`make second-calc`, which fails beyond 5 %). The cell measures 70.21 x 90.06 um (`make layout`), 6323 um2 in signoff's area figure. The sizing draws every candidate that it places to take its area, and tests/test_layout_check.py bounds the rectangles drawn for the largest candidate at 5000 (4597 on commit d08ba83). Its older twin, which timed the same call against 15 ms, took 21 ms in a 2-core run of .ci/run and stays in as a listed miss (xfail).
 
 ## SG13G2 core
 
-SG13G2 has no native or low-threshold device, so the cascodes are sg13_lv_nmos like the input pair. With their gates at VREF they would leave M1 and M2 almost no drain-source voltage. Both cascode gates therefore go to the port VCAS, which the block will take from the follower's gate, about 0.25 V above VREF. M1 and M2 then keep about 0.25 V plus the difference between their VGS and the cascodes' VGS, or some 220 mV. The input devices are 10/4 um a unit (M2 = 4 units), the cascodes 10/8 um, and R1, R2 and RT are rppd segments 0.5 um wide and 322.55 um long, with RT = 1 and R = 5 segments. No whole-segment ratio up to 8 segments of RT comes within 1 % of the solved R/RT of 4.942, so the design's TC null sits at 43.5 C. `make size` writes this into designs/sg13g2.toml. The cell has a schematic only, signed off by signoff/vref_sg13g2.toml.
+SG13G2 has no native or low-threshold device, so the cascodes are sg13_lv_nmos like the input pair. With their gates at VREF they would leave M1 and M2 almost no drain-source voltage. Both cascode gates therefore go to the port VCAS, which the block will take from the follower's gate, about 0.25 V above VREF. M1 and M2 then keep about 0.25 V plus the difference between their VGS and the cascodes' VGS, or some 220 mV. The input devices are 10/4 um a unit (M2 = 4 units), the cascodes 10/8 um, and R1, R2 and RT are rppd segments 0.5 um wide and 40.15 um long, with RT = 8 and R = 39 segments. No whole-segment ratio up to 8 segments of RT comes within 0.5 % of the solved R/RT of 4.923, so the sizing takes the nearest, 39/8 = 4.875, which lies 0.97 % under it and puts the design's TC null at 15.0 C. `make size` writes this into designs/sg13g2.toml. The cell has a schematic only, signed off by signoff/vref_sg13g2.toml.
 
-benches/core_vcas.sp is the core bench for a core with a VCAS port. It has the same amplifier stand-in, reltol and rail check as benches/core.sp, with the transconductor's offset at 0.37 V, and it drives VCAS from a behavioural source at min(VDD, VREF + 0.25 V). The core also has a state with no current in it, so the deck sets nodesets near the running operating point. In 30 mismatch samples at tt (`signoff sim signoff/vref_sg13g2.toml core --corner tt --schematic --samples 30`) no sample left its operating point.
+benches/core_vcas.sp is the core bench for a core with a VCAS port. It has the same amplifier stand-in, reltol and rail check as benches/core.sp, with the transconductor's offset at 0.37 V, and it drives VCAS from a behavioural source at min(VDD, VREF + 0.25 V). The core also has a state with no current in it, so the deck sets nodesets near the running operating point. In 30 mismatch samples at tt (`signoff sim signoff/vref_sg13g2.toml core --corner tt --schematic --samples 30`, commit b4e620c, on the earlier segments, RT = 1 and R = 5 of 322.55 um) no sample left its operating point.
 
 ### Figures
 
-The core bench on the schematic gave these figures in `signoff run signoff/vref_sg13g2.toml` on this commit. Line sensitivity is taken over 1.0 to 1.5 V, and the box TC over -20 to 85 C at the corner's supply.
+The core bench on the schematic gave these figures in `signoff run signoff/vref_sg13g2.toml` on commit f286e79. Line sensitivity is taken over 1.0 to 1.5 V, and the box TC over -20 to 85 C at the corner's supply.
 
 | Corner | VREF | Branch current | Line | TC | Cascode VDS | M1, M2 VDS |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 0.370 V | 0.248 uA | 0.38 mV/V | 29 ppm/C | 731 mV | 224 mV |
-| ss_cold (1.0 V, -20 C) | 0.400 V | | 0.32 mV/V | 24 ppm/C | 566 mV | 229 mV |
-| ff_hot (1.5 V, 85 C) | 0.343 V | | 0.44 mV/V | 85 ppm/C | 984 mV | 220 mV |
+| tt (1.2 V, 27 C) | 0.364 V | 0.247 uA | 0.38 mV/V | 32 ppm/C | 736 mV | 224 mV |
+| ss_cold (1.0 V, -20 C) | 0.395 V | | 0.32 mV/V | 67 ppm/C | 570 mV | 229 mV |
+| ff_hot (1.5 V, 85 C) | 0.336 V | | 0.44 mV/V | 30 ppm/C | 991 mV | 220 mV |
 
-The TC null moves with the process corner, which costs 85 ppm/C at ff_hot against 29 ppm/C at tt.
+The TC null moves with the process corner, which costs 67 ppm/C at ss_cold against 32 ppm/C at tt.
 
 ## SKY130 reference block
 
-vref_top closes the core's loop with the two-stage CDS integrator of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 3, Figure 6). vref_integrator holds A1 with its CDS capacitor CT, the hold capacitor CH that keeps A1's offset between phases, A2 with its feedback capacitor CF, and I3, the self-biased stage that makes V_inv. The sampling capacitor CS takes V1 in phase 1 and V2 in phase 2, so a difference between the resistor tops is integrated on CF once a period. vref_clockgen makes the two non-overlapping phases from CLK with cross-coupled NOR gates. A native nfet_03v3_nvt follower, its drain cascoded, drives VREF and a 1.3 pF hold capacitor from CF's output node ZF. Every cell is plain SPICE of kit devices, written by `make netlists` from designs/sky130.toml.
+vref_top closes the core's loop with the two-stage CDS integrator of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 3, Figure 6). vref_integrator holds A1 with its CDS capacitor CT, the hold capacitor CH that keeps A1's offset between phases, A2 with its feedback capacitor CF, and I3, the self-biased stage that makes V_inv. The sampling capacitor CS takes V1 in phase 1 and V2 in phase 2, so a difference between the resistor tops is integrated on CF once a period. vref_clockgen makes the two non-overlapping phases from CLK with cross-coupled NOR gates. A native nfet_03v3_nvt follower, its drain cascoded, drives VREF and a 1.4 pF hold capacitor from CF's output node ZF. Every cell is plain SPICE of kit devices, written by `make netlists` from designs/sky130.toml.
 
 | Cell | Contents |
 |---|---|
-| vref_integrator | A1 (3 units), A2 and I3 (1 unit each), nfet_01v8 3/1 um inputs with pfet_01v8_lvt 8/4 um current-source loads; switches S1 to S8 and the dummies of S3, S5 and S7; CS 2.95 pF, CT 0.8 pF, CH 0.4 pF, CF 0.8 pF of cap_mim_m3_1 |
+| vref_integrator | A1 (2 units), A2 and I3 (1 unit each), nfet_01v8 3/1 um inputs with pfet_01v8_lvt 8/4 um current-source loads; switches S1 to S8 and the dummies of S3, S5 and S7; CS 2.2 pF, CT 0.7 pF, CH 0.35 pF, CF 0.7 pF of cap_mim_m3_1 |
 | vref_clockgen | NOR non-overlap generator of low-threshold devices, phases and their complements for the switches |
 | vref_startup | the comparator of M5 (40 fingers of pfet_01v8_lvt 0.42/20 um in series, gates at VSS) and M6 (nfet_01v8_lvt 1/8 um, gate at VREF) with two inverters, a second copy of M5 switched into an nMOS mirror that feeds the pMOS mirror diode, one load unit switched onto ZF, and a 0.05 pF pump C_SU with its gates |
 | vref_top | vref_core, vref_integrator, vref_clockgen, vref_startup, the replica bias branch, the follower with its cascode and sink, and the hold capacitor |
 
-The loads mirror the core's PTAT current from a replica branch, a copy of M1 (58/4 um) with its gate at VREF and its own copy of R1 in five 156 um segments, with the pMOS mirror diode in its drain. No pMOS sits in a core drain (design review R11). The stage inputs have the regular threshold, which puts their trip point near 0.55 V at ss_cold and 1.0 V. A pMOS switch conducts well there and an nMOS switch does not, so the six switches at the trip point (S3 to S8) are pfet_01v8_lvt alone, while S1 and S2 on the core's nodes are transmission gates. S3 and S7 on X1 and S5 on X2 each carry a dummy 1.5 times their width, turned on by the opposite edge, against their charge injection.
+The loads mirror the core's PTAT current from a replica branch, a copy of M1 (41/4 um) with its gate at VREF and its own copy of R1 in five 147 um segments, with the pMOS mirror diode in its drain. No pMOS sits in a core drain (design review R11). The stage inputs have the regular threshold, which puts their trip point near 0.55 V at ss_cold and 1.0 V. A pMOS switch conducts well there and an nMOS switch does not, so the six switches at the trip point (S3 to S8) are pfet_01v8_lvt alone, while S1 and S2 on the core's nodes are transmission gates. S3 and S7 on X1 and S5 on X2 each carry a dummy 1.5 times their width, turned on by the opposite edge, against their charge injection.
 
 ### Sizing
 
@@ -162,19 +161,19 @@ gimlet_vref/integrator.py then picks the stage inputs and loads, the mirror rati
 | Figure | Value |
 |---|---|
 | clock | 100 kHz, 50 % duty, 40 % in the ss_cold runs |
-| per-cycle loop gain k at tt | 0.298 |
-| loop time constant, tt and the longest (ff_hot) | 2.83 and 2.86 periods |
-| settle run length, ten time constants stretched by 1.5 and two periods | 45 periods |
-| predicted supply current at 1.2 V and 27 C, tt and ff | 1.595 and 1.917 uA |
-| open-loop dVREF/dVDD with CF's charge held | 16.45 mV/V |
-| capacitor area | 3580 um2 |
-| non-overlap time over the corners | 1.0 to 4.3 ns |
+| per-cycle loop gain k at tt | 0.303 |
+| loop time constant, tt and the longest (ff_hot) | 2.77 and 2.80 periods |
+| settle run length, ten time constants stretched by 1.5 and two periods | 44 periods |
+| predicted supply current at 1.2 V and 27 C, tt and ff | 1.475 and 1.772 uA |
+| open-loop dVREF/dVDD with CF's charge held | 16.11 mV/V |
+| capacitor area | 3101 um2 |
+| non-overlap time over the corners | 1.1 to 4.4 ns |
 
 ### Start-up
 
 The all-zero state has VREF at 0 V, no core current and, because the mirrors take their current from the replica, no bias in the integrator either. vref_startup follows Section 3.1 and Figure 7 of the paper. M5, a long pMOS with its gate at VSS, sets the comparator's threshold current, and M6 compares VREF against it. Two inverters make the decision sharp (SU high while VREF is under the threshold). While SU is high, a second copy of M5's bias is mirrored into the pMOS mirror diode, so the stages and the follower sink get a bias before the core carries any current (design review R12). One load unit of that mirror pulls the follower gate up, and the pump C_SU, charged to VDD in phase 1 and shared onto CF's ZF plate in phase 2, lifts ZF whether or not A2 is biased yet. Above the threshold every one of them is switched off by regular-threshold switches 1 um long, and only M5's own current is left, 1.7 to 39 nA over the corners and supply ends.
 
-`python -m gimlet_vref.startup sky130`, the last step of `make size`, sweeps VREF on the start-up cell and a copy of the mirror diode at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and picks M6's length. The threshold must lie above the release level, the VREF at which the replica carries as much current as the feed gave the diode, and under VREF less 50 mV (R14). The chosen 1/8 um M6 keeps at least 102 mV on either side (ss_cold, -20 C, 1.8 V). docs/sizing/sky130.md gives the whole table, with the core current at release and the start-up's own current at each point.
+`python -m gimlet_vref.startup sky130`, the last step of `make size`, sweeps VREF on the start-up cell and a copy of the mirror diode at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and picks M6's length. The threshold must lie above the release level, the VREF at which the replica carries as much current as the feed gave the diode, and under VREF less 50 mV (R14). The chosen 1/8 um M6 keeps at least 97 mV on either side (ss_cold, -20 C, 1.8 V). docs/sizing/sky130.md gives the whole table, with the core current at release and the start-up's own current at each point.
 
 ### Benches
 
@@ -182,54 +181,54 @@ Seven benches run on the vref_top schematic at tt (1.2 V, 27 C), ss_cold (1.0 V,
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| benches/settle.sp | 45 clock periods from the predicted operating point | settle.vref_v (mean of the last period), settle.drift_uv (change of the period mean over the last four periods), the core's cascode and M1, M2 VDS, and the loop's decay in periods |
-| benches/temp.sp | one 45-period run at each of -20, 0, 27, 50 and 85 C at the run's supply, each from that temperature's predicted point | temp.tc_ppm, the worst drift of the five runs, VREF at each temperature |
-| benches/supply.sp | 45 periods at 1.2 V and 27 C, then the mean of I(VDD) over the last four whole periods, clocks included | supply.idd_ua and the drift over those four periods |
-| benches/line.sp | VDD ramps to 1.0 V and holds 75 periods, then steps in 10 us to 1.2, 1.4, 1.6 and 1.8 V and holds 45 periods at each | line.vref_dev_pct (1.0 against 1.2 V), line.line_mv_per_v ((max - min) over the five, divided by 0.8 V), the worst drift, and line.level_pct, the worst difference from the predicted operating point at the same supply |
-| benches/startup.sp | VDD ramps to the corner's supply and holds 75 periods | startup.t_start_us (ramp start to the last entry into 1 % of the settled VREF), the drift and the level against the prediction |
-| benches/release.sp | VDD ramps to 1.0 V while bench switches hold VREF and ZF at 0 V, which let go 3 periods after the ramp; 75 periods follow | release.vref_v, its drift and its level against the prediction |
-| benches/psrr.sp | 45 periods from the predicted point, then 1 ms of a 10 mV, 1 kHz sine on VDD, and the same run without the sine | psrr.psrr_db from the 1 kHz component of the difference of the two runs against that of VDD, and the drift of the quiet run |
+| benches/settle.sp | 44 clock periods from the predicted operating point | settle.vref_v (mean of the last period), settle.drift_uv (change of the period mean over the last four periods), the core's cascode and M1, M2 VDS, and the loop's decay in periods |
+| benches/temp.sp | one 44-period run at each of -20, 0, 27, 50 and 85 C at the run's supply, each from that temperature's predicted point | temp.tc_ppm, the worst drift of the five runs, VREF at each temperature |
+| benches/supply.sp | 44 periods at 1.2 V and 27 C, then the mean of I(VDD) over the last four whole periods, clocks included | supply.idd_ua and the drift over those four periods |
+| benches/line.sp | VDD ramps to 1.0 V and holds 74 periods, then steps in 10 us to 1.2, 1.4, 1.6 and 1.8 V and holds 44 periods at each | line.vref_dev_pct (1.0 against 1.2 V), line.line_mv_per_v ((max - min) over the five, divided by 0.8 V), the worst drift, and line.level_pct, the worst difference from the predicted operating point at the same supply |
+| benches/startup.sp | VDD ramps to the corner's supply and holds 74 periods | startup.t_start_us (ramp start to the last entry into 1 % of the settled VREF), the drift and the level against the prediction |
+| benches/release.sp | VDD ramps to 1.0 V while bench switches hold VREF and ZF at 0 V, which let go 3 periods after the ramp; 74 periods follow | release.vref_v, its drift and its level against the prediction |
+| benches/psrr.sp | 44 periods from the predicted point, then 1 ms of a 10 mV, 1 kHz sine on VDD, and the same run without the sine | psrr.psrr_db from the 1 kHz component of the difference of the two runs against that of VDD, and the drift of the quiet run |
 
-A pass is bounded by 300 time points a period. A bench whose loop ends with VREF or ZF on a rail, or V1 or V2 outside the supply, prints an error and no figure. The runs use Gear integration at reltol 5e-5, because in the first closed-loop runs, on the N = 8 core, the trapezoidal rule rang on the switched nodes and moved the settled VREF by 0.6 mV.
+A pass is bounded by 300 time points a period. A bench whose loop ends with VREF or ZF on a rail, or V1 or V2 outside the supply, prints an error and no figure. The runs use Gear integration at reltol 5e-5, because in the first closed-loop runs, on the first N = 8 design (45/4 um units), the trapezoidal rule rang on the switched nodes and moved the settled VREF by 0.6 mV.
 
 signoff/vref_sky130.toml binds tc_box to temp.tc_ppm, supply_current to supply.idd_ua, vref_low_supply and line_regulation to the line bench, psrr_1k to psrr.psrr_db, startup_time to startup.t_start_us, and vref_spread to settle.vref_v over 30 mismatch samples. vref_top has no layout yet, so these rows are held on the schematic and stay on signoff/pending for the extracted block. Each drift is held by a [[goal]] to 50 uV, 0.5 % of the VREF range that tc_box allows at 150 ppm/C, so that no figure is read from a loop still moving (design review R6). The rows line_level and startup_level hold the settled VREF after a start from 0 V within 1 % of the predicted operating point with a [[goal]] each, so a reference stuck at 50 mV or at any level above the threshold fails (the second review's case 1). The release bench's rows release_level and release_drift have a goal each as well. The stretch rows block_cascode_vds and block_input_vds take the settle run at 1.0 V on every corner and ask 125 mV, 4 UT at 85 C, of the core's cascodes and of M1 and M2 on the closed loop (R11). The stretch row loop_decay gives the decay of the tt run.
 
-tests/faults/r1_mis_sized.patch makes R1 30 % longer in designs/sky130.toml, which the netlist writer then builds into vref_core. It is a [[fault]] of signoff/vref_sky130.toml that must fail tc_box on the schematic, and tests/test_r1_fault.py applies it to a copy and checks that the rebuilt netlist carries the longer R1. In the run below the fault raised the box TC to 251 to 254 ppm/C at the three corners (the fault's own log of that run).
+tests/faults/r1_mis_sized.patch makes R1 30 % longer in designs/sky130.toml, which the netlist writer then builds into vref_core. It is a [[fault]] of signoff/vref_sky130.toml that must fail tc_box on the schematic, and tests/test_r1_fault.py applies it to a copy and checks that the rebuilt netlist carries the longer R1. In the run below the fault raised the box TC to 268 to 270 ppm/C at the three corners (the fault's own log of that run).
 
 ### Figures
 
-`signoff run signoff/vref_sky130.toml` on this commit gave these figures on the vref_top schematic. The prediction beside the settled VREF comes from designs/sky130.toml, the core with an ideal amplifier at the same corner, temperature and supply.
+`signoff run signoff/vref_sky130.toml` on commit f286e79 gave these figures on the vref_top schematic. The prediction beside the settled VREF comes from designs/sky130.toml, the core with an ideal amplifier at the same corner, temperature and supply.
 
 | Corner | Settled VREF | Predicted | tc_ppm at 1.2 V | idd_ua at 1.2 V, 27 C | vref_dev_pct | line_mv_per_v | psrr_db | t_start_us |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.62086 V | 0.62273 V | 52.2 ppm/C | 1.576 uA | 0.06 % | 0.96 mV/V | 58.1 dB | 169 us |
-| ss_cold | 0.63554 V | 0.63641 V | 47.7 ppm/C | 1.356 uA | 0.04 % | 1.18 mV/V | 50.7 dB | 199 us |
-| ff_hot | 0.61248 V | 0.61692 V | 59.2 ppm/C | 1.874 uA | 0.22 % | 2.53 mV/V | 62.4 dB | 128 us |
+| tt | 0.61428 V | 0.61634 V | 61.5 ppm/C | 1.457 uA | 0.05 % | 0.54 mV/V | 57.7 dB | 149 us |
+| ss_cold | 0.63087 V | 0.63176 V | 59.5 ppm/C | 1.254 uA | 0.03 % | 1.05 mV/V | 51.4 dB | 177 us |
+| ff_hot | 0.60406 V | 0.60865 V | 63.7 ppm/C | 1.732 uA | 0.19 % | 2.02 mV/V | 63.2 dB | 128 us |
 
-Every corner meets tc_box (150 ppm/C), supply_current (3 uA), vref_low_supply (1 %), line_regulation (3 mV/V), psrr_1k (40 dB) and startup_time (500 us) on the schematic. The closed loop settles 0.9 to 4.4 mV below the ideal-amplifier point, most at ff_hot. In the settle runs behind R13 in docs/review.md, made on the N = 8 core, the dummies of S3, S5 and S7 moved it there by 3.0 mV at 1.8 V. After a start from 0 V, the line, startup and release benches settle within 0.74 % of the prediction (line_level at ff_hot), against the 1 % of their goals. The worst drift of any bench is 22.1 uV (temp at ff_hot), under its 50 uV goal. vref_spread over 30 samples is 0.491 %, against 1 %.
+Every corner meets tc_box (150 ppm/C), supply_current (3 uA), vref_low_supply (1 %), line_regulation (3 mV/V), psrr_1k (40 dB) and startup_time (500 us) on the schematic. The closed loop settles 0.9 to 4.6 mV below the ideal-amplifier point, most at ff_hot. In the settle runs behind R13 in docs/review.md, made on the first N = 8 design, the dummies of S3, S5 and S7 moved it there by 3.0 mV at 1.8 V. After a start from 0 V, the line, startup and release benches settle within 0.79 % of the prediction (line_level at ff_hot), against the 1 % of their goals. The worst drift of any bench is 17.7 uV (settle at ff_hot), under its 50 uV goal. vref_spread over 30 samples is 0.527 %, against 1 %.
 
-`make second-calc` compares three of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 % (+1.2 %), the loop time constant with the decay of the tt settle run (3.68 periods against 2.83, a factor of 1.30) within a factor of 1.5, and the PSRR estimate with the psrr bench within a factor of 2 in the 1 kHz amplitude. The PSRR estimate (48.9 dB against 58.1 dB) misses by a factor of 2.87 and stands as a listed miss. On the N = 8 core the gap was traced to the sizing's open-loop dVREF/dVDD, 1.8 times an open-loop ngspice run (docs/review.md, R2).
+`make second-calc` compares three of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 % (+1.2 %), the loop time constant with the decay of the tt settle run (2.86 periods against 2.77, a factor of 1.03) within a factor of 1.5, and the PSRR estimate with the psrr bench within a factor of 2 in the 1 kHz amplitude. The PSRR estimate (49.2 dB against 57.7 dB) misses by a factor of 2.68 and stands as a listed miss. On the first N = 8 design the gap was traced to the sizing's open-loop dVREF/dVDD, 1.8 times an open-loop ngspice run (docs/review.md, R2).
 
-The start-up is not needed to leave the all-zero state in these runs. With its pump, feed and load unit held off (`make dead-start` on this commit), the release bench still settles within 0.25, 0.14 and 0.44 % of the prediction at tt, ss_cold and ff_hot, because the A2 load's leakage lifts ZF once it is let go. It is slow to do so. We read the time from the release to half of the run's final VREF from the release waveforms of `make dead-start` and of the sign-off run. At ss_cold it is 136.5 us without the start-up and 7.1 us with it, and with the start-up it is 7.6 us at tt and 2.3 us at ff_hot. The dead-start case is a listed miss on signoff/pending and has no `[[fault]]` entry.
+The start-up is not needed to leave the all-zero state in these runs. With its pump, feed and load unit held off (`make dead-start` on commit f286e79), the release bench still settles within 0.30, 0.14 and 0.55 % of the prediction at tt, ss_cold and ff_hot, because the A2 load's leakage lifts ZF once it is let go. It is slow to do so. We read the time from the release to half of the run's final VREF from the release waveforms of `make dead-start` and of the sign-off run. At ss_cold it is 141.0 us without the start-up and 7.0 us with it, at tt 11.9 and 7.6 us, and at ff_hot 1.8 us either way. The dead-start case is a listed miss on signoff/pending and has no `[[fault]]` entry.
 
-Each bench records its single-core seconds, and .ci/run prints them after each configuration. In the run above on 8 cores the benches took 2412 single-core seconds: 36 settle runs 868 s (24 s each), three psrr runs 452 s, three line runs 422 s, three temp runs 342 s, and the startup, release and supply runs 329 s together. The vref_sky130 run took 9 min 24 s of wall-clock time.
+Each bench records its single-core seconds, and .ci/run prints them after each configuration. In the run above on 8 cores the benches took 3280 single-core seconds (`python -m gimlet_vref.run_times build/signoff/vref_sky130`): 36 settle runs 1176 s (33 s each on average), three psrr runs 639 s, three line runs 573 s, three temp runs 446 s, and the startup, release and supply runs 446 s together. Signoff's checks of that run took 960 s of wall-clock time, 676 s of it in spec and 269 s in the faults.
 
 Not built yet: the ripple and noise benches, the 30-sample drift row, and the block's layout. They stand on signoff/pending.
 
 ## Device fits
 
-The sizing rests on the weak-inversion drain current of Eq. 2 of the paper, with its VDS term and a DIBL term sigma, fitted to each kit's own models. `make fit` runs gimlet_vref/fit_command.py, which sweeps nfet_01v8_lvt, pfet_01v8_lvt and the nfet_03v3_nvt cascode on SKY130, and sg13_lv_nmos and sg13_lv_pmos on SG13G2, at -20, 0, 27, 50 and 85 C, and fits each device and length with scipy's least squares on ln(ID). fits/sky130.toml and fits/sg13g2.toml hold the parameters, and docs/study/fit_sky130.md and docs/study/fit_sg13g2.md show the fits against ngspice. A fit whose worst residual in ln(ID) is over 0.35 stops the run. Our SKY130 runs load the kit's own ngspice start-up file (ngbehavior=hsa), as signoff's runs do (gimlet_vref/kits.py). Before they did, the fits of the 0.5 um nfet_01v8_lvt differed at 50 and 85 C, and every matching coefficient came out 2 to 7 % off its figure of today (`make check-fits` against the earlier fits), which moved the spread sizing from N = 8 to N = 6.
+The sizing rests on the weak-inversion drain current of Eq. 2 of the paper, with its VDS term and a DIBL term sigma, fitted to each kit's own models. `make fit` runs gimlet_vref/fit_command.py, which sweeps nfet_01v8_lvt, pfet_01v8_lvt and the nfet_03v3_nvt cascode on SKY130, and sg13_lv_nmos and sg13_lv_pmos on SG13G2, at -20, 0, 27, 50 and 85 C, and fits each device and length with scipy's least squares on ln(ID). fits/sky130.toml and fits/sg13g2.toml hold the parameters, and docs/study/fit_sky130.md and docs/study/fit_sg13g2.md show the fits against ngspice. A fit whose worst residual in ln(ID) is over 0.35 stops the run. Our SKY130 runs load the kit's own ngspice start-up file (ngbehavior=hsa), as signoff's runs do (gimlet_vref/kits.py). Before they did, the fits of the 0.5 um nfet_01v8_lvt differed at 50 and 85 C, and every matching coefficient came out 2 to 7 % off its figure of today (`make check-fits` against the earlier fits), which moved the spread sizing from the first N = 8 design (45/4 um units) to N = 6 (58/4 um units). The later changes to the core fit (docs/study/curvature.md) moved it to N = 8 with 41/4 um units.
 
 The body term of Eq. 2 assumes that the body factor equals the slope factor n. On both kits the fit needs its own body factor nb, about 1.18 on SKY130 against n = 1.38 for the core's input device, and the study pages give the worst residual of the tied fit beside the free one. In the modified core this scales the PTAT voltage to (n / nb) UT ln N.
 
-`make fit-check` gave these second calculations, after `signoff run signoff/vref_sky130.toml` on this commit, at ID = IS0/100, VDS = 0.5 V and 27 C:
+`make fit-check` gave these second calculations, after `signoff run signoff/vref_sky130.toml` on commit f286e79, at ID = IS0/100, VDS = 0.5 V and 27 C:
 
 | Device | n, fit | n = ID / (gm UT) | alpha, fit | alpha from dVGS/dT | sigma, fit | gds / gm |
 |---|---|---|---|---|---|---|
 | nfet_01v8_lvt 10/1 | 1.381 | 1.400 | -0.205 mV/K | -0.208 mV/K | 0.0113 | 0.0128 |
 | sg13_lv_nmos 10/4 | 1.211 | 1.216 | -0.673 mV/K | -0.698 mV/K | 0.0176 | 0.0173 |
 
-n and alpha must agree within 10 %, sigma within 25 %. From the fitted sigma of M1 (4 um long now) and its cascode, the cascoded core should move by 0.166 mV/V, and the core bench measured 0.291 mV/V at tt on the extracted core, a ratio of 0.57, outside the factor of 1.5. The miss stands under gimlet:solver:line_sensitivity, and docs/review.md explains the gap under R1.
+n and alpha must agree within 10 %, sigma within 25 %. From the fitted sigma of M1 (4 um long now) and its cascode, the cascoded core should move by 0.166 mV/V, and the core bench measured 0.277 mV/V at tt on the extracted core, a ratio of 0.60, outside the factor of 1.5. The miss stands under gimlet:solver:line_sensitivity, and docs/review.md explains the gap under R1.
 
 IS at each temperature comes from the gm/ID curve of the saturated sweep and anchors the fit. It is sensitive to the leakage floor at the bottom of that sweep. In tests/test_fit.py an ideal EKV sweep with a leakage plateau at IS/2e6 gives IS 4 % high, against the 1 % that the test asks, and the test stays in as a listed miss (xfail).
 

@@ -4,45 +4,45 @@ Each finding of the design review is listed with the test or run that shows its 
 
 | ID | Finding | Test or run that shows the fix | State |
 |---|---|---|---|
-| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml and on the SG13G2 schematic; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against a DC sweep of VDD in the study bench (`make agreement`) | Shown on both cores with their cascodes (0.29 mV/V extracted on SKY130, 0.38 mV/V on the SG13G2 schematic, tt, in the sign-off runs on this commit). The fitted-sigma estimate is 0.57 times the SKY130 core bench (`make fit-check`). The solver's prediction is 0.68 times the study bench on SG13G2 and 0.60 times on SKY130 (`make agreement`). Both SKY130 figures miss the factor of 1.5 and stand under gimlet:solver:line_sensitivity with the comparison against the line bench, which is not made yet |
-| R2 | Integrator and follower follow VDD | psrr and ripple benches, open-loop sensitivity in the sizing report | Partly shown on the schematic. In `signoff run signoff/vref_sky130.toml` on this commit the psrr bench gives 58.1, 50.7 and 62.4 dB at tt, ss_cold and ff_hot against the 40 dB row. The sizing estimates 48.9 dB at tt from 16.45 mV/V of open-loop dVREF/dVDD over a loop gain of 4.7 at 1 kHz, plus 0.13 mV/V of switch injection. `make second-calc` holds the estimate to the bench within a factor of 2 in amplitude, and it misses: the bench is 2.87 times better. On the N = 8 design, an open-loop run of the tt settle deck with CLK held high and VDD stepped from 1.1 to 1.3 V (tests/cases/open_loop_tt.sp) gave 9.3 mV/V against the sizing's 16.5 mV/V, so the sizing's open-loop figure was 1.8 times high. Its model moved A2's trip point by 10.9 mV/V, where the run moved ZF by 1.5 mV/V. The open-loop run has not been repeated on the N = 6 design. The comparison stands as a listed miss in gimlet_vref/second_calc.py. The ripple bench is not built |
-| R3 | Self-biased stages overrun the current at ff | supply bench at ff_hot, branch table in the sizing report | Shown on the schematic. In the sign-off run on this commit the supply bench gives 1.576, 1.356 and 1.874 uA at tt, ss and ff, each at 1.2 V and 27 C, against the 3 uA row. The sizing's branch table predicts 1.595 uA at tt and 1.917 uA at ff, and `make second-calc` holds the tt figure to the bench within 10 % (+1.2 %) |
-| R4 | No binding bench starts from 0 V | line bench ramps VDD from 0 V, dead-start case gimlet:fault:startup_disabled | Shown on the schematic. The line, startup and release benches ramp VDD from 0 V in 20 us with no initial condition or nodeset, and a run that ends with VREF or ZF on a rail prints no figure, so vref_low_supply and line_regulation fail when the block does not start. The dead-start case (tests/faults/startup_disabled.patch, `make dead-start`) is not caught: with the pump, the feed and the load unit onto ZF held off, the release bench still settles within 0.25, 0.14 and 0.44 % of the predicted point at tt, ss_cold and ff_hot (`make dead-start` on this commit). The A2 load's leakage lifts ZF once it is let go, and the native follower floats VREF with it, so the block leaves the all-zero state at every corner without its start-up. It reaches half of the run's final VREF 136.5 us after the release at ss_cold, against 7.1 us with the start-up (read from the release waveforms of `make dead-start` and of the sign-off run). These three corners are listed misses, and the case has no `[[fault]]` entry |
-| R5 | The VDS fault cannot be caught on SKY130 | VDS fault on the SG13G2 plain core, flag asserted first: tests/test_vds_fault.py and the `[[fault]]` vds_term_dropped of signoff/vref_sg13g2.toml on `make agreement` | Shown. The clean solver flags M2 under 4 UT from 24 C up (1.6 UT at 85 C) and agrees with ngspice on the plain core's VREF and TC null. With the VDS term dropped the solver puts that null at 47.7 C against -20 C in ngspice. The SKY130 plain core stays saturated, at least 6.5 UT across M2 (docs/study/sky130.md) |
-| R6 | Benches may measure an unsettled loop | drift figure and its `[[goal]]` in every clocked bench | Shown for the settle, temp, supply, line, psrr, startup and release benches: each prints the change of the period mean of VREF over its last four periods (for the line bench, the worst over its five holds), and a goal holds each to 50 uV. The worst in the sign-off run on this commit was 22.1 uV (temp at ff_hot). The drift over the 30 samples and the ripple bench are not built |
+| R1 | Core drains on VDD fail line regulation | Core bench on the extracted vref_core at tt, ss_cold and ff_hot, `[[goal]]` on spec.core_line at 3 mV/V in signoff/vref_sky130.toml and on the SG13G2 schematic; the line sensitivity predicted from the fitted sigma against the core bench (`make fit-check`); the solver's dVREF/dVDD against a DC sweep of VDD in the study bench (`make agreement`) | Shown on both cores with their cascodes (0.28 mV/V extracted on SKY130, 0.38 mV/V on the SG13G2 schematic, tt, in the sign-off runs on commit f286e79). The fitted-sigma estimate is 0.60 times the SKY130 core bench (`make fit-check` after that run) and misses the factor of 1.5. The solver's prediction is 0.87 times the study bench on SG13G2 and 0.75 times on SKY130 (`make agreement` on commit d08ba83), so both now lie within the factor; on the N = 6 design (commit 6fc075b) the SKY130 solver was 0.60 times the study bench and missed it. The fitted-sigma miss and the comparison against the line bench, which is not made yet, stand under gimlet:solver:line_sensitivity |
+| R2 | Integrator and follower follow VDD | psrr and ripple benches, open-loop sensitivity in the sizing report | Partly shown on the schematic. In `signoff run signoff/vref_sky130.toml` on commit f286e79 the psrr bench gives 57.7, 51.4 and 63.2 dB at tt, ss_cold and ff_hot against the 40 dB row. The sizing estimates 49.2 dB at tt from 16.11 mV/V of open-loop dVREF/dVDD over a loop gain of 4.8 at 1 kHz, plus 0.12 mV/V of switch injection. `make second-calc` holds the estimate to the bench within a factor of 2 in amplitude, and it misses: the bench is 2.68 times better. On the first N = 8 design (45/4 um units, up to commit b287a7c), an open-loop run of the tt settle deck with CLK held high and VDD stepped from 1.1 to 1.3 V (tests/cases/open_loop_tt.sp) gave 9.3 mV/V against the sizing's 16.5 mV/V, so the sizing's open-loop figure was 1.8 times high. Its model moved A2's trip point by 10.9 mV/V, where the run moved ZF by 1.5 mV/V. The open-loop run has not been repeated on the N = 6 design or on today's N = 8 design (41/4 um units). The comparison stands as a listed miss in gimlet_vref/second_calc.py. The ripple bench is not built |
+| R3 | Self-biased stages overrun the current at ff | supply bench at ff_hot, branch table in the sizing report | Shown on the schematic. In the sign-off run on commit f286e79 the supply bench gives 1.457, 1.254 and 1.732 uA at tt, ss and ff, each at 1.2 V and 27 C, against the 3 uA row. The sizing's branch table predicts 1.475 uA at tt and 1.772 uA at ff, and `make second-calc` holds the tt figure to the bench within 10 % (+1.2 %) |
+| R4 | No binding bench starts from 0 V | line bench ramps VDD from 0 V, dead-start case gimlet:fault:startup_disabled | Shown on the schematic. The line, startup and release benches ramp VDD from 0 V in 20 us with no initial condition or nodeset, and a run that ends with VREF or ZF on a rail prints no figure, so vref_low_supply and line_regulation fail when the block does not start. The dead-start case (tests/faults/startup_disabled.patch, `make dead-start`) is not caught: with the pump, the feed and the load unit onto ZF held off, the release bench still settles within 0.30, 0.14 and 0.55 % of the predicted point at tt, ss_cold and ff_hot (`make dead-start` on commit f286e79). The A2 load's leakage lifts ZF once it is let go, and the native follower floats VREF with it, so the block leaves the all-zero state at every corner without its start-up. It reaches half of the run's final VREF 141.0 us after the release at ss_cold, against 7.0 us with the start-up (read from the release waveforms of `make dead-start` and of the sign-off run). These three corners are listed misses, and the case has no `[[fault]]` entry |
+| R5 | The VDS fault cannot be caught on SKY130 | VDS fault on the SG13G2 plain core, flag asserted first: tests/test_vds_fault.py and the `[[fault]]` vds_term_dropped of signoff/vref_sg13g2.toml on `make agreement` | Shown. The clean solver flags M2 under 4 UT from 24 C up (1.6 UT at 85 C) and agrees with ngspice on the plain core's VREF and TC null. With the VDS term dropped the solver puts that null at 34.9 C against -20 C in ngspice (the fault's run in `signoff run signoff/vref_sg13g2.toml` on commit f286e79). The SKY130 plain core stays saturated, at least 6.5 UT across M2 (docs/study/sky130.md) |
+| R6 | Benches may measure an unsettled loop | drift figure and its `[[goal]]` in every clocked bench | Shown for the settle, temp, supply, line, psrr, startup and release benches: each prints the change of the period mean of VREF over its last four periods (for the line bench, the worst over its five holds), and a goal holds each to 50 uV. The worst in the sign-off run on commit f286e79 was 17.7 uV (settle at ff_hot). The drift over the 30 samples and the ripple bench are not built |
 | R7 | Ripple bench subtracts the aliased error | quiet-window mean, four phases against CLK | Open until the ripple bench is built |
 | R8 | Noise band cannot be simulated whole in CI | split-band noise, `make noise` against it | Open until the noise bench is built |
 | R9 | Noise leaves out kT/C | kT/C sources, hand figure m kT / (2 beta CF) | Open until the noise bench is built |
-| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | .ci/run prints every stage's time and, after each sign-off, the single-core seconds of each command bench's runs (gimlet_vref/run_times.py). In `signoff run signoff/vref_sky130.toml` on this commit, on 8 cores, the benches took 2412 single-core seconds: a settle run 24 s (45 periods), a psrr run 151 s, a line run 141 s and a temp run 114 s, against the plan's 8 s and 30 s. The run took 9 min 24 s of wall-clock time and 47 min of processor time (user and system), so on two cores it should take at least 23.5 min. A clean-clone `bash .ci/run` held to two cores with `taskset -c 0,1` (commit bbc2d06) took 1536 s for the vref_sky130 stage, against the 25 min that the plan gives it, and 2121 s, 35.4 min, in all |
-| R11 | A pMOS bias tap in a core drain starves the cascodes below 1.3 V | core and cascode VDS at vdd_lo in the sizing's stop list, line bench at ss_cold | Shown on the closed loop. The mirrors take their current from a replica of M1 and R1 with the pMOS diode in its drain, and no pMOS sits in a core drain. The sizing stops when any core device or cascode has under 4 UT at vdd_lo at any corner and temperature. The settle bench at 1.0 V (rows block_cascode_vds and block_input_vds, 125 mV each) gives cascode VDS of 318, 376 and 247 mV and M1, M2 VDS of 379, 361 and 399 mV at tt, ss_cold and ff_hot in the sign-off run on this commit. The line bench at ss_cold, which ramps to 1.0 V and climbs to 1.8 V, gives 1.18 mV/V against the 3 mV/V row |
-| R12 | The start-up pump acts through an integrator with no bias | release bench, core current at release, dead-start fault | Shown on the schematic. While VREF is under the threshold, a second copy of the comparator's bias is mirrored into the pMOS mirror diode and one load unit drives ZF (vref_startup). The sizing prints the core current at release, 39 to 133 nA over the corners and supply ends, and the feed, 1.3 to 42 nA (docs/sizing/sky130.md). The release bench holds VREF and ZF at 0 V until VDD has settled at 1.0 V and settles within 0.25, 0.14 and 0.44 % of the predicted point at tt, ss_cold and ff_hot in the sign-off run on this commit. The loop gain aim fell from 0.45 to 0.32 for this bench on the N = 8 design (k = 0.302 there, 0.298 now): at k = 0.41 the loop swung between about 0.45 and 0.9 V from period to period for over 80 periods after the release at ff_hot. The dead-start fault is a listed miss (R4) |
-| R13 | Switches at the trip point nearly open at ss_cold and 1.0 V | switch window in the sizing, settle and line at 40 % duty at ss_cold | Shown on the schematic. Each switch is sized at ss_cold and 1.0 V at its own node for ten time constants in the 40 % phase. On the N = 8 design the first line bench read 6.04 mV/V at ff_hot against 0.21 mV/V of injection in the sizing, and runs of the ff_hot settle deck at 1.0 and 1.8 V put 3.1 of its 4.8 mV on the phases' VDD swing. The six switches at the trip point became pMOS alone, and S3, S5 and S7 got dummies 1.5 times their width (of 1, 1.5 and 2 times, the ratio with the least change over the three corners in those runs). With them the line bench gives 0.96, 1.18 and 2.53 mV/V at tt, ss_cold (40 % duty) and ff_hot in the sign-off run on this commit. The sizing's injection estimate is not compared with the bench yet |
-| R14 | The start-up margin is checked where it is largest | threshold at every corner and both temperature and supply ends | Shown in the sizing. `make size` sweeps VREF on the start-up cell at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and stops unless the threshold lies above the release level and under VREF less 50 mV. With M6 at 1/8 um the threshold is 0.29 to 0.48 V and keeps at least 102 mV on either side (ss_cold, -20 C, 1.8 V). The line bench at ss_cold settles within 0.25 % of the predicted point at every supply up to 1.8 V in the sign-off run on this commit, so the pump stays off there. The threshold's own mismatch is not simulated |
-| R15 | Core mismatch spreads VREF 2.7 times over the spread row | Pelgrom coefficients from `make fit`, offset gains against their closed form in tests/test_spread.py, the sizing's trade-off table (`make size`), `make mc` (300 samples of the extracted core, held within 0.5 % and within 25 % of the prediction), and the stretch row core_spread (30 samples) in signoff/vref_sky130.toml | Shown on the SKY130 core at tt: 0.453 % sigma/mean over 300 samples (`make mc` on this commit) against 0.450 % predicted, and 0.445 % over the 30 samples of the sign-off run. The outliers of the first core's 300-sample run were Newton landing on the stand-in's clamp, mended in the bench. The SG13G2 core is not sized for mismatch yet |
+| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | .ci/run prints every stage's time and, after each sign-off, the single-core seconds of each command bench's runs (gimlet_vref/run_times.py). In `signoff run signoff/vref_sky130.toml` on commit f286e79, on 8 cores, the benches took 3280 single-core seconds: a settle run 33 s on average (44 periods), a psrr run 213 s, a line run 191 s and a temp run 149 s, against the plan's 8 s and 30 s. Signoff's checks of that run took 960 s of wall-clock time; its processor time was not recorded. On two cores the benches alone should take at least 27.3 min, over the 25 min that the plan gives the vref_sky130 stage. A clean-clone `bash .ci/run` held to two cores with `taskset -c 0,1` (commit bbc2d06, the N = 6 design) took 1536 s for the vref_sky130 stage, against the 25 min that the plan gives it, and 2121 s, 35.4 min, in all |
+| R11 | A pMOS bias tap in a core drain starves the cascodes below 1.3 V | core and cascode VDS at vdd_lo in the sizing's stop list, line bench at ss_cold | Shown on the closed loop. The mirrors take their current from a replica of M1 and R1 with the pMOS diode in its drain, and no pMOS sits in a core drain. The sizing stops when any core device or cascode has under 4 UT at vdd_lo at any corner and temperature. The settle bench at 1.0 V (rows block_cascode_vds and block_input_vds, 125 mV each) gives cascode VDS of 316, 373 and 245 mV and M1, M2 VDS of 388, 369 and 409 mV at tt, ss_cold and ff_hot in the sign-off run on commit f286e79. The line bench at ss_cold, which ramps to 1.0 V and climbs to 1.8 V, gives 1.05 mV/V against the 3 mV/V row |
+| R12 | The start-up pump acts through an integrator with no bias | release bench, core current at release, dead-start fault | Shown on the schematic. While VREF is under the threshold, a second copy of the comparator's bias is mirrored into the pMOS mirror diode and one load unit drives ZF (vref_startup). The sizing prints the core current at release, 36 to 130 nA over the corners and supply ends, and the feed, 1.3 to 42 nA (docs/sizing/sky130.md). The release bench holds VREF and ZF at 0 V until VDD has settled at 1.0 V and settles within 0.30, 0.14 and 0.55 % of the predicted point at tt, ss_cold and ff_hot in the sign-off run on commit f286e79. The loop gain aim fell from 0.45 to 0.32 for this bench on the first N = 8 design (45/4 um units, up to commit b287a7c) (k = 0.302 there, 0.303 now): at k = 0.41 the loop swung between about 0.45 and 0.9 V from period to period for over 80 periods after the release at ff_hot. The dead-start fault is a listed miss (R4) |
+| R13 | Switches at the trip point nearly open at ss_cold and 1.0 V | switch window in the sizing, settle and line at 40 % duty at ss_cold | Shown on the schematic. Each switch is sized at ss_cold and 1.0 V at its own node for ten time constants in the 40 % phase. On the first N = 8 design (45/4 um units, up to commit b287a7c) the first line bench read 6.04 mV/V at ff_hot against 0.21 mV/V of injection in the sizing, and runs of the ff_hot settle deck at 1.0 and 1.8 V put 3.1 of its 4.8 mV on the phases' VDD swing. The six switches at the trip point became pMOS alone, and S3, S5 and S7 got dummies 1.5 times their width (of 1, 1.5 and 2 times, the ratio with the least change over the three corners in those runs). With them the line bench gives 0.54, 1.05 and 2.02 mV/V at tt, ss_cold (40 % duty) and ff_hot in the sign-off run on commit f286e79. The sizing's injection estimate is not compared with the bench yet |
+| R14 | The start-up margin is checked where it is largest | threshold at every corner and both temperature and supply ends | Shown in the sizing. `make size` sweeps VREF on the start-up cell at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and stops unless the threshold lies above the release level and under VREF less 50 mV. With M6 at 1/8 um the threshold is 0.29 to 0.48 V and keeps at least 97 mV on either side (ss_cold, -20 C, 1.8 V). The line bench at ss_cold settles within 0.24 % of the predicted point at every supply up to 1.8 V in the sign-off run on commit f286e79, so the pump stays off there. The threshold's own mismatch is not simulated |
+| R15 | Core mismatch spreads VREF 2.7 times over the spread row | Pelgrom coefficients from `make fit`, offset gains against their closed form in tests/test_spread.py, the sizing's trade-off table (`make size`), `make mc` (300 samples of the extracted core, held within 0.5 % and within 25 % of the prediction), and the stretch row core_spread (30 samples) in signoff/vref_sky130.toml | Shown on the SKY130 core at tt: 0.469 % sigma/mean over 300 samples (`make mc` on commit f286e79) against 0.446 % predicted, and 0.487 % over the 30 samples of the sign-off run. The outliers of the first core's 300-sample run were Newton landing on the stand-in's clamp, mended in the bench. The SG13G2 core is not sized for mismatch yet |
 | R21 | The solver's VREF curve is about half as curved as ngspice's | box TC of both cores of both kits against the study bench within 20 % over 0 to 80 C and -20 to 85 C (`make agreement`), the solver's d2VREF/dT2 at 27 C against a hand calculation from the fitted parameters (`make curvature`), the candidate runs of docs/study/curvature.md | Partly shown. The core fit now takes IS from the Eq. 2 power law instead of the gm/ID anchor of each temperature, bends the body term with VSB on nfet_01v8_lvt and fits the input devices over VDS from 0.1 to 0.8 V; the temperature interpolation, the resistor fit and the cascodes were ruled out by their runs. On the resized SKY130 core (N = 8) `make agreement` on this commit gives a box TC of 36.6 against 37.8 ppm/C over 0 to 80 C and 38.2 against 52.8 ppm/C over -20 to 85 C (missed, -27.6 %: the solver's rise from 27 to -20 C is 2.48 mV against 3.40 mV); the plain core agrees within 9 %. On SG13G2 the TC null now agrees (15.0 against 6.1 C) and the box TC misses by +26.0 % and +30.2 %. `make curvature` holds the solver to the hand calculation within 1.3 % on SKY130 and 10 % on SG13G2. The misses stand under gimlet:solver:agreement_sky130 and gimlet:solver:agreement_sg13g2 |
 
 ## What the device fit shows for R1
 
 The fitter now sweeps VDS up to vdd_hi less the source voltage and fits sigma (docs/study/fit_sky130.md, `make fit`). For nfet_01v8_lvt, sigma falls from 0.0141 at L = 0.5 um to 0.0051 at L = 4 um. Without cascodes, VREF moves by about sigma per volt of VDD, so the uncascoded core of R1 at L = 4 um should lose about 5.1 mV/V. R1's run measured 6.4 mV/V on W/L = 20/4 um at N = 5, a ratio of 0.8. The fit also shows why longer devices did not help enough: sigma at L = 4 um is still 1.7 times over the 3 mV/V row.
 
-With the native cascode, its source follows VDD by sigma_c / (nb_c + sigma_c + sigma_M), 0.032 with the fitted nfet_03v3_nvt. M1 and M2 see the same step, so the branch current holds and VREF moves by sigma_M times the step. On the first core, with 10/1 um units, that gave 0.365 mV/V, where the core bench measured 0.575 mV/V on the extracted core at tt, a ratio of 0.63. On the N = 8 core sized for mismatch (45/4 um units) it gave 0.166 mV/V against 0.283 mV/V, a ratio of 0.59. On today's N = 6 core (58/4 um units) it gives 0.166 mV/V against 0.291 mV/V, a ratio of 0.57 (`make fit-check` after the sign-off run on this commit). All three miss the factor of 1.5. The cascode's part is right: on the first core, a DC sweep of VDD at 1.0, 1.4 and 1.8 V on cells/sky130/vref_core.spice with the core bench's amplifier stand-in (ngspice, tt, schematic) moved D1 by 32 mV/V. Two effects are missing from the model. In that core M1 sat at VDS = 0.43 V and VSB = 0.21 V, where its DIBL is steeper than the straight-line sigma over the whole VDS range (the same sweep moved VGS1 by 0.47 mV/V, a local sigma of 0.0145 against 0.0113). M2 and its cascode ran at a quarter of the current density of M1 (1/N, with N = 4 there), and VGS2 shifts slightly less, and R1/RT = 5 multiplies that difference into the PTAT term (0.11 mV/V in the same sweep). Both effects remain far below the 3 mV/V row, so R1's fix holds. The miss stays on signoff/pending until the solver's prediction, which can use the local sigma at the solved bias, replaces this estimate.
+With the native cascode, its source follows VDD by sigma_c / (nb_c + sigma_c + sigma_M), 0.032 with the fitted nfet_03v3_nvt. M1 and M2 see the same step, so the branch current holds and VREF moves by sigma_M times the step. On the first core, with 10/1 um units, that gave 0.365 mV/V, where the core bench measured 0.575 mV/V on the extracted core at tt, a ratio of 0.63. On the N = 8 core first sized for mismatch (45/4 um units) it gave 0.166 mV/V against 0.283 mV/V, a ratio of 0.59, and on the N = 6 core (58/4 um units, commit 6fc075b) 0.166 against 0.291 mV/V, a ratio of 0.57. On today's N = 8 core (41/4 um units) it gives 0.166 mV/V against 0.277 mV/V, a ratio of 0.60 (`make fit-check` after the sign-off run on commit f286e79). All four miss the factor of 1.5. The cascode's part is right: on the first core, a DC sweep of VDD at 1.0, 1.4 and 1.8 V on cells/sky130/vref_core.spice with the core bench's amplifier stand-in (ngspice, tt, schematic) moved D1 by 32 mV/V. Two effects are missing from the model. In that core M1 sat at VDS = 0.43 V and VSB = 0.21 V, where its DIBL is steeper than the straight-line sigma over the whole VDS range (the same sweep moved VGS1 by 0.47 mV/V, a local sigma of 0.0145 against 0.0113). M2 and its cascode ran at a quarter of the current density of M1 (1/N, with N = 4 there), and VGS2 shifts slightly less, and R1/RT = 5 multiplies that difference into the PTAT term (0.11 mV/V in the same sweep). Both effects remain far below the 3 mV/V row, so R1's fix holds. The miss stays on signoff/pending until the solver's prediction, which can use the local sigma at the solved bias, replaces this estimate.
 
 ## Second review of the plan
 
 A second reading of the plan and the specification raised two cases. Each rule below goes into the bench that it concerns, and a case stays on signoff/pending until its bench is built.
 
-1. A reference that never starts can pass the line rows. If the start-up fails and VREF sits at a steady wrong level (50 mV, or any level above the start-up threshold) at every supply, the line bench reads zero deviation and zero line sensitivity, and the startup bench takes the wrong level as settled. No row bounds the level itself. The line, startup and release benches print the settled VREF against the predicted operating point at the same corner and supply (line_level, startup_level and release_level), and a `[[goal]]` holds each within 1 %. tests/test_bench.py shows a line run stuck at 50 mV or at 0.4 V reading over 30 %. The worst of the three in the sign-off run on this commit is 0.74 % (line_level at ff_hot).
+1. A reference that never starts can pass the line rows. If the start-up fails and VREF sits at a steady wrong level (50 mV, or any level above the start-up threshold) at every supply, the line bench reads zero deviation and zero line sensitivity, and the startup bench takes the wrong level as settled. No row bounds the level itself. The line, startup and release benches print the settled VREF against the predicted operating point at the same corner and supply (line_level, startup_level and release_level), and a `[[goal]]` holds each within 1 %. tests/test_bench.py shows a line run stuck at 50 mV or at 0.4 V reading over 30 %. The worst of the three in the sign-off run on commit f286e79 is 0.79 % (line_level at ff_hot).
 2. A 50 % duty cycle hides the amplifier's supply error in the ripple bench. At 100 kHz the two phases end 5 us apart, five periods of the 1 MHz ripple, so both correlated double samples see the same VDD and the error cancels. At 45 % duty they end 4.5 us apart and see levels 50 mV apart with the same sign every cycle, so the loop integrates a steady error that 1/beta (7 to 20) multiplies. The port table of the block will state a CLK duty range, and the ripple bench will also run at a duty inside it that puts the two sampling edges half a ripple period apart (45 % at 100 kHz).
 
 ## What the solver shows for R1 and R5
 
-The solver (`make agreement`, docs/study/sky130.md and docs/study/sg13g2.md) takes sigma from the core fit of every device, M1, M2 and both cascodes, at the solved bias. It predicts 0.173 mV/V for the SKY130 core over 1.0 to 1.8 V at 27 C, where a DC sweep of VDD on the same network in ngspice gives 0.291 mV/V, and 0.247 against 0.364 mV/V over 1.0 to 1.5 V on SG13G2. Both are about two thirds of ngspice or less, the same gap as the fitted-sigma estimate above. The fit takes sigma as one straight line over the whole VDS range, while M1 sits near 0.4 V where its DIBL is steeper, so a sigma taken locally at the solved VDS should close most of it. Every figure stays far below the 3 mV/V row.
+The solver (`make agreement`, docs/study/sky130.md and docs/study/sg13g2.md) takes sigma from the core fit of every device, M1, M2 and both cascodes, at the solved bias. It predicts 0.206 mV/V for the SKY130 core over 1.0 to 1.8 V at 27 C, where a DC sweep of VDD on the same network in ngspice gives 0.276 mV/V, a ratio of 0.75, and 0.331 against 0.379 mV/V over 1.0 to 1.5 V on SG13G2, a ratio of 0.87 (`make agreement` on commit d08ba83). Both now lie within the factor of 1.5. On commit 6fc075b (the N = 6 SKY130 design), before the core fit took the input devices over VDS from 0.1 to 0.8 V only, the solver gave 0.173 against 0.291 mV/V on SKY130, a ratio of 0.60, and 0.247 against 0.364 mV/V on SG13G2, a ratio of 0.68. The fitted-sigma estimate above still takes sigma as one straight line over the whole VDS range of the Eq. 2 fit, while M1 sits near 0.4 V where its DIBL is steeper, and it stays at 0.60 of the core bench. Every figure stays far below the 3 mV/V row.
 
-For R5 the plain core of Figure 1b was sized like the paper's, in the ideal case, at 0.25 uA a branch. On SG13G2 its M2 falls under 4 UT from 24 C up, and VREF in ngspice falls by about 40 mV from 27 to 85 C, so its maximum sits at the cold end of both ranges. The solver with the VDS term follows that droop within 3.1 mV and agrees on the null. Without the term it stays flat and puts the null at 47.7 C, 68 C from ngspice, which is the catch.
+For R5 the plain core of Figure 1b was sized like the paper's, in the ideal case, at 0.25 uA a branch. On SG13G2 its M2 falls under 4 UT from 24 C up, and VREF in ngspice falls by about 40 mV from 27 to 85 C, so its maximum sits at the cold end of both ranges. The solver with the VDS term follows that droop within 4.2 mV and agrees on the null (the study bench of `make agreement` on commit d08ba83). Without the term it stays flat and puts the null at 34.9 C, 54.9 C from ngspice, which is the catch.
 
 ## What the mismatch sizing shows for R15
 
-The spread of the first core came from M1 and M2 being 10 um2 each and from the netlist's `m=4` on M2: the kit draws one threshold shift an instance, so M2's four fingers moved as one. Two things made the N = 8 core, the first sized for mismatch, reach 0.45 %. The input units grew to 45/4 um at N = 8, where the gain from M1's threshold to VREF fell from about 7.1 (1 + R/RT + 1/ln N with R/RT = 5.4 and N = 4) to 5.7, and the resistors moved to the 1.41 um wide segment, because on the 0.69 um segment R1, R2 and RT alone spread VREF by 0.39 % or more at every N. M1's threshold was still the largest term, because M1 is one unit against M2's eight. Since our SKY130 runs load the kit's ngspice start-up file, every coefficient has moved, and the same sizing picks N = 6 with 58/4 um units, R/RT = 5 and 0.450 % predicted (`make size` on this commit). M1's threshold reaches VREF there with a gain of 6.65 and still leads, 2.34 of the 2.80 mV, one unit against M2's six.
+The spread of the first core came from M1 and M2 being 10 um2 each and from the netlist's `m=4` on M2: the kit draws one threshold shift an instance, so M2's four fingers moved as one. Two things made the first core sized for mismatch (N = 8) reach 0.45 %. The input units grew to 45/4 um at N = 8, where the gain from M1's threshold to VREF fell from about 7.1 (1 + R/RT + 1/ln N with R/RT = 5.4 and N = 4) to 5.7, and the resistors moved to the 1.41 um wide segment, because on the 0.69 um segment R1, R2 and RT alone spread VREF by 0.39 % or more at every N. M1's threshold was still the largest term, because M1 is one unit against M2's eight. Since our SKY130 runs load the kit's ngspice start-up file, every coefficient has moved, and the same sizing picked N = 6 with 58/4 um units, R/RT = 5 and 0.450 % predicted (commit 6fc075b). The core fit's changes of R21 moved the solved core again, and `make size` now picks N = 8 with 41/4 um units, R/RT = 4 and 0.446 % predicted (the run that wrote the design of commit acb924f). M1's threshold reaches VREF there with a gain of 5.7 and still leads, 2.39 of the 2.76 mV, one unit against M2's eight.
 
 The three 9000 ppm/C outliers of the first 300-sample run were not a second state of the core. With VREF forced from 0 to VDD at each failing sample and temperature, V2 - V1 crosses zero once, near 0.61 V, and is about -70 mV at VREF = VDD, so an amplifier at its top rail would pull VREF back down. Newton failed at the cold points of the temperature sweep, ngspice restarted those points from zero, and one restart ended with the clamped voltage-source stand-in pinned at VDD and the loop open, on a state with over 1 kV across one resistor segment, where the kit's xhigh_po expression turns negative. Seed 160's error came from the same kind of restart, inside the resistor's `**2`. The bench now drives VREF with an unclamped transconductor, tightens reltol to 1e-6, and prints an error instead of figures whenever VREF comes within 10 mV of a rail. With it all 300 samples of the first core print their figures. tests/test_core_bench.py keeps a landing at -8 C as a case, with a stand-in in tests/cases/ that lands there on purpose, because seed 204 no longer lands.
 
