@@ -51,13 +51,13 @@ The devices follow the core fit of fits/KIT.toml, which is Eq. 2 carried into mo
 
 `make size` runs gimlet_vref/core_sizing.py, which reads designs/KIT.targets.toml (branch current, devices, and N on SG13G2), sets RT for the branch current at 27 C and R for a zero first derivative of VREF there, rounds both to whole segments of one length, and writes designs/KIT.toml. On SKY130 the targets hold a spread aim instead of N and the unit, and the sizing picks them for it (see Core mismatch). It prints the sizing for N from 2 to 8 with beta from Eq. 11 and Eq. 12 beside the paper's 0.05 to 0.15, which gates nothing.
 
-`make agreement` builds the same networks in ngspice with a behavioural amplifier stand-in clamped to 0..VDD, nodesets on every node from the solver and reltol 1e-6, and sweeps temperature in 1 C steps. VREF at 27 C must agree within 3 %, the TC null within 10 C and the box TC over each range within 20 % (our own bound), beta from Eq. 11 must agree with an AC run within 15 %, and the solver's line sensitivity must agree with a DC sweep of VDD within a factor of 1.5. A miss fails the run unless signoff/pending names it, and a met figure that the list still names also fails. These are the figures of `make agreement` at tt on this commit (box TC in ppm/C):
+`make agreement` builds the same networks in ngspice with a behavioural amplifier stand-in clamped to 0..VDD, nodesets on every node from the solver and reltol 1e-6, and sweeps temperature in 1 C steps. VREF at 27 C must agree within 3 %, the TC null within 10 C and the box TC over each range within 20 % (our own bound), beta from Eq. 11 must agree with an AC run within 15 %, and the solver's line sensitivity must agree with a DC sweep of VDD within a factor of 1.5, both with the fitted sigma and with each device's local sigma, (d ln ID / d VDS) / (d ln ID / d VGS) from ngspice runs of the device at its solved bias (gimlet_vref/fit_check.py). A miss fails the run unless signoff/pending names it, and a met figure that the list still names also fails. These are the figures of `make agreement` at tt on this commit (box TC in ppm/C):
 
-| Kit | Core | VREF at 27 C, solver and ngspice | TC null, solver and ngspice | Box TC 0 to 80 C, solver and ngspice | Box TC -20 to 85 C, solver and ngspice | beta, Eq. 11 and AC | Line, solver and ngspice |
+| Kit | Core | VREF at 27 C, solver and ngspice | TC null, solver and ngspice | Box TC 0 to 80 C, solver and ngspice | Box TC -20 to 85 C, solver and ngspice | beta, Eq. 11 and AC | Line, solver (fitted sigma; local sigma) and ngspice |
 |---|---|---|---|---|---|---|---|
-| SKY130 | modified | 0.6185 V, 0.6163 V | 28.9 C, 31.9 C | 36.6, 37.8 | 38.2, 52.8 (missed, -27.6 %) | 0.1316, 0.1283 | 0.206, 0.276 mV/V |
+| SKY130 | modified | 0.6185 V, 0.6163 V | 28.9 C, 31.9 C | 36.6, 37.8 | 38.2, 52.8 (missed, -27.6 %) | 0.1316, 0.1283 | 0.206; 0.325; 0.276 mV/V |
 | SKY130 | plain | 0.6178 V, 0.6164 V | 20.3 C, 21.9 C | 53.2, 58.3 | 46.7, 51.3 | | |
-| SG13G2 | modified | 0.3658 V, 0.3643 V | 15.0 C, 6.1 C | 46.2, 36.6 (missed, +26.0 %) | 41.3, 31.7 (missed, +30.2 %) | 0.1105, 0.1106 | 0.331, 0.379 mV/V |
+| SG13G2 | modified | 0.3658 V, 0.3643 V | 15.0 C, 6.1 C | 46.2, 36.6 (missed, +26.0 %) | 41.3, 31.7 (missed, +30.2 %) | 0.1105, 0.1106 | 0.331; 0.401; 0.379 mV/V |
 | SG13G2 | plain | 0.3567 V, 0.3553 V | 0 and -20 C, 0 and -20 C (range ends) | 1198, 1277 | 1111, 1170 | | |
 
 The SKY130 solver agrees with the bench above 27 C and misses below it: from 27 to -20 C its VREF rises 2.48 mV where the bench's rises 3.40 mV, because the fitted PTAT voltage at the bench's bias falls 0.20 mV further from 27 to -20 C than the bench's, and R/RT = 4 multiplies that (docs/study/curvature.md). On SG13G2 the box TC is set mostly by the slope, since the curvature is small (-0.61 uV/K2 at 27 C in the solver), so a slope error of a few uV/K moves it by a third. The misses stand on signoff/pending under gimlet:solver:agreement_sky130 and gimlet:solver:agreement_sg13g2. docs/study/sky130.md and docs/study/sg13g2.md show VREF against temperature for both cores with and without the VDS term, the saturation flags, beta against N and the solver's speed against an ngspice sweep of R/RT.

@@ -3,19 +3,19 @@
 
 The solver in gimlet_vref/core.py writes the Kirchhoff equations of the core with the fitted device model of fits/sg13g2.toml and an ideal amplifier (V1 = V2), and solves them by continuation in temperature from 27 C. The modified core of "A Low-Power CMOS Bandgap Voltage Reference for Supply Voltages Down to 0.5 V" (Section 2.2) is sized at 0.25 uA a branch with sg13_lv_nmos input devices of W/L = 10/4 um and sg13_lv_nmos cascodes of 10/8 um. RT sets the branch current at 27 C and R gives a zero first derivative of VREF there.
 
-Every figure and table on this page comes from `make study` (python -m gimlet_vref.study sg13g2 --doc docs/study), which runs the solver and an ngspice study bench of the same network at tt. The bench uses the kit's devices and resistor segments, a behavioural amplifier stand-in clamped to 0..VDD, and nodesets on every core node from the solver.
+Every figure and table on this page comes from `make study` (python -m gimlet_vref.study sg13g2 --doc docs/study), which runs the solver and an ngspice study bench of the same network at tt. The bench is the schematic netlist of the core, without layout parasitics, with the kit's devices and resistor segments, a behavioural amplifier stand-in clamped to 0..VDD, and nodesets on every core node from the solver. It runs at reltol 1e-6 and sweeps temperature from -20 to 85 C in 1 C steps, and the solver's sweeps take the same steps.
 
 ## Sizing against N
 
 | N | RT (kOhm) | R (kOhm) | R/RT | VREF at 27 C (V) | beta, Eq. 11 | beta, Eq. 12 | lead paper |
 |---|---|---|---|---|---|---|---|
-| 2 | 83.8 | 797.7 | 9.514 | 0.3648 | 0.0603 | 0.0570 | 0.05 to 0.15 |
-| 3 | 131.1 | 805.3 | 6.144 | 0.3669 | 0.0903 | 0.0866 | 0.05 to 0.15 |
-| 4 | 163.9 | 810.1 | 4.942 | 0.3682 | 0.1097 | 0.1061 | 0.05 to 0.15 |
-| 5 | 189.1 | 813.7 | 4.303 | 0.3692 | 0.1239 | 0.1205 | 0.05 to 0.15 |
-| 6 | 209.5 | 816.5 | 3.897 | 0.3700 | 0.1349 | 0.1319 | 0.05 to 0.15 |
-| 7 | 226.6 | 818.7 | 3.613 | 0.3706 | 0.1439 | 0.1411 | 0.05 to 0.15 |
-| 8 | 241.4 | 820.6 | 3.400 | 0.3712 | 0.1514 | 0.1489 | 0.05 to 0.15 |
+| 2 | 84.0 | 796.0 | 9.480 | 0.3646 | 0.0604 | 0.0570 | 0.05 to 0.15 |
+| 3 | 131.2 | 803.3 | 6.121 | 0.3667 | 0.0904 | 0.0866 | 0.05 to 0.15 |
+| 4 | 164.1 | 808.0 | 4.923 | 0.3680 | 0.1099 | 0.1062 | 0.05 to 0.15 |
+| 5 | 189.3 | 811.5 | 4.286 | 0.3689 | 0.1240 | 0.1206 | 0.05 to 0.15 |
+| 6 | 209.8 | 814.2 | 3.882 | 0.3697 | 0.1351 | 0.1319 | 0.05 to 0.15 |
+| 7 | 226.9 | 816.4 | 3.598 | 0.3703 | 0.1441 | 0.1411 | 0.05 to 0.15 |
+| 8 | 241.7 | 818.2 | 3.386 | 0.3708 | 0.1516 | 0.1490 | 0.05 to 0.15 |
 
 Eq. 11 takes the solved gm = I / (n UT) and the fitted body factor nb as its n = 1 + gmb/gm. Eq. 12 takes G(T0), the solved slope of VGS1 at 27 C, with the fitted slope factor n as printed in the paper. The two differ by about n / nb, because our fit separates the two factors. The amplifier's offset and noise reach VREF multiplied by 1/beta (Eq. 9). The paper's range is printed for comparison and gates nothing.
 
@@ -23,44 +23,49 @@ Eq. 11 takes the solved gm = I / (n UT) and the fitted body factor nb as its n =
 
 ## The design at N = 4
 
-RT and R are whole segments of rppd, 0.5 um wide and 322.55 um long: RT = 1 and R = 5 segments, so R/RT is off the solved ratio by 1.18 %. `make size` writes this into designs/sg13g2.toml.
+RT and R are whole segments of rppd, 0.5 um wide and 40.15 um long: RT = 8 and R = 39 segments, so R/RT is off the solved ratio by 0.97 %. `make size` writes this into designs/sg13g2.toml.
 
 | Figure | Solver | ngspice | Difference | Bound | Met |
 |---|---|---|---|---|---|
-| modified VREF at 27 C | 0.3709 V | 0.3700 V | +0.23 % | 3 % | yes |
-| modified TC null, 0 to 80 C (lead paper) | 43.5 C | 57.1 C | -13.7 C | 10 C | no |
-| modified TC null, -20 to 85 C (specification) | 43.5 C | 57.1 C | -13.7 C | 10 C | no |
-| beta at 27 C | 0.1089 | 0.1089 | +0.0 % | 15 % | yes |
-| line sensitivity | 0.247 mV/V | 0.364 mV/V | ratio 0.68 | factor 1.5 | yes |
-| plain VREF at 27 C | 0.3564 V | 0.3553 V | +0.30 % | 3 % | yes |
+| modified VREF at 27 C | 0.3658 V | 0.3643 V | +0.40 % | 3 % | yes |
+| modified TC null, 0 to 80 C (lead paper) | 15.0 C | 6.1 C | +8.9 C | 10 C | yes |
+| modified TC null, -20 to 85 C (specification) | 15.0 C | 6.1 C | +8.9 C | 10 C | yes |
+| modified box TC, 0 to 80 C (lead paper) | 46.2 ppm/C | 36.6 ppm/C | +26.0 % | 20 % | no |
+| modified box TC, -20 to 85 C (specification) | 41.3 ppm/C | 31.7 ppm/C | +30.2 % | 20 % | no |
+| beta at 27 C | 0.1105 | 0.1106 | -0.1 % | 15 % | yes |
+| line sensitivity, fitted sigma | 0.331 mV/V | 0.379 mV/V | ratio 0.87 | factor 1.5 | yes |
+| line sensitivity, local sigma | 0.401 mV/V | 0.379 mV/V | ratio 1.06 | factor 1.5 | yes |
+| plain VREF at 27 C | 0.3567 V | 0.3553 V | +0.37 % | 3 % | yes |
 | plain TC null, 0 to 80 C (lead paper) | 0.0 C | 0.0 C | +0.0 C | 10 C | yes |
 | plain TC null, -20 to 85 C (specification) | -20.0 C | -20.0 C | +0.0 C | 10 C | yes |
+| plain box TC, 0 to 80 C (lead paper) | 1197.7 ppm/C | 1276.9 ppm/C | -6.2 % | 20 % | yes |
+| plain box TC, -20 to 85 C (specification) | 1110.8 ppm/C | 1170.4 ppm/C | -5.1 % | 20 % | yes |
 
-VREF at 27 C must agree within 3 % and the TC null (the extremum of VREF) within 10 C. For a monotonic curve the null lies beyond the end where VREF is flatter, and that end is printed. Beta from Eq. 11 is compared with an ngspice AC run of the same bench, as the ratio of v(V1) - v(V2) to v(VREF), within 15 %. The line figure is (max - min) of VREF over 1.0 to 1.5 V divided by the span, from the solver with the fitted sigma of every device against a DC sweep of VDD in the bench, and must agree within a factor of 1.5.
+VREF at 27 C must agree within 3 % and the TC null (the extremum of VREF) within 10 C. For a monotonic curve the null lies beyond the end where VREF is flatter, and that end is printed. The box TC over a range is (max - min) of VREF over the range divided by VREF at 27 C and the span. Each range's box TC from the solver must lie within 20 % of the bench's over the same range, a bound we set ourselves rather than one from the specification. Beta from Eq. 11 is compared with an ngspice AC run of the same bench, as the ratio of v(V1) - v(V2) to v(VREF), within 15 %. The line figure is (max - min) of VREF over 1.0 to 1.5 V divided by the span, from the solver with the fitted sigma of every device against a DC sweep of VDD in the bench, and must agree within a factor of 1.5. The local-sigma figure solves the same network with each device's sigma replaced by the one that ngspice gives at its solved bias, (d ln ID / d VDS) / (d ln ID / d VGS) over one 20 mV step of VDS at 27 C and 1.2 V (gimlet_vref/fit_check.py), and is held to the same factor.
 
-The solved design gives VREF = 0.3709 V and 0.2500 uA a branch at 27 C, its TC null at 43.5 C and a box TC of 26.3 ppm/C over -20 to 85 C.
+The solved design gives VREF = 0.3658 V and 0.2499 uA a branch at 27 C, its TC null at 15.0 C and a box TC of 41.3 ppm/C over -20 to 85 C.
 
 ## Plain and modified core
 
-The plain core is the diode-connected core of Figure 1b, sized like the paper's in the ideal case (no VDS term) for the same branch current, with its own whole segments (RT = 4 and R = 19 of 89.25 um). The modified core is the design above.
+The plain core is the diode-connected core of Figure 1b, sized like the paper's in the ideal case (no VDS term) for the same branch current, with its own whole segments (RT = 4 and R = 19 of 89.2 um). The modified core is the design above.
 
 ![VREF against temperature](sg13g2_vref.png)
 
 | Core | VDS term | Range | TC null (C) | Box TC (ppm/C) | M1 or M2 under 4 UT |
 |---|---|---|---|---|---|
-| plain | with | 0 to 80 C (lead paper) | 0.0 (end of range) | 1225.5 | 24 to 80 C |
-| plain | with | -20 to 85 C (specification) | -20.0 (end of range) | 1139.3 | 24 to 85 C |
-| plain | without | 0 to 80 C (lead paper) | 47.7 | 4.1 | 24 to 80 C |
-| plain | without | -20 to 85 C (specification) | 47.7 | 6.8 | 24 to 85 C |
-| modified | with | 0 to 80 C (lead paper) | 43.5 | 16.0 | none |
-| modified | with | -20 to 85 C (specification) | 43.5 | 26.3 | none |
-| modified | without | 0 to 80 C (lead paper) | 40.8 | 17.0 | none |
-| modified | without | -20 to 85 C (specification) | 40.8 | 25.2 | none |
+| plain | with | 0 to 80 C (lead paper) | 0.0 (end of range) | 1197.7 | 24 to 80 C |
+| plain | with | -20 to 85 C (specification) | -20.0 (end of range) | 1110.8 | 24 to 85 C |
+| plain | without | 0 to 80 C (lead paper) | 34.9 | 7.0 | 24 to 80 C |
+| plain | without | -20 to 85 C (specification) | 34.9 | 10.5 | 24 to 85 C |
+| modified | with | 0 to 80 C (lead paper) | 15.0 | 46.2 | none |
+| modified | with | -20 to 85 C (specification) | 15.0 | 41.3 | none |
+| modified | without | 0 to 80 C (lead paper) | 14.0 | 50.0 | none |
+| modified | without | -20 to 85 C (specification) | 14.0 | 44.8 | none |
 
 ![VDS of M1 and M2](sg13g2_vds.png)
 
-On SG13G2 the plain core leaves saturation: the VDS of M2 falls to 1.5 UT at 85 C, and the VDS term of Eq. 2 moves VREF there.
+On SG13G2 the plain core leaves saturation: the VDS of M2 falls to 1.6 UT at 85 C, and the VDS term of Eq. 2 moves VREF there.
 
 ## Speed
 
-The solver sized RT and R at N = 4 in 27.8 ms. One ngspice run that steps the R segment length 21 times over 0.8 to 1.2 times the design's and sweeps temperature from -20 to 85 C at each step took 0.37 s, 13 times as long. The whole sizing for N from 2 to 8 with the design's figures took 0.58 s. Both times are wall-clock times of one run on one thread and move from run to run.
+The solver sized RT and R at N = 4 in 44.5 ms. One ngspice run that steps the R segment length 21 times over 0.8 to 1.2 times the design's and sweeps temperature from -20 to 85 C at each step took 30.76 s, 691 times as long. The whole sizing for N from 2 to 8 with the design's figures took 0.56 s. Both times are wall-clock times of one run on one thread and move from run to run.
