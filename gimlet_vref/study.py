@@ -266,11 +266,16 @@ def compare_beta(kit, solved, spiced):
             "difference": ratio - 1, "bound": BETA_TOLERANCE, "met": abs(ratio - 1) <= BETA_TOLERANCE}
 
 
-def compare_line(kit, solved, spiced):
-    ratio = solved["line_v_per_v"] / spiced["line_v_per_v"]
+def line_row(kit, figure, line_v_per_v, spiced):
+    """A solver line figure against the bench's DC sweep of VDD, within the factor LINE_FACTOR either way."""
+    ratio = line_v_per_v / spiced["line_v_per_v"]
     met = 1 / LINE_FACTOR <= ratio <= LINE_FACTOR
-    return {"kit": kit, "core": "modified", "figure": "line", "solver": solved["line_v_per_v"],
+    return {"kit": kit, "core": "modified", "figure": figure, "solver": line_v_per_v,
             "spice": spiced["line_v_per_v"], "difference": ratio, "bound": LINE_FACTOR, "met": met}
+
+
+def compare_line(kit, solved, spiced):
+    return line_row(kit, "line", solved["line_v_per_v"], spiced)
 
 
 def bound_text(row):
@@ -297,10 +302,7 @@ def compare_line_local(kit, network, layout, solved, spiced, supplies, folder):
         local = fit_check.local_line(kit, network, solved["point"], layout, supplies, folder)["line_v_per_v"]
     except fit_check.CheckError as error:
         raise StudyError(f"{kit} local sigma: {error}") from error
-    ratio = local / spiced["line_v_per_v"]
-    met = 1 / LINE_FACTOR <= ratio <= LINE_FACTOR
-    return {"kit": kit, "core": "modified", "figure": "line_local", "solver": local,
-            "spice": spiced["line_v_per_v"], "difference": ratio, "bound": LINE_FACTOR, "met": met}
+    return line_row(kit, "line_local", local, spiced)
 
 
 def pending_rows(path):
