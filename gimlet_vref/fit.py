@@ -391,8 +391,8 @@ def smooth_specific(start, temps_k):
 
     The gm/ID anchors scatter a few per cent about this line from one temperature to the next
     (about +4 % at 27 C and -4 % at -20 and 85 C for nfet_01v8_lvt at L = 4 um). A core fit pinned
-    to them carries that scatter into n, which halved the curvature of VREF against temperature
-    in the SKY130 solver (docs/study/sky130.md, "Curvature").
+    to them carries that scatter into n; with them the SKY130 solver's VREF was about half as curved
+    against temperature as ngspice's (docs/study/curvature.md).
     """
     return {float(t): math.exp(start["log_is0"] + (2.0 + start["gamma"]) * math.log(t / T0)) for t in temps_k}
 
