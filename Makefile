@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Haswell
 export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 
-.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc test signoff clean tables
+.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc test signoff clean tables period-cost speed
 
 all: build-netlists layout
 
@@ -97,6 +97,16 @@ MC_SAMPLES := 300
 mc: all $(VENV)/done
 	signoff sim signoff/vref_sky130.toml core --corner tt --samples $(MC_SAMPLES)
 	$(PY) -m gimlet_vref.mc_check sky130 build/signoff/vref_sky130.sim.core/spec/core --samples $(MC_SAMPLES)
+
+# CPU of one clock period of the SKY130 vref_top schematic at tt, and what each option and cell adds
+# (design review R23); one ngspice a worker, into build/period_cost/table.md
+PERIOD_COST_WORKERS := 4
+period-cost: $(VENV)/done
+	$(PY) -m gimlet_vref.period_cost --workers $(PERIOD_COST_WORKERS)
+
+# Wall-clock times of the calls the sizing repeats; printed only, they gate nothing
+speed: $(VENV)/done
+	$(PY) -m gimlet_vref.speed
 
 test: $(VENV)/done
 	$(PY) -m pytest -q

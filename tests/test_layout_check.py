@@ -1,7 +1,6 @@
 import random
 import subprocess
 import sys
-import time
 
 import gdstk
 import klayout.db as db
@@ -10,6 +9,7 @@ import pytest
 from cases import guard_ring
 from gimlet_vref.layout import check, devices, layers
 from gimlet_vref.layout import core as layout
+from gimlet_vref.speed import LARGEST
 
 
 def run(capsys, *argv):
@@ -203,9 +203,8 @@ def test_area_is_the_gds_box(tmp_path, design):
     assert region(gds, layers.PR_BOUNDARY).bbox() == gds.top_cell().bbox()
 
 
-# the sizing asks for the area of every candidate it places
-LARGEST = dict(n=8, w=60.0, length=20.0, rt_units=8, r_units=30)
-# the largest candidate draws 4597 rectangles, in about 15 ms on this machine
+# The sizing asks for the area of every candidate it places. The largest candidate draws 4597
+# rectangles; `make speed` prints the time of its call.
 MOST_RECTANGLES = 5000
 
 
@@ -220,20 +219,6 @@ def test_area_draws_few_rectangles(monkeypatch):
     monkeypatch.setattr(gdstk, "rectangle", counted)
     layout.area_um2(sized(**LARGEST))
     assert 0 < len(drawn_count) <= MOST_RECTANGLES
-
-
-# Timed on the host's clock, against the rule of count-bounded limits: it took 21 ms in a run of
-# .ci/run on two cores. It stays in as a listed miss beside the count above.
-@pytest.mark.xfail(reason="wall-clock bound; missed on a loaded 2-core host", strict=False)
-def test_area_is_quick():
-    design = sized(**LARGEST)
-    layout.area_um2(design)
-    times = []
-    for _ in range(5):
-        start = time.perf_counter()
-        layout.area_um2(design)
-        times.append(time.perf_counter() - start)
-    assert min(times) < 0.015
 
 
 # resistor pitch and the cascode column
