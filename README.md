@@ -119,7 +119,7 @@ The core bench on the extracted vref_core (parasitics "rc") gave these figures i
 | ss_cold (1.0 V, -20 C) | 0.632 V | | 0.29 mV/V | 55 ppm/C | 372 mV | 369 mV |
 | ff_hot (1.8 V, 85 C) | 0.609 V | | 0.27 mV/V | 51 ppm/C | 1012 mV | 440 mV |
 
-The solver predicts 0.6185 V and 0.2199 uA at tt, 0.33 % and 0.45 % over the bench (`make second-calc`, which fails beyond 5 %). The cell measures 70.21 x 90.06 um (`make layout`), 6323 um2 in signoff's area figure. The sizing draws every candidate that it places to take its area, and tests/test_layout_check.py bounds the rectangles drawn for the largest candidate at 5000 (4597 on commit d08ba83). Its older twin, which timed the same call against 15 ms, took 21 ms in a 2-core run of .ci/run and stays in as a listed miss (xfail).
+The solver predicts 0.6185 V and 0.2199 uA at tt, 0.33 % and 0.45 % over the bench (`make second-calc`, which fails beyond 5 %). The cell measures 70.21 x 90.06 um (`make layout`), 6323 um2 in signoff's area figure. The sizing draws every candidate that it places to take its area, and tests/test_layout_check.py bounds the rectangles drawn for the largest candidate at 5000 (4597 on commit d08ba83). The time of that call is not tested. `make speed` prints it and gates nothing (11.1 ms, the least of five calls, on commit 457ec4b on an 8-core host shared with other runs).
 
 ## SG13G2 core
 

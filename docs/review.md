@@ -51,3 +51,29 @@ The three 9000 ppm/C outliers of the first 300-sample run were not a second stat
 The curvature gap of R21 sat in the PTAT voltage VGS1 - VGS2, which reaches VREF multiplied by R/RT. docs/study/curvature.md lists each candidate with its run. Two causes were found in the core fit and one in its data range. The gm/ID anchors of IS scatter about +-4 % around the Eq. 2 power law from one temperature to the next, and n absorbed that scatter; taking IS from the power law halved the curvature error of VREF at the bench's bias (-0.87 to -0.44 uV/K2). The linear body term left -1.3 to +1.0 mV of VGS error across VSB = 0, 0.2 and 0.4 V on nfet_01v8_lvt, and M1 and M2 sit 50 mV of VSB apart, which gave a slope error of about -20 uV/K in VREF; a square term took it to +3 uV/K. Fitting the input devices over the core's own VDS range, 0.1 to 0.8 V, took it to -0.6 uV/K. On SG13G2 the square term moved the slope error from -3 to +12 uV/K, so sg13_lv_nmos keeps the linear term. With the power-law IS and the VDS range, and the core resized on the new fit (RT = 8 and R = 39 segments of 40.15 um), the solver's and the bench's TC nulls lie 8.9 C apart instead of 13.6 C.
 
 Three attempts did not close the SKY130 box TC over -20 to 85 C within 20 % and are recorded with their figures in docs/study/curvature.md: IS left free at each temperature (slope error +18.7 uV/K), narrower windows of inversion level (curvature error -0.77 and -0.63 uV/K2), and a joint fit of IS0 and its exponent over all temperatures (exponent 4.4 against 2.6, slope error +16.6 uV/K). The miss stands on signoff/pending with its figure.
+
+## What the bench cost shows for R23
+
+### Cost of a period
+
+One clock period of the SKY130 vref_top schematic at tt, 1.2 V and 27 C costs ngspice about 0.65 s of CPU. Every run below starts from the predicted operating point, as the settle bench does, and runs 20 periods on one thread with `rusage all` at the end. The table comes from `make -o build/venv/done period-cost` on commit 457ec4b (benches/period_cost.sp, gimlet_vref/period_cost.py), one run a variant and four at a time on an 8-core host that ran other work too, so each CPU figure is a single measurement. CPU s a period is ngspice's transient analysis time over 20, and the load share is the transient load time over the analysis time. The share of baseline CPU is the baseline less the variant, over the baseline. The last two columns are the mean of VREF over the 20th period and its difference from the baseline's.
+
+| Variant | Run | Points a period | Iterations a point | Rejected | CPU s a period | Load share | Share of baseline CPU | Last period VREF (V) | Against baseline (uV) |
+|---|---|---|---|---|---|---|---|---|---|
+| baseline | gear, reltol 5e-5, edge 5 ns, step 1 us | 202 | 3.58 | 25 % | 0.649 | 75 % |  | 0.614273 | +0.0 |
+| trap | trap, reltol 5e-5 | 147 | 3.78 | 25 % | 0.475 | 75 % |  | 0.614301 | +27.4 |
+| gear_1e-4 | gear, reltol 1e-4 | 163 | 3.67 | 26 % | 0.479 | 76 % |  | 0.614286 | +12.2 |
+| trap_1e-4 | trap, reltol 1e-4 | 119 | 3.88 | 24 % | 0.377 | 76 % |  | 0.614320 | +46.6 |
+| edge_2ns | clock edge 2 ns | 206 | 3.59 | 25 % | 0.651 | 75 % |  | 0.614254 | -19.0 |
+| edge_20ns | clock edge 20 ns | 210 | 3.64 | 28 % | 0.681 | 76 % |  | 0.614262 | -11.5 |
+| step_0.1us | print step 0.1 us | 281 | 3.17 | 19 % | 0.733 | 74 % |  | 0.614285 | +11.6 |
+| step_10us | print step 10 us | 200 | 3.58 | 25 % | 0.629 | 75 % |  | 0.614271 | -2.6 |
+| no_startup | start-up cell left out | 203 | 3.57 | 26 % | 0.410 | 76 % | 37 % | 0.614267 | -6.7 |
+| short_stacks | M5 and MB stacks as one device each | 202 | 3.58 | 25 % | 0.441 | 76 % | 32 % | 0.614274 | +0.6 |
+| one_resistor | core strings as one resistor each | 205 | 3.56 | 24 % | 0.370 | 74 % | 43 % | 0.614272 | -1.5 |
+
+The baseline takes 202 accepted points a period, 3.58 Newton iterations a point and 75 % of its analysis time in the device load. The trapezoidal rule cut the points by 27 % and the CPU by 27 % and raised VREF by 27 uV. Gear at reltol 1e-4 cut the CPU by 26 % for +12 uV, and the trapezoidal rule at 1e-4 by 42 % for +47 uV. A clock edge of 2 or 20 ns and a print step of 10 us changed the CPU by 5 % or less and VREF by 19 uV at most, while a print step of 0.1 us added 39 % of points and 13 % of CPU. The 10 us step changes little because ngspice caps its internal step at the smaller of the print step and a fiftieth of the run, 4 us here.
+
+Every option kept VREF within 50 uV of the baseline, a quarter of a tenth of the VREF-level margin (0.2 mV, line_regulation at tt). The drift rows compare period means within one run, so these offsets do not bear on them. The change of the period mean over the last four periods, which is what the drift figure measures, was 8.1 uV in the baseline and 6.6 to 10.7 uV in the other runs (read from the same runs' waves with gimlet_vref.period_cost.period_means). No option moved it by the 4.6 uV tenth of the drift rows, but these 20-period runs are still settling, and the 44-period settle bench was not run with the options.
+
+The start-up cell took 37 % of the CPU a period, and its two 40-device stacks alone took 32 %. The kit's bins of pfet_01v8_lvt end at lmax = 20.2 um (models_fet.spice), so a stack of 40 x 20 um cannot become fewer, longer devices of that model, and the short_stacks run measures only their cost and is not a design. Merging each of the core's strings into one resistor (RT 183.75 um, R1 and R2 735 um each) took 43 % off. Each segment is a subcircuit whose body resistance is an expression of its own voltage, evaluated at every iteration. The kit's sky130_fd_pr__res_xhigh_po subcircuit states no length bound, and its magic generator gives only lmin = 0.5 um, so these lengths are in range. The merged run is still a cost probe, because it drops the heads and end capacitances of the inner segments. The replica string in vref_top (5 x 147 um) was left as drawn. The three probes moved VREF by 7 uV or less.
