@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Haswell
 export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 
-.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc test signoff clean tables
+.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc long test signoff clean tables
 
 all: build-netlists layout
 
@@ -97,6 +97,23 @@ MC_SAMPLES := 300
 mc: all $(VENV)/done
 	signoff sim signoff/vref_sky130.toml core --corner tt --samples $(MC_SAMPLES)
 	$(PY) -m gimlet_vref.mc_check sky130 build/signoff/vref_sky130.sim.core/spec/core --samples $(MC_SAMPLES)
+
+# Each block bench at tt in its short and long forms, every short-form figure beside its long-form twin
+# within a tenth of its row's margin at tt. signoff sim empties its folder on each run, so both forms of a
+# bench run in turn and each is copied out; up to four benches run at once.
+LONG_BENCHES := settle temp supply line startup release psrr
+long: all $(VENV)/done
+	rm -rf build/long && mkdir -p build/long/short build/long/long build/long/logs
+	printf '%s\n' $(LONG_BENCHES) | xargs -P 4 -n 1 sh -c '\
+	    for form in short long; do \
+	        log=build/long/logs/$$1.$$form.log; \
+	        GIMLET_BENCH_FORM=$$form signoff sim signoff/vref_sky130.toml $$1 --corner tt --schematic >$$log 2>&1 \
+	            || { tail -n 20 $$log; echo "$$1, $$form form: signoff sim failed; see $$log"; exit 1; }; \
+	        cp -r build/signoff/vref_sky130.sim.$$1 build/long/$$form/$$1 || exit 1; \
+	    done; echo "$$1: both forms run"' sh
+	$(PY) -m gimlet_vref.long_form --short build/long/short --long build/long/long --config signoff/vref_sky130.toml \
+	    --spread-pct $$($(PY) -c "import tomllib; print(tomllib.load(open('designs/sky130.toml', 'rb'))['core']['sigma_vref_pct'])") \
+	    --out build/long/table.md
 
 test: $(VENV)/done
 	$(PY) -m pytest -q
