@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Haswell
 export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 
-.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc test signoff clean tables period-cost speed
+.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc long loop period-cost speed test signoff clean tables
 
 all: build-netlists layout
 
@@ -107,6 +107,28 @@ period-cost: $(VENV)/done
 # Wall-clock times of the calls the sizing repeats; printed only, they gate nothing
 speed: $(VENV)/done
 	$(PY) -m gimlet_vref.speed
+
+# Each block bench at tt in its short and long forms, every short-form figure beside its long-form twin
+# within a tenth of its row's margin at tt. One signoff sim a form runs all the benches, so that they
+# share their runs as in a sign-off; each bench's folder is linked to it for the comparison.
+LONG_BENCHES := settle temp supply line startup release psrr
+long: all $(VENV)/done
+	rm -rf build/long && mkdir -p build/long/short build/long/long
+	for form in short long; do \
+	    GIMLET_BENCH_FORM=$$form signoff sim signoff/vref_sky130.toml $(LONG_BENCHES) --corner tt --schematic \
+	        --out build/long/run_$$form > build/long/$$form.txt 2>&1 \
+	        || { tail -n 20 build/long/$$form.txt; echo "the $$form form: signoff sim failed"; exit 1; }; \
+	    for bench in $(LONG_BENCHES); do ln -s ../run_$$form build/long/$$form/$$bench; done; \
+	done
+	$(PY) -m gimlet_vref.long_form --short build/long/short --long build/long/long --config signoff/vref_sky130.toml \
+	    --spread-pct $$($(PY) -c "import tomllib; print(tomllib.load(open('designs/sky130.toml', 'rb'))['core']['sigma_vref_pct'])") \
+	    --out build/long/table.md
+
+# What the short forms of the block benches need: the loop's time constant, its landing from the
+# ideal-amplifier point and the starts of the line holds, from long-form runs at every corner, into
+# designs/sky130.loop.toml (committed). Run it after make size changes the block.
+loop: all $(VENV)/done
+	$(PY) -m gimlet_vref.loop sky130
 
 test: $(VENV)/done
 	$(PY) -m pytest -q
