@@ -12,8 +12,8 @@ shv VREF 0 HOLD 0 benchswitch
 shz xdut.ZF 0 HOLD 0 benchswitch
 .model benchswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-* Gear at reltol 5e-5, as in benches/settle.sp
-.option reltol=5e-5 method=gear
+* the trapezoidal rule at reltol 5e-5, as in benches/settle.sp
+.option reltol=5e-5 method=trap
 
 .csparam stop = {run_stop}
 .csparam step = {tstep}

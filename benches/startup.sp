@@ -6,8 +6,8 @@ bclk CLK 0 V = v(VDD) * v(CKN)
 vckn CKN 0 pulse(0 1 {clk_delay} {clk_edge} {clk_edge} {clk_high} {clk_period})
 xdut VDD 0 CLK VREF vref_top
 
-* Gear at reltol 5e-5, as in benches/settle.sp
-.option reltol=5e-5 method=gear
+* the trapezoidal rule at reltol 5e-5, as in benches/settle.sp
+.option reltol=5e-5 method=trap
 
 .csparam stop = {run_stop}
 .csparam step = {tstep}

@@ -1,10 +1,13 @@
-"""Runs a block bench for signoff: the predicted operating point and the run's counts go ahead of the deck."""
+"""Runs a block bench for signoff: the run's start point and counts go ahead of the deck, the figures come from its waves."""
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,26 +17,29 @@ from gimlet_vref import spice
 from gimlet_vref import waves
 
 BENCHES = ("settle", "temp", "supply", "line", "startup", "release", "psrr")
-# benches that ramp VDD from 0 V and write their waveform for the figures here
+# benches that ramp VDD from 0 V; the others are clocked runs of benches/settle.sp from the closed-loop point
 RAMPED = ("line", "startup", "release")
 SUPPLIES = ("vdd_lo", "vdd_nom", "vdd_hi")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-# initial conditions of the decks, each from one predicted node
+# the nodes' first guess for the operating points of the deck, each from one predicted node
 OP_PARAMS = {"op_vref": "vref", "op_v1": "v1", "op_v2": "v2", "op_d1": "d1", "op_d2": "d2", "op_s2": "s2",
              "op_trip": "trip", "op_x2": "x2", "op_zf": "zf", "op_bp": "bp", "op_nb": "nb", "op_fd": "fd"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-# ngspice quotes an echo that expands a vector, so the quotes are optional
-MEANS = re.compile(r'^"?period means less the last, uV: ([^"]*)"?$')
+FORM_VARIABLE = "GIMLET_BENCH_FORM"
+FORMS = ("short", "long")
+TEMP_POINTS = (-20.0, 0.0, 27.0, 50.0, 85.0)
+TEMP_SPAN_C = 105.0
+
 # the decay is read from two-period differences, which the loop's alternating mode barely reaches,
 # and only where they stand this far above the run's numerical floor
 DECAY_FLOOR_V = 0.5e-6
 DECAY_POINTS = 4
 CLOCK_EDGE_S = 5e-9
-# ngspice's CPU seconds of the run, for the stage summary of .ci/run
+# ngspice's CPU seconds of the runs that this bench ran itself, for the stage summary of .ci/run
 CPU_FILE = "cpu_seconds.txt"
 DRIFT_SPAN = 4
 STEP_S = 1e-6
-# a period took about 210 time points at tt; a run that needs far more has gone wrong
+# a period took about 150 time points at tt with the trapezoidal rule; a run that needs far more has gone wrong
 POINTS_PER_PERIOD = 300
 # the line bench's two supplies between vdd_nom and vdd_hi, and the ramp from one hold to the next
 LINE_BETWEEN = (1 / 3, 2 / 3)
@@ -44,6 +50,19 @@ SETTLED_BAND = 0.01
 SINE_HZ = 1e3
 SINE_VPK = 10e-3
 SINE_CYCLES = 1
+
+# Short forms. A settle or hold lasts until the residual that the loop's measured time constant
+# predicts from its start is under a tenth of the drift goal; the drift is then read over the last
+# DRIFT_SPAN + 1 periods. The time constant and the starts come from designs/KIT.loop.toml.
+DRIFT_GOAL_V = 50e-6
+RESIDUAL_V = DRIFT_GOAL_V / 10
+TAU_MARGIN = 1.2
+# largest slow-mode residual at the start of a clocked run from the closed-loop point; a Monte Carlo
+# sample starts from its own ideal-amplifier point plus the nominal landing, so it may land further
+START_RESIDUAL_V = 1e-3
+SAMPLE_START_RESIDUAL_V = 2e-3
+# the measured starts of the ramped holds are doubled for their lengths
+HOLD_START_MARGIN = 2.0
 
 
 class BenchError(Exception):
@@ -61,8 +80,12 @@ def environment(env):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(env[key]).is_file():
             raise BenchError(f"{key} names {env[key]}, which does not exist")
+    form = env.get(FORM_VARIABLE) or "short"
+    if form not in FORMS:
+        raise BenchError(f"{FORM_VARIABLE}={form!r}; it must be one of {', '.join(FORMS)}")
     where = {"dir": Path(env["SIGNOFF_DIR"]), "header": Path(env["SIGNOFF_HEADER"]),
-             "netlist": Path(env["SIGNOFF_NETLIST"]), "corner": env["SIGNOFF_CORNER"], "temp": temp, "vdd": vdd}
+             "netlist": Path(env["SIGNOFF_NETLIST"]), "corner": env["SIGNOFF_CORNER"], "temp": temp, "vdd": vdd,
+             "sample": bool(env.get("SIGNOFF_SEED")), "form": form}
     for key in SUPPLIES:
         try:
             where[key] = float(env[f"SIGNOFF_{key.upper()}"])
@@ -136,19 +159,85 @@ def startup_timing(design):
     return ramp, start
 
 
+# Loop file: the measured time constant, the landing of the closed loop and the starts of the holds
+
+LOOP_KEYS = ("tau_periods", "start_mv", "hold_mv", "temps", "vdds", "landing_mv")
+
+
+def loop_path(kit, root=designs.ROOT):
+    return Path(root) / "designs" / f"{kit}.loop.toml"
+
+
+def load_loop(kit, corner, root=designs.ROOT):
+    path = loop_path(kit, root)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing; the short forms need it (make loop)")
+    try:
+        table = tomllib.loads(path.read_text())[corner]
+        loop = {key: table[key] for key in LOOP_KEYS}
+        temps = np.asarray(loop["temps"], float)
+        vdds = np.asarray(loop["vdds"], float)
+        landing = np.asarray(loop["landing_mv"], float) * 1e-3
+        scalars = [float(loop[key]) for key in ("tau_periods", "start_mv", "hold_mv")]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path.name} at corner {corner!r} is incomplete or garbled ({error})") from error
+    if landing.shape != (len(temps), len(vdds)) or not np.all(np.isfinite(landing)):
+        raise BenchError(f"{path.name} at corner {corner!r}: landing_mv is not a {len(temps)} x {len(vdds)} table")
+    if len(temps) < 2 or np.any(np.diff(temps) <= 0) or np.any(np.diff(vdds) <= 0):
+        raise BenchError(f"{path.name} at corner {corner!r}: temperatures and supplies must rise")
+    if not all(value > 0 and math.isfinite(value) for value in scalars):
+        raise BenchError(f"{path.name} at corner {corner!r}: tau_periods, start_mv and hold_mv must be positive")
+    return {"tau": scalars[0], "start": scalars[1] * 1e-3, "hold": scalars[2] * 1e-3,
+            "temps": temps, "vdds": vdds, "landing": landing}
+
+
+def landing_at(loop, temp, vdd, corner):
+    """The closed loop's landing from the ideal-amplifier point, linear in supply and in temperature."""
+    temps = loop["temps"]
+    if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
+        raise BenchError(f"the landing at {corner!r} is measured from {temps[0]:g} to {temps[-1]:g} C, not at {temp:g} C")
+    return float(np.interp(temp, temps, at_supply(loop["vdds"], loop["landing"], vdd, corner)))
+
+
+def settle_count(tau_periods, start_v):
+    """Periods until the residual from start_v is under RESIDUAL_V, and the drift's span and one more."""
+    if not tau_periods > 0 or not start_v > 0:
+        raise BenchError(f"a settle from {start_v:g} V with a time constant of {tau_periods:g} periods")
+    return DRIFT_SPAN + 1 + max(0, math.ceil(tau_periods * math.log(start_v / RESIDUAL_V)))
+
+
+def clocked_periods(design, run, loop):
+    """Settle periods of a clocked run from the closed-loop point in the run's form."""
+    if run["form"] == "long":
+        return clock(design, run["corner"])["periods"]
+    start = SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
+    return settle_count(TAU_MARGIN * loop["tau"], start)
+
+
 def line_supplies(corner):
     low, nominal, high = corner["vdd_lo"], corner["vdd_nom"], corner["vdd_hi"]
     return [low, nominal, *[nominal + share * (high - nominal) for share in LINE_BETWEEN], high]
 
 
-def holds(design, run, bench):
+def hold_counts(design, run, loop):
+    """Periods after the start-up allowance, and those of each later hold, in the run's form."""
+    if run["form"] == "long":
+        settle = clock(design, run["corner"])["periods"]
+        return settle, settle
+    tau = TAU_MARGIN * loop["tau"]
+    return (settle_count(tau, HOLD_START_MARGIN * loop["start"]),
+            settle_count(tau, HOLD_START_MARGIN * loop["hold"]))
+
+
+def holds(design, run, bench, loop=None):
     """The supply's ramp and holds of a ramped bench: (level, end of hold) pairs and the pwl points."""
     clk = clock(design, run["corner"])
-    period, settle = clk["period"], clk["periods"]
+    period = clk["period"]
     ramp, start = startup_timing(design)
     missing = [key for key in SUPPLIES if key not in run]
     if missing:
         raise BenchError(f"signoff's environment lacks the corner's {', '.join(missing)}")
+    first, later = hold_counts(design, run, loop)
     if bench == "line":
         levels = line_supplies(run)
     elif bench == "startup":
@@ -156,45 +245,51 @@ def holds(design, run, bench):
     else:
         levels = [run["vdd_lo"]]
     points = [(0.0, 0.0), (ramp, levels[0])]
-    end = ramp + (RELEASE_AFTER_PERIODS if bench == "release" else 0) * period + (start + settle) * period
+    end = ramp + (RELEASE_AFTER_PERIODS if bench == "release" else 0) * period + (start + first) * period
     plan = [(levels[0], end)]
     for level in levels[1:]:
         points += [(end, plan[-1][0]), (end + LEVEL_RAMP_PERIODS * period, level)]
-        end += (LEVEL_RAMP_PERIODS + settle) * period
+        end += (LEVEL_RAMP_PERIODS + later) * period
         plan.append((level, end))
     return plan, points
 
 
-def params_text(design, run, bench):
-    coefficients, temps = polynomials(design, run["corner"], run["vdd"])
+def ramped_params(design, run, bench, loop):
     clk = clock(design, run["corner"])
-    if bench != "temp" and not temps[0] - 1e-9 <= run["temp"] <= temps[-1] + 1e-9:
-        raise BenchError(f"the operating point is predicted from {temps[0]:g} to {temps[-1]:g} C, not at {run['temp']:g} C")
-    lines = [f"* run parameters from designs/{design['kit']}.toml at {run['corner']}, written by gimlet_vref.bench",
-             f".param ictemp = {run['temp']:g}"]
+    plan, points = holds(design, run, bench, loop)
+    ramp, _ = startup_timing(design)
+    return "\n".join([f"* run parameters from designs/{design['kit']}.toml at {run['corner']}, written by gimlet_vref.bench",
+                      f".param clk_period = {clk['period']:.9g}",
+                      f".param clk_delay = {clk['period'] / 4:.9g}",
+                      f".param clk_edge = {CLOCK_EDGE_S:.9g}",
+                      f".param clk_high = {clk['duty'] * clk['period'] - CLOCK_EDGE_S:.9g}",
+                      f".param tstep = {STEP_S:.9g}",
+                      f".param run_stop = {plan[-1][1]:.9g}",
+                      f".param hold_end = {ramp + RELEASE_AFTER_PERIODS * clk['period']:.9g}",
+                      f"* VDD from 0 V over {ramp * 1e6:g} us, then held",
+                      "vsup VDD 0 pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"])
+
+
+def clocked_params(design, corner, temp, vdd, periods, total, sine, landing):
+    """Parameters of benches/settle.sp: the first guess, the clock, the counts, the sine and the landing."""
+    coefficients, temps = polynomials(design, corner, vdd)
+    clk = clock(design, corner)
+    if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
+        raise BenchError(f"the operating point is predicted from {temps[0]:g} to {temps[-1]:g} C, not at {temp:g} C")
+    lines = [f"* run parameters from designs/{design['kit']}.toml at {corner}, written by gimlet_vref.bench",
+             f".param ictemp = {temp:g}"]
     lines += [f".param {name} = {{{expression(values)}}}" for name, values in coefficients.items()]
     lines += [f".param clk_period = {clk['period']:.9g}",
               f".param clk_delay = {clk['period'] / 4:.9g}",
               f".param clk_edge = {CLOCK_EDGE_S:.9g}",
               f".param clk_high = {clk['duty'] * clk['period'] - CLOCK_EDGE_S:.9g}",
-              f".param periods = {clk['periods']}",
-              f".param drift_span = {DRIFT_SPAN}",
               f".param tstep = {STEP_S:.9g}",
-              f".param points_max = {POINTS_PER_PERIOD * clk['periods']}"]
-    if bench in RAMPED:
-        plan, points = holds(design, run, bench)
-        ramp, _ = startup_timing(design)
-        lines += [f".param run_stop = {plan[-1][1]:.9g}",
-                  f".param hold_end = {ramp + RELEASE_AFTER_PERIODS * clk['period']:.9g}",
-                  f"* VDD from 0 V over {ramp * 1e6:g} us, then held",
-                  "vsup VDD 0 pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"]
-    if bench == "psrr":
-        start = clk["periods"] * clk["period"]
-        lines += [f".param sine_start = {start:.9g}",
-                  f".param sine_hz = {SINE_HZ:g}",
-                  ".param sine_amplitude = 0",
-                  f".param sine_vpk = {SINE_VPK:g}",
-                  f".param run_stop = {start + SINE_CYCLES / SINE_HZ:.9g}"]
+              f".param run_stop = {total * clk['period']:.9g}",
+              f".param points_max = {POINTS_PER_PERIOD * total}",
+              f".param sine_hz = {SINE_HZ:g}",
+              f".param sine_amplitude = {SINE_VPK if sine else 0:g}",
+              f".param sine_start = {periods * clk['period']:.9g}",
+              f".param landing = {landing:.9g}"]
     return "\n".join(lines)
 
 
@@ -221,27 +316,14 @@ def figures_of(text):
     return found
 
 
-def period_means(text):
-    lines = [MEANS.match(line.strip()) for line in text.splitlines()]
-    found = [match for match in lines if match]
-    if len(found) != 1:
-        raise BenchError(f"the settle run printed {len(found)} lines of period means, not one")
-    try:
-        values = np.array([float(value) for value in found[0][1].split()]) * 1e-6
-    except ValueError as error:
-        raise BenchError(f"unparsed period means {found[0][1][:80]!r}") from error
-    if values.size < DECAY_POINTS + 3 or not np.all(np.isfinite(values)):
-        raise BenchError(f"the settle run gave {values.size} period means, too few to read a decay from")
-    return values
-
-
 def decay_periods(means):
-    """The loop's time constant in periods, from the tail of the period means.
+    """The loop's time constant in periods, from the period means.
 
     Two-period differences m[k+2] - m[k] fall as r^k on the slow mode. The fit takes the latest run of
     at least DECAY_POINTS of them that share one sign and stand above the floor, so that a wiggle of a
     few tenths of a uV at the very end is passed over, and gives -1 / ln r.
     """
+    means = np.asarray(means, float)
     steps = means[2:] - means[:-2]
     runs, current = [], []
     for index, step in enumerate(steps):
@@ -276,9 +358,224 @@ def check_points(time, periods):
         raise BenchError(f"the run took {len(time)} time points, over its bound of {bound}")
 
 
-def ramped_figures(bench, design, run, folder):
+def period_means(time, values, period, count):
+    try:
+        return np.array([waves.mean(time, values, index * period, (index + 1) * period) for index in range(count)])
+    except waves.WaveError as error:
+        raise BenchError(str(error)) from error
+
+
+def check_start(means, bound, where):
+    """The short form's own check: the run must start no further from its end than its length allows.
+
+    The first period holds the integrator's kick from the start point, so the second period is read.
+    """
+    residual = abs(means[1] - means[-1])
+    if residual > bound:
+        raise BenchError(f"{where}: the second period mean lies {residual * 1e6:.0f} uV from the settled one, "
+                         f"more than the {bound * 1e6:.0f} uV that the short form's length is set for; "
+                         f"run make loop")
+    return residual
+
+
+# Clocked runs, shared between the benches of one signoff run
+
+CLOCKED_WAVES = ("vref", "vdd", "idd", "d1", "d2", "v1", "s2")
+
+
+def normal_header(text, temp):
+    """The corner's header with its comments dropped and the run's temperature, so that equal runs match."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    kept = [line for line in lines if not line.lower().startswith(".temp")]
+    if len(kept) != len(lines) - 1:
+        raise BenchError("the header must set the temperature once with .temp")
+    return "\n".join(kept + [f".temp {temp:g}"]) + "\n"
+
+
+def shared_folder(run_dir):
+    spec = Path(run_dir).parent.parent
+    if spec.name != "spec":
+        raise BenchError(f"the run folder {run_dir} does not sit in signoff's spec/BENCH/RUN layout")
+    return spec.parent / "shared_runs"
+
+
+def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root=designs.ROOT):
+    """One clocked run of benches/settle.sp, which any bench of this signoff run asking for it shares.
+
+    The run folder is named by a hash of the whole deck, header and netlist included, and a lock file
+    lets the first bench run it while any other waits and then reads its wave. Returns the wave and the
+    CPU seconds spent here (zero when another bench ran it).
+    """
+    header = normal_header(run["header"].read_text(), temp)
+    netlist = run["netlist"].read_text()
+    body = (Path(root) / "benches" / "settle.sp").read_text()
+    params = clocked_params(design, run["corner"], temp, vdd, periods, total, sine, landing)
+    deck = deck_text(body, "header.spice", "cells.spice", params)
+    key = hashlib.sha256("\0".join([header, netlist, deck]).encode()).hexdigest()[:20]
+    shared = shared_folder(run["dir"])
+    shared.mkdir(parents=True, exist_ok=True)
+    folder = shared / key
+    seconds = 0.0
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "done"
+        if not done.is_file():
+            folder.mkdir(exist_ok=True)
+            (folder / "header.spice").write_text(header)
+            (folder / "cells.spice").write_text(netlist)
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                spice.run(deck, folder, "settle", kit=kit, raws=[])
+            except spice.SpiceError as error:
+                raise BenchError(str(error)) from error
+            finally:
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            done.write_text(f"{run['dir']}\n")
+    try:
+        wave = waves.read(folder / "wave.txt", CLOCKED_WAVES)
+    except waves.WaveError as error:
+        raise BenchError(f"the clocked run in {folder}: {error}") from error
+    check_points(wave["time"], total)
+    printed = figures_of((folder / "settle.log").read_text())
+    if "ideal_vref_v" not in printed:
+        raise BenchError(f"the clocked run in {folder} printed no ideal_vref_v")
+    wave["ideal_vref_v"] = printed["ideal_vref_v"]
+    return wave, seconds
+
+
+def point_plan(design, run, loop, temp, vdd, bench):
+    """Settle periods, total periods and sine of the clocked run at (temp, vdd) of this corner or sample.
+
+    At a corner's own point the run goes on into the psrr sine, so that the settle, psrr and (at tt)
+    temp and supply benches share it; the long form runs the psrr bench's quiet twin apart.
+    """
+    periods = clocked_periods(design, run, loop)
+    cycles = round(SINE_CYCLES / SINE_HZ / clock(design, run["corner"])["period"])
+    own = not run["sample"] and math.isclose(temp, run["corner_temp"]) and math.isclose(vdd, run["corner_vdd"])
+    if bench == "quiet":
+        return periods, periods + cycles, False
+    if own:
+        return periods, periods + cycles, True
+    return periods, periods, False
+
+
+def landing_of(run, loop, temp, vdd):
+    return 0.0 if run["form"] == "long" else landing_at(loop, temp, vdd, run["corner"])
+
+
+def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT):
+    periods, total, sine = point_plan(design, run, loop, temp, vdd, bench)
+    wave, seconds = clocked_run(kit, design, run, temp, vdd, periods, total, sine,
+                                landing_of(run, loop, temp, vdd), root)
+    period = clock(design, run["corner"])["period"]
+    means = period_means(wave["time"], wave["vref"], period, periods)
+    if run["form"] == "short":
+        bound = SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
+        check_start(means, bound, f"the run at {temp:g} C, {vdd:g} V")
+    return {"wave": wave, "means": means, "periods": periods, "period": period}, seconds
+
+
+def settled_figures(result):
+    means = result["means"]
+    return {"vref_v": float(means[-1]), "drift_uv": abs(means[-1] - means[-1 - DRIFT_SPAN]) * 1e6}
+
+
+def headroom(result):
+    wave, end = result["wave"], result["periods"] * result["period"]
+    at = {name: float(np.interp(end, wave["time"], wave[name])) for name in ("vdd", "d1", "d2", "v1", "s2")}
+    vref = float(np.interp(end, wave["time"], wave["vref"]))
+    return {"casc_vds_mv": min(at["vdd"] - at["d1"], at["vdd"] - at["d2"]) * 1e3,
+            "input_vds_mv": min(at["d1"] - at["v1"], at["d2"] - at["s2"]) * 1e3,
+            "end_vref_v": vref}
+
+
+def settle_figures(result, loop, form):
+    figures = settled_figures(result)
+    figures.update({key: value for key, value in headroom(result).items() if key != "end_vref_v"})
+    figures["ideal_vref_v"] = result["wave"]["ideal_vref_v"]
+    figures["decay_periods"] = decay_periods(result["means"])
+    if form == "short" and figures["decay_periods"] > TAU_MARGIN * loop["tau"]:
+        raise BenchError(f"the loop decays with {figures['decay_periods']:.2f} periods, slower than the "
+                         f"{TAU_MARGIN * loop['tau']:.2f} periods that the short form's length is set for; run make loop")
+    return figures
+
+
+def supply_figures(result):
+    wave, period, periods = result["wave"], result["period"], result["periods"]
+    end = periods * period
+    try:
+        idd = waves.mean(wave["time"], wave["idd"], end - DRIFT_SPAN * period, end)
+    except waves.WaveError as error:
+        raise BenchError(str(error)) from error
+    means = result["means"]
+    return {"idd_ua": -idd * 1e6, "drift_uv": abs(means[-1] - means[-DRIFT_SPAN]) * 1e6}
+
+
+def temp_figures(values, drifts):
+    vrefs = [values[temp] for temp in TEMP_POINTS]
+    figures = {"tc_ppm": (max(vrefs) - min(vrefs)) / (values[27.0] * TEMP_SPAN_C) * 1e6,
+               "drift_uv": max(drifts)}
+    names = {-20.0: "m20", 0.0: "0", 27.0: "27", 50.0: "50", 85.0: "85"}
+    figures.update({f"vref_{names[temp]}_v": values[temp] for temp in TEMP_POINTS})
+    return figures
+
+
+def psrr_from(sine_result, quiet_wave=None):
+    """The 1 kHz component of VREF less its quiet twin, against that of VDD.
+
+    The short form's twin is the last settled period before the sine, repeated; the long form passes
+    the twin's own run.
+    """
+    wave, period, periods = sine_result["wave"], sine_result["period"], sine_result["periods"]
+    start = periods * period
+    time = wave["time"]
+    try:
+        if quiet_wave is None:
+            folded = start - period + np.mod(time - start, period)
+            quiet = np.interp(folded, time, wave["vref"])
+        else:
+            if abs(quiet_wave["time"][-1] - time[-1]) > waves.TIME_TOLERANCE_S:
+                raise BenchError("the runs with and without the sine end at different times")
+            quiet = np.interp(time, quiet_wave["time"], quiet_wave["vref"])
+        output = waves.component(time, wave["vref"] - quiet, SINE_HZ, start, SINE_CYCLES)
+        source = waves.component(time, wave["vdd"], SINE_HZ, start, SINE_CYCLES)
+        return {"psrr_db": waves.psrr_db(source, output), "vref_1k_uv": output * 1e6, "vdd_1k_mv": source * 1e3}
+    except waves.WaveError as error:
+        raise BenchError(f"the psrr run: {error}") from error
+
+
+def run_clocked(bench, kit, design, where, loop, root=designs.ROOT):
+    """Figures of a clocked bench and the CPU seconds of the runs it ran itself."""
+    seconds = 0.0
+    if bench == "temp":
+        values, drifts = {}, []
+        for temp in TEMP_POINTS:
+            result, spent = clocked(kit, design, where, loop, temp, where["vdd"], root=root)
+            seconds += spent
+            settled = settled_figures(result)
+            values[temp] = settled["vref_v"]
+            drifts.append(settled["drift_uv"])
+        return temp_figures(values, drifts), seconds
+    result, seconds = clocked(kit, design, where, loop, where["temp"], where["vdd"], root=root)
+    if bench == "settle":
+        return settle_figures(result, loop, where["form"]), seconds
+    if bench == "supply":
+        return supply_figures(result), seconds
+    quiet_wave = None
+    if where["form"] == "long":
+        quiet, spent = clocked(kit, design, where, loop, where["temp"], where["vdd"], "quiet", root)
+        quiet_wave, seconds = quiet["wave"], seconds + spent
+    figures = psrr_from(result, quiet_wave)
+    figures["drift_uv"] = settled_figures(result)["drift_uv"]
+    return figures, seconds
+
+
+# Ramped runs
+
+def ramped_figures(bench, design, run, folder, loop=None):
     """Settled VREF at the end of every hold, its drift, and its level against the predicted operating point."""
-    plan, _ = holds(design, run, bench)
+    plan, _ = holds(design, run, bench, loop)
     clk = clock(design, run["corner"])
     period = clk["period"]
     try:
@@ -294,6 +591,7 @@ def ramped_figures(bench, design, run, folder):
             figures["vref_dev_pct"] = waves.level_pct(low, nominal)
             figures["line_mv_per_v"] = (max(values.values()) - min(values.values())) / (run["vdd_hi"] - run["vdd_lo"]) * 1e3
             figures.update({f"vref_{index}_v": value for index, value in enumerate(values.values())})
+            figures.update(hold_starts(wave, plan, period, design))
         else:
             figures["vref_v"] = settled[-1][0]
         # the release run's figure is its level alone, so a block that never settles still prints it
@@ -304,54 +602,57 @@ def ramped_figures(bench, design, run, folder):
     return figures
 
 
-def psrr_figures(design, run, folder):
-    """The 1 kHz component of VREF with the sine less the run without it, against that of VDD."""
-    clk = clock(design, run["corner"])
-    start = clk["periods"] * clk["period"]
-    try:
-        quiet = waves.read(folder / "quiet.txt", ("vref", "vdd"))
-        sine = waves.read(folder / "sine.txt", ("vref", "vdd"))
-        total = (start + SINE_CYCLES / SINE_HZ) / clk["period"]
-        check_points(quiet["time"], total)
-        check_points(sine["time"], total)
-        if abs(quiet["time"][-1] - sine["time"][-1]) > waves.TIME_TOLERANCE_S:
-            raise BenchError("the runs with and without the sine end at different times")
-        difference = sine["vref"] - np.interp(sine["time"], quiet["time"], quiet["vref"])
-        output = waves.component(sine["time"], difference, SINE_HZ, start, SINE_CYCLES)
-        source = waves.component(sine["time"], sine["vdd"], SINE_HZ, start, SINE_CYCLES)
-        _, drift = waves.settled(quiet["time"], quiet["vref"], quiet["time"][-1], clk["period"], DRIFT_SPAN)
-        return {"psrr_db": waves.psrr_db(source, output), "vref_1k_uv": output * 1e6, "vdd_1k_mv": source * 1e3,
-                "drift_uv": drift * 1e6}
-    except waves.WaveError as error:
-        raise BenchError(f"the psrr run: {error}") from error
+def hold_starts(wave, plan, period, design):
+    """How far each hold starts from its settled value: after the start-up allowance, and after a step.
 
+    make loop reads these from the long form's line run to set the short form's hold lengths.
+    """
+    ramp, start = startup_timing(design)
+    begins = [ramp + start * period] + [end + LEVEL_RAMP_PERIODS * period for _, end in plan[:-1]]
+    offsets = []
+    for begin, (_, end) in zip(begins, plan):
+        first = waves.mean(wave["time"], wave["vref"], begin + period, begin + 2 * period)
+        last = waves.mean(wave["time"], wave["vref"], end - period, end)
+        offsets.append(abs(first - last))
+    return {"start_mv": offsets[0] * 1e3, "hold_mv": max(offsets[1:]) * 1e3}
+
+
+# Entry
 
 def run(bench, kit, env, root=designs.ROOT):
     if bench not in BENCHES:
         raise BenchError(f"no bench {bench!r}; known: {', '.join(BENCHES)}")
     where = environment(env)
     design = designs.load(kit, root)
-    body = (Path(root) / "benches" / f"{bench}.sp").read_text()
-    deck = deck_text(body, where["header"], where["netlist"], params_text(design, where, bench))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        spice.run(deck, where["dir"], bench, kit=kit, raws=[])
-    except spice.SpiceError as error:
-        raise BenchError(str(error)) from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (where["dir"] / CPU_FILE).write_text(f"{seconds:.2f}\n")
+    where.update(corner_point(kit, where["corner"], root))
+    loop = load_loop(kit, where["corner"], root) if where["form"] == "short" else None
     if bench in RAMPED:
-        return ramped_figures(bench, design, where, where["dir"])
-    if bench == "psrr":
-        return psrr_figures(design, where, where["dir"])
-    log = (where["dir"] / f"{bench}.log").read_text()
-    figures = figures_of(log)
-    if not figures:
-        raise BenchError(f"the {bench} bench printed no figure; see {where['dir'] / (bench + '.log')}")
-    if bench == "settle":
-        figures["decay_periods"] = decay_periods(period_means(log))
+        body = (Path(root) / "benches" / f"{bench}.sp").read_text()
+        deck = deck_text(body, where["header"], where["netlist"], ramped_params(design, where, bench, loop))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            spice.run(deck, where["dir"], bench, kit=kit, raws=[])
+        except spice.SpiceError as error:
+            raise BenchError(str(error)) from error
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        (where["dir"] / CPU_FILE).write_text(f"{seconds:.2f}\n")
+        return ramped_figures(bench, design, where, where["dir"], loop)
+    where["dir"].mkdir(parents=True, exist_ok=True)
+    figures, seconds = run_clocked(bench, kit, design, where, loop, root)
+    (where["dir"] / CPU_FILE).write_text(f"{seconds:.2f}\n")
     return figures
+
+
+def corner_point(kit, corner, root=designs.ROOT):
+    """The corner's own supply and temperature from the configuration's limits file."""
+    path = Path(root) / "signoff" / f"vref_{kit}.limits.toml"
+    try:
+        corners = {entry["name"]: entry for entry in tomllib.loads(path.read_text())["corner"]}
+        entry = corners[corner]
+        return {"corner_temp": float(entry["temp"]), "corner_vdd": float(entry["vdd"])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path.name} gives no supply and temperature for corner {corner!r} ({error})") from error
 
 
 def main(argv=None):
