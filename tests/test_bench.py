@@ -1,15 +1,19 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from gimlet_vref import bench
 from gimlet_vref import design as designs
+from gimlet_vref import spice
 from gimlet_vref.bench import BenchError
 
 TEMPS = [-20.0, 0.0, 27.0, 50.0, 85.0]
 VDDS = [1.0, 1.2, 1.8]
+PERIOD = 10e-6
+LOOP_ROOT = Path(__file__).parent / "cases" / "loop"
 
 
 def op_design(corner="tt", shift=0.0):
@@ -24,6 +28,14 @@ def op_design(corner="tt", shift=0.0):
 
 def evaluate(expression, temp):
     return eval(expression.replace("ictemp", f"({temp})"))
+
+
+def params_of(text):
+    return dict(re.findall(r"^\.param (\w+) = (.+)$", text, re.M))
+
+
+def good_loop(corner="tt"):
+    return bench.load_loop("sky130", corner, LOOP_ROOT)
 
 
 # Predicted operating point
@@ -84,11 +96,19 @@ def test_temperatures_out_of_order_fail():
         bench.op_table(design, "tt")
 
 
+@pytest.mark.xfail(strict=True, reason="op_table checks the predicted nodes for finite values but temps and vdds "
+                                       "for rising order only, which a nan passes")
+def test_a_nan_predicted_temperature_fails():
+    design = op_design()
+    design["op"]["tt"]["temps"] = [-20.0, 0.0, math.nan, 50.0, 85.0]
+    with pytest.raises(BenchError):
+        bench.op_table(design, "tt")
+
+
 @pytest.mark.parametrize("temp", [-20.5, 85.5])
 def test_run_temperature_just_outside_fails(temp):
-    run = {"corner": "tt", "vdd": 1.2, "temp": temp}
     with pytest.raises(BenchError, match="not at"):
-        bench.params_text(op_design(), run, "settle")
+        bench.clocked_params(op_design(), "tt", temp, 1.2, 18, 18, False, 0.0)
 
 
 # Clock and counts
@@ -100,13 +120,17 @@ def test_ss_cold_runs_at_the_short_duty():
     assert bench.clock(design, "ff_hot")["duty"] == pytest.approx(0.50)
 
 
-def test_params_state_the_counts():
-    text = bench.params_text(op_design(), {"corner": "tt", "vdd": 1.2, "temp": 27.0}, "settle")
-    params = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.M))
-    assert float(params["periods"]) == 22
-    assert float(params["clk_period"]) == pytest.approx(1e-5)
-    assert float(params["points_max"]) == 22 * bench.POINTS_PER_PERIOD
-    assert float(params["clk_high"]) == pytest.approx(0.5e-5 - bench.CLOCK_EDGE_S)
+@pytest.mark.parametrize("sine", [False, True])
+def test_clocked_params_state_the_counts_the_sine_and_the_landing(sine):
+    params = params_of(bench.clocked_params(op_design(), "tt", -20.0, 1.2, 18, 118, sine, 2.5e-3))
+    assert float(params["ictemp"]) == -20.0
+    assert float(params["clk_period"]) == pytest.approx(PERIOD)
+    assert float(params["clk_high"]) == pytest.approx(0.5 * PERIOD - bench.CLOCK_EDGE_S)
+    assert float(params["run_stop"]) == pytest.approx(118 * PERIOD)
+    assert float(params["points_max"]) == 118 * bench.POINTS_PER_PERIOD
+    assert float(params["sine_start"]) == pytest.approx(18 * PERIOD)
+    assert float(params["sine_amplitude"]) == (bench.SINE_VPK if sine else 0.0)
+    assert float(params["landing"]) == pytest.approx(2.5e-3)
 
 
 def test_too_short_a_settle_run_fails():
@@ -121,6 +145,170 @@ def test_design_without_clock_fails():
     del design["clock"]
     with pytest.raises(BenchError, match="lacks the clock"):
         bench.clock(design, "tt")
+
+
+def test_settle_count_steps_by_one_across_a_residual_boundary():
+    # 2 * ln(start / RESIDUAL_V) is exactly 3 at the boundary
+    boundary = bench.RESIDUAL_V * math.exp(1.5)
+    under = bench.settle_count(2.0, boundary * (1 - 1e-9))
+    over = bench.settle_count(2.0, boundary * (1 + 1e-9))
+    assert under == bench.DRIFT_SPAN + 1 + 3
+    assert over == under + 1
+
+
+def test_settle_count_from_under_the_residual_is_the_drift_span_alone():
+    assert bench.settle_count(2.0, bench.RESIDUAL_V / 2) == bench.DRIFT_SPAN + 1
+
+
+@pytest.mark.parametrize("tau, start", [(0.0, 1e-3), (-2.0, 1e-3), (2.0, 0.0), (2.0, -1e-3), (math.nan, 1e-3)])
+def test_settle_count_of_a_non_positive_input_fails(tau, start):
+    with pytest.raises(BenchError, match="time constant"):
+        bench.settle_count(tau, start)
+
+
+SHORT_RUN = {"corner": "tt", "form": "short", "sample": False}
+
+
+def test_clocked_periods_of_the_short_form_come_from_the_loop_table():
+    # 1.2 * 2.0 periods from 1 mV: 5 + ceil(2.4 ln 200) = 18
+    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop()) == 18
+
+
+def test_a_sample_starts_further_out_and_runs_longer():
+    # from 2 mV: 5 + ceil(2.4 ln 400) = 20
+    assert bench.clocked_periods(op_design(), {**SHORT_RUN, "sample": True}, good_loop()) == 20
+
+
+def test_clocked_periods_of_the_long_form_are_the_settle_periods():
+    for sample in (False, True):
+        assert bench.clocked_periods(op_design(), {**SHORT_RUN, "form": "long", "sample": sample}, None) == 22
+
+
+def test_hold_counts_of_the_short_form_from_the_doubled_starts():
+    # 3 mV and 1 mV starts, doubled: 5 + ceil(2.4 ln 1200) = 23 and 5 + ceil(2.4 ln 400) = 20
+    assert bench.hold_counts(op_design(), SHORT_RUN, good_loop()) == (23, 20)
+
+
+def test_hold_counts_of_the_long_form_are_the_settle_periods():
+    assert bench.hold_counts(op_design(), {**SHORT_RUN, "form": "long"}, None) == (22, 22)
+
+
+# Loop file
+
+def loop_variant(tmp_path, old, new):
+    text = (LOOP_ROOT / "designs" / "sky130.loop.toml").read_text()
+    assert old in text
+    (tmp_path / "designs").mkdir(exist_ok=True)
+    (tmp_path / "designs" / "sky130.loop.toml").write_text(text.replace(old, new, 1))
+    return tmp_path
+
+
+def test_loop_file_is_read():
+    loop = good_loop()
+    assert loop["tau"] == 2.0 and loop["start"] == pytest.approx(3e-3) and loop["hold"] == pytest.approx(1e-3)
+    assert list(loop["temps"]) == [-20.0, 27.0, 85.0] and list(loop["vdds"]) == [1.0, 1.8]
+    assert loop["landing"].shape == (3, 2) and loop["landing"][0, 1] == pytest.approx(3.4e-3)
+    assert good_loop("ss_cold")["tau"] == 3.5
+
+
+def test_missing_loop_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="sky130.loop.toml is missing.*make loop"):
+        bench.load_loop("sky130", "tt", tmp_path)
+
+
+def test_loop_file_without_the_corner_fails():
+    with pytest.raises(BenchError, match="at corner 'ff_hot' is incomplete or garbled"):
+        bench.load_loop("sky130", "ff_hot", LOOP_ROOT)
+
+
+@pytest.mark.parametrize("key", bench.LOOP_KEYS)
+def test_loop_file_without_a_key_fails(tmp_path, key):
+    text = (LOOP_ROOT / "designs" / "sky130.loop.toml").read_text()
+    line = re.search(rf"^{key} = .*$", text, re.M)[0]
+    root = loop_variant(tmp_path, line + "\n", "")
+    with pytest.raises(BenchError, match=f"incomplete or garbled .*{key}"):
+        bench.load_loop("sky130", "tt", root)
+
+
+def test_garbled_loop_file_fails(tmp_path):
+    root = loop_variant(tmp_path, "tau_periods = 2.000", "tau_periods = 2.000 periods")
+    with pytest.raises(BenchError, match="incomplete or garbled"):
+        bench.load_loop("sky130", "tt", root)
+
+
+LANDING = "landing_mv = [[1.8000, 3.4000], [2.2700, 3.8700], [2.8500, 4.4500]]"
+
+
+@pytest.mark.parametrize("landing, message", [
+    ("landing_mv = [[1.8000, 3.4000], [2.2700, 3.8700]]", "not a 3 x 2 table"),
+    ("landing_mv = [[1.8000, 3.4000, 5.0], [2.2700, 3.8700, 5.0], [2.8500, 4.4500, 5.0]]", "not a 3 x 2 table"),
+    ("landing_mv = [[1.8000, 3.4000], [2.2700], [2.8500, 4.4500]]", "incomplete or garbled"),
+    ("landing_mv = 2.5", "not a 3 x 2 table"),
+    ("landing_mv = [[1.8000, 3.4000], [2.2700, nan], [2.8500, 4.4500]]", "not a 3 x 2 table"),
+])
+def test_landing_table_of_the_wrong_shape_fails(tmp_path, landing, message):
+    root = loop_variant(tmp_path, LANDING, landing)
+    with pytest.raises(BenchError, match=message):
+        bench.load_loop("sky130", "tt", root)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("temps = [-20, 27, 85]", "temps = [-20, 85, 27]"),
+    ("temps = [-20, 27, 85]", "temps = [-20, 27, 27]"),
+    ("vdds = [1, 1.8]", "vdds = [1.8, 1]"),
+])
+def test_falling_temperatures_or_supplies_fail(tmp_path, old, new):
+    root = loop_variant(tmp_path, old, new)
+    with pytest.raises(BenchError, match="must rise"):
+        bench.load_loop("sky130", "tt", root)
+
+
+@pytest.mark.parametrize("value", ["0.000", "-2.000", "nan", "inf"])
+def test_non_positive_tau_fails(tmp_path, value):
+    root = loop_variant(tmp_path, "tau_periods = 2.000", f"tau_periods = {value}")
+    with pytest.raises(BenchError, match="must be positive"):
+        bench.load_loop("sky130", "tt", root)
+
+
+@pytest.mark.parametrize("key", ["start_mv", "hold_mv"])
+def test_non_positive_hold_start_fails(tmp_path, key):
+    text = (LOOP_ROOT / "designs" / "sky130.loop.toml").read_text()
+    line = re.search(rf"^{key} = .*$", text, re.M)[0]
+    root = loop_variant(tmp_path, line, f"{key} = 0.0000")
+    with pytest.raises(BenchError, match="must be positive"):
+        bench.load_loop("sky130", "tt", root)
+
+
+@pytest.mark.xfail(strict=True, reason="load_loop takes len() of temps read as one number and raises "
+                                       "TypeError, not BenchError with the file's name")
+def test_temperatures_given_as_one_number_fail_clearly(tmp_path):
+    root = loop_variant(tmp_path, "temps = [-20, 27, 85]", "temps = 27")
+    with pytest.raises(BenchError):
+        bench.load_loop("sky130", "tt", root)
+
+
+@pytest.mark.xfail(strict=True, reason="load_loop checks temps and vdds for rising order only, and nan "
+                                       "compares false, so a nan temperature (valid TOML) passes")
+def test_a_nan_temperature_fails(tmp_path):
+    root = loop_variant(tmp_path, "temps = [-20, 27, 85]", "temps = [-20, nan, 85]")
+    with pytest.raises(BenchError):
+        bench.load_loop("sky130", "tt", root)
+
+
+@pytest.mark.parametrize("temp, vdd", [(-20.0, 1.0), (85.0, 1.8), (0.0, 1.4), (60.0, 1.1), (27.0, 1.8)])
+def test_landing_is_interpolated_in_temperature_and_supply(temp, vdd):
+    # the table is 0.01 mV/C * temp + 2 mV/V * vdd, which bilinear interpolation gives back exactly
+    expected = (0.01 * temp + 2 * vdd) * 1e-3
+    assert bench.landing_at(good_loop(), temp, vdd, "tt") == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("temp, vdd, message", [(-20.5, 1.2, "-20 to 85 C, not at -20.5 C"),
+                                                (85.5, 1.2, "not at 85.5 C"),
+                                                (27.0, 0.99, "from 1 to 1.8 V, not at 0.99 V"),
+                                                (27.0, 1.81, "not at 1.81 V")])
+def test_landing_outside_the_measured_points_fails(temp, vdd, message):
+    with pytest.raises(BenchError, match=message):
+        bench.landing_at(good_loop(), temp, vdd, "tt")
 
 
 # Environment and decks
@@ -138,6 +326,7 @@ def environment(tmp_path, **changes):
 def test_environment_is_read(tmp_path):
     run = bench.environment(environment(tmp_path))
     assert run["corner"] == "tt" and run["temp"] == 27.0 and run["vdd"] == 1.2
+    assert run["form"] == "short" and run["sample"] is False
 
 
 @pytest.mark.parametrize("key", bench.ENVIRONMENT)
@@ -159,6 +348,26 @@ def test_garbled_supply_fails(tmp_path):
         bench.environment(environment(tmp_path, SIGNOFF_VDD="one volt"))
 
 
+@pytest.mark.parametrize("form", ["short", "long"])
+def test_bench_form_is_read(tmp_path, form):
+    assert bench.environment(environment(tmp_path, GIMLET_BENCH_FORM=form))["form"] == form
+
+
+def test_empty_bench_form_is_the_short_form(tmp_path):
+    assert bench.environment(environment(tmp_path, GIMLET_BENCH_FORM=""))["form"] == "short"
+
+
+@pytest.mark.parametrize("form", ["Long", "medium", "long "])
+def test_garbled_bench_form_fails(tmp_path, form):
+    with pytest.raises(BenchError, match="GIMLET_BENCH_FORM"):
+        bench.environment(environment(tmp_path, GIMLET_BENCH_FORM=form))
+
+
+@pytest.mark.parametrize("seed, sample", [("", False), ("30001", True)])
+def test_seed_makes_a_sample(tmp_path, seed, sample):
+    assert bench.environment(environment(tmp_path, SIGNOFF_SEED=seed))["sample"] is sample
+
+
 def test_deck_keeps_the_title_line_first():
     text = bench.deck_text("* title\nvsup VDD 0 1\n", "/h.spice", "/c.spice", ".param a = 1")
     assert text.splitlines()[:4] == ["* title", ".include /h.spice", ".include /c.spice", ".param a = 1"]
@@ -174,16 +383,29 @@ def test_unknown_bench_fails(tmp_path):
         bench.run("ripple", "sky130", environment(tmp_path))
 
 
-def test_committed_decks_read_every_predicted_node():
-    for name in ("settle", "temp", "supply"):
-        text = (designs.ROOT / "benches" / f"{name}.sp").read_text()
-        assert text.startswith("* vref_top")
-        for param in bench.OP_PARAMS:
-            if param != "op_v1":
-                assert "{" + param + "}" in text, (name, param)
+def settle_deck():
+    return (designs.ROOT / "benches" / "settle.sp").read_text()
 
 
-# Figures
+def test_committed_settle_deck_reads_every_predicted_node():
+    text = settle_deck()
+    assert text.startswith("* vref_top")
+    starts = "\n".join(line for line in text.splitlines() if line.lower().startswith((".nodeset", ".ic")))
+    for param in bench.OP_PARAMS:
+        assert "{" + param + "}" in starts, param
+
+
+def test_committed_settle_deck_and_its_parameters_match():
+    text = settle_deck()
+    read = set(re.findall(r"\{(\w+)\}", text))
+    own = set(re.findall(r"^\.param (\w+)", text, re.M))
+    written = set(params_of(bench.clocked_params(op_design(), "tt", 27.0, 1.2, 18, 118, True, 0.0)))
+    # vdd comes from signoff's header; ictemp is read by the op_* expressions
+    assert read <= written | own | {"vdd"}
+    assert written - {"ictemp"} <= read
+
+
+# Figures printed by ngspice
 
 def test_figures_are_parsed():
     text = "noise\nvref_v = 0.623\ndrift_uv = 14.1\ntime points: 3000\n"
@@ -223,27 +445,409 @@ def test_growing_run_fails():
         bench.decay_periods(means_with(1.2, amplitude=1e-5))
 
 
-def test_period_means_are_parsed_once():
-    means = means_with(0.7)
-    deviations = (means - means[-1]) * 1e6
-    text = '"period means less the last, uV: ' + " ".join(f"{value:.6g}" for value in deviations) + '"\n'
-    assert bench.period_means(text) == pytest.approx(means - means[-1], rel=1e-5, abs=1e-12)
-    assert bench.period_means(text.replace('"', "")) == pytest.approx(means - means[-1], rel=1e-5, abs=1e-12)
-    with pytest.raises(BenchError, match="2 lines"):
-        bench.period_means(text + text)
-    with pytest.raises(BenchError, match="unparsed"):
-        bench.period_means("period means less the last, uV: -3.2 zero\n")
-    with pytest.raises(BenchError, match="too few"):
-        bench.period_means("period means less the last, uV: -3.2 0\n")
+# Period means and the start check
+
+def test_period_means_from_the_wave():
+    time = np.linspace(0.0, 6 * PERIOD, 601)
+    values = 0.6 + 1e-3 * np.floor(time / PERIOD) + 2e-4 * np.sin(2 * np.pi * time / PERIOD)
+    means = bench.period_means(time, values, PERIOD, 6)
+    assert means == pytest.approx(0.6 + 1e-3 * np.arange(6), abs=2e-5)
 
 
-# Ramped benches and the psrr bench
+def test_period_means_beyond_the_wave_fail():
+    time = np.linspace(0.0, 6 * PERIOD, 601)
+    with pytest.raises(BenchError, match="not inside the record"):
+        bench.period_means(time, np.full_like(time, 0.6), PERIOD, 7)
+
+
+def start_means(second, third=0.0, first=5e-3):
+    means = np.full(18, 0.62)
+    means[0] += first
+    means[1] += second
+    means[2] += third
+    return means
+
+
+@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
+def test_start_just_under_the_bound_passes(bound):
+    for sign in (1, -1):
+        residual = bench.check_start(start_means(sign * bound * 0.999), bound, "tt")
+        assert residual == pytest.approx(bound * 0.999)
+
+
+@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
+def test_start_just_over_the_bound_fails(bound):
+    for sign in (1, -1):
+        with pytest.raises(BenchError, match="the run at 27 C: the second period mean"):
+            bench.check_start(start_means(sign * bound * 1.001), bound, "the run at 27 C")
+
+
+def test_start_check_reads_the_second_period():
+    # the first holds the integrator's kick, and the third is past the point read
+    assert bench.check_start(start_means(0.0, third=5e-3, first=50e-3), bench.START_RESIDUAL_V, "tt") == 0.0
+
+
+# Clocked figures from made-up waves
+
+def clocked_result(vref, periods, after=0, **columns):
+    """A clocked run of periods settle periods and after more, from functions of time, and its period means."""
+    time = np.linspace(0.0, (periods + after) * PERIOD, (periods + after) * 100 + 1)
+    wave = {"time": time, "vref": vref(time)}
+    defaults = {"vdd": 1.2, "idd": -2e-6, "d1": 0.9, "d2": 0.9, "v1": 0.3, "s2": 0.35}
+    for name, value in {**defaults, **columns}.items():
+        wave[name] = value(time) if callable(value) else np.full_like(time, value)
+    wave["ideal_vref_v"] = 0.6195
+    return {"wave": wave, "means": bench.period_means(time, wave["vref"], PERIOD, periods),
+            "periods": periods, "period": PERIOD}
+
+
+def decaying(ratio, amplitude=1e-3):
+    return lambda time: 0.62 - amplitude * ratio ** (time / PERIOD)
+
+
+def test_settled_figures_over_the_drift_span():
+    # a ramp of 10 uV a period
+    result = clocked_result(lambda time: 0.62 + 10e-6 * time / PERIOD, 20)
+    figures = bench.settled_figures(result)
+    assert figures["vref_v"] == pytest.approx(0.62 + 195e-6, abs=1e-12)
+    assert figures["drift_uv"] == pytest.approx(bench.DRIFT_SPAN * 10.0, rel=1e-6)
+
+
+def test_settle_figures_of_a_decaying_run():
+    result = clocked_result(decaying(0.7), 20, d1=0.95, d2=0.9, v1=0.3, s2=0.35)
+    figures = bench.settle_figures(result, {"tau": 2.5}, "short")
+    assert figures["decay_periods"] == pytest.approx(-1 / math.log(0.7), rel=1e-4)
+    assert figures["ideal_vref_v"] == 0.6195
+    assert figures["casc_vds_mv"] == pytest.approx(250.0)
+    assert figures["input_vds_mv"] == pytest.approx(550.0)
+    assert "end_vref_v" not in figures
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, True), (1.01, False)])
+def test_short_form_fails_on_a_decay_slower_than_its_length_allows(share, fails):
+    decay = -1 / math.log(0.7)
+    loop = {"tau": share * decay / bench.TAU_MARGIN}
+    result = clocked_result(decaying(0.7), 20)
+    if fails:
+        with pytest.raises(BenchError, match="slower than .* make loop"):
+            bench.settle_figures(result, loop, "short")
+    else:
+        assert bench.settle_figures(result, loop, "short")["decay_periods"] == pytest.approx(decay, rel=1e-4)
+
+
+def test_long_form_takes_any_decay():
+    figures = bench.settle_figures(clocked_result(decaying(0.7), 20), None, "long")
+    assert figures["decay_periods"] == pytest.approx(-1 / math.log(0.7), rel=1e-4)
+
+
+@pytest.mark.parametrize("columns", [{"d1": 1.05, "d2": 0.9}, {"d1": 0.9, "d2": 1.05}])
+def test_headroom_picks_the_least_cascode_drop_in_both_orders(columns):
+    figures = bench.headroom(clocked_result(lambda time: np.full_like(time, 0.62), 20, **columns))
+    assert figures["casc_vds_mv"] == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("columns", [{"v1": 0.5}, {"s2": 0.5}])
+def test_headroom_picks_the_least_input_drop_in_both_orders(columns):
+    figures = bench.headroom(clocked_result(lambda time: np.full_like(time, 0.62), 20, **columns))
+    assert figures["input_vds_mv"] == pytest.approx(400.0)
+
+
+def test_headroom_is_read_at_the_end_of_the_settle_periods():
+    # the wave runs on 100 periods into the sine, where the drains move
+    result = clocked_result(lambda time: np.where(time > 20 * PERIOD, 0.7, 0.62), 20, after=100,
+                            d1=lambda time: np.where(time > 20 * PERIOD, 1.15, 0.9))
+    figures = bench.headroom(result)
+    assert figures["casc_vds_mv"] == pytest.approx(300.0)
+    assert figures["end_vref_v"] == pytest.approx(0.62)
+
+
+def test_supply_figures_over_the_last_four_settle_periods():
+    # the current falls by 0.05 uA a period, and jumps half a period into the sine
+    idd = lambda time: np.where(time > 20.5 * PERIOD, -9e-6, -(1e-6 + 0.05e-6 * time / PERIOD))
+    vref = lambda time: 0.62 + 10e-6 * time / PERIOD
+    figures = bench.supply_figures(clocked_result(vref, 20, after=100, idd=idd))
+    assert figures["idd_ua"] == pytest.approx(1.0 + 0.05 * 18, rel=1e-9)
+    # across the four periods that the current is averaged over: three steps of 10 uV
+    assert figures["drift_uv"] == pytest.approx(30.0, rel=1e-6)
+
+
+def temp_values(rising):
+    vrefs = [0.600, 0.601, 0.602, 0.603, 0.610]
+    return dict(zip(bench.TEMP_POINTS, vrefs if rising else vrefs[::-1]))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_temp_figures_pick_the_extremes_in_both_orders(rising):
+    values = temp_values(rising)
+    figures = bench.temp_figures(values, [3.0, 1.0, 2.0, 9.0, 4.0][:: 1 if rising else -1])
+    assert figures["tc_ppm"] == pytest.approx(0.010 / (values[27.0] * bench.TEMP_SPAN_C) * 1e6)
+    assert figures["drift_uv"] == 9.0
+    assert figures["vref_m20_v"] == values[-20.0] and figures["vref_85_v"] == values[85.0]
+
+
+def test_temp_figures_with_the_extreme_inside_the_range():
+    values = dict(zip(bench.TEMP_POINTS, [0.600, 0.605, 0.602, 0.601, 0.603]))
+    figures = bench.temp_figures(values, [1.0] * 5)
+    assert figures["tc_ppm"] == pytest.approx(0.005 / (0.602 * bench.TEMP_SPAN_C) * 1e6)
+
+
+# PSRR from the waves
+
+SETTLE = 12
+CYCLES = round(bench.SINE_CYCLES / bench.SINE_HZ / PERIOD)
+
+
+def ripple(time):
+    """A clock ripple, periodic in the clock period, continuous and kinked."""
+    phase = np.mod(time / PERIOD, 1.0)
+    return 0.8e-3 * np.abs(phase - 0.5) + 0.1e-3 * np.sin(6 * np.pi * phase)
+
+
+def sine(time):
+    start = SETTLE * PERIOD
+    return np.where(time >= start, np.sin(2 * np.pi * bench.SINE_HZ * (time - start)), 0.0)
+
+
+def uneven_time(stop, seed=5):
+    """Steps from 0.2 to 1.8 times their mean, as ngspice's own are uneven."""
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, round(stop / PERIOD) * 60) * PERIOD / 60
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
+
+
+def psrr_result(amplitude, after=CYCLES):
+    time = uneven_time((SETTLE + after) * PERIOD)
+    wave = {"time": time, "vref": 0.62 + ripple(time) + amplitude * sine(time),
+            "vdd": 1.2 + bench.SINE_VPK * sine(time)}
+    return {"wave": wave, "period": PERIOD, "periods": SETTLE}
+
+
+# On the uneven steps the ripple leaves about 0.2 dB at 80 dB without the folded twin
+@pytest.mark.parametrize("amplitude, expected", [(0.1e-3, 40.0), (0.05e-3, 46.02), (1e-6, 80.0)])
+def test_psrr_of_the_short_form_against_the_folded_twin(amplitude, expected):
+    figures = bench.psrr_from(psrr_result(amplitude))
+    assert figures["psrr_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["vdd_1k_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["vref_1k_uv"] == pytest.approx(amplitude * 1e6, rel=6e-3)
+
+
+def quiet_wave(drift, end_shift=0.0, count=9001):
+    stop = (SETTLE + CYCLES) * PERIOD
+    time = np.linspace(0.0, stop + end_shift, count)
+    return {"time": time, "vref": 0.62 + 0.4e-3 * np.sin(2 * np.pi * time / PERIOD) + drift * time / stop}
+
+
+def long_result(amplitude, drift):
+    stop = (SETTLE + CYCLES) * PERIOD
+    vref = lambda time: 0.62 + 0.4e-3 * np.sin(2 * np.pi * time / PERIOD) + drift * time / stop + amplitude * sine(time)
+    return clocked_result(vref, SETTLE, after=CYCLES, vdd=lambda time: 1.2 + bench.SINE_VPK * sine(time))
+
+
+@pytest.mark.parametrize("amplitude, expected", [(0.1e-3, 40.0), (0.05e-3, 46.02)])
+def test_psrr_of_the_long_form_against_its_quiet_run(amplitude, expected):
+    # the drift of 0.3 mV over the run reads as about 85 uV at 1 kHz, so 40 dB would read 57 dB without the quiet run
+    figures = bench.psrr_from(long_result(amplitude, 0.3e-3), quiet_wave(0.3e-3))
+    assert figures["psrr_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["vdd_1k_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("end_shift", [1e-6, -1e-6])
+def test_psrr_runs_that_end_apart_fail(end_shift):
+    with pytest.raises(BenchError, match="different times"):
+        bench.psrr_from(long_result(0.1e-3, 0.3e-3), quiet_wave(0.3e-3, end_shift))
+
+
+def test_psrr_of_a_run_without_the_sine_period_fails():
+    # a run planned without the sine stops at the end of its settle periods
+    with pytest.raises(BenchError, match="the psrr run: .*not inside the record"):
+        bench.psrr_from(psrr_result(0.1e-3, after=0))
+
+
+@pytest.mark.xfail(strict=True, reason="psrr_from does not check that VDD carries the sine; with the sine off "
+                                       "it returns a PSRR from rounding noise (about 44 dB here, over the 40 dB row)")
+def test_psrr_of_a_run_whose_sine_was_off_fails():
+    result = clocked_result(lambda time: 0.62 + 0.4e-3 * np.sin(2 * np.pi * time / PERIOD), SETTLE, after=CYCLES)
+    with pytest.raises(BenchError):
+        bench.psrr_from(result)
+
+
+# Shared clocked runs
+
+HEADER = """* tt
+.lib "/pdk/sky130.lib.spice" tt
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.2
+.param vdd_lo=1.0
+"""
+
+
+def test_header_drops_its_comments_and_takes_the_run_temperature():
+    text = bench.normal_header(HEADER, -20.0)
+    assert text.splitlines() == ['.lib "/pdk/sky130.lib.spice" tt', ".option seed=1 reltol=1e-4",
+                                 ".param vdd=1.2", ".param vdd_lo=1.0", ".temp -20"]
+
+
+def test_headers_apart_only_in_comments_and_temperature_match():
+    other = "* tt vdd=1.2\n\n" + HEADER.replace(".temp 27", "* from the corner\n.TEMP 85")
+    assert bench.normal_header(other, 27.0) == bench.normal_header(HEADER, 27.0)
+    assert bench.normal_header(other, 27.0) != bench.normal_header(HEADER, 50.0)
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".temp 27\n", ""), HEADER + ".temp 85\n"])
+def test_header_without_one_temperature_fails(text):
+    with pytest.raises(BenchError, match=r"temperature once with \.temp"):
+        bench.normal_header(text, 27.0)
+
+
+def test_shared_folder_sits_beside_spec(tmp_path):
+    assert bench.shared_folder(tmp_path / "out" / "spec" / "settle" / "tt") == tmp_path / "out" / "shared_runs"
+
+
+@pytest.mark.parametrize("parts", [("out", "settle", "tt"), ("out", "spec", "tt"),
+                                   ("out", "spec", "settle", "tt", "extra"), ("spec",)])
+def test_shared_folder_outside_the_layout_fails(tmp_path, parts):
+    with pytest.raises(BenchError, match="spec/BENCH/RUN"):
+        bench.shared_folder(tmp_path.joinpath(*parts))
+
+
+class FakeSpice:
+    """Stands in for ngspice: writes a settled wave of the run's length and the printed ideal point."""
+
+    def __init__(self, points_per_period=100, printed="ideal_vref_v = 0.6195\n", fail=False):
+        self.folders = []
+        self.points_per_period = points_per_period
+        self.printed = printed
+        self.fail = fail
+
+    def __call__(self, deck, folder, name, kit=None, raws=None):
+        self.folders.append(Path(folder))
+        if self.fail:
+            raise spice.SpiceError("ngspice failed")
+        stop = float(params_of(deck)["run_stop"])
+        time = np.linspace(0.0, stop, round(stop / PERIOD) * self.points_per_period + 1)
+        values = [0.62, 1.2, -2e-6, 0.9, 0.9, 0.3, 0.35]
+        Path(folder, "wave.txt").write_text("\n".join(" ".join(f"{t:.12g} {value:.12g}" for value in values)
+                                                     for t in time) + "\n")
+        Path(folder, f"{name}.log").write_text(self.printed)
+        return []
+
+
+def shared_run(tmp_path, bench_name="settle", header=HEADER):
+    folder = tmp_path / "out" / "spec" / bench_name / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(".subckt vref_top VDD VSS CLK VREF\n.ends\n")
+    return {"dir": folder, "header": folder / "header.spice", "netlist": folder / "cells.spice", "corner": "tt"}
+
+
+def test_benches_of_one_signoff_run_share_a_clocked_run(tmp_path, monkeypatch):
+    fake = FakeSpice()
+    monkeypatch.setattr(bench.spice, "run", fake)
+    first, _ = bench.clocked_run("sky130", op_design(), shared_run(tmp_path), 27.0, 1.2, 18, 118, True, 0.0)
+    again, seconds = bench.clocked_run("sky130", op_design(), shared_run(tmp_path, "psrr", "* tt\n\n" + HEADER),
+                                       27.0, 1.2, 18, 118, True, 0.0)
+    assert len(fake.folders) == 1 and seconds == 0.0
+    assert fake.folders[0].parent == tmp_path / "out" / "shared_runs"
+    assert np.array_equal(first["time"], again["time"]) and again["ideal_vref_v"] == 0.6195
+    assert (fake.folders[0] / "header.spice").read_text().endswith(".temp 27\n")
+
+
+@pytest.mark.parametrize("change", [{"temp": 50.0}, {"sine": False}, {"landing": 1e-3}, {"header": "vdd=1.0"}])
+def test_a_clocked_run_of_another_deck_is_not_shared(tmp_path, monkeypatch, change):
+    fake = FakeSpice()
+    monkeypatch.setattr(bench.spice, "run", fake)
+    bench.clocked_run("sky130", op_design(), shared_run(tmp_path), 27.0, 1.2, 18, 118, True, 0.0)
+    plan = {"temp": 27.0, "sine": True, "landing": 0.0, **change}
+    header = HEADER.replace("vdd=1.2", change["header"]) if "header" in change else HEADER
+    bench.clocked_run("sky130", op_design(), shared_run(tmp_path, "temp", header), plan["temp"], 1.2, 18, 118,
+                      plan["sine"], plan["landing"])
+    assert len(fake.folders) == 2 and fake.folders[0] != fake.folders[1]
+
+
+def test_a_failed_clocked_run_fails_and_is_run_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.spice, "run", FakeSpice(fail=True))
+    with pytest.raises(BenchError, match="ngspice failed"):
+        bench.clocked_run("sky130", op_design(), shared_run(tmp_path), 27.0, 1.2, 18, 18, False, 0.0)
+    fake = FakeSpice()
+    monkeypatch.setattr(bench.spice, "run", fake)
+    bench.clocked_run("sky130", op_design(), shared_run(tmp_path, "psrr"), 27.0, 1.2, 18, 18, False, 0.0)
+    assert len(fake.folders) == 1
+
+
+def test_a_clocked_run_that_printed_no_ideal_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.spice, "run", FakeSpice(printed="start_vref_v = 0.62\n"))
+    with pytest.raises(BenchError, match="printed no ideal_vref_v"):
+        bench.clocked_run("sky130", op_design(), shared_run(tmp_path), 27.0, 1.2, 18, 18, False, 0.0)
+
+
+def test_a_clocked_run_over_its_time_points_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.spice, "run", FakeSpice(points_per_period=bench.POINTS_PER_PERIOD + 1))
+    with pytest.raises(BenchError, match="time points"):
+        bench.clocked_run("sky130", op_design(), shared_run(tmp_path), 27.0, 1.2, 18, 18, False, 0.0)
+
+
+def plan_run(**changes):
+    return {"corner": "tt", "form": "short", "sample": False, "corner_temp": 27.0, "corner_vdd": 1.2, **changes}
+
+
+@pytest.mark.parametrize("bench_name", ["settle", "psrr", "supply", "temp"])
+def test_the_corner_own_point_runs_on_into_the_sine(bench_name):
+    assert bench.point_plan(op_design(), plan_run(), good_loop(), 27.0, 1.2, bench_name) == (18, 118, True)
+
+
+@pytest.mark.parametrize("changes, temp, vdd", [({"sample": True}, 27.0, 1.2), ({}, 50.0, 1.2), ({}, 27.0, 1.0),
+                                                ({"corner_temp": -20.0, "corner_vdd": 1.0}, 27.0, 1.2)])
+def test_a_sample_or_another_point_stops_before_the_sine(changes, temp, vdd):
+    periods, total, sine = bench.point_plan(op_design(), plan_run(**changes), good_loop(), temp, vdd, "settle")
+    assert total == periods and not sine
+
+
+@pytest.mark.parametrize("changes", [{}, {"form": "long"}, {"sample": True}])
+def test_the_quiet_twin_never_has_the_sine(changes):
+    periods, total, sine = bench.point_plan(op_design(), plan_run(**changes), good_loop(), 27.0, 1.2, "quiet")
+    assert total == periods + 100 and not sine
+
+
+def test_long_form_plan_runs_the_settle_periods():
+    assert bench.point_plan(op_design(), plan_run(form="long"), None, 27.0, 1.2, "psrr") == (22, 122, True)
+
+
+def test_landing_of_the_long_form_is_zero():
+    assert bench.landing_of(plan_run(form="long"), None, 0.0, 1.4) == 0.0
+    assert bench.landing_of(plan_run(), good_loop(), 0.0, 1.4) == pytest.approx(2.8e-3)
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [("tt", 27.0, 1.2), ("ss_cold", -20.0, 1.0), ("ff_hot", 85.0, 1.8)])
+def test_corner_point_from_the_limits_file(corner, temp, vdd):
+    assert bench.corner_point("sky130", corner) == {"corner_temp": temp, "corner_vdd": vdd}
+
+
+def test_corner_point_of_a_missing_corner_fails():
+    with pytest.raises(BenchError, match="vref_sky130.limits.toml gives no supply and temperature for corner 'sf'"):
+        bench.corner_point("sky130", "sf")
+
+
+def test_corner_point_without_a_limits_file_fails():
+    with pytest.raises(BenchError, match="vref_nokit.limits.toml"):
+        bench.corner_point("nokit", "tt")
+
+
+def test_corner_point_without_a_supply_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "vref_sky130.limits.toml").write_text('[[corner]]\nname = "tt"\ntemp = 27\n')
+    with pytest.raises(BenchError, match="corner 'tt'"):
+        bench.corner_point("sky130", "tt", tmp_path)
+
+
+# Ramped benches
 
 def ramped_design(corner="tt"):
     return {**op_design(corner), "startup": {"ramp_us": 20, "start_periods": 10}}
 
 
-RUN = {"corner": "tt", "temp": 27.0, "vdd": 1.2, "vdd_lo": 1.0, "vdd_nom": 1.2, "vdd_hi": 1.8}
+RUN = {"corner": "tt", "temp": 27.0, "vdd": 1.2, "vdd_lo": 1.0, "vdd_nom": 1.2, "vdd_hi": 1.8, "form": "long",
+       "sample": False}
 
 
 def test_line_holds_at_five_rising_supplies():
@@ -255,11 +859,19 @@ def test_line_holds_at_five_rising_supplies():
     assert all(later - earlier == pytest.approx(23 * 10e-6) for earlier, later in zip(ends, ends[1:]))
 
 
+def test_short_form_holds_from_the_loop_table():
+    plan, _ = bench.holds(ramped_design(), {**RUN, "form": "short"}, "line", good_loop())
+    assert plan[0][1] == pytest.approx(20e-6 + (10 + 23) * 10e-6)
+    ends = [end for _, end in plan]
+    assert all(later - earlier == pytest.approx((1 + 20) * 10e-6) for earlier, later in zip(ends, ends[1:]))
+
+
 def test_release_lets_go_after_the_supply_has_settled():
     plan, points = bench.holds(ramped_design(), RUN, "release")
     assert plan == [(1.0, pytest.approx(20e-6 + (3 + 10 + 22) * 10e-6))]
-    params = bench.params_text(ramped_design(), RUN, "release")
-    assert ".param hold_end = 5e-05" in params
+    params = params_of(bench.ramped_params(ramped_design(), RUN, "release", None))
+    assert float(params["hold_end"]) == pytest.approx(5e-05)
+    assert float(params["run_stop"]) == pytest.approx(plan[-1][1])
 
 
 def test_startup_ramps_to_the_corner_supply():
@@ -283,18 +895,21 @@ def write_wave(path, time, *columns):
                               for t, row in zip(time, zip(*columns))) + "\n")
 
 
-def line_wave(tmp_path, levels, settle_from=None):
-    """A line run whose VREF sits at one value a hold, with its supply alongside."""
+def line_wave(tmp_path, levels, offsets=None):
+    """A line run whose VREF sits at one value a hold, offset over the first 2.5 periods of each hold."""
     plan, _ = bench.holds(ramped_design(), RUN, "line")
-    time = np.linspace(0.0, plan[-1][1], 8001)
+    time = np.linspace(0.0, plan[-1][1], 16001)
     vref = np.zeros_like(time)
     vdd = np.zeros_like(time)
+    offsets = offsets or [0.0] * len(plan)
+    begins = [20e-6 + 10 * PERIOD] + [end + PERIOD for _, end in plan[:-1]]
     # each hold's value runs on into the ramp to the next, so no window straddles a step
     start = -1.0
-    for (level, end), value in zip(plan, levels):
+    for (level, end), begin, value, offset in zip(plan, begins, levels, offsets):
         later = time > start
         vref[later] = value
         vdd[later] = level
+        vref[later & (time >= begin) & (time < begin + 2.5 * PERIOD)] += offset
         start = end + 5e-6
     write_wave(tmp_path / "wave.txt", time, vref, vdd)
 
@@ -307,6 +922,17 @@ def test_line_figures_from_the_settled_holds(tmp_path):
     assert figures["vref_dev_pct"] == pytest.approx(100 * 0.001 / levels[1], rel=1e-6)
     assert figures["line_mv_per_v"] == pytest.approx(2.5 / 0.8, rel=1e-6)
     assert figures["drift_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["start_mv"] == pytest.approx(0.0, abs=1e-9) and figures["hold_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offsets, hold", [([3e-3, 0.8e-3, 0.2e-3, -0.1e-3, 0.3e-3], 0.8),
+                                           ([3e-3, 0.3e-3, -0.1e-3, 0.2e-3, -0.8e-3], 0.8)])
+def test_line_run_prints_the_hold_starts_in_both_orders(tmp_path, offsets, hold):
+    predicted = bench.predicted_vref(ramped_design(), "tt", 27.0, 1.2)
+    line_wave(tmp_path, [predicted] * 5, offsets)
+    figures = bench.ramped_figures("line", ramped_design(), RUN, tmp_path)
+    assert figures["start_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["hold_mv"] == pytest.approx(hold, rel=1e-6)
 
 
 @pytest.mark.parametrize("stuck", [0.05, 0.4])
@@ -371,36 +997,3 @@ def test_run_over_its_time_points_fails(tmp_path):
     write_wave(tmp_path / "wave.txt", time, np.full_like(time, 0.62), np.full_like(time, 1.2))
     with pytest.raises(BenchError, match="time points"):
         bench.ramped_figures("startup", ramped_design(), RUN, tmp_path)
-
-
-def psrr_waves(tmp_path, amplitude, drift=0.0, end_shift=0.0):
-    start = 22 * 10e-6
-    stop = start + 1e-3
-    time = np.linspace(0.0, stop, 12001)
-    sine = np.where(time > start, np.sin(2 * np.pi * 1e3 * (time - start)), 0.0)
-    quiet_time = np.linspace(0.0, stop + end_shift, 9001)
-    quiet = 0.62 + drift * quiet_time / stop
-    write_wave(tmp_path / "quiet.txt", quiet_time, quiet, np.full_like(quiet_time, 1.2))
-    vref = 0.62 + drift * time / stop + amplitude * sine
-    write_wave(tmp_path / "sine.txt", time, vref, 1.2 + 10e-3 * sine)
-
-
-@pytest.mark.parametrize("amplitude, expected", [(0.1e-3, 40.0), (0.05e-3, 46.02)])
-def test_psrr_from_the_difference_of_the_runs(tmp_path, amplitude, expected):
-    psrr_waves(tmp_path, amplitude, drift=0.3e-3)
-    figures = bench.psrr_figures(op_design(), RUN, tmp_path)
-    assert figures["psrr_db"] == pytest.approx(expected, abs=0.05)
-    assert figures["vdd_1k_mv"] == pytest.approx(10.0, rel=1e-3)
-
-
-def test_psrr_runs_that_end_apart_fail(tmp_path):
-    psrr_waves(tmp_path, 0.1e-3, end_shift=1e-6)
-    with pytest.raises(BenchError, match="different times"):
-        bench.psrr_figures(op_design(), RUN, tmp_path)
-
-
-def test_psrr_without_the_quiet_run_fails(tmp_path):
-    psrr_waves(tmp_path, 0.1e-3)
-    (tmp_path / "quiet.txt").unlink()
-    with pytest.raises(BenchError, match="quiet.txt"):
-        bench.psrr_figures(op_design(), RUN, tmp_path)

@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+
+from gimlet_vref import bench
+from gimlet_vref import design as designs
+from gimlet_vref import loop
+from gimlet_vref.loop import LoopError
+
+TEMPS = [-20.0, 27.0, 85.0]
+VDDS = [1.0, 1.8]
+
+
+def write_log(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def figures_text(figures):
+    return "".join(f"{name} = {value:.9g}\n" for name, value in figures.items())
+
+
+# Printed figures
+
+def test_printed_figures_are_read(tmp_path):
+    log = write_log(tmp_path / "command.log", "vref_v = 0.6213\n\ndecay_periods = 2.45\nstart_mv = -1e-3\n")
+    assert loop.printed(log) == {"vref_v": 0.6213, "decay_periods": 2.45, "start_mv": -1e-3}
+
+
+@pytest.mark.parametrize("line", ["drift_uv: 10", "vref_v = zero", "vref_v = nan", "vref_v = inf", "vref v = 0.62",
+                                  "Error: settle: the loop is off its operating point", "= 0.62"])
+def test_garbled_printed_line_fails(tmp_path, line):
+    log = write_log(tmp_path / "command.log", f"vref_v = 0.6213\n{line}\n")
+    with pytest.raises(LoopError, match="line 2: unparsed"):
+        loop.printed(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(LoopError, match="no log"):
+        loop.printed(tmp_path / "command.log")
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_log_fails(tmp_path, text):
+    with pytest.raises(LoopError, match="holds no figure"):
+        loop.printed(write_log(tmp_path / "command.log", text))
+
+
+# Settle runs of a corner
+
+def settle_folder(root, corner, names):
+    for name in names:
+        write_log(root / "spec" / "settle" / name / "command.log", "vref_v = 0.62\n")
+    return root
+
+
+def test_settle_points_from_the_folder_names(tmp_path):
+    names = ["tt_temp_-20_vdd_1", "tt_temp_-20_vdd_1.8", "tt_temp_27.5_vdd_1.2", "tt_temp_85_vdd_1.8"]
+    points = loop.settle_points(settle_folder(tmp_path, "tt", names), "tt")
+    assert set(points) == {(-20.0, 1.0), (-20.0, 1.8), (27.5, 1.2), (85.0, 1.8)}
+    assert points[(-20.0, 1.0)] == {"vref_v": 0.62}
+
+
+def test_settle_points_of_a_corner_with_an_underscore(tmp_path):
+    points = loop.settle_points(settle_folder(tmp_path, "ss_cold", ["ss_cold_temp_-20_vdd_1.0"]), "ss_cold")
+    assert set(points) == {(-20.0, 1.0)}
+
+
+@pytest.mark.parametrize("other", ["ff_hot_temp_85_vdd_1.8", "ss_cold_temp_-20_vdd_1", "tt", "tt_vdd_1.0",
+                                   "tt_temp_27_vdd_1.2_sample_3"])
+def test_settle_folder_of_another_corner_or_run_fails(tmp_path, other):
+    settle_folder(tmp_path, "tt", ["tt_temp_27_vdd_1.2", other])
+    with pytest.raises(LoopError, match=f"unexpected run folder {other} for corner tt"):
+        loop.settle_points(tmp_path, "tt")
+
+
+def test_settle_folder_of_a_shorter_corner_name_fails(tmp_path):
+    settle_folder(tmp_path, "ss", ["ss_cold_temp_-20_vdd_1.0"])
+    with pytest.raises(LoopError, match="unexpected run folder"):
+        loop.settle_points(tmp_path, "ss")
+
+
+def test_missing_settle_runs_fail(tmp_path):
+    with pytest.raises(LoopError, match="no settle runs"):
+        loop.settle_points(tmp_path, "tt")
+
+
+def test_settle_run_without_its_log_fails(tmp_path):
+    (tmp_path / "spec" / "settle" / "tt_temp_27_vdd_1.2").mkdir(parents=True)
+    with pytest.raises(LoopError, match="no log"):
+        loop.settle_points(tmp_path, "tt")
+
+
+def test_line_starts_are_read(tmp_path):
+    write_log(tmp_path / "spec" / "line" / "tt" / "command.log", "drift_uv = 3\nstart_mv = 2.5\nhold_mv = 0.8\n")
+    assert loop.line_starts(tmp_path, "tt") == (2.5, 0.8)
+
+
+@pytest.mark.parametrize("missing", ["start_mv", "hold_mv"])
+def test_line_run_without_a_start_fails(tmp_path, missing):
+    figures = {"drift_uv": 3.0, "start_mv": 2.5, "hold_mv": 0.8}
+    del figures[missing]
+    write_log(tmp_path / "spec" / "line" / "tt" / "command.log", figures_text(figures))
+    with pytest.raises(LoopError, match=f"lacks {missing}"):
+        loop.line_starts(tmp_path, "tt")
+
+
+# Table of one corner
+
+def points_of(decays=None, offset_mv=0.5):
+    """Settle figures at every point; VREF lands offset_mv plus 0.01 mV/C above the ideal-amplifier point."""
+    decays = decays or {}
+    points = {}
+    for temp in TEMPS:
+        for vdd in VDDS:
+            ideal = 0.6 + 1e-4 * temp + 1e-3 * vdd
+            points[(temp, vdd)] = {"vref_v": ideal + (offset_mv + 0.01 * temp) * 1e-3, "ideal_vref_v": ideal,
+                                   "decay_periods": decays.get((temp, vdd), 2.0)}
+    return points
+
+
+@pytest.mark.parametrize("slowest", [(-20.0, 1.0), (85.0, 1.8), (27.0, 1.0)])
+def test_tau_is_the_slowest_decay_in_any_order(slowest):
+    entry = loop.corner_entry(points_of({slowest: 3.7, (27.0, 1.8): 2.9}), TEMPS, VDDS, (2.5, 0.8))
+    assert entry["tau_periods"] == 3.7
+
+
+@pytest.mark.parametrize("offset_mv", [0.5, -1.5])
+def test_landing_is_vref_less_the_ideal_point_in_mv(offset_mv):
+    entry = loop.corner_entry(points_of(offset_mv=offset_mv), TEMPS, VDDS, (2.5, 0.8))
+    expected = [[offset_mv + 0.01 * temp] * len(VDDS) for temp in TEMPS]
+    assert np.allclose(entry["landing_mv"], expected, atol=1e-9)
+    assert entry["start_mv"] == 2.5 and entry["hold_mv"] == 0.8
+    assert entry["temps"] == TEMPS and entry["vdds"] == VDDS
+
+
+def test_a_missing_point_fails():
+    points = points_of()
+    del points[(85.0, 1.0)]
+    with pytest.raises(LoopError, match="no settle run at 85 C, 1 V"):
+        loop.corner_entry(points, TEMPS, VDDS, (2.5, 0.8))
+
+
+@pytest.mark.parametrize("figure", ["vref_v", "ideal_vref_v", "decay_periods"])
+def test_a_missing_figure_fails(figure):
+    points = points_of()
+    del points[(-20.0, 1.8)][figure]
+    with pytest.raises(LoopError, match=f"at -20 C, 1.8 V lacks {figure}"):
+        loop.corner_entry(points, TEMPS, VDDS, (2.5, 0.8))
+
+
+# Loop file
+
+def test_loop_text_reads_back_through_the_bench(tmp_path):
+    temps, vdds = np.array(TEMPS), np.array(VDDS)
+    entries = {"tt": loop.corner_entry(points_of({(85.0, 1.8): 2.3456}), temps, vdds, (2.5, 0.8)),
+               "ss_cold": loop.corner_entry(points_of(offset_mv=-0.2), temps, vdds, (4.125, 1.5))}
+    # a landing that rounds to -0.0000 must still read
+    entries["ss_cold"]["landing_mv"][1][0] = -0.00001
+    (tmp_path / "designs").mkdir()
+    bench.loop_path("sky130", tmp_path).write_text(loop.loop_text("sky130", entries))
+    for corner, entry in entries.items():
+        table = bench.load_loop("sky130", corner, tmp_path)
+        assert table["tau"] == pytest.approx(entry["tau_periods"], abs=5e-4)
+        assert table["start"] == pytest.approx(entry["start_mv"] * 1e-3)
+        assert table["hold"] == pytest.approx(entry["hold_mv"] * 1e-3)
+        assert list(table["temps"]) == TEMPS and list(table["vdds"]) == VDDS
+        assert np.allclose(table["landing"], np.array(entry["landing_mv"]) * 1e-3, atol=5e-8)
+    tt = bench.load_loop("sky130", "tt", tmp_path)
+    assert bench.landing_at(tt, -20.0, 1.0, "tt") == pytest.approx((0.5 - 0.2) * 1e-3, abs=5e-8)
+
+
+def test_loop_text_begins_with_its_generated_line():
+    entry = loop.corner_entry(points_of(), TEMPS, VDDS, (2.5, 0.8))
+    assert loop.loop_text("sky130", {"tt": entry}).startswith("# Generated by `make loop`")
+
+
+def reuse_folder(out, design):
+    for corner in loop.CORNERS:
+        temps, vdds, _ = bench.op_table(design, corner)
+        for temp in temps:
+            for vdd in vdds:
+                figures = {"vref_v": 0.6 + 1e-4 * temp, "ideal_vref_v": 0.6, "decay_periods": 2.0 + 1e-3 * temp}
+                name = f"{corner}_temp_{temp:g}_vdd_{vdd:g}"
+                write_log(out / f"{corner}_settle" / "spec" / "settle" / name / "command.log", figures_text(figures))
+        write_log(out / f"{corner}_line" / "spec" / "line" / corner / "command.log", "start_mv = 2.5\nhold_mv = 0.8\n")
+
+
+def test_make_loop_reads_the_runs_again(tmp_path, monkeypatch):
+    written = tmp_path / "root" / "designs" / "sky130.loop.toml"
+    written.parent.mkdir(parents=True)
+    monkeypatch.setattr(bench, "loop_path", lambda kit, root=None: written)
+    reuse_folder(tmp_path / "out", designs.load("sky130"))
+    assert loop.main(["sky130", "--out", str(tmp_path / "out"), "--reuse"]) == 0
+    for corner in loop.CORNERS:
+        table = bench.load_loop("sky130", corner, tmp_path / "root")
+        assert table["tau"] == pytest.approx(2.085)
+        assert bench.landing_at(table, -20.0, 1.2, corner) == pytest.approx(-2e-3, abs=5e-8)
+
+
+def test_make_loop_without_the_runs_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
+    written = tmp_path / "sky130.loop.toml"
+    monkeypatch.setattr(bench, "loop_path", lambda kit, root=None: written)
+    assert loop.main(["sky130", "--out", str(tmp_path / "out"), "--reuse"]) == 1
+    assert "no settle runs" in capsys.readouterr().err
+    assert not written.exists()
