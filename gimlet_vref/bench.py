@@ -56,11 +56,14 @@ SINE_CYCLES = 1
 # DRIFT_SPAN + 1 periods. The time constant and the starts come from designs/KIT.loop.toml.
 DRIFT_GOAL_V = 50e-6
 RESIDUAL_V = DRIFT_GOAL_V / 10
-TAU_MARGIN = 1.2
+# the length takes the measured time constant as it is; a run whose own decay is slower than this
+# share over it stops with an error
+TAU_MARGIN = 1.0
+DECAY_TOLERANCE = 1.2
 # largest slow-mode residual at the start of a clocked run from the closed-loop point; a Monte Carlo
 # sample starts from its own ideal-amplifier point plus the nominal landing, so it may land further
-START_RESIDUAL_V = 1e-3
-SAMPLE_START_RESIDUAL_V = 2e-3
+START_RESIDUAL_V = 0.5e-3
+SAMPLE_START_RESIDUAL_V = 1e-3
 # the measured starts of the ramped holds are doubled for their lengths
 HOLD_START_MARGIN = 2.0
 
@@ -108,8 +111,9 @@ def op_table(design, corner):
     for key, array in values.items():
         if array.shape != shape or not np.all(np.isfinite(array)):
             raise BenchError(f"the operating point at {corner!r}: {key} is not a {shape[0]} x {shape[1]} table")
-    if np.any(np.diff(temps) <= 0) or np.any(np.diff(vdds) <= 0):
-        raise BenchError(f"the operating point at {corner!r}: temperatures and supplies must rise")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(vdds))) or np.any(np.diff(temps) <= 0) \
+            or np.any(np.diff(vdds) <= 0):
+        raise BenchError(f"the operating point at {corner!r}: temperatures and supplies must be finite and rise")
     return temps, vdds, values
 
 
@@ -162,33 +166,69 @@ def startup_timing(design):
 # Loop file: the measured time constant, the landing of the closed loop and the starts of the holds
 
 LOOP_KEYS = ("tau_periods", "start_mv", "hold_mv", "temps", "vdds", "landing_mv")
+# a sine on VDD under this share of its amplitude is no psrr run
+SINE_FOUND = 0.5
 
 
 def loop_path(kit, root=designs.ROOT):
     return Path(root) / "designs" / f"{kit}.loop.toml"
 
 
+def grid(values, name, where):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise BenchError(f"{where}: {name} must be two or more finite values that rise")
+    return values
+
+
 def load_loop(kit, corner, root=designs.ROOT):
     path = loop_path(kit, root)
     if not path.is_file():
         raise BenchError(f"{path.name} is missing; the short forms need it (make loop)")
+    where = f"{path.name} at corner {corner!r}"
     try:
         table = tomllib.loads(path.read_text())[corner]
         loop = {key: table[key] for key in LOOP_KEYS}
-        temps = np.asarray(loop["temps"], float)
-        vdds = np.asarray(loop["vdds"], float)
-        landing = np.asarray(loop["landing_mv"], float) * 1e-3
-        scalars = [float(loop[key]) for key in ("tau_periods", "start_mv", "hold_mv")]
+        temps = grid(loop["temps"], "temps", where)
+        vdds = grid(loop["vdds"], "vdds", where)
+        tables = {key: np.asarray(loop[key], float) for key in ("tau_periods", "landing_mv")}
+        starts = [float(loop[key]) for key in ("start_mv", "hold_mv")]
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"{path.name} at corner {corner!r} is incomplete or garbled ({error})") from error
-    if landing.shape != (len(temps), len(vdds)) or not np.all(np.isfinite(landing)):
-        raise BenchError(f"{path.name} at corner {corner!r}: landing_mv is not a {len(temps)} x {len(vdds)} table")
-    if len(temps) < 2 or np.any(np.diff(temps) <= 0) or np.any(np.diff(vdds) <= 0):
-        raise BenchError(f"{path.name} at corner {corner!r}: temperatures and supplies must rise")
-    if not all(value > 0 and math.isfinite(value) for value in scalars):
-        raise BenchError(f"{path.name} at corner {corner!r}: tau_periods, start_mv and hold_mv must be positive")
-    return {"tau": scalars[0], "start": scalars[1] * 1e-3, "hold": scalars[2] * 1e-3,
-            "temps": temps, "vdds": vdds, "landing": landing}
+        raise BenchError(f"{where} is incomplete or garbled ({error})") from error
+    for key, array in tables.items():
+        if array.shape != (len(temps), len(vdds)) or not np.all(np.isfinite(array)):
+            raise BenchError(f"{where}: {key} is not a {len(temps)} x {len(vdds)} table")
+    if not np.all(tables["tau_periods"] > 0):
+        raise BenchError(f"{where}: every tau_periods must be positive")
+    if not all(value > 0 and math.isfinite(value) for value in starts):
+        raise BenchError(f"{where}: start_mv and hold_mv must be positive")
+    return {"tau": tables["tau_periods"], "start": starts[0] * 1e-3, "hold": starts[1] * 1e-3,
+            "temps": temps, "vdds": vdds, "landing": tables["landing_mv"] * 1e-3}
+
+
+def bracket(values, value, name, where):
+    """Indices of the grid points on either side of value (one index on a grid point)."""
+    if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
+        raise BenchError(f"{where} is measured from {values[0]:g} to {values[-1]:g} {name}, not at {value:g}")
+    exact = np.flatnonzero(np.isclose(values, value, rtol=0, atol=1e-9))
+    if exact.size:
+        return [int(exact[0])]
+    upper = int(np.searchsorted(values, value))
+    return [upper - 1, upper]
+
+
+def tau_at(loop, temp, vdd, corner):
+    """The slowest measured time constant of the grid points around (temp, vdd)."""
+    where = f"the loop at {corner!r}"
+    rows = bracket(loop["temps"], temp, "C", where)
+    columns = bracket(loop["vdds"], vdd, "V", where)
+    return float(max(loop["tau"][row, column] for row in rows for column in columns))
+
+
+def tau_over_supplies(loop, temp, corner):
+    """The slowest measured time constant at temp over every supply, for the holds of a ramped run."""
+    rows = bracket(loop["temps"], temp, "C", f"the loop at {corner!r}")
+    return float(max(loop["tau"][row].max() for row in rows))
 
 
 def landing_at(loop, temp, vdd, corner):
@@ -206,12 +246,12 @@ def settle_count(tau_periods, start_v):
     return DRIFT_SPAN + 1 + max(0, math.ceil(tau_periods * math.log(start_v / RESIDUAL_V)))
 
 
-def clocked_periods(design, run, loop):
-    """Settle periods of a clocked run from the closed-loop point in the run's form."""
+def clocked_periods(design, run, loop, temp, vdd):
+    """Settle periods of a clocked run at (temp, vdd) from the closed-loop point in the run's form."""
     if run["form"] == "long":
         return clock(design, run["corner"])["periods"]
     start = SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
-    return settle_count(TAU_MARGIN * loop["tau"], start)
+    return settle_count(TAU_MARGIN * tau_at(loop, temp, vdd, run["corner"]), start)
 
 
 def line_supplies(corner):
@@ -224,7 +264,7 @@ def hold_counts(design, run, loop):
     if run["form"] == "long":
         settle = clock(design, run["corner"])["periods"]
         return settle, settle
-    tau = TAU_MARGIN * loop["tau"]
+    tau = TAU_MARGIN * tau_over_supplies(loop, run["temp"], run["corner"])
     return (settle_count(tau, HOLD_START_MARGIN * loop["start"]),
             settle_count(tau, HOLD_START_MARGIN * loop["hold"]))
 
@@ -450,7 +490,7 @@ def point_plan(design, run, loop, temp, vdd, bench):
     At a corner's own point the run goes on into the psrr sine, so that the settle, psrr and (at tt)
     temp and supply benches share it; the long form runs the psrr bench's quiet twin apart.
     """
-    periods = clocked_periods(design, run, loop)
+    periods = clocked_periods(design, run, loop, temp, vdd)
     cycles = round(SINE_CYCLES / SINE_HZ / clock(design, run["corner"])["period"])
     own = not run["sample"] and math.isclose(temp, run["corner_temp"]) and math.isclose(vdd, run["corner_vdd"])
     if bench == "quiet":
@@ -490,14 +530,16 @@ def headroom(result):
             "end_vref_v": vref}
 
 
-def settle_figures(result, loop, form):
+def settle_figures(result, tau, form):
+    """tau is the time constant that the short form's length was set for."""
     figures = settled_figures(result)
     figures.update({key: value for key, value in headroom(result).items() if key != "end_vref_v"})
     figures["ideal_vref_v"] = result["wave"]["ideal_vref_v"]
     figures["decay_periods"] = decay_periods(result["means"])
-    if form == "short" and figures["decay_periods"] > TAU_MARGIN * loop["tau"]:
-        raise BenchError(f"the loop decays with {figures['decay_periods']:.2f} periods, slower than the "
-                         f"{TAU_MARGIN * loop['tau']:.2f} periods that the short form's length is set for; run make loop")
+    if form == "short" and figures["decay_periods"] > DECAY_TOLERANCE * tau:
+        raise BenchError(f"the loop decays with {figures['decay_periods']:.2f} periods, slower than "
+                         f"{DECAY_TOLERANCE:g} times the {tau:.2f} periods that the short form's length is set for; "
+                         f"run make loop")
     return figures
 
 
@@ -540,6 +582,8 @@ def psrr_from(sine_result, quiet_wave=None):
             quiet = np.interp(time, quiet_wave["time"], quiet_wave["vref"])
         output = waves.component(time, wave["vref"] - quiet, SINE_HZ, start, SINE_CYCLES)
         source = waves.component(time, wave["vdd"], SINE_HZ, start, SINE_CYCLES)
+        if source < SINE_FOUND * SINE_VPK:
+            raise BenchError(f"VDD carries {source * 1e3:.3g} mV at {SINE_HZ:g} Hz, not the {SINE_VPK * 1e3:g} mV sine")
         return {"psrr_db": waves.psrr_db(source, output), "vref_1k_uv": output * 1e6, "vdd_1k_mv": source * 1e3}
     except waves.WaveError as error:
         raise BenchError(f"the psrr run: {error}") from error
@@ -559,7 +603,8 @@ def run_clocked(bench, kit, design, where, loop, root=designs.ROOT):
         return temp_figures(values, drifts), seconds
     result, seconds = clocked(kit, design, where, loop, where["temp"], where["vdd"], root=root)
     if bench == "settle":
-        return settle_figures(result, loop, where["form"]), seconds
+        tau = None if loop is None else TAU_MARGIN * tau_at(loop, where["temp"], where["vdd"], where["corner"])
+        return settle_figures(result, tau, where["form"]), seconds
     if bench == "supply":
         return supply_figures(result), seconds
     quiet_wave = None

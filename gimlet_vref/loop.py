@@ -64,10 +64,10 @@ def line_starts(folder, corner):
 
 
 def corner_entry(points, temps, vdds, starts):
-    """The loop file's table of one corner: the slowest decay over its points, landings and hold starts."""
+    """The loop file's tables of one corner: decay and landing at every point, and the hold starts."""
     landing, taus = [], []
     for temp in temps:
-        row = []
+        landing_row, tau_row = [], []
         for vdd in vdds:
             figures = points.get((float(temp), float(vdd)))
             if figures is None:
@@ -75,11 +75,12 @@ def corner_entry(points, temps, vdds, starts):
             missing = [name for name in ("vref_v", "ideal_vref_v", "decay_periods") if name not in figures]
             if missing:
                 raise LoopError(f"the settle run at {temp:g} C, {vdd:g} V lacks {', '.join(missing)}")
-            row.append((figures["vref_v"] - figures["ideal_vref_v"]) * 1e3)
-            taus.append(figures["decay_periods"])
-        landing.append(row)
+            landing_row.append((figures["vref_v"] - figures["ideal_vref_v"]) * 1e3)
+            tau_row.append(figures["decay_periods"])
+        landing.append(landing_row)
+        taus.append(tau_row)
     start, hold = starts
-    return {"tau_periods": max(taus), "start_mv": start, "hold_mv": hold, "temps": list(temps),
+    return {"tau_periods": taus, "start_mv": start, "hold_mv": hold, "temps": list(temps),
             "vdds": list(vdds), "landing_mv": landing}
 
 
@@ -87,8 +88,9 @@ def loop_text(kit, entries):
     lines = [HEADER.format(kit=kit)]
     for corner, entry in entries.items():
         rows = ", ".join("[" + ", ".join(f"{value:.4f}" for value in row) + "]" for row in entry["landing_mv"])
+        taus = ", ".join("[" + ", ".join(f"{value:.3f}" for value in row) + "]" for row in entry["tau_periods"])
         lines += ["", f"[{corner}]",
-                  f"tau_periods = {entry['tau_periods']:.3f}",
+                  f"tau_periods = [{taus}]",
                   f"start_mv = {entry['start_mv']:.4f}",
                   f"hold_mv = {entry['hold_mv']:.4f}",
                   "temps = [" + ", ".join(f"{temp:g}" for temp in entry["temps"]) + "]",

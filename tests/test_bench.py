@@ -92,12 +92,10 @@ def test_missing_temperature_row_fails():
 def test_temperatures_out_of_order_fail():
     design = op_design()
     design["op"]["tt"]["temps"] = [-20.0, 27.0, 0.0, 50.0, 85.0]
-    with pytest.raises(BenchError, match="must rise"):
+    with pytest.raises(BenchError, match="must be finite and rise"):
         bench.op_table(design, "tt")
 
 
-@pytest.mark.xfail(strict=True, reason="op_table checks the predicted nodes for finite values but temps and vdds "
-                                       "for rising order only, which a nan passes")
 def test_a_nan_predicted_temperature_fails():
     design = op_design()
     design["op"]["tt"]["temps"] = [-20.0, 0.0, math.nan, 50.0, 85.0]
@@ -170,23 +168,49 @@ SHORT_RUN = {"corner": "tt", "form": "short", "sample": False}
 
 
 def test_clocked_periods_of_the_short_form_come_from_the_loop_table():
-    # 1.2 * 2.0 periods from 1 mV: 5 + ceil(2.4 ln 200) = 18
-    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop()) == 18
+    # 2.0 periods from 0.5 mV: 5 + ceil(2.0 ln 100) = 15
+    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.2) == 15
 
 
 def test_a_sample_starts_further_out_and_runs_longer():
-    # from 2 mV: 5 + ceil(2.4 ln 400) = 20
-    assert bench.clocked_periods(op_design(), {**SHORT_RUN, "sample": True}, good_loop()) == 20
+    # from 1 mV: 5 + ceil(2.0 ln 200) = 16
+    assert bench.clocked_periods(op_design(), {**SHORT_RUN, "sample": True}, good_loop(), 27.0, 1.2) == 16
 
 
 def test_clocked_periods_of_the_long_form_are_the_settle_periods():
     for sample in (False, True):
-        assert bench.clocked_periods(op_design(), {**SHORT_RUN, "form": "long", "sample": sample}, None) == 22
+        run = {**SHORT_RUN, "form": "long", "sample": sample}
+        assert bench.clocked_periods(op_design(), run, None, 27.0, 1.2) == 22
 
 
 def test_hold_counts_of_the_short_form_from_the_doubled_starts():
-    # 3 mV and 1 mV starts, doubled: 5 + ceil(2.4 ln 1200) = 23 and 5 + ceil(2.4 ln 400) = 20
-    assert bench.hold_counts(op_design(), SHORT_RUN, good_loop()) == (23, 20)
+    # 3 mV and 1 mV starts, doubled: 5 + ceil(2.0 ln 1200) = 20 and 5 + ceil(2.0 ln 400) = 17
+    assert bench.hold_counts(op_design(), {**SHORT_RUN, "temp": 27.0}, good_loop()) == (20, 17)
+
+
+def loop_with_taus(taus):
+    loop = good_loop()
+    loop["tau"] = np.array(taus, float)
+    return loop
+
+
+@pytest.mark.parametrize("temp, vdd, expected", [(27.0, 1.0, 4.0), (27.0, 1.8, 5.0), (85.0, 1.0, 6.0),
+                                                 (50.0, 1.0, 6.0), (27.0, 1.4, 5.0), (0.0, 1.4, 5.0),
+                                                 (-20.0, 1.8, 3.0)])
+def test_tau_is_the_slowest_of_the_points_around(temp, vdd, expected):
+    loop = loop_with_taus([[2.0, 3.0], [4.0, 5.0], [6.0, 1.0]])
+    assert bench.tau_at(loop, temp, vdd, "tt") == expected
+
+
+def test_tau_of_the_holds_is_the_slowest_over_the_supplies_in_both_orders():
+    assert bench.tau_over_supplies(loop_with_taus([[2.0, 3.0], [4.0, 5.0], [6.0, 1.0]]), 27.0, "tt") == 5.0
+    assert bench.tau_over_supplies(loop_with_taus([[2.0, 3.0], [5.0, 4.0], [6.0, 1.0]]), 27.0, "tt") == 5.0
+
+
+@pytest.mark.parametrize("temp, vdd", [(-20.5, 1.2), (85.5, 1.2), (27.0, 0.99), (27.0, 1.81)])
+def test_tau_outside_the_measured_points_fails(temp, vdd):
+    with pytest.raises(BenchError, match="measured from"):
+        bench.tau_at(good_loop(), temp, vdd, "tt")
 
 
 def test_hold_counts_of_the_long_form_are_the_settle_periods():
@@ -205,10 +229,10 @@ def loop_variant(tmp_path, old, new):
 
 def test_loop_file_is_read():
     loop = good_loop()
-    assert loop["tau"] == 2.0 and loop["start"] == pytest.approx(3e-3) and loop["hold"] == pytest.approx(1e-3)
+    assert np.all(loop["tau"] == 2.0) and loop["tau"].shape == (3, 2) and loop["start"] == pytest.approx(3e-3) and loop["hold"] == pytest.approx(1e-3)
     assert list(loop["temps"]) == [-20.0, 27.0, 85.0] and list(loop["vdds"]) == [1.0, 1.8]
     assert loop["landing"].shape == (3, 2) and loop["landing"][0, 1] == pytest.approx(3.4e-3)
-    assert good_loop("ss_cold")["tau"] == 3.5
+    assert np.all(good_loop("ss_cold")["tau"] == 3.5)
 
 
 def test_missing_loop_file_fails(tmp_path):
@@ -231,7 +255,7 @@ def test_loop_file_without_a_key_fails(tmp_path, key):
 
 
 def test_garbled_loop_file_fails(tmp_path):
-    root = loop_variant(tmp_path, "tau_periods = 2.000", "tau_periods = 2.000 periods")
+    root = loop_variant(tmp_path, "tau_periods = [[2.000, 2.000], [2.000, 2.000], [2.000, 2.000]]", "tau_periods = 2.000 periods")
     with pytest.raises(BenchError, match="incomplete or garbled"):
         bench.load_loop("sky130", "tt", root)
 
@@ -259,14 +283,15 @@ def test_landing_table_of_the_wrong_shape_fails(tmp_path, landing, message):
 ])
 def test_falling_temperatures_or_supplies_fail(tmp_path, old, new):
     root = loop_variant(tmp_path, old, new)
-    with pytest.raises(BenchError, match="must rise"):
+    with pytest.raises(BenchError, match="must be two or more finite values that rise"):
         bench.load_loop("sky130", "tt", root)
 
 
-@pytest.mark.parametrize("value", ["0.000", "-2.000", "nan", "inf"])
-def test_non_positive_tau_fails(tmp_path, value):
-    root = loop_variant(tmp_path, "tau_periods = 2.000", f"tau_periods = {value}")
-    with pytest.raises(BenchError, match="must be positive"):
+@pytest.mark.parametrize("value, message", [("0.000", "must be positive"), ("-2.000", "must be positive"),
+                                            ("nan", "not a 3 x 2 table"), ("inf", "not a 3 x 2 table")])
+def test_non_positive_tau_fails(tmp_path, value, message):
+    root = loop_variant(tmp_path, "[2.000, 2.000], [2.000, 2.000]]", f"[2.000, 2.000], [2.000, {value}]]")
+    with pytest.raises(BenchError, match=message):
         bench.load_loop("sky130", "tt", root)
 
 
@@ -279,16 +304,12 @@ def test_non_positive_hold_start_fails(tmp_path, key):
         bench.load_loop("sky130", "tt", root)
 
 
-@pytest.mark.xfail(strict=True, reason="load_loop takes len() of temps read as one number and raises "
-                                       "TypeError, not BenchError with the file's name")
 def test_temperatures_given_as_one_number_fail_clearly(tmp_path):
     root = loop_variant(tmp_path, "temps = [-20, 27, 85]", "temps = 27")
     with pytest.raises(BenchError):
         bench.load_loop("sky130", "tt", root)
 
 
-@pytest.mark.xfail(strict=True, reason="load_loop checks temps and vdds for rising order only, and nan "
-                                       "compares false, so a nan temperature (valid TOML) passes")
 def test_a_nan_temperature_fails(tmp_path):
     root = loop_variant(tmp_path, "temps = [-20, 27, 85]", "temps = [-20, nan, 85]")
     with pytest.raises(BenchError):
@@ -515,7 +536,7 @@ def test_settled_figures_over_the_drift_span():
 
 def test_settle_figures_of_a_decaying_run():
     result = clocked_result(decaying(0.7), 20, d1=0.95, d2=0.9, v1=0.3, s2=0.35)
-    figures = bench.settle_figures(result, {"tau": 2.5}, "short")
+    figures = bench.settle_figures(result, 2.5, "short")
     assert figures["decay_periods"] == pytest.approx(-1 / math.log(0.7), rel=1e-4)
     assert figures["ideal_vref_v"] == 0.6195
     assert figures["casc_vds_mv"] == pytest.approx(250.0)
@@ -526,13 +547,13 @@ def test_settle_figures_of_a_decaying_run():
 @pytest.mark.parametrize("share, fails", [(0.99, True), (1.01, False)])
 def test_short_form_fails_on_a_decay_slower_than_its_length_allows(share, fails):
     decay = -1 / math.log(0.7)
-    loop = {"tau": share * decay / bench.TAU_MARGIN}
+    tau = share * decay / bench.DECAY_TOLERANCE
     result = clocked_result(decaying(0.7), 20)
     if fails:
         with pytest.raises(BenchError, match="slower than .* make loop"):
-            bench.settle_figures(result, loop, "short")
+            bench.settle_figures(result, tau, "short")
     else:
-        assert bench.settle_figures(result, loop, "short")["decay_periods"] == pytest.approx(decay, rel=1e-4)
+        assert bench.settle_figures(result, tau, "short")["decay_periods"] == pytest.approx(decay, rel=1e-4)
 
 
 def test_long_form_takes_any_decay():
@@ -663,11 +684,9 @@ def test_psrr_of_a_run_without_the_sine_period_fails():
         bench.psrr_from(psrr_result(0.1e-3, after=0))
 
 
-@pytest.mark.xfail(strict=True, reason="psrr_from does not check that VDD carries the sine; with the sine off "
-                                       "it returns a PSRR from rounding noise (about 44 dB here, over the 40 dB row)")
 def test_psrr_of_a_run_whose_sine_was_off_fails():
     result = clocked_result(lambda time: 0.62 + 0.4e-3 * np.sin(2 * np.pi * time / PERIOD), SETTLE, after=CYCLES)
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="not the 10 mV sine"):
         bench.psrr_from(result)
 
 
@@ -793,7 +812,7 @@ def plan_run(**changes):
 
 @pytest.mark.parametrize("bench_name", ["settle", "psrr", "supply", "temp"])
 def test_the_corner_own_point_runs_on_into_the_sine(bench_name):
-    assert bench.point_plan(op_design(), plan_run(), good_loop(), 27.0, 1.2, bench_name) == (18, 118, True)
+    assert bench.point_plan(op_design(), plan_run(), good_loop(), 27.0, 1.2, bench_name) == (15, 115, True)
 
 
 @pytest.mark.parametrize("changes, temp, vdd", [({"sample": True}, 27.0, 1.2), ({}, 50.0, 1.2), ({}, 27.0, 1.0),
@@ -861,9 +880,9 @@ def test_line_holds_at_five_rising_supplies():
 
 def test_short_form_holds_from_the_loop_table():
     plan, _ = bench.holds(ramped_design(), {**RUN, "form": "short"}, "line", good_loop())
-    assert plan[0][1] == pytest.approx(20e-6 + (10 + 23) * 10e-6)
+    assert plan[0][1] == pytest.approx(20e-6 + (10 + 20) * 10e-6)
     ends = [end for _, end in plan]
-    assert all(later - earlier == pytest.approx((1 + 20) * 10e-6) for earlier, later in zip(ends, ends[1:]))
+    assert all(later - earlier == pytest.approx((1 + 17) * 10e-6) for earlier, later in zip(ends, ends[1:]))
 
 
 def test_release_lets_go_after_the_supply_has_settled():

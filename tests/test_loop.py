@@ -120,9 +120,12 @@ def points_of(decays=None, offset_mv=0.5):
 
 
 @pytest.mark.parametrize("slowest", [(-20.0, 1.0), (85.0, 1.8), (27.0, 1.0)])
-def test_tau_is_the_slowest_decay_in_any_order(slowest):
+def test_tau_is_kept_at_every_point(slowest):
     entry = loop.corner_entry(points_of({slowest: 3.7, (27.0, 1.8): 2.9}), TEMPS, VDDS, (2.5, 0.8))
-    assert entry["tau_periods"] == 3.7
+    taus = np.array(entry["tau_periods"])
+    assert taus.shape == (len(TEMPS), len(VDDS))
+    assert taus[TEMPS.index(slowest[0]), VDDS.index(slowest[1])] == 3.7
+    assert taus[TEMPS.index(27.0), VDDS.index(1.8)] == 2.9 and taus.max() == 3.7
 
 
 @pytest.mark.parametrize("offset_mv", [0.5, -1.5])
@@ -161,7 +164,7 @@ def test_loop_text_reads_back_through_the_bench(tmp_path):
     bench.loop_path("sky130", tmp_path).write_text(loop.loop_text("sky130", entries))
     for corner, entry in entries.items():
         table = bench.load_loop("sky130", corner, tmp_path)
-        assert table["tau"] == pytest.approx(entry["tau_periods"], abs=5e-4)
+        assert np.allclose(table["tau"], np.array(entry["tau_periods"]), atol=5e-4)
         assert table["start"] == pytest.approx(entry["start_mv"] * 1e-3)
         assert table["hold"] == pytest.approx(entry["hold_mv"] * 1e-3)
         assert list(table["temps"]) == TEMPS and list(table["vdds"]) == VDDS
@@ -194,7 +197,8 @@ def test_make_loop_reads_the_runs_again(tmp_path, monkeypatch):
     assert loop.main(["sky130", "--out", str(tmp_path / "out"), "--reuse"]) == 0
     for corner in loop.CORNERS:
         table = bench.load_loop("sky130", corner, tmp_path / "root")
-        assert table["tau"] == pytest.approx(2.085)
+        temps, _, _ = bench.op_table(designs.load("sky130"), corner)
+        assert np.allclose(table["tau"][:, 0], 2.0 + 1e-3 * np.array(temps), atol=5e-4)
         assert bench.landing_at(table, -20.0, 1.2, corner) == pytest.approx(-2e-3, abs=5e-8)
 
 
