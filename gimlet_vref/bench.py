@@ -163,9 +163,9 @@ def startup_timing(design):
     return ramp, start
 
 
-# Loop file: the measured time constant, the landing of the closed loop and the starts of the holds
+# Loop file: the measured time constant and landing at each point the benches run, and the hold starts
 
-LOOP_KEYS = ("tau_periods", "start_mv", "hold_mv", "temps", "vdds", "landing_mv")
+LOOP_KEYS = ("start_mv", "hold_mv", "points")
 # a sine on VDD under this share of its amplitude is no psrr run
 SINE_FOUND = 0.5
 
@@ -174,14 +174,8 @@ def loop_path(kit, root=designs.ROOT):
     return Path(root) / "designs" / f"{kit}.loop.toml"
 
 
-def grid(values, name, where):
-    values = np.asarray(values, float)
-    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-        raise BenchError(f"{where}: {name} must be two or more finite values that rise")
-    return values
-
-
 def load_loop(kit, corner, root=designs.ROOT):
+    """The corner's measured points as {(temp, vdd): (tau in periods, landing in V)} and the hold starts."""
     path = loop_path(kit, root)
     if not path.is_file():
         raise BenchError(f"{path.name} is missing; the short forms need it (make loop)")
@@ -189,54 +183,39 @@ def load_loop(kit, corner, root=designs.ROOT):
     try:
         table = tomllib.loads(path.read_text())[corner]
         loop = {key: table[key] for key in LOOP_KEYS}
-        temps = grid(loop["temps"], "temps", where)
-        vdds = grid(loop["vdds"], "vdds", where)
-        tables = {key: np.asarray(loop[key], float) for key in ("tau_periods", "landing_mv")}
         starts = [float(loop[key]) for key in ("start_mv", "hold_mv")]
+        rows = np.asarray(loop["points"], float)
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise BenchError(f"{where} is incomplete or garbled ({error})") from error
-    for key, array in tables.items():
-        if array.shape != (len(temps), len(vdds)) or not np.all(np.isfinite(array)):
-            raise BenchError(f"{where}: {key} is not a {len(temps)} x {len(vdds)} table")
-    if not np.all(tables["tau_periods"] > 0):
+    if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) == 0 or not np.all(np.isfinite(rows)):
+        raise BenchError(f"{where}: points must be rows of temperature, supply, tau_periods and landing_mv")
+    if not np.all(rows[:, 2] > 0):
         raise BenchError(f"{where}: every tau_periods must be positive")
     if not all(value > 0 and math.isfinite(value) for value in starts):
         raise BenchError(f"{where}: start_mv and hold_mv must be positive")
-    return {"tau": tables["tau_periods"], "start": starts[0] * 1e-3, "hold": starts[1] * 1e-3,
-            "temps": temps, "vdds": vdds, "landing": tables["landing_mv"] * 1e-3}
+    points = {}
+    for temp, vdd, tau, landing in rows:
+        key = (round(float(temp), 6), round(float(vdd), 6))
+        if key in points:
+            raise BenchError(f"{where}: the point {temp:g} C, {vdd:g} V is listed twice")
+        points[key] = (float(tau), float(landing) * 1e-3)
+    return {"points": points, "start": starts[0] * 1e-3, "hold": starts[1] * 1e-3}
 
 
-def bracket(values, value, name, where):
-    """Indices of the grid points on either side of value (one index on a grid point)."""
-    if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
-        raise BenchError(f"{where} is measured from {values[0]:g} to {values[-1]:g} {name}, not at {value:g}")
-    exact = np.flatnonzero(np.isclose(values, value, rtol=0, atol=1e-9))
-    if exact.size:
-        return [int(exact[0])]
-    upper = int(np.searchsorted(values, value))
-    return [upper - 1, upper]
-
-
-def tau_at(loop, temp, vdd, corner):
-    """The slowest measured time constant of the grid points around (temp, vdd)."""
-    where = f"the loop at {corner!r}"
-    rows = bracket(loop["temps"], temp, "C", where)
-    columns = bracket(loop["vdds"], vdd, "V", where)
-    return float(max(loop["tau"][row, column] for row in rows for column in columns))
+def loop_point(loop, temp, vdd, corner):
+    """The measured time constant and landing at (temp, vdd); the short forms run only where measured."""
+    key = (round(float(temp), 6), round(float(vdd), 6))
+    if key not in loop["points"]:
+        raise BenchError(f"the loop at {corner!r} was not measured at {temp:g} C, {vdd:g} V; run make loop")
+    return loop["points"][key]
 
 
 def tau_over_supplies(loop, temp, corner):
-    """The slowest measured time constant at temp over every supply, for the holds of a ramped run."""
-    rows = bracket(loop["temps"], temp, "C", f"the loop at {corner!r}")
-    return float(max(loop["tau"][row].max() for row in rows))
-
-
-def landing_at(loop, temp, vdd, corner):
-    """The closed loop's landing from the ideal-amplifier point, linear in supply and in temperature."""
-    temps = loop["temps"]
-    if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
-        raise BenchError(f"the landing at {corner!r} is measured from {temps[0]:g} to {temps[-1]:g} C, not at {temp:g} C")
-    return float(np.interp(temp, temps, at_supply(loop["vdds"], loop["landing"], vdd, corner)))
+    """The slowest measured time constant at temp over its supplies, for the holds of a ramped run."""
+    taus = [tau for (point_temp, _), (tau, _) in loop["points"].items() if math.isclose(point_temp, temp)]
+    if not taus:
+        raise BenchError(f"the loop at {corner!r} was not measured at {temp:g} C; run make loop")
+    return max(taus)
 
 
 def settle_count(tau_periods, start_v):
@@ -251,7 +230,7 @@ def clocked_periods(design, run, loop, temp, vdd):
     if run["form"] == "long":
         return clock(design, run["corner"])["periods"]
     start = SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
-    return settle_count(TAU_MARGIN * tau_at(loop, temp, vdd, run["corner"]), start)
+    return settle_count(TAU_MARGIN * loop_point(loop, temp, vdd, run["corner"])[0], start)
 
 
 def line_supplies(corner):
@@ -311,6 +290,10 @@ def ramped_params(design, run, bench, loop):
 
 
 def clocked_params(design, corner, temp, vdd, periods, total, sine, landing):
+    try:
+        follower_gain = float(design["integrator"]["follower_gain"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the design file lacks the follower's gain ({error}); run make size") from error
     """Parameters of benches/settle.sp: the first guess, the clock, the counts, the sine and the landing."""
     coefficients, temps = polynomials(design, corner, vdd)
     clk = clock(design, corner)
@@ -329,7 +312,8 @@ def clocked_params(design, corner, temp, vdd, periods, total, sine, landing):
               f".param sine_hz = {SINE_HZ:g}",
               f".param sine_amplitude = {SINE_VPK if sine else 0:g}",
               f".param sine_start = {periods * clk['period']:.9g}",
-              f".param landing = {landing:.9g}"]
+              f".param landing = {landing:.9g}",
+              f".param follower_gain = {follower_gain:.9g}"]
     return "\n".join(lines)
 
 
@@ -477,10 +461,6 @@ def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root
     except waves.WaveError as error:
         raise BenchError(f"the clocked run in {folder}: {error}") from error
     check_points(wave["time"], total)
-    printed = figures_of((folder / "settle.log").read_text())
-    if "ideal_vref_v" not in printed:
-        raise BenchError(f"the clocked run in {folder} printed no ideal_vref_v")
-    wave["ideal_vref_v"] = printed["ideal_vref_v"]
     return wave, seconds
 
 
@@ -501,7 +481,7 @@ def point_plan(design, run, loop, temp, vdd, bench):
 
 
 def landing_of(run, loop, temp, vdd):
-    return 0.0 if run["form"] == "long" else landing_at(loop, temp, vdd, run["corner"])
+    return 0.0 if run["form"] == "long" else loop_point(loop, temp, vdd, run["corner"])[1]
 
 
 def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT):
@@ -513,7 +493,8 @@ def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT
     if run["form"] == "short":
         bound = SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
         check_start(means, bound, f"the run at {temp:g} C, {vdd:g} V")
-    return {"wave": wave, "means": means, "periods": periods, "period": period}, seconds
+    return {"wave": wave, "means": means, "periods": periods, "period": period,
+            "predicted": predicted_vref(design, run["corner"], temp, vdd)}, seconds
 
 
 def settled_figures(result):
@@ -534,7 +515,8 @@ def settle_figures(result, tau, form):
     """tau is the time constant that the short form's length was set for."""
     figures = settled_figures(result)
     figures.update({key: value for key, value in headroom(result).items() if key != "end_vref_v"})
-    figures["ideal_vref_v"] = result["wave"]["ideal_vref_v"]
+    # make loop reads the landing of the long form
+    figures["landing_mv"] = (figures["vref_v"] - result["predicted"]) * 1e3
     figures["decay_periods"] = decay_periods(result["means"])
     if form == "short" and figures["decay_periods"] > DECAY_TOLERANCE * tau:
         raise BenchError(f"the loop decays with {figures['decay_periods']:.2f} periods, slower than "
@@ -603,7 +585,7 @@ def run_clocked(bench, kit, design, where, loop, root=designs.ROOT):
         return temp_figures(values, drifts), seconds
     result, seconds = clocked(kit, design, where, loop, where["temp"], where["vdd"], root=root)
     if bench == "settle":
-        tau = None if loop is None else TAU_MARGIN * tau_at(loop, where["temp"], where["vdd"], where["corner"])
+        tau = None if loop is None else TAU_MARGIN * loop_point(loop, where["temp"], where["vdd"], where["corner"])[0]
         return settle_figures(result, tau, where["form"]), seconds
     if bench == "supply":
         return supply_figures(result), seconds

@@ -23,7 +23,7 @@ def op_design(corner="tt", shift=0.0):
         table[key] = [[0.1 * index + 1e-3 * temp + 0.01 * vdd + shift for vdd in VDDS] for temp in TEMPS]
     return {"kit": "sky130", "op": {corner: table},
             "clock": {"frequency_khz": 100, "duty_pct": 50, "duty_short_pct": 40},
-            "integrator": {"settle_periods": 22}}
+            "integrator": {"settle_periods": 22, "follower_gain": 0.8}}
 
 
 def evaluate(expression, temp):
@@ -168,13 +168,19 @@ SHORT_RUN = {"corner": "tt", "form": "short", "sample": False}
 
 
 def test_clocked_periods_of_the_short_form_come_from_the_loop_table():
-    # 2.0 periods from 0.5 mV: 5 + ceil(2.0 ln 100) = 15
+    # 2.0 periods from 0.5 mV: 5 + ceil(2.0 ln 100) = 15; 2.5 periods at 1.8 V: 5 + ceil(2.5 ln 100) = 17
     assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.2) == 15
+    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.8) == 17
 
 
 def test_a_sample_starts_further_out_and_runs_longer():
     # from 1 mV: 5 + ceil(2.0 ln 200) = 16
     assert bench.clocked_periods(op_design(), {**SHORT_RUN, "sample": True}, good_loop(), 27.0, 1.2) == 16
+
+
+def test_a_point_that_was_not_measured_fails():
+    with pytest.raises(BenchError, match="not measured at 27 C, 1.4 V.*make loop"):
+        bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.4)
 
 
 def test_clocked_periods_of_the_long_form_are_the_settle_periods():
@@ -184,33 +190,16 @@ def test_clocked_periods_of_the_long_form_are_the_settle_periods():
 
 
 def test_hold_counts_of_the_short_form_from_the_doubled_starts():
-    # 3 mV and 1 mV starts, doubled: 5 + ceil(2.0 ln 1200) = 20 and 5 + ceil(2.0 ln 400) = 17
-    assert bench.hold_counts(op_design(), {**SHORT_RUN, "temp": 27.0}, good_loop()) == (20, 17)
+    # the slowest at 27 C is 2.5 periods; 3 mV and 1 mV starts, doubled: 5 + ceil(2.5 ln 1200) = 23 and
+    # 5 + ceil(2.5 ln 400) = 20
+    assert bench.hold_counts(op_design(), {**SHORT_RUN, "temp": 27.0}, good_loop()) == (23, 20)
 
 
-def loop_with_taus(taus):
-    loop = good_loop()
-    loop["tau"] = np.array(taus, float)
-    return loop
-
-
-@pytest.mark.parametrize("temp, vdd, expected", [(27.0, 1.0, 4.0), (27.0, 1.8, 5.0), (85.0, 1.0, 6.0),
-                                                 (50.0, 1.0, 6.0), (27.0, 1.4, 5.0), (0.0, 1.4, 5.0),
-                                                 (-20.0, 1.8, 3.0)])
-def test_tau_is_the_slowest_of_the_points_around(temp, vdd, expected):
-    loop = loop_with_taus([[2.0, 3.0], [4.0, 5.0], [6.0, 1.0]])
-    assert bench.tau_at(loop, temp, vdd, "tt") == expected
-
-
-def test_tau_of_the_holds_is_the_slowest_over_the_supplies_in_both_orders():
-    assert bench.tau_over_supplies(loop_with_taus([[2.0, 3.0], [4.0, 5.0], [6.0, 1.0]]), 27.0, "tt") == 5.0
-    assert bench.tau_over_supplies(loop_with_taus([[2.0, 3.0], [5.0, 4.0], [6.0, 1.0]]), 27.0, "tt") == 5.0
-
-
-@pytest.mark.parametrize("temp, vdd", [(-20.5, 1.2), (85.5, 1.2), (27.0, 0.99), (27.0, 1.81)])
-def test_tau_outside_the_measured_points_fails(temp, vdd):
-    with pytest.raises(BenchError, match="measured from"):
-        bench.tau_at(good_loop(), temp, vdd, "tt")
+def test_tau_of_the_holds_is_the_slowest_over_the_supplies():
+    assert bench.tau_over_supplies(good_loop(), 27.0, "tt") == 2.5
+    assert bench.tau_over_supplies(good_loop(), -20.0, "tt") == 2.0
+    with pytest.raises(BenchError, match="not measured at 10 C"):
+        bench.tau_over_supplies(good_loop(), 10.0, "tt")
 
 
 def test_hold_counts_of_the_long_form_are_the_settle_periods():
@@ -229,10 +218,11 @@ def loop_variant(tmp_path, old, new):
 
 def test_loop_file_is_read():
     loop = good_loop()
-    assert np.all(loop["tau"] == 2.0) and loop["tau"].shape == (3, 2) and loop["start"] == pytest.approx(3e-3) and loop["hold"] == pytest.approx(1e-3)
-    assert list(loop["temps"]) == [-20.0, 27.0, 85.0] and list(loop["vdds"]) == [1.0, 1.8]
-    assert loop["landing"].shape == (3, 2) and loop["landing"][0, 1] == pytest.approx(3.4e-3)
-    assert np.all(good_loop("ss_cold")["tau"] == 3.5)
+    assert loop["start"] == pytest.approx(3e-3) and loop["hold"] == pytest.approx(1e-3)
+    assert len(loop["points"]) == 7
+    assert loop["points"][(27.0, 1.8)] == (2.5, pytest.approx(3.87e-3))
+    assert bench.loop_point(loop, -20.0, 1.2, "tt") == (2.0, pytest.approx(2.2e-3))
+    assert bench.loop_point(good_loop("ss_cold"), -20.0, 1.0, "ss_cold")[0] == 3.5
 
 
 def test_missing_loop_file_fails(tmp_path):
@@ -248,50 +238,47 @@ def test_loop_file_without_the_corner_fails():
 @pytest.mark.parametrize("key", bench.LOOP_KEYS)
 def test_loop_file_without_a_key_fails(tmp_path, key):
     text = (LOOP_ROOT / "designs" / "sky130.loop.toml").read_text()
-    line = re.search(rf"^{key} = .*$", text, re.M)[0]
-    root = loop_variant(tmp_path, line + "\n", "")
+    start = text.index(f"{key} = ", text.index("[tt]"))
+    end = text.index("]]", start) + 2 if key == "points" else text.index("\n", start)
+    root = loop_variant(tmp_path, text[start:end + 1], "")
     with pytest.raises(BenchError, match=f"incomplete or garbled .*{key}"):
         bench.load_loop("sky130", "tt", root)
 
 
 def test_garbled_loop_file_fails(tmp_path):
-    root = loop_variant(tmp_path, "tau_periods = [[2.000, 2.000], [2.000, 2.000], [2.000, 2.000]]", "tau_periods = 2.000 periods")
+    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700]", "[27, 1.2, 2.000 periods, 2.6700]")
     with pytest.raises(BenchError, match="incomplete or garbled"):
         bench.load_loop("sky130", "tt", root)
 
 
-LANDING = "landing_mv = [[1.8000, 3.4000], [2.2700, 3.8700], [2.8500, 4.4500]]"
-
-
-@pytest.mark.parametrize("landing, message", [
-    ("landing_mv = [[1.8000, 3.4000], [2.2700, 3.8700]]", "not a 3 x 2 table"),
-    ("landing_mv = [[1.8000, 3.4000, 5.0], [2.2700, 3.8700, 5.0], [2.8500, 4.4500, 5.0]]", "not a 3 x 2 table"),
-    ("landing_mv = [[1.8000, 3.4000], [2.2700], [2.8500, 4.4500]]", "incomplete or garbled"),
-    ("landing_mv = 2.5", "not a 3 x 2 table"),
-    ("landing_mv = [[1.8000, 3.4000], [2.2700, nan], [2.8500, 4.4500]]", "not a 3 x 2 table"),
-])
-def test_landing_table_of_the_wrong_shape_fails(tmp_path, landing, message):
-    root = loop_variant(tmp_path, LANDING, landing)
-    with pytest.raises(BenchError, match=message):
+@pytest.mark.parametrize("row", ["[27, 1.2, 2.000]", "[27, 1.2, 2.000, 2.67, 1.0]", "[27, 1.2, nan, 2.67]",
+                                 "[27, 1.2, 2.000, inf]", "27"])
+def test_a_garbled_point_fails(tmp_path, row):
+    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700]", row)
+    with pytest.raises(BenchError, match="rows of temperature, supply|incomplete or garbled"):
         bench.load_loop("sky130", "tt", root)
 
 
-@pytest.mark.parametrize("old, new", [
-    ("temps = [-20, 27, 85]", "temps = [-20, 85, 27]"),
-    ("temps = [-20, 27, 85]", "temps = [-20, 27, 27]"),
-    ("vdds = [1, 1.8]", "vdds = [1.8, 1]"),
-])
-def test_falling_temperatures_or_supplies_fail(tmp_path, old, new):
-    root = loop_variant(tmp_path, old, new)
-    with pytest.raises(BenchError, match="must be two or more finite values that rise"):
+def test_no_points_fail(tmp_path):
+    text = (LOOP_ROOT / "designs" / "sky130.loop.toml").read_text()
+    start = text.index("points = [", text.index("[tt]"))
+    end = text.index("]]", start) + 2
+    (tmp_path / "designs").mkdir()
+    (tmp_path / "designs" / "sky130.loop.toml").write_text(text[:start] + "points = []" + text[end:])
+    with pytest.raises(BenchError, match="rows of temperature, supply"):
+        bench.load_loop("sky130", "tt", tmp_path)
+
+
+def test_a_point_listed_twice_fails(tmp_path):
+    root = loop_variant(tmp_path, "[0, 1.2, 2.000, 2.4000]", "[27, 1.2, 2.000, 2.4000]")
+    with pytest.raises(BenchError, match="listed twice"):
         bench.load_loop("sky130", "tt", root)
 
 
-@pytest.mark.parametrize("value, message", [("0.000", "must be positive"), ("-2.000", "must be positive"),
-                                            ("nan", "not a 3 x 2 table"), ("inf", "not a 3 x 2 table")])
-def test_non_positive_tau_fails(tmp_path, value, message):
-    root = loop_variant(tmp_path, "[2.000, 2.000], [2.000, 2.000]]", f"[2.000, 2.000], [2.000, {value}]]")
-    with pytest.raises(BenchError, match=message):
+@pytest.mark.parametrize("value", ["0.000", "-2.000"])
+def test_non_positive_tau_fails(tmp_path, value):
+    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700]", f"[27, 1.2, {value}, 2.6700]")
+    with pytest.raises(BenchError, match="must be positive"):
         bench.load_loop("sky130", "tt", root)
 
 
@@ -302,34 +289,6 @@ def test_non_positive_hold_start_fails(tmp_path, key):
     root = loop_variant(tmp_path, line, f"{key} = 0.0000")
     with pytest.raises(BenchError, match="must be positive"):
         bench.load_loop("sky130", "tt", root)
-
-
-def test_temperatures_given_as_one_number_fail_clearly(tmp_path):
-    root = loop_variant(tmp_path, "temps = [-20, 27, 85]", "temps = 27")
-    with pytest.raises(BenchError):
-        bench.load_loop("sky130", "tt", root)
-
-
-def test_a_nan_temperature_fails(tmp_path):
-    root = loop_variant(tmp_path, "temps = [-20, 27, 85]", "temps = [-20, nan, 85]")
-    with pytest.raises(BenchError):
-        bench.load_loop("sky130", "tt", root)
-
-
-@pytest.mark.parametrize("temp, vdd", [(-20.0, 1.0), (85.0, 1.8), (0.0, 1.4), (60.0, 1.1), (27.0, 1.8)])
-def test_landing_is_interpolated_in_temperature_and_supply(temp, vdd):
-    # the table is 0.01 mV/C * temp + 2 mV/V * vdd, which bilinear interpolation gives back exactly
-    expected = (0.01 * temp + 2 * vdd) * 1e-3
-    assert bench.landing_at(good_loop(), temp, vdd, "tt") == pytest.approx(expected, abs=1e-12)
-
-
-@pytest.mark.parametrize("temp, vdd, message", [(-20.5, 1.2, "-20 to 85 C, not at -20.5 C"),
-                                                (85.5, 1.2, "not at 85.5 C"),
-                                                (27.0, 0.99, "from 1 to 1.8 V, not at 0.99 V"),
-                                                (27.0, 1.81, "not at 1.81 V")])
-def test_landing_outside_the_measured_points_fails(temp, vdd, message):
-    with pytest.raises(BenchError, match=message):
-        bench.landing_at(good_loop(), temp, vdd, "tt")
 
 
 # Environment and decks
@@ -413,12 +372,12 @@ def test_committed_settle_deck_reads_every_predicted_node():
     assert text.startswith("* vref_top")
     starts = "\n".join(line for line in text.splitlines() if line.lower().startswith((".nodeset", ".ic")))
     for param in bench.OP_PARAMS:
-        assert "{" + param + "}" in starts, param
+        assert re.search(r"\{" + param + r"\b", starts), param
 
 
 def test_committed_settle_deck_and_its_parameters_match():
     text = settle_deck()
-    read = set(re.findall(r"\{(\w+)\}", text))
+    read = {name for expression in re.findall(r"\{([^}]*)\}", text) for name in re.findall(r"[a-z_]\w*", expression)}
     own = set(re.findall(r"^\.param (\w+)", text, re.M))
     written = set(params_of(bench.clocked_params(op_design(), "tt", 27.0, 1.2, 18, 118, True, 0.0)))
     # vdd comes from signoff's header; ictemp is read by the op_* expressions
@@ -517,9 +476,8 @@ def clocked_result(vref, periods, after=0, **columns):
     defaults = {"vdd": 1.2, "idd": -2e-6, "d1": 0.9, "d2": 0.9, "v1": 0.3, "s2": 0.35}
     for name, value in {**defaults, **columns}.items():
         wave[name] = value(time) if callable(value) else np.full_like(time, value)
-    wave["ideal_vref_v"] = 0.6195
     return {"wave": wave, "means": bench.period_means(time, wave["vref"], PERIOD, periods),
-            "periods": periods, "period": PERIOD}
+            "periods": periods, "period": PERIOD, "predicted": 0.6195}
 
 
 def decaying(ratio, amplitude=1e-3):
@@ -538,7 +496,7 @@ def test_settle_figures_of_a_decaying_run():
     result = clocked_result(decaying(0.7), 20, d1=0.95, d2=0.9, v1=0.3, s2=0.35)
     figures = bench.settle_figures(result, 2.5, "short")
     assert figures["decay_periods"] == pytest.approx(-1 / math.log(0.7), rel=1e-4)
-    assert figures["ideal_vref_v"] == 0.6195
+    assert figures["landing_mv"] == pytest.approx((figures["vref_v"] - 0.6195) * 1e3)
     assert figures["casc_vds_mv"] == pytest.approx(250.0)
     assert figures["input_vds_mv"] == pytest.approx(550.0)
     assert "end_vref_v" not in figures
@@ -733,7 +691,7 @@ def test_shared_folder_outside_the_layout_fails(tmp_path, parts):
 class FakeSpice:
     """Stands in for ngspice: writes a settled wave of the run's length and the printed ideal point."""
 
-    def __init__(self, points_per_period=100, printed="ideal_vref_v = 0.6195\n", fail=False):
+    def __init__(self, points_per_period=100, printed="", fail=False):
         self.folders = []
         self.points_per_period = points_per_period
         self.printed = printed
@@ -768,7 +726,7 @@ def test_benches_of_one_signoff_run_share_a_clocked_run(tmp_path, monkeypatch):
                                        27.0, 1.2, 18, 118, True, 0.0)
     assert len(fake.folders) == 1 and seconds == 0.0
     assert fake.folders[0].parent == tmp_path / "out" / "shared_runs"
-    assert np.array_equal(first["time"], again["time"]) and again["ideal_vref_v"] == 0.6195
+    assert np.array_equal(first["time"], again["time"])
     assert (fake.folders[0] / "header.spice").read_text().endswith(".temp 27\n")
 
 
@@ -792,12 +750,6 @@ def test_a_failed_clocked_run_fails_and_is_run_again(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.spice, "run", fake)
     bench.clocked_run("sky130", op_design(), shared_run(tmp_path, "psrr"), 27.0, 1.2, 18, 18, False, 0.0)
     assert len(fake.folders) == 1
-
-
-def test_a_clocked_run_that_printed_no_ideal_point_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench.spice, "run", FakeSpice(printed="start_vref_v = 0.62\n"))
-    with pytest.raises(BenchError, match="printed no ideal_vref_v"):
-        bench.clocked_run("sky130", op_design(), shared_run(tmp_path), 27.0, 1.2, 18, 18, False, 0.0)
 
 
 def test_a_clocked_run_over_its_time_points_fails(tmp_path, monkeypatch):
@@ -834,7 +786,7 @@ def test_long_form_plan_runs_the_settle_periods():
 
 def test_landing_of_the_long_form_is_zero():
     assert bench.landing_of(plan_run(form="long"), None, 0.0, 1.4) == 0.0
-    assert bench.landing_of(plan_run(), good_loop(), 0.0, 1.4) == pytest.approx(2.8e-3)
+    assert bench.landing_of(plan_run(), good_loop(), 0.0, 1.2) == pytest.approx(2.4e-3)
 
 
 @pytest.mark.parametrize("corner, temp, vdd", [("tt", 27.0, 1.2), ("ss_cold", -20.0, 1.0), ("ff_hot", 85.0, 1.8)])
@@ -880,9 +832,9 @@ def test_line_holds_at_five_rising_supplies():
 
 def test_short_form_holds_from_the_loop_table():
     plan, _ = bench.holds(ramped_design(), {**RUN, "form": "short"}, "line", good_loop())
-    assert plan[0][1] == pytest.approx(20e-6 + (10 + 20) * 10e-6)
+    assert plan[0][1] == pytest.approx(20e-6 + (10 + 23) * 10e-6)
     ends = [end for _, end in plan]
-    assert all(later - earlier == pytest.approx((1 + 17) * 10e-6) for earlier, later in zip(ends, ends[1:]))
+    assert all(later - earlier == pytest.approx((1 + 20) * 10e-6) for earlier, later in zip(ends, ends[1:]))
 
 
 def test_release_lets_go_after_the_supply_has_settled():

@@ -110,82 +110,84 @@ def test_line_run_without_a_start_fails(tmp_path, missing):
 def points_of(decays=None, offset_mv=0.5):
     """Settle figures at every point; VREF lands offset_mv plus 0.01 mV/C above the ideal-amplifier point."""
     decays = decays or {}
-    points = {}
-    for temp in TEMPS:
-        for vdd in VDDS:
-            ideal = 0.6 + 1e-4 * temp + 1e-3 * vdd
-            points[(temp, vdd)] = {"vref_v": ideal + (offset_mv + 0.01 * temp) * 1e-3, "ideal_vref_v": ideal,
-                                   "decay_periods": decays.get((temp, vdd), 2.0)}
-    return points
+    return {(temp, vdd): {"landing_mv": offset_mv + 0.01 * temp, "decay_periods": decays.get((temp, vdd), 2.0)}
+            for temp in TEMPS for vdd in VDDS}
+
+
+WANTED = [(temp, vdd) for temp in TEMPS for vdd in VDDS]
+
+
+def test_the_wanted_points_are_the_temp_sweep_and_the_corner_supplies():
+    assert loop.wanted([-20, 0, 27, 50, 85], -20, [1.0, 1.2, 1.8]) == [
+        (-20.0, 1.2), (0.0, 1.2), (27.0, 1.2), (50.0, 1.2), (85.0, 1.2), (-20.0, 1.0), (-20.0, 1.8)]
 
 
 @pytest.mark.parametrize("slowest", [(-20.0, 1.0), (85.0, 1.8), (27.0, 1.0)])
 def test_tau_is_kept_at_every_point(slowest):
-    entry = loop.corner_entry(points_of({slowest: 3.7, (27.0, 1.8): 2.9}), TEMPS, VDDS, (2.5, 0.8))
-    taus = np.array(entry["tau_periods"])
-    assert taus.shape == (len(TEMPS), len(VDDS))
-    assert taus[TEMPS.index(slowest[0]), VDDS.index(slowest[1])] == 3.7
-    assert taus[TEMPS.index(27.0), VDDS.index(1.8)] == 2.9 and taus.max() == 3.7
+    entry = loop.corner_entry(points_of({slowest: 3.7, (27.0, 1.8): 2.9}), WANTED, (2.5, 0.8))
+    taus = {(temp, vdd): tau for temp, vdd, tau, _ in entry["points"]}
+    assert taus[slowest] == 3.7 and taus[(27.0, 1.8)] == 2.9 and max(taus.values()) == 3.7
 
 
 @pytest.mark.parametrize("offset_mv", [0.5, -1.5])
-def test_landing_is_vref_less_the_ideal_point_in_mv(offset_mv):
-    entry = loop.corner_entry(points_of(offset_mv=offset_mv), TEMPS, VDDS, (2.5, 0.8))
-    expected = [[offset_mv + 0.01 * temp] * len(VDDS) for temp in TEMPS]
-    assert np.allclose(entry["landing_mv"], expected, atol=1e-9)
+def test_landing_is_the_printed_landing_in_mv(offset_mv):
+    entry = loop.corner_entry(points_of(offset_mv=offset_mv), WANTED, (2.5, 0.8))
+    assert all(landing == pytest.approx(offset_mv + 0.01 * temp) for temp, _, _, landing in entry["points"])
     assert entry["start_mv"] == 2.5 and entry["hold_mv"] == 0.8
-    assert entry["temps"] == TEMPS and entry["vdds"] == VDDS
+    assert [(temp, vdd) for temp, vdd, _, _ in entry["points"]] == WANTED
 
 
 def test_a_missing_point_fails():
     points = points_of()
     del points[(85.0, 1.0)]
     with pytest.raises(LoopError, match="no settle run at 85 C, 1 V"):
-        loop.corner_entry(points, TEMPS, VDDS, (2.5, 0.8))
+        loop.corner_entry(points, WANTED, (2.5, 0.8))
 
 
-@pytest.mark.parametrize("figure", ["vref_v", "ideal_vref_v", "decay_periods"])
+@pytest.mark.parametrize("figure", ["landing_mv", "decay_periods"])
 def test_a_missing_figure_fails(figure):
     points = points_of()
     del points[(-20.0, 1.8)][figure]
-    with pytest.raises(LoopError, match=f"at -20 C, 1.8 V lacks {figure}"):
-        loop.corner_entry(points, TEMPS, VDDS, (2.5, 0.8))
+    with pytest.raises(LoopError, match=f"lacks {figure}"):
+        loop.corner_entry(points, WANTED, (2.5, 0.8))
 
 
 # Loop file
 
 def test_loop_text_reads_back_through_the_bench(tmp_path):
-    temps, vdds = np.array(TEMPS), np.array(VDDS)
-    entries = {"tt": loop.corner_entry(points_of({(85.0, 1.8): 2.3456}), temps, vdds, (2.5, 0.8)),
-               "ss_cold": loop.corner_entry(points_of(offset_mv=-0.2), temps, vdds, (4.125, 1.5))}
+    entries = {"tt": loop.corner_entry(points_of({(85.0, 1.8): 2.3456}), WANTED, (2.5, 0.8)),
+               "ss_cold": loop.corner_entry(points_of(offset_mv=-0.2), WANTED, (4.125, 1.5))}
     # a landing that rounds to -0.0000 must still read
-    entries["ss_cold"]["landing_mv"][1][0] = -0.00001
+    entries["ss_cold"]["points"][1][3] = -0.00001
     (tmp_path / "designs").mkdir()
     bench.loop_path("sky130", tmp_path).write_text(loop.loop_text("sky130", entries))
     for corner, entry in entries.items():
         table = bench.load_loop("sky130", corner, tmp_path)
-        assert np.allclose(table["tau"], np.array(entry["tau_periods"]), atol=5e-4)
         assert table["start"] == pytest.approx(entry["start_mv"] * 1e-3)
         assert table["hold"] == pytest.approx(entry["hold_mv"] * 1e-3)
-        assert list(table["temps"]) == TEMPS and list(table["vdds"]) == VDDS
-        assert np.allclose(table["landing"], np.array(entry["landing_mv"]) * 1e-3, atol=5e-8)
+        for temp, vdd, tau, landing in entry["points"]:
+            read_tau, read_landing = bench.loop_point(table, temp, vdd, corner)
+            assert read_tau == pytest.approx(tau, abs=5e-4)
+            assert read_landing == pytest.approx(landing * 1e-3, abs=5e-8)
     tt = bench.load_loop("sky130", "tt", tmp_path)
-    assert bench.landing_at(tt, -20.0, 1.0, "tt") == pytest.approx((0.5 - 0.2) * 1e-3, abs=5e-8)
+    assert bench.loop_point(tt, 85.0, 1.8, "tt")[0] == pytest.approx(2.346)
 
 
 def test_loop_text_begins_with_its_generated_line():
-    entry = loop.corner_entry(points_of(), TEMPS, VDDS, (2.5, 0.8))
+    entry = loop.corner_entry(points_of(), WANTED, (2.5, 0.8))
     assert loop.loop_text("sky130", {"tt": entry}).startswith("# Generated by `make loop`")
 
 
 def reuse_folder(out, design):
     for corner in loop.CORNERS:
         temps, vdds, _ = bench.op_table(design, corner)
-        for temp in temps:
-            for vdd in vdds:
-                figures = {"vref_v": 0.6 + 1e-4 * temp, "ideal_vref_v": 0.6, "decay_periods": 2.0 + 1e-3 * temp}
+        corner_temp = bench.corner_point("sky130", corner)["corner_temp"]
+        for label, points in (("temps", [(temp, 1.2) for temp in temps]), ("vdds", [(corner_temp, vdd) for vdd in vdds])):
+            for temp, vdd in points:
+                figures = {"landing_mv": -2.0, "decay_periods": 2.0 + 1e-3 * temp + 0.1 * vdd}
                 name = f"{corner}_temp_{temp:g}_vdd_{vdd:g}"
-                write_log(out / f"{corner}_settle" / "spec" / "settle" / name / "command.log", figures_text(figures))
+                write_log(out / f"{corner}_settle_{label}" / "spec" / "settle" / name / "command.log",
+                          figures_text(figures))
         write_log(out / f"{corner}_line" / "spec" / "line" / corner / "command.log", "start_mv = 2.5\nhold_mv = 0.8\n")
 
 
@@ -197,9 +199,8 @@ def test_make_loop_reads_the_runs_again(tmp_path, monkeypatch):
     assert loop.main(["sky130", "--out", str(tmp_path / "out"), "--reuse"]) == 0
     for corner in loop.CORNERS:
         table = bench.load_loop("sky130", corner, tmp_path / "root")
-        temps, _, _ = bench.op_table(designs.load("sky130"), corner)
-        assert np.allclose(table["tau"][:, 0], 2.0 + 1e-3 * np.array(temps), atol=5e-4)
-        assert bench.landing_at(table, -20.0, 1.2, corner) == pytest.approx(-2e-3, abs=5e-8)
+        assert len(table["points"]) == 7
+        assert bench.loop_point(table, 0.0, 1.2, corner) == (pytest.approx(2.12), pytest.approx(-2e-3))
 
 
 def test_make_loop_without_the_runs_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
