@@ -60,10 +60,11 @@ RESIDUAL_V = DRIFT_GOAL_V / 10
 # share over it stops with an error
 TAU_MARGIN = 1.0
 DECAY_TOLERANCE = 1.2
-# largest slow-mode residual at the start of a clocked run from the closed-loop point; a Monte Carlo
-# sample starts from its own ideal-amplifier point plus the nominal landing, so it may land further
+# largest residual at the start of a clocked run from the closed-loop point. A Monte Carlo sample
+# starts from the nominal point, so its start also holds the sample's own shift, bounded by this many
+# of the sizing's predicted sigma of VREF.
 START_RESIDUAL_V = 0.5e-3
-SAMPLE_START_RESIDUAL_V = 1e-3
+SAMPLE_SIGMAS = 4.0
 # the measured starts of the ramped holds are doubled for their lengths
 HOLD_START_MARGIN = 2.0
 
@@ -225,11 +226,22 @@ def settle_count(tau_periods, start_v):
     return DRIFT_SPAN + 1 + max(0, math.ceil(tau_periods * math.log(start_v / RESIDUAL_V)))
 
 
+def start_bound(design, run, temp, vdd):
+    """The residual that a clocked run of the short form may start with."""
+    if not run["sample"]:
+        return START_RESIDUAL_V
+    try:
+        sigma = float(design["core"]["sigma_vref_pct"]) / 100
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the design file lacks the predicted spread of VREF ({error}); run make size") from error
+    return START_RESIDUAL_V + SAMPLE_SIGMAS * sigma * predicted_vref(design, run["corner"], temp, vdd)
+
+
 def clocked_periods(design, run, loop, temp, vdd):
     """Settle periods of a clocked run at (temp, vdd) from the closed-loop point in the run's form."""
     if run["form"] == "long":
         return clock(design, run["corner"])["periods"]
-    start = SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
+    start = start_bound(design, run, temp, vdd)
     return settle_count(TAU_MARGIN * loop_point(loop, temp, vdd, run["corner"])[0], start)
 
 
@@ -491,8 +503,7 @@ def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT
     period = clock(design, run["corner"])["period"]
     means = period_means(wave["time"], wave["vref"], period, periods)
     if run["form"] == "short":
-        bound = SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
-        check_start(means, bound, f"the run at {temp:g} C, {vdd:g} V")
+        check_start(means, start_bound(design, run, temp, vdd), f"the run at {temp:g} C, {vdd:g} V")
     return {"wave": wave, "means": means, "periods": periods, "period": period,
             "predicted": predicted_vref(design, run["corner"], temp, vdd)}, seconds
 

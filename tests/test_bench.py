@@ -23,7 +23,7 @@ def op_design(corner="tt", shift=0.0):
         table[key] = [[0.1 * index + 1e-3 * temp + 0.01 * vdd + shift for vdd in VDDS] for temp in TEMPS]
     return {"kit": "sky130", "op": {corner: table},
             "clock": {"frequency_khz": 100, "duty_pct": 50, "duty_short_pct": 40},
-            "integrator": {"settle_periods": 22, "follower_gain": 0.8}}
+            "integrator": {"settle_periods": 22, "follower_gain": 0.8}, "core": {"sigma_vref_pct": 0.5}}
 
 
 def evaluate(expression, temp):
@@ -174,8 +174,18 @@ def test_clocked_periods_of_the_short_form_come_from_the_loop_table():
 
 
 def test_a_sample_starts_further_out_and_runs_longer():
-    # from 1 mV: 5 + ceil(2.0 ln 200) = 16
-    assert bench.clocked_periods(op_design(), {**SHORT_RUN, "sample": True}, good_loop(), 27.0, 1.2) == 16
+    # VREF is 39 mV at 27 C and 1.2 V here, so a sample may start 0.5 mV + 4 * 0.5 % * 39 mV = 1.28 mV out:
+    # 5 + ceil(2.0 ln 256) = 17
+    run = {**SHORT_RUN, "sample": True}
+    assert bench.start_bound(op_design(), run, 27.0, 1.2) == pytest.approx(1.28e-3)
+    assert bench.clocked_periods(op_design(), run, good_loop(), 27.0, 1.2) == 17
+
+
+def test_a_sample_without_the_predicted_spread_fails():
+    design = op_design()
+    del design["core"]
+    with pytest.raises(BenchError, match="predicted spread"):
+        bench.start_bound(design, {**SHORT_RUN, "sample": True}, 27.0, 1.2)
 
 
 def test_a_point_that_was_not_measured_fails():
@@ -448,14 +458,14 @@ def start_means(second, third=0.0, first=5e-3):
     return means
 
 
-@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
+@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, 12e-3])
 def test_start_just_under_the_bound_passes(bound):
     for sign in (1, -1):
         residual = bench.check_start(start_means(sign * bound * 0.999), bound, "tt")
         assert residual == pytest.approx(bound * 0.999)
 
 
-@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
+@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, 12e-3])
 def test_start_just_over_the_bound_fails(bound):
     for sign in (1, -1):
         with pytest.raises(BenchError, match="the run at 27 C: the second period mean"):
