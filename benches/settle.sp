@@ -6,16 +6,37 @@ bclk CLK 0 V = v(VDD) * v(CKN)
 vckn CKN 0 pulse(0 1 {clk_delay} {clk_edge} {clk_edge} {clk_high} {clk_period})
 xdut VDD 0 CLK VREF vref_top
 
-* predicted closed-loop point, phase 2 at t = 0: the ideal-amplifier point of the sizing with VREF
-* moved by the loop's landing and ZF by the landing over the follower's gain; CF's charge is set by
-* X2 and ZF. The core's nodes are set too: left free, the kit's xhigh_po expression let Newton settle
-* V1 below ground in a sample.
-.ic v(VREF)={op_vref + landing} v(xdut.ZF)={op_zf + landing / follower_gain} v(xdut.X2)={op_x2}
-.ic v(xdut.V1)={op_v1} v(xdut.V2)={op_v2} v(xdut.VR)={op_v1}
-.ic v(xdut.xcore.D1)={op_d1} v(xdut.xcore.D2)={op_d2} v(xdut.xcore.S2)={op_s2}
+* Bench source for the start of a Monte Carlo sample only: in the operating points below it holds
+* VREF at TARGET through ZF, so that the core never falls into its zero-current state. Its gain is
+* zero in every transient.
+vtarget TARGET 0 dc {op_vref}
+bclose xdut.ZF 0 i = {close_gain} * (v(VREF) - v(TARGET))
+.nodeset v(VREF)={op_vref} v(xdut.ZF)={op_zf} v(xdut.X2)={op_x2}
+.nodeset v(xdut.V1)={op_v1} v(xdut.V2)={op_v2} v(xdut.VR)={op_v1}
+.nodeset v(xdut.xcore.D1)={op_d1} v(xdut.xcore.D2)={op_d2} v(xdut.xcore.S2)={op_s2}
+.nodeset v(xdut.BP)={op_bp} v(xdut.NB)={op_nb} v(xdut.FD)={op_fd}
+
+* predicted closed-loop point, phase 2 at t = 0: the ideal-amplifier point of the sizing (of the
+* sample, found below) with VREF moved by the loop's landing and ZF by the landing over the
+* follower's gain; CF's charge is set by X2 and ZF. The core's nodes are set too: left free, the
+* kit's xhigh_po expression let Newton settle V1 below ground in a sample.
+.param ic_vref = {op_vref + landing}
+.param ic_zf = {op_zf + landing / follower_gain}
+.param ic_v1 = {op_v1}
+.param ic_v2 = {op_v2}
+.param ic_vr = {op_v1}
+.param ic_d1 = {op_d1}
+.param ic_d2 = {op_d2}
+.param ic_s2 = {op_s2}
+.param ic_bp = {op_bp}
+.param ic_nb = {op_nb}
+.param ic_fd = {op_fd}
+.ic v(VREF)={ic_vref} v(xdut.ZF)={ic_zf} v(xdut.X2)={op_x2}
+.ic v(xdut.V1)={ic_v1} v(xdut.V2)={ic_v2} v(xdut.VR)={ic_vr}
+.ic v(xdut.xcore.D1)={ic_d1} v(xdut.xcore.D2)={ic_d2} v(xdut.xcore.S2)={ic_s2}
 .ic v(xdut.xint.X1)={op_trip} v(xdut.xint.Y1)={op_trip} v(xdut.xint.VINV)={op_trip}
 .ic v(xdut.xint.CTA)={op_x2} v(xdut.xint.CTB)={op_trip} v(xdut.xint.CHX)={op_trip} v(xdut.xint.CSL)={op_v2}
-.ic v(xdut.BP)={op_bp} v(xdut.NB)={op_nb} v(xdut.FD)={op_fd}
+.ic v(xdut.BP)={ic_bp} v(xdut.NB)={ic_nb} v(xdut.FD)={ic_fd}
 
 * The trapezoidal rule at reltol 5e-5 takes about a quarter fewer time points a period than Gear, and
 * moved the settled VREF by about 30 uV at tt (docs/review.md, R23).
@@ -24,9 +45,69 @@ xdut VDD 0 CLK VREF vref_top
 .csparam stop = {run_stop}
 .csparam step = {tstep}
 .csparam points_max = {points_max}
+.csparam sample_start = {sample_start}
+.csparam predicted = {op_vref}
+.csparam landing = {landing}
 
 .control
 set num_threads=1
+
+* A sample's own ideal-amplifier point: V1 - V2 with VREF held at the prediction and 1 mV above it.
+* Its start is that point plus the loop's landing, and the reset keeps the sample's mismatch.
+let first = 0
+let second = 0
+let slope = 0
+let ideal_vref = 0
+let target = 0
+let start_vref = 0
+let start_zf = 0
+let start_v1 = 0
+let start_v2 = 0
+let start_vr = 0
+let start_d1 = 0
+let start_d2 = 0
+let start_s2 = 0
+let start_bp = 0
+let start_nb = 0
+let start_fd = 0
+if sample_start gt 0
+  op
+  let const.first = v(xdut.V1) - v(xdut.V2)
+  let const.target = $&predicted + 1e-3
+  alter vtarget dc = $&const.target
+  op
+  let const.second = v(xdut.V1) - v(xdut.V2)
+  let const.slope = (const.second - const.first) / 1e-3
+  let const.ideal_vref = $&predicted - const.first / const.slope
+  let const.target = const.ideal_vref + $&landing
+  alter vtarget dc = $&const.target
+  op
+  let const.start_vref = v(VREF)
+  let const.start_zf = v(xdut.ZF)
+  let const.start_v1 = v(xdut.V1)
+  let const.start_v2 = v(xdut.V2)
+  let const.start_vr = v(xdut.VR)
+  let const.start_d1 = v(xdut.xcore.D1)
+  let const.start_d2 = v(xdut.xcore.D2)
+  let const.start_s2 = v(xdut.xcore.S2)
+  let const.start_bp = v(xdut.BP)
+  let const.start_nb = v(xdut.NB)
+  let const.start_fd = v(xdut.FD)
+  alterparam ic_vref = $&const.start_vref
+  alterparam ic_zf = $&const.start_zf
+  alterparam ic_v1 = $&const.start_v1
+  alterparam ic_v2 = $&const.start_v2
+  alterparam ic_vr = $&const.start_vr
+  alterparam ic_d1 = $&const.start_d1
+  alterparam ic_d2 = $&const.start_d2
+  alterparam ic_s2 = $&const.start_s2
+  alterparam ic_bp = $&const.start_bp
+  alterparam ic_nb = $&const.start_nb
+  alterparam ic_fd = $&const.start_fd
+  alterparam close_gain = 0
+  reset
+end
+
 tran $&step $&stop
 
 * a run that has left the loop, with VREF or the follower gate on a rail or a core tap outside the

@@ -61,10 +61,12 @@ RESIDUAL_V = DRIFT_GOAL_V / 10
 TAU_MARGIN = 1.0
 DECAY_TOLERANCE = 1.2
 # largest residual at the start of a clocked run from the closed-loop point. A Monte Carlo sample
-# starts from the nominal point, so its start also holds the sample's own shift, bounded by this many
-# of the sizing's predicted sigma of VREF.
+# starts from its own ideal-amplifier point and the nominal landing, and its integrator's mismatch
+# moves its landing; the worst of the 30 samples started 2.35 mV out (make long).
 START_RESIDUAL_V = 0.5e-3
-SAMPLE_SIGMAS = 4.0
+SAMPLE_START_RESIDUAL_V = 3e-3
+# A/V of the bench source that holds a sample's VREF in its operating points
+SAMPLE_CLOSE_GAIN = 10
 # the measured starts of the ramped holds are doubled for their lengths
 HOLD_START_MARGIN = 2.0
 
@@ -226,22 +228,16 @@ def settle_count(tau_periods, start_v):
     return DRIFT_SPAN + 1 + max(0, math.ceil(tau_periods * math.log(start_v / RESIDUAL_V)))
 
 
-def start_bound(design, run, temp, vdd):
+def start_bound(run):
     """The residual that a clocked run of the short form may start with."""
-    if not run["sample"]:
-        return START_RESIDUAL_V
-    try:
-        sigma = float(design["core"]["sigma_vref_pct"]) / 100
-    except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"the design file lacks the predicted spread of VREF ({error}); run make size") from error
-    return START_RESIDUAL_V + SAMPLE_SIGMAS * sigma * predicted_vref(design, run["corner"], temp, vdd)
+    return SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
 
 
 def clocked_periods(design, run, loop, temp, vdd):
     """Settle periods of a clocked run at (temp, vdd) from the closed-loop point in the run's form."""
     if run["form"] == "long":
         return clock(design, run["corner"])["periods"]
-    start = start_bound(design, run, temp, vdd)
+    start = start_bound(run)
     return settle_count(TAU_MARGIN * loop_point(loop, temp, vdd, run["corner"])[0], start)
 
 
@@ -301,7 +297,7 @@ def ramped_params(design, run, bench, loop):
                       "vsup VDD 0 pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"])
 
 
-def clocked_params(design, corner, temp, vdd, periods, total, sine, landing):
+def clocked_params(design, corner, temp, vdd, periods, total, sine, landing, sample=False):
     try:
         follower_gain = float(design["integrator"]["follower_gain"])
     except (KeyError, TypeError, ValueError) as error:
@@ -325,7 +321,9 @@ def clocked_params(design, corner, temp, vdd, periods, total, sine, landing):
               f".param sine_amplitude = {SINE_VPK if sine else 0:g}",
               f".param sine_start = {periods * clk['period']:.9g}",
               f".param landing = {landing:.9g}",
-              f".param follower_gain = {follower_gain:.9g}"]
+              f".param follower_gain = {follower_gain:.9g}",
+              f".param sample_start = {int(sample)}",
+              f".param close_gain = {SAMPLE_CLOSE_GAIN if sample else 0:g}"]
     return "\n".join(lines)
 
 
@@ -445,7 +443,7 @@ def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root
     header = normal_header(run["header"].read_text(), temp)
     netlist = run["netlist"].read_text()
     body = (Path(root) / "benches" / "settle.sp").read_text()
-    params = clocked_params(design, run["corner"], temp, vdd, periods, total, sine, landing)
+    params = clocked_params(design, run["corner"], temp, vdd, periods, total, sine, landing, run.get("sample", False))
     deck = deck_text(body, "header.spice", "cells.spice", params)
     key = hashlib.sha256("\0".join([header, netlist, deck]).encode()).hexdigest()[:20]
     shared = shared_folder(run["dir"])
@@ -503,7 +501,7 @@ def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT
     period = clock(design, run["corner"])["period"]
     means = period_means(wave["time"], wave["vref"], period, periods)
     if run["form"] == "short":
-        check_start(means, start_bound(design, run, temp, vdd), f"the run at {temp:g} C, {vdd:g} V")
+        check_start(means, start_bound(run), f"the run at {temp:g} C, {vdd:g} V")
     return {"wave": wave, "means": means, "periods": periods, "period": period,
             "predicted": predicted_vref(design, run["corner"], temp, vdd)}, seconds
 

@@ -174,18 +174,17 @@ def test_clocked_periods_of_the_short_form_come_from_the_loop_table():
 
 
 def test_a_sample_starts_further_out_and_runs_longer():
-    # VREF is 39 mV at 27 C and 1.2 V here, so a sample may start 0.5 mV + 4 * 0.5 % * 39 mV = 1.28 mV out:
-    # 5 + ceil(2.0 ln 256) = 17
+    # from 3 mV: 5 + ceil(2.0 ln 600) = 18
     run = {**SHORT_RUN, "sample": True}
-    assert bench.start_bound(op_design(), run, 27.0, 1.2) == pytest.approx(1.28e-3)
-    assert bench.clocked_periods(op_design(), run, good_loop(), 27.0, 1.2) == 17
+    assert bench.start_bound(run) == bench.SAMPLE_START_RESIDUAL_V == 3e-3
+    assert bench.clocked_periods(op_design(), run, good_loop(), 27.0, 1.2) == 18
 
 
-def test_a_sample_without_the_predicted_spread_fails():
-    design = op_design()
-    del design["core"]
-    with pytest.raises(BenchError, match="predicted spread"):
-        bench.start_bound(design, {**SHORT_RUN, "sample": True}, 27.0, 1.2)
+def test_a_sample_runs_its_own_operating_points_first():
+    params = params_of(bench.clocked_params(op_design(), "tt", 27.0, 1.2, 18, 18, False, 0.0, sample=True))
+    assert float(params["sample_start"]) == 1 and float(params["close_gain"]) == bench.SAMPLE_CLOSE_GAIN
+    params = params_of(bench.clocked_params(op_design(), "tt", 27.0, 1.2, 18, 18, False, 0.0))
+    assert float(params["sample_start"]) == 0 and float(params["close_gain"]) == 0
 
 
 def test_a_point_that_was_not_measured_fails():
@@ -458,14 +457,14 @@ def start_means(second, third=0.0, first=5e-3):
     return means
 
 
-@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, 12e-3])
+@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
 def test_start_just_under_the_bound_passes(bound):
     for sign in (1, -1):
         residual = bench.check_start(start_means(sign * bound * 0.999), bound, "tt")
         assert residual == pytest.approx(bound * 0.999)
 
 
-@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, 12e-3])
+@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
 def test_start_just_over_the_bound_fails(bound):
     for sign in (1, -1):
         with pytest.raises(BenchError, match="the run at 27 C: the second period mean"):

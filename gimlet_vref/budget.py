@@ -1,0 +1,151 @@
+"""The CI budget from the bottom up: every run of every configuration, its periods, its cost a period and each stage's minutes on 2 cores."""
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from gimlet_vref import bench
+from gimlet_vref import design as designs
+
+CORES = 2
+LIMIT_MIN = 60.0
+PLAN_MIN = 52.0
+MC_SAMPLES = 30
+TEMP_BENCH_VDD = 1.2
+CORNERS = ("tt", "ss_cold", "ff_hot")
+RIPPLE_PHASES = 4
+
+
+class BudgetError(Exception):
+    pass
+
+
+def load_costs(path):
+    """Cost a period of each deck, the stages' serial parts and the later benches' counts, with their sources."""
+    try:
+        costs = tomllib.loads(Path(path).read_text())
+        for section in ("period", "serial", "later"):
+            if not isinstance(costs[section], dict) or not costs[section]:
+                raise KeyError(section)
+        for name, entry in {**costs["period"], **costs["serial"]}.items():
+            value = float(entry["value"])
+            if not value >= 0 or not math.isfinite(value) or not entry["source"] or entry["kind"] not in ("measured", "estimate"):
+                raise ValueError(f"{name}: a value of {value}, kind {entry['kind']!r}")
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"{path}: incomplete or garbled ({error})") from error
+    return costs
+
+
+def clocked(design, loop, corner, temp, vdd, sample=False):
+    run = {"corner": corner, "form": "short", "sample": sample}
+    return bench.clocked_periods(design, run, loop, temp, vdd)
+
+
+def block_runs(kit, design, loops, costs, cost_key, ripple=True, noise=True):
+    """(run, count, periods each, cost key) of a reference block's configuration in the short forms."""
+    period = bench.clock(design, "tt")["period"]
+    cycles = round(bench.SINE_CYCLES / bench.SINE_HZ / period)
+    ramp, start = bench.startup_timing(design)
+    ramp_periods = math.ceil(ramp / period)
+    rows = []
+    for corner in CORNERS:
+        point = bench.corner_point(kit, corner)
+        own_temp, own_vdd = point["corner_temp"], point["corner_vdd"]
+        loop = loops[corner]
+        own = clocked(design, loop, corner, own_temp, own_vdd)
+        rows.append((f"{corner}: settle going on into the psrr sine", 1, own + cycles, cost_key))
+        if not math.isclose(own_vdd, 1.0):
+            rows.append((f"{corner}: settle at 1.0 V", 1, clocked(design, loop, corner, own_temp, 1.0), cost_key))
+        passes = [temp for temp in bench.TEMP_POINTS
+                  if not (math.isclose(temp, own_temp) and math.isclose(TEMP_BENCH_VDD, own_vdd))]
+        each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in passes]
+        rows.append((f"{corner}: temp passes (27 C also the supply run)", len(passes), max(each), cost_key))
+        run = {"corner": corner, "form": "short", "temp": own_temp}
+        first, later = bench.hold_counts(design, run, loop)
+        rows.append((f"{corner}: line", 1, ramp_periods + start + first + 4 * (bench.LEVEL_RAMP_PERIODS + later), cost_key))
+        rows.append((f"{corner}: startup", 1, ramp_periods + start + first, cost_key))
+        rows.append((f"{corner}: release", 1, ramp_periods + bench.RELEASE_AFTER_PERIODS + start + first, cost_key))
+        if ripple:
+            quiet, settle = costs["later"]["ripple_quiet_periods"], costs["later"]["ripple_tau_count"]
+            length = own + quiet + math.ceil(settle * bench.loop_point(loop, own_temp, own_vdd, corner)[0])
+            rows.append((f"{corner}: ripple at four phases (later)", RIPPLE_PHASES, length, "ripple"))
+    tt = bench.corner_point(kit, "tt")
+    rows.append(("tt: settle of each Monte Carlo sample", MC_SAMPLES,
+                 clocked(design, loops["tt"], "tt", tt["corner_temp"], tt["corner_vdd"], sample=True), cost_key))
+    for corner in CORNERS:
+        loop = loops[corner]
+        point = bench.corner_point(kit, corner)
+        each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in bench.TEMP_POINTS]
+        extra = sum(1 for temp in bench.TEMP_POINTS
+                    if math.isclose(temp, point["corner_temp"]) and math.isclose(TEMP_BENCH_VDD, point["corner_vdd"]))
+        rows.append((f"R1 fault, {corner}: temp passes", len(each), max(each) + extra * cycles, cost_key))
+    if noise:
+        rows.append(("tt: noise high band, two seeds (later)", 2, costs["later"]["noise_periods_each"], "noise"))
+    return rows
+
+
+def cost_of(costs, key):
+    try:
+        return float(costs["period"][key]["value"])
+    except KeyError as error:
+        raise BudgetError(f"no cost a period for {key!r}") from error
+
+
+def stage_table(rows, costs):
+    total_cpu = 0.0
+    lines = ["| Run | Runs | Periods each | Periods | s a period | CPU s |", "|---|---|---|---|---|---|"]
+    for name, count, periods, key in rows:
+        cost = cost_of(costs, key)
+        cpu = count * periods * cost
+        total_cpu += cpu
+        lines.append(f"| {name} | {count} | {periods} | {count * periods} | {cost:.3g} ({key}) | {cpu:.0f} |")
+    return lines, total_cpu
+
+
+def budget(kit="sky130", root=designs.ROOT, costs_path=None):
+    costs = load_costs(costs_path or Path(root) / "docs" / "budget" / "costs.toml")
+    design = designs.load(kit, root)
+    loops = {corner: bench.load_loop(kit, corner, root) for corner in CORNERS}
+    stages = []
+    for stage, key, extra in (("vref_sky130", "sky130_extracted", {}), ("vref_sg13g2", "sg13g2_schematic", {})):
+        rows = block_runs(kit, design, loops, costs, key, **extra)
+        stages.append((stage, rows))
+    report, minutes = [], {}
+    for stage, rows in stages:
+        lines, cpu = stage_table(rows, costs)
+        serial = float(costs["serial"][stage]["value"])
+        minutes[stage] = (cpu / CORES + serial) / 60
+        report += [f"### {stage}", "", *lines, "",
+                   f"CPU {cpu:.0f} s, on {CORES} cores {cpu / CORES / 60:.1f} min, serial part {serial / 60:.1f} min "
+                   f"({costs['serial'][stage]['kind']}): {minutes[stage]:.1f} min.", ""]
+    for stage, entry in costs["serial"].items():
+        if stage not in minutes:
+            minutes[stage] = float(entry["value"]) / 60
+    total = sum(minutes.values())
+    summary = ["| Stage | Minutes on 2 cores | Basis |", "|---|---|---|"]
+    for stage, value in minutes.items():
+        basis = costs["serial"][stage]["source"]
+        summary.append(f"| {stage} | {value:.1f} | {basis} |")
+    summary.append(f"| total | {total:.1f} | against {PLAN_MIN:g} of the {LIMIT_MIN:g} min |")
+    return summary, report, total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the CI budget from the bottom up")
+    parser.add_argument("--costs", help="docs/budget/costs.toml by default")
+    args = parser.parse_args(argv)
+    try:
+        summary, report, total = budget(costs_path=args.costs)
+    except (BudgetError, bench.BenchError, designs.DesignError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(summary + [""] + report))
+    if total > PLAN_MIN:
+        print(f"budget: the stages add up to {total:.1f} min, over the {PLAN_MIN:g} min of the plan", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
