@@ -426,6 +426,11 @@ def normal_header(text, temp):
     return "\n".join(kept + [f".temp {temp:g}"]) + "\n"
 
 
+def normal_netlist(text):
+    """The netlist without its comment lines, which name the bench that signoff wrote it for."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")) + "\n"
+
+
 def shared_folder(run_dir):
     spec = Path(run_dir).parent.parent
     if spec.name != "spec":
@@ -441,7 +446,7 @@ def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root
     CPU seconds spent here (zero when another bench ran it).
     """
     header = normal_header(run["header"].read_text(), temp)
-    netlist = run["netlist"].read_text()
+    netlist = normal_netlist(run["netlist"].read_text())
     body = (Path(root) / "benches" / "settle.sp").read_text()
     params = clocked_params(design, run["corner"], temp, vdd, periods, total, sine, landing, run.get("sample", False))
     deck = deck_text(body, "header.spice", "cells.spice", params)

@@ -204,12 +204,21 @@ def bounds(rows, long_figures, spread_pct=None):
 
 # Comparison
 
-def compare(short_figures, long_figures, figure_bounds):
-    """One line a figure and condition of the long form, and notes of what the short form holds alone."""
+def is_sample(where):
+    return "_sample_" in where
+
+
+def compare(short_figures, long_figures, figure_bounds, sample_bounds=None):
+    """One line a figure and condition of the long form, and notes of what the short form holds alone.
+
+    A Monte Carlo sample's run is judged by signoff only through the rows with samples, so its figures
+    take their bounds from those rows alone.
+    """
+    sample_bounds = sample_bounds or {}
     order = {figure: index for index, (figure, _) in reversed(list(enumerate(long_figures)))}
     keys = sorted(long_figures, key=lambda key: (order[key[0]], natural_key(key[1])))
     lines = [Line(figure, where, short_figures.get((figure, where)), long_figures[(figure, where)],
-                  figure_bounds.get(figure)) for figure, where in keys]
+                  (sample_bounds if is_sample(where) else figure_bounds).get(figure)) for figure, where in keys]
     notes = [f"{figure} at {where} is printed by the short form only"
              for figure, where in short_figures if (figure, where) not in long_figures]
     return lines, notes
@@ -273,8 +282,10 @@ def run(short, long, config=CONFIG, spread_pct=None):
     for bench in sorted(set(benches_of(short)) - set(benches_of(long))):
         notes.append(f"{bench} is run in the short form only and not compared")
 
-    figure_bounds = bounds(load_rows(config), long_figures, spread_pct)
-    lines, only_short = compare(short_figures, long_figures, figure_bounds)
+    rows = load_rows(config)
+    figure_bounds = bounds(rows, long_figures, spread_pct)
+    sample_bounds = bounds([row for row in rows if "samples" in row], long_figures, spread_pct)
+    lines, only_short = compare(short_figures, long_figures, figure_bounds, sample_bounds)
     return table(lines, notes + only_short)
 
 

@@ -977,3 +977,14 @@ def test_run_over_its_time_points_fails(tmp_path):
     write_wave(tmp_path / "wave.txt", time, np.full_like(time, 0.62), np.full_like(time, 1.2))
     with pytest.raises(BenchError, match="time points"):
         bench.ramped_figures("startup", ramped_design(), RUN, tmp_path)
+
+
+def test_netlists_that_differ_in_their_comments_only_share_a_run(tmp_path, monkeypatch):
+    fake = FakeSpice()
+    monkeypatch.setattr(bench.spice, "run", fake)
+    for name in ("settle", "supply"):
+        run = shared_run(tmp_path, name)
+        run["netlist"].write_text(f"* The cells of bench {name}\n.subckt vref_top VDD VSS CLK VREF\n.ends\n")
+        bench.clocked_run("sky130", op_design(), run, 27.0, 1.2, 18, 118, True, 0.0)
+    assert len(fake.folders) == 1
+    assert "bench" not in (fake.folders[0] / "cells.spice").read_text()

@@ -244,3 +244,18 @@ def test_command_line_exit_status_and_table(tree, capsys):
 
     assert long_form.main(arguments) == 2
     assert "--spread-pct" in capsys.readouterr().err
+
+
+def test_a_sample_run_is_gated_only_by_the_rows_with_samples():
+    bound = long_form.Bound(0.5, "loop_decay", "")
+    spread = long_form.Bound(3e-4, "vref_spread at 0.446 % spread", "")
+    long_figures = {("settle.decay_periods", "tt"): 3.2, ("settle.decay_periods", "tt_sample_2"): 2.6,
+                    ("settle.vref_v", "tt_sample_2"): 0.6126}
+    short_figures = {("settle.decay_periods", "tt"): 3.3, ("settle.decay_periods", "tt_sample_2"): 3.4,
+                     ("settle.vref_v", "tt_sample_2"): 0.6126 + 3.1e-4}
+    lines, _ = long_form.compare(short_figures, long_figures, {"settle.decay_periods": bound, "settle.vref_v": spread},
+                                 {"settle.vref_v": spread})
+    status = {(line.figure, line.where): line.status for line in lines}
+    assert status[("settle.decay_periods", "tt")] == "ok"
+    assert status[("settle.decay_periods", "tt_sample_2")] == "not gated"
+    assert status[("settle.vref_v", "tt_sample_2")] == "over"
