@@ -60,9 +60,13 @@ RESIDUAL_V = DRIFT_GOAL_V / 10
 # share over it stops with an error
 TAU_MARGIN = 1.0
 DECAY_TOLERANCE = 1.2
-# largest residual at the start of a clocked run from the closed-loop point. A Monte Carlo sample
-# starts from its own ideal-amplifier point and the nominal landing, and its integrator's mismatch
-# moves its landing; the worst of the 30 samples started 2.35 mV out (make long).
+# Residual at the start of a clocked run from the closed-loop point: the one make loop measured at the
+# point, with a margin and a floor. A Monte Carlo sample starts from its own ideal-amplifier point and
+# the nominal landing, and its integrator's mismatch moves its landing; the worst of the 30 samples
+# started 2.35 mV out in make long (docs/review.md, R23).
+START_MARGIN = 1.5
+START_FLOOR_V = 0.1e-3
+# make loop's first pass, before a start has been measured
 START_RESIDUAL_V = 0.5e-3
 SAMPLE_START_RESIDUAL_V = 3e-3
 # A/V of the bench source that holds a sample's VREF in its operating points
@@ -190,23 +194,24 @@ def load_loop(kit, corner, root=designs.ROOT):
         rows = np.asarray(loop["points"], float)
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise BenchError(f"{where} is incomplete or garbled ({error})") from error
-    if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) == 0 or not np.all(np.isfinite(rows)):
-        raise BenchError(f"{where}: points must be rows of temperature, supply, tau_periods and landing_mv")
-    if not np.all(rows[:, 2] > 0):
-        raise BenchError(f"{where}: every tau_periods must be positive")
+    if rows.ndim != 2 or rows.shape[1] != 5 or len(rows) == 0 or not np.all(np.isfinite(rows)):
+        raise BenchError(f"{where}: points must be rows of temperature, supply, tau_periods, landing_mv and start_mv")
+    if not np.all(rows[:, 2] > 0) or not np.all(rows[:, 4] > 0):
+        raise BenchError(f"{where}: every tau_periods and start_mv must be positive")
     if not all(value > 0 and math.isfinite(value) for value in starts):
         raise BenchError(f"{where}: start_mv and hold_mv must be positive")
     points = {}
-    for temp, vdd, tau, landing in rows:
+    for temp, vdd, tau, landing, start in rows:
         key = (round(float(temp), 6), round(float(vdd), 6))
         if key in points:
             raise BenchError(f"{where}: the point {temp:g} C, {vdd:g} V is listed twice")
-        points[key] = (float(tau), float(landing) * 1e-3)
+        points[key] = (float(tau), float(landing) * 1e-3, float(start) * 1e-3)
     return {"points": points, "start": starts[0] * 1e-3, "hold": starts[1] * 1e-3}
 
 
 def loop_point(loop, temp, vdd, corner):
-    """The measured time constant and landing at (temp, vdd); the short forms run only where measured."""
+    """The measured time constant, landing and start residual at (temp, vdd) in periods and volts; the short
+    forms run only where measured."""
     key = (round(float(temp), 6), round(float(vdd), 6))
     if key not in loop["points"]:
         raise BenchError(f"the loop at {corner!r} was not measured at {temp:g} C, {vdd:g} V; run make loop")
@@ -215,7 +220,7 @@ def loop_point(loop, temp, vdd, corner):
 
 def tau_over_supplies(loop, temp, corner):
     """The slowest measured time constant at temp over its supplies, for the holds of a ramped run."""
-    taus = [tau for (point_temp, _), (tau, _) in loop["points"].items() if math.isclose(point_temp, temp)]
+    taus = [entry[0] for (point_temp, _), entry in loop["points"].items() if math.isclose(point_temp, temp)]
     if not taus:
         raise BenchError(f"the loop at {corner!r} was not measured at {temp:g} C; run make loop")
     return max(taus)
@@ -228,16 +233,19 @@ def settle_count(tau_periods, start_v):
     return DRIFT_SPAN + 1 + max(0, math.ceil(tau_periods * math.log(start_v / RESIDUAL_V)))
 
 
-def start_bound(run):
-    """The residual that a clocked run of the short form may start with."""
-    return SAMPLE_START_RESIDUAL_V if run["sample"] else START_RESIDUAL_V
+def start_bound(run, loop, temp, vdd):
+    """The residual that a clocked run of the short form may start with: the start measured at its point
+    by make loop with a margin, or a sample's bound."""
+    if run["sample"]:
+        return SAMPLE_START_RESIDUAL_V
+    return max(START_MARGIN * loop_point(loop, temp, vdd, run["corner"])[2], START_FLOOR_V)
 
 
 def clocked_periods(design, run, loop, temp, vdd):
     """Settle periods of a clocked run at (temp, vdd) from the closed-loop point in the run's form."""
     if run["form"] == "long":
         return clock(design, run["corner"])["periods"]
-    start = start_bound(run)
+    start = start_bound(run, loop, temp, vdd)
     return settle_count(TAU_MARGIN * loop_point(loop, temp, vdd, run["corner"])[0], start)
 
 
@@ -399,17 +407,10 @@ def period_means(time, values, period, count):
         raise BenchError(str(error)) from error
 
 
-def check_start(means, bound, where):
-    """The short form's own check: the run must start no further from its end than its length allows.
-
-    The first period holds the integrator's kick from the start point, so the second period is read.
-    """
-    residual = abs(means[1] - means[-1])
-    if residual > bound:
-        raise BenchError(f"{where}: the second period mean lies {residual * 1e6:.0f} uV from the settled one, "
-                         f"more than the {bound * 1e6:.0f} uV that the short form's length is set for; "
-                         f"run make loop")
-    return residual
+def start_residual(means):
+    """How far the run starts from where it ends. The first period holds the integrator's kick from the
+    start point, so the second period is read."""
+    return abs(means[1] - means[-1])
 
 
 # Clocked runs, shared between the benches of one signoff run
@@ -500,14 +501,24 @@ def landing_of(run, loop, temp, vdd):
 
 
 def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT):
+    """A clocked run at (temp, vdd), its period means over the settle periods and the CPU seconds spent.
+
+    A short form that starts further out than its length allows (a fault, a netlist the loop file was
+    not measured on) runs again at the long form's length, so that no figure is read early.
+    """
     periods, total, sine = point_plan(design, run, loop, temp, vdd, bench)
-    wave, seconds = clocked_run(kit, design, run, temp, vdd, periods, total, sine,
-                                landing_of(run, loop, temp, vdd), root)
+    landing = landing_of(run, loop, temp, vdd)
+    wave, seconds = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root)
     period = clock(design, run["corner"])["period"]
     means = period_means(wave["time"], wave["vref"], period, periods)
-    if run["form"] == "short":
-        check_start(means, start_bound(run), f"the run at {temp:g} C, {vdd:g} V")
-    return {"wave": wave, "means": means, "periods": periods, "period": period,
+    extended = run["form"] == "short" and start_residual(means) > start_bound(run, loop, temp, vdd)
+    if extended:
+        longer = clock(design, run["corner"])["periods"]
+        total, periods = total - periods + longer, longer
+        wave, more = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root)
+        seconds += more
+        means = period_means(wave["time"], wave["vref"], period, periods)
+    return {"wave": wave, "means": means, "periods": periods, "period": period, "extended": extended,
             "predicted": predicted_vref(design, run["corner"], temp, vdd)}, seconds
 
 
@@ -531,6 +542,8 @@ def settle_figures(result, tau, form):
     figures.update({key: value for key, value in headroom(result).items() if key != "end_vref_v"})
     # make loop reads the landing of the long form
     figures["landing_mv"] = (figures["vref_v"] - result["predicted"]) * 1e3
+    figures["start_mv"] = start_residual(result["means"]) * 1e3
+    figures["extended"] = float(result.get("extended", False))
     figures["decay_periods"] = decay_periods(result["means"])
     if form == "short" and figures["decay_periods"] > DECAY_TOLERANCE * tau:
         raise BenchError(f"the loop decays with {figures['decay_periods']:.2f} periods, slower than "

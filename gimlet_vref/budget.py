@@ -42,8 +42,12 @@ def clocked(design, loop, corner, temp, vdd, sample=False):
     return bench.clocked_periods(design, run, loop, temp, vdd)
 
 
-def block_runs(kit, design, loops, costs, cost_key, ripple=True, noise=True):
-    """(run, count, periods each, cost key) of a reference block's configuration in the short forms."""
+def block_runs(kit, design, loops, costs, keys):
+    """(run, count, periods each, cost key) of a reference block's configuration in the short forms.
+
+    keys names the cost a period of the block's clocked runs, of its ripple runs and of its noise runs.
+    """
+    cost_key = keys["block"]
     period = bench.clock(design, "tt")["period"]
     cycles = round(bench.SINE_CYCLES / bench.SINE_HZ / period)
     ramp, start = bench.startup_timing(design)
@@ -66,10 +70,10 @@ def block_runs(kit, design, loops, costs, cost_key, ripple=True, noise=True):
         rows.append((f"{corner}: line", 1, ramp_periods + start + first + 4 * (bench.LEVEL_RAMP_PERIODS + later), cost_key))
         rows.append((f"{corner}: startup", 1, ramp_periods + start + first, cost_key))
         rows.append((f"{corner}: release", 1, ramp_periods + bench.RELEASE_AFTER_PERIODS + start + first, cost_key))
-        if ripple:
+        if keys.get("ripple"):
             quiet, settle = costs["later"]["ripple_quiet_periods"], costs["later"]["ripple_tau_count"]
             length = own + quiet + math.ceil(settle * bench.loop_point(loop, own_temp, own_vdd, corner)[0])
-            rows.append((f"{corner}: ripple at four phases (later)", RIPPLE_PHASES, length, "ripple"))
+            rows.append((f"{corner}: ripple at four phases (later)", RIPPLE_PHASES, length, keys["ripple"]))
     tt = bench.corner_point(kit, "tt")
     rows.append(("tt: settle of each Monte Carlo sample", MC_SAMPLES,
                  clocked(design, loops["tt"], "tt", tt["corner_temp"], tt["corner_vdd"], sample=True), cost_key))
@@ -80,8 +84,20 @@ def block_runs(kit, design, loops, costs, cost_key, ripple=True, noise=True):
         extra = sum(1 for temp in bench.TEMP_POINTS
                     if math.isclose(temp, point["corner_temp"]) and math.isclose(TEMP_BENCH_VDD, point["corner_vdd"]))
         rows.append((f"R1 fault, {corner}: temp passes", len(each), max(each) + extra * cycles, cost_key))
-    if noise:
-        rows.append(("tt: noise high band, two seeds (later)", 2, costs["later"]["noise_periods_each"], "noise"))
+    if keys.get("noise"):
+        rows.append(("tt: noise high band, two seeds (later)", 2, costs["later"]["noise_periods_each"], keys["noise"]))
+    return rows
+
+
+def modulator_runs(kit, design, loops, costs):
+    """The bitstream bench of a modulator: at each corner the reference settles, then each input in turn."""
+    later = costs["later"]
+    rows = []
+    for corner in CORNERS:
+        point = bench.corner_point(kit, corner)
+        settle = clocked(design, loops[corner], corner, point["corner_temp"], point["corner_vdd"])
+        length = settle + later["dsm_inputs"] * later["dsm_periods_each"]
+        rows.append((f"{corner}: bitstream, {later['dsm_inputs']} inputs in turn (later)", 1, length, "dsm"))
     return rows
 
 
@@ -103,30 +119,42 @@ def stage_table(rows, costs):
     return lines, total_cpu
 
 
+# stages of .ci/run in order, with what runs in each
+SERIAL_ONLY = ("install", "tests", "fits_size_agreement", "builds_checks")
+
+
 def budget(kit="sky130", root=designs.ROOT, costs_path=None):
+    """The stage table, the run tables and the total in minutes on 2 cores.
+
+    The SG13G2 block and both modulators are not built yet; their runs take the SKY130 design and loop
+    table in place of their own, and their costs a period are estimates.
+    """
     costs = load_costs(costs_path or Path(root) / "docs" / "budget" / "costs.toml")
     design = designs.load(kit, root)
     loops = {corner: bench.load_loop(kit, corner, root) for corner in CORNERS}
-    stages = []
-    for stage, key, extra in (("vref_sky130", "sky130_extracted", {}), ("vref_sg13g2", "sg13g2_schematic", {})):
-        rows = block_runs(kit, design, loops, costs, key, **extra)
-        stages.append((stage, rows))
+    stages = [
+        ("vref_sky130", block_runs(kit, design, loops, costs, {"block": "sky130_extracted", "ripple": "sky130_ripple",
+                                                                 "noise": "sky130_noise"})),
+        ("vref_sg13g2", block_runs(kit, design, loops, costs, {"block": "sg13g2_schematic", "ripple": "sg13g2_ripple",
+                                                                 "noise": "sg13g2_schematic"})),
+        ("dsm_sky130", modulator_runs(kit, design, loops, costs)),
+        ("dsm_sg13g2", modulator_runs(kit, design, loops, costs)),
+    ]
     report, minutes = [], {}
+    for stage in SERIAL_ONLY:
+        minutes[stage] = float(costs["serial"][stage]["value"]) / 60
     for stage, rows in stages:
         lines, cpu = stage_table(rows, costs)
         serial = float(costs["serial"][stage]["value"])
         minutes[stage] = (cpu / CORES + serial) / 60
         report += [f"### {stage}", "", *lines, "",
-                   f"CPU {cpu:.0f} s, on {CORES} cores {cpu / CORES / 60:.1f} min, serial part {serial / 60:.1f} min "
+                   f"CPU {cpu:.0f} s, {cpu / CORES / 60:.1f} min on {CORES} cores, and a serial part of {serial / 60:.1f} min "
                    f"({costs['serial'][stage]['kind']}): {minutes[stage]:.1f} min.", ""]
-    for stage, entry in costs["serial"].items():
-        if stage not in minutes:
-            minutes[stage] = float(entry["value"]) / 60
     total = sum(minutes.values())
-    summary = ["| Stage | Minutes on 2 cores | Basis |", "|---|---|---|"]
+    summary = ["| Stage | Minutes on 2 cores | Serial part from |", "|---|---|---|"]
     for stage, value in minutes.items():
-        basis = costs["serial"][stage]["source"]
-        summary.append(f"| {stage} | {value:.1f} | {basis} |")
+        entry = costs["serial"][stage]
+        summary.append(f"| {stage} | {value:.1f} | {entry['source']} ({entry['kind']}) |")
     summary.append(f"| total | {total:.1f} | against {PLAN_MIN:g} of the {LIMIT_MIN:g} min |")
     return summary, report, total
 

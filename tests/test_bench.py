@@ -168,15 +168,17 @@ SHORT_RUN = {"corner": "tt", "form": "short", "sample": False}
 
 
 def test_clocked_periods_of_the_short_form_come_from_the_loop_table():
-    # 2.0 periods from 0.5 mV: 5 + ceil(2.0 ln 100) = 15; 2.5 periods at 1.8 V: 5 + ceil(2.5 ln 100) = 17
-    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.2) == 15
-    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.8) == 17
+    # 1.5 times the measured 0.2 mV start with 2.0 periods: 5 + ceil(2.0 ln 60) = 14; 2.5 periods at 1.8 V:
+    # 5 + ceil(2.5 ln 60) = 16; at -20 C the 0.05 mV start is under the 0.1 mV floor: 5 + ceil(2.0 ln 20) = 11
+    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.2) == 14
+    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), 27.0, 1.8) == 16
+    assert bench.clocked_periods(op_design(), SHORT_RUN, good_loop(), -20.0, 1.2) == 11
 
 
 def test_a_sample_starts_further_out_and_runs_longer():
     # from 3 mV: 5 + ceil(2.0 ln 600) = 18
     run = {**SHORT_RUN, "sample": True}
-    assert bench.start_bound(run) == bench.SAMPLE_START_RESIDUAL_V == 3e-3
+    assert bench.start_bound(run, good_loop(), 27.0, 1.2) == bench.SAMPLE_START_RESIDUAL_V == 3e-3
     assert bench.clocked_periods(op_design(), run, good_loop(), 27.0, 1.2) == 18
 
 
@@ -229,8 +231,8 @@ def test_loop_file_is_read():
     loop = good_loop()
     assert loop["start"] == pytest.approx(3e-3) and loop["hold"] == pytest.approx(1e-3)
     assert len(loop["points"]) == 7
-    assert loop["points"][(27.0, 1.8)] == (2.5, pytest.approx(3.87e-3))
-    assert bench.loop_point(loop, -20.0, 1.2, "tt") == (2.0, pytest.approx(2.2e-3))
+    assert loop["points"][(27.0, 1.8)] == (2.5, pytest.approx(3.87e-3), pytest.approx(0.2e-3))
+    assert bench.loop_point(loop, -20.0, 1.2, "tt") == (2.0, pytest.approx(2.2e-3), pytest.approx(0.05e-3))
     assert bench.loop_point(good_loop("ss_cold"), -20.0, 1.0, "ss_cold")[0] == 3.5
 
 
@@ -255,15 +257,16 @@ def test_loop_file_without_a_key_fails(tmp_path, key):
 
 
 def test_garbled_loop_file_fails(tmp_path):
-    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700]", "[27, 1.2, 2.000 periods, 2.6700]")
+    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700, 0.2000]", "[27, 1.2, 2.000 periods, 2.6700, 0.2000]")
     with pytest.raises(BenchError, match="incomplete or garbled"):
         bench.load_loop("sky130", "tt", root)
 
 
-@pytest.mark.parametrize("row", ["[27, 1.2, 2.000]", "[27, 1.2, 2.000, 2.67, 1.0]", "[27, 1.2, nan, 2.67]",
-                                 "[27, 1.2, 2.000, inf]", "27"])
+@pytest.mark.parametrize("row", ["[27, 1.2, 2.000, 2.67]", "[27, 1.2, 2.000, 2.67, 0.2, 1.0]",
+                                 "[27, 1.2, nan, 2.67, 0.2]", "[27, 1.2, 2.000, inf, 0.2]", "[27, 1.2, 2.0, 2.67, nan]",
+                                 "27"])
 def test_a_garbled_point_fails(tmp_path, row):
-    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700]", row)
+    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700, 0.2000]", row)
     with pytest.raises(BenchError, match="rows of temperature, supply|incomplete or garbled"):
         bench.load_loop("sky130", "tt", root)
 
@@ -279,14 +282,15 @@ def test_no_points_fail(tmp_path):
 
 
 def test_a_point_listed_twice_fails(tmp_path):
-    root = loop_variant(tmp_path, "[0, 1.2, 2.000, 2.4000]", "[27, 1.2, 2.000, 2.4000]")
+    root = loop_variant(tmp_path, "[0, 1.2, 2.000, 2.4000, 0.2000]", "[27, 1.2, 2.000, 2.4000, 0.2000]")
     with pytest.raises(BenchError, match="listed twice"):
         bench.load_loop("sky130", "tt", root)
 
 
-@pytest.mark.parametrize("value", ["0.000", "-2.000"])
-def test_non_positive_tau_fails(tmp_path, value):
-    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700]", f"[27, 1.2, {value}, 2.6700]")
+@pytest.mark.parametrize("row", ["[27, 1.2, 0.000, 2.6700, 0.2000]", "[27, 1.2, -2.000, 2.6700, 0.2000]",
+                                 "[27, 1.2, 2.000, 2.6700, 0.0000]", "[27, 1.2, 2.000, 2.6700, -0.1]"])
+def test_non_positive_tau_or_start_fails(tmp_path, row):
+    root = loop_variant(tmp_path, "[27, 1.2, 2.000, 2.6700, 0.2000]", row)
     with pytest.raises(BenchError, match="must be positive"):
         bench.load_loop("sky130", "tt", root)
 
@@ -457,23 +461,14 @@ def start_means(second, third=0.0, first=5e-3):
     return means
 
 
-@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
-def test_start_just_under_the_bound_passes(bound):
-    for sign in (1, -1):
-        residual = bench.check_start(start_means(sign * bound * 0.999), bound, "tt")
-        assert residual == pytest.approx(bound * 0.999)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_start_residual_is_the_second_period_in_both_signs(sign):
+    assert bench.start_residual(start_means(sign * 0.4e-3)) == pytest.approx(0.4e-3)
 
 
-@pytest.mark.parametrize("bound", [bench.START_RESIDUAL_V, bench.SAMPLE_START_RESIDUAL_V])
-def test_start_just_over_the_bound_fails(bound):
-    for sign in (1, -1):
-        with pytest.raises(BenchError, match="the run at 27 C: the second period mean"):
-            bench.check_start(start_means(sign * bound * 1.001), bound, "the run at 27 C")
-
-
-def test_start_check_reads_the_second_period():
+def test_start_residual_reads_the_second_period():
     # the first holds the integrator's kick, and the third is past the point read
-    assert bench.check_start(start_means(0.0, third=5e-3, first=50e-3), bench.START_RESIDUAL_V, "tt") == 0.0
+    assert bench.start_residual(start_means(0.0, third=5e-3, first=50e-3)) == 0.0
 
 
 # Clocked figures from made-up waves
@@ -698,13 +693,15 @@ def test_shared_folder_outside_the_layout_fails(tmp_path, parts):
 
 
 class FakeSpice:
-    """Stands in for ngspice: writes a settled wave of the run's length and the printed ideal point."""
+    """Stands in for ngspice: writes a wave of the run's length that settles from kick volts with ratio."""
 
-    def __init__(self, points_per_period=100, printed="", fail=False):
+    def __init__(self, points_per_period=100, printed="", fail=False, kick=0.0, ratio=0.7):
         self.folders = []
         self.points_per_period = points_per_period
         self.printed = printed
         self.fail = fail
+        self.kick = kick
+        self.ratio = ratio
 
     def __call__(self, deck, folder, name, kit=None, raws=None):
         self.folders.append(Path(folder))
@@ -713,8 +710,11 @@ class FakeSpice:
         stop = float(params_of(deck)["run_stop"])
         time = np.linspace(0.0, stop, round(stop / PERIOD) * self.points_per_period + 1)
         values = [0.62, 1.2, -2e-6, 0.9, 0.9, 0.3, 0.35]
-        Path(folder, "wave.txt").write_text("\n".join(" ".join(f"{t:.12g} {value:.12g}" for value in values)
-                                                     for t in time) + "\n")
+        rows = []
+        for t in time:
+            values[0] = 0.62 + self.kick * self.ratio ** (t / PERIOD)
+            rows.append(" ".join(f"{t:.12g} {value:.12g}" for value in values))
+        Path(folder, "wave.txt").write_text("\n".join(rows) + "\n")
         Path(folder, f"{name}.log").write_text(self.printed)
         return []
 
@@ -773,7 +773,7 @@ def plan_run(**changes):
 
 @pytest.mark.parametrize("bench_name", ["settle", "psrr", "supply", "temp"])
 def test_the_corner_own_point_runs_on_into_the_sine(bench_name):
-    assert bench.point_plan(op_design(), plan_run(), good_loop(), 27.0, 1.2, bench_name) == (15, 115, True)
+    assert bench.point_plan(op_design(), plan_run(), good_loop(), 27.0, 1.2, bench_name) == (14, 114, True)
 
 
 @pytest.mark.parametrize("changes, temp, vdd", [({"sample": True}, 27.0, 1.2), ({}, 50.0, 1.2), ({}, 27.0, 1.0),
@@ -988,3 +988,18 @@ def test_netlists_that_differ_in_their_comments_only_share_a_run(tmp_path, monke
         bench.clocked_run("sky130", op_design(), run, 27.0, 1.2, 18, 118, True, 0.0)
     assert len(fake.folders) == 1
     assert "bench" not in (fake.folders[0] / "cells.spice").read_text()
+
+
+def loop_run(tmp_path, **changes):
+    run = shared_run(tmp_path)
+    run.update({"form": "short", "sample": False, "corner_temp": 27.0, "corner_vdd": 1.2, **changes})
+    return run
+
+
+@pytest.mark.parametrize("kick, extended", [(0.25e-3, False), (5e-3, True)])
+def test_a_short_run_that_starts_too_far_out_runs_again_at_the_long_length(tmp_path, monkeypatch, kick, extended):
+    fake = FakeSpice(kick=kick / 0.7)
+    monkeypatch.setattr(bench.spice, "run", fake)
+    result, _ = bench.clocked("sky130", op_design(), loop_run(tmp_path), good_loop(), 50.0, 1.2, root=LOOP_ROOT.parent.parent.parent)
+    assert result["extended"] == extended
+    assert result["periods"] == (22 if extended else 14) and len(fake.folders) == (2 if extended else 1)

@@ -125,16 +125,26 @@ def test_the_wanted_points_are_the_temp_sweep_and_the_corner_supplies():
 @pytest.mark.parametrize("slowest", [(-20.0, 1.0), (85.0, 1.8), (27.0, 1.0)])
 def test_tau_is_kept_at_every_point(slowest):
     entry = loop.corner_entry(points_of({slowest: 3.7, (27.0, 1.8): 2.9}), WANTED, (2.5, 0.8))
-    taus = {(temp, vdd): tau for temp, vdd, tau, _ in entry["points"]}
+    taus = {(temp, vdd): tau for temp, vdd, tau, _, _ in entry["points"]}
     assert taus[slowest] == 3.7 and taus[(27.0, 1.8)] == 2.9 and max(taus.values()) == 3.7
 
 
 @pytest.mark.parametrize("offset_mv", [0.5, -1.5])
 def test_landing_is_the_printed_landing_in_mv(offset_mv):
     entry = loop.corner_entry(points_of(offset_mv=offset_mv), WANTED, (2.5, 0.8))
-    assert all(landing == pytest.approx(offset_mv + 0.01 * temp) for temp, _, _, landing in entry["points"])
+    assert all(landing == pytest.approx(offset_mv + 0.01 * temp) for temp, _, _, landing, _ in entry["points"])
     assert entry["start_mv"] == 2.5 and entry["hold_mv"] == 0.8
-    assert [(temp, vdd) for temp, vdd, _, _ in entry["points"]] == WANTED
+    assert [(temp, vdd) for temp, vdd, _, _, _ in entry["points"]] == WANTED
+    assert all(start == bench.START_RESIDUAL_V * 1e3 for *_, start in entry["points"])
+
+
+def test_the_short_form_pass_gives_each_point_its_start():
+    short = {point: {"start_mv": 0.1 + 0.001 * point[0]} for point in WANTED}
+    entry = loop.corner_entry(points_of(), WANTED, (2.5, 0.8), short)
+    assert [start for *_, start in entry["points"]] == [0.1 + 0.001 * temp for temp, _ in WANTED]
+    del short[WANTED[2]]["start_mv"]
+    with pytest.raises(LoopError, match="printed no start_mv"):
+        loop.corner_entry(points_of(), WANTED, (2.5, 0.8), short)
 
 
 def test_a_missing_point_fails():
@@ -165,8 +175,9 @@ def test_loop_text_reads_back_through_the_bench(tmp_path):
         table = bench.load_loop("sky130", corner, tmp_path)
         assert table["start"] == pytest.approx(entry["start_mv"] * 1e-3)
         assert table["hold"] == pytest.approx(entry["hold_mv"] * 1e-3)
-        for temp, vdd, tau, landing in entry["points"]:
-            read_tau, read_landing = bench.loop_point(table, temp, vdd, corner)
+        for temp, vdd, tau, landing, start in entry["points"]:
+            read_tau, read_landing, read_start = bench.loop_point(table, temp, vdd, corner)
+            assert read_start == pytest.approx(start * 1e-3, abs=5e-8)
             assert read_tau == pytest.approx(tau, abs=5e-4)
             assert read_landing == pytest.approx(landing * 1e-3, abs=5e-8)
     tt = bench.load_loop("sky130", "tt", tmp_path)
@@ -186,9 +197,11 @@ def reuse_folder(out, design):
             for temp, vdd in points:
                 figures = {"landing_mv": -2.0, "decay_periods": 2.0 + 1e-3 * temp + 0.1 * vdd}
                 name = f"{corner}_temp_{temp:g}_vdd_{vdd:g}"
-                write_log(out / f"{corner}_settle_{label}" / "spec" / "settle" / name / "command.log",
+                write_log(out / f"{corner}_long_settle_{label}" / "spec" / "settle" / name / "command.log",
                           figures_text(figures))
-        write_log(out / f"{corner}_line" / "spec" / "line" / corner / "command.log", "start_mv = 2.5\nhold_mv = 0.8\n")
+                write_log(out / f"{corner}_short_settle_{label}" / "spec" / "settle" / name / "command.log",
+                          figures_text({**figures, "start_mv": 0.3}))
+        write_log(out / f"{corner}_long_line" / "spec" / "line" / corner / "command.log", "start_mv = 2.5\nhold_mv = 0.8\n")
 
 
 def test_make_loop_reads_the_runs_again(tmp_path, monkeypatch):
@@ -200,7 +213,7 @@ def test_make_loop_reads_the_runs_again(tmp_path, monkeypatch):
     for corner in loop.CORNERS:
         table = bench.load_loop("sky130", corner, tmp_path / "root")
         assert len(table["points"]) == 7
-        assert bench.loop_point(table, 0.0, 1.2, corner) == (pytest.approx(2.12), pytest.approx(-2e-3))
+        assert bench.loop_point(table, 0.0, 1.2, corner) == (pytest.approx(2.12), pytest.approx(-2e-3), pytest.approx(0.3e-3))
 
 
 def test_make_loop_without_the_runs_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
