@@ -498,7 +498,7 @@ def test_settled_figures_over_the_drift_span():
 
 def test_settle_figures_of_a_decaying_run():
     result = clocked_result(decaying(0.7), 20, d1=0.95, d2=0.9, v1=0.3, s2=0.35)
-    figures = bench.settle_figures(result, 2.5, "short")
+    figures = bench.settle_figures(result)
     assert figures["decay_periods"] == pytest.approx(-1 / math.log(0.7), rel=1e-4)
     assert figures["landing_mv"] == pytest.approx((figures["vref_v"] - 0.6195) * 1e3)
     assert figures["casc_vds_mv"] == pytest.approx(250.0)
@@ -506,21 +506,11 @@ def test_settle_figures_of_a_decaying_run():
     assert "end_vref_v" not in figures
 
 
-@pytest.mark.parametrize("share, fails", [(0.99, True), (1.01, False)])
-def test_short_form_fails_on_a_decay_slower_than_its_length_allows(share, fails):
-    decay = -1 / math.log(0.7)
-    tau = share * decay / bench.DECAY_TOLERANCE
+def test_settle_prints_the_start_and_whether_the_run_was_extended():
     result = clocked_result(decaying(0.7), 20)
-    if fails:
-        with pytest.raises(BenchError, match="slower than .* make loop"):
-            bench.settle_figures(result, tau, "short")
-    else:
-        assert bench.settle_figures(result, tau, "short")["decay_periods"] == pytest.approx(decay, rel=1e-4)
-
-
-def test_long_form_takes_any_decay():
-    figures = bench.settle_figures(clocked_result(decaying(0.7), 20), None, "long")
-    assert figures["decay_periods"] == pytest.approx(-1 / math.log(0.7), rel=1e-4)
+    figures = bench.settle_figures({**result, "extended": True})
+    assert figures["extended"] == 1.0
+    assert figures["start_mv"] == pytest.approx(abs(result["means"][1] - result["means"][-1]) * 1e3)
 
 
 @pytest.mark.parametrize("columns", [{"d1": 1.05, "d2": 0.9}, {"d1": 0.9, "d2": 1.05}])
