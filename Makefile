@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Haswell
 export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 
-.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc long loop period-cost speed test signoff clean tables
+.PHONY: dead-start all netlists build-netlists layout check-layout handsize fit check-fits fit-check size check-size study agreement curvature second-calc mc long loop budget period-cost speed test signoff clean tables
 
 all: build-netlists layout
 
@@ -123,6 +123,11 @@ long: all $(VENV)/done
 	$(PY) -m gimlet_vref.long_form --short build/long/short --long build/long/long --config signoff/vref_sky130.toml \
 	    --spread-pct $$($(PY) -c "import tomllib; print(tomllib.load(open('designs/sky130.toml', 'rb'))['core']['sigma_vref_pct'])") \
 	    --out build/long/table.md
+
+# The CI budget from the bottom up: every run of every configuration through the modulators, priced
+# from docs/budget/costs.toml; fails when the stages add up to more than 52 minutes on 2 cores
+budget: $(VENV)/done
+	$(PY) -m gimlet_vref.budget
 
 # What the short forms of the block benches need: the loop's time constant, its landing from the
 # ideal-amplifier point and the starts of the line holds, from long-form runs at every corner, into
