@@ -15,6 +15,9 @@ MC_SAMPLES = 30
 TEMP_BENCH_VDD = 1.2
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RIPPLE_PHASES = 4
+STAGES = ("install", "tests", "fits_size_agreement", "builds_checks", "vref_sky130", "vref_sg13g2", "dsm_sky130",
+          "dsm_sg13g2")
+LATER = ("ripple_quiet_periods", "ripple_tau_count", "noise_periods_each", "dsm_inputs", "dsm_periods_each")
 
 
 class BudgetError(Exception):
@@ -28,6 +31,13 @@ def load_costs(path):
         for section in ("period", "serial", "later"):
             if not isinstance(costs[section], dict) or not costs[section]:
                 raise KeyError(section)
+        missing = [name for name in STAGES if name not in costs["serial"]]
+        missing += [name for name in LATER if name not in costs["later"]]
+        if missing:
+            raise KeyError(", ".join(missing))
+        for name in LATER:
+            if not float(costs["later"][name]) > 0:
+                raise ValueError(f"{name}: a count of {costs['later'][name]}")
         for name, entry in {**costs["period"], **costs["serial"]}.items():
             value = float(entry["value"])
             if not value >= 0 or not math.isfinite(value) or not entry["source"] or entry["kind"] not in ("measured", "estimate"):
@@ -80,10 +90,10 @@ def block_runs(kit, design, loops, costs, keys):
     for corner in CORNERS:
         loop = loops[corner]
         point = bench.corner_point(kit, corner)
-        each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in bench.TEMP_POINTS]
-        extra = sum(1 for temp in bench.TEMP_POINTS
-                    if math.isclose(temp, point["corner_temp"]) and math.isclose(TEMP_BENCH_VDD, point["corner_vdd"]))
-        rows.append((f"R1 fault, {corner}: temp passes", len(each), max(each) + extra * cycles, cost_key))
+        for temp in bench.TEMP_POINTS:
+            own = math.isclose(temp, point["corner_temp"]) and math.isclose(TEMP_BENCH_VDD, point["corner_vdd"])
+            periods = clocked(design, loop, corner, temp, TEMP_BENCH_VDD) + (cycles if own else 0)
+            rows.append((f"R1 fault, {corner}: temp pass at {temp:g} C", 1, periods, cost_key))
     if keys.get("noise"):
         rows.append(("tt: noise high band, two seeds (later)", 2, costs["later"]["noise_periods_each"], keys["noise"]))
     return rows
@@ -170,7 +180,7 @@ def main(argv=None):
         return 1
     print("\n".join(summary + [""] + report))
     if total > PLAN_MIN:
-        print(f"budget: the stages add up to {total:.1f} min, over the {PLAN_MIN:g} min of the plan", file=sys.stderr)
+        print(f"budget: the stages add up to {total:.2f} min, over the {PLAN_MIN:g} min of the plan", file=sys.stderr)
         return 1
     return 0
 

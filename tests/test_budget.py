@@ -273,7 +273,7 @@ def test_main_fails_only_over_the_plan(case_root, tmp_path, capsys, seconds, cod
     printed = capsys.readouterr()
     assert f"| total | {total:.1f} |" in printed.out
     if code:
-        assert f"add up to {total:.1f} min" in printed.err
+        assert f"add up to {total:.2f} min" in printed.err
     else:
         assert printed.err == ""
 
@@ -293,18 +293,12 @@ def test_main_fails_on_a_missing_loop_table(monkeypatch, capsys):
     assert "sky130.loop.toml is missing" in capsys.readouterr().err
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason=(
-    "load_costs checks that [serial] is there but not that it names every stage, so budget() ends in a "
-    "KeyError that main does not catch"))
 def test_main_fails_on_a_serial_part_missing_for_a_stage(case_root, tmp_path, capsys):
     path = write_costs(tmp_path, without_blocks("[serial.dsm_sg13g2]"))
     assert budget.main(["--costs", str(path)]) == 1
     assert str(path) in capsys.readouterr().err
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason=(
-    "load_costs checks that [later] is there but not its counts, so block_runs ends in a KeyError that "
-    "main does not catch"))
 def test_main_fails_on_a_later_count_missing(case_root, tmp_path, capsys):
     path = write_costs(tmp_path, COSTS.read_text().replace("ripple_tau_count = 10\n", ""))
     assert budget.main(["--costs", str(path)]) == 1
