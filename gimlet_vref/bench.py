@@ -170,7 +170,7 @@ def startup_timing(design):
 
 # Loop file: the measured time constant and landing at each point the benches run, and the hold starts
 
-LOOP_KEYS = ("start_mv", "hold_mv", "points")
+LOOP_KEYS = ("start_mv", "startup_mv", "release_mv", "hold_mv", "points")
 # a sine on VDD under this share of its amplitude is no psrr run
 SINE_FOUND = 0.5
 
@@ -188,7 +188,7 @@ def load_loop(kit, corner, root=designs.ROOT):
     try:
         table = tomllib.loads(path.read_text())[corner]
         loop = {key: table[key] for key in LOOP_KEYS}
-        starts = [float(loop[key]) for key in ("start_mv", "hold_mv")]
+        starts = [float(loop[key]) for key in ("start_mv", "startup_mv", "release_mv", "hold_mv")]
         rows = np.asarray(loop["points"], float)
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise BenchError(f"{where} is incomplete or garbled ({error})") from error
@@ -197,14 +197,15 @@ def load_loop(kit, corner, root=designs.ROOT):
     if not np.all(rows[:, 2] > 0) or not np.all(rows[:, 4] > 0):
         raise BenchError(f"{where}: every tau_periods and start_mv must be positive")
     if not all(value > 0 and math.isfinite(value) for value in starts):
-        raise BenchError(f"{where}: start_mv and hold_mv must be positive")
+        raise BenchError(f"{where}: start_mv, startup_mv, release_mv and hold_mv must be positive")
     points = {}
     for temp, vdd, tau, landing, start in rows:
         key = (round(float(temp), 6), round(float(vdd), 6))
         if key in points:
             raise BenchError(f"{where}: the point {temp:g} C, {vdd:g} V is listed twice")
         points[key] = (float(tau), float(landing) * 1e-3, float(start) * 1e-3)
-    return {"points": points, "start": starts[0] * 1e-3, "hold": starts[1] * 1e-3}
+    return {"points": points, "starts": dict(zip(RAMPED, (value * 1e-3 for value in starts[:3]))),
+            "hold": starts[3] * 1e-3}
 
 
 def loop_point(loop, temp, vdd, corner):
@@ -252,13 +253,14 @@ def line_supplies(corner):
     return [low, nominal, *[nominal + share * (high - nominal) for share in LINE_BETWEEN], high]
 
 
-def hold_counts(design, run, loop):
-    """Periods after the start-up allowance, and those of each later hold, in the run's form."""
+def hold_counts(design, run, loop, bench="line"):
+    """Periods after the start-up allowance, and those of each later hold, in the run's form. Each
+    ramped bench's first hold starts from its own measured residual."""
     if run["form"] == "long":
         settle = clock(design, run["corner"])["periods"]
         return settle, settle
     tau = TAU_MARGIN * tau_over_supplies(loop, run["temp"], run["corner"])
-    return (settle_count(tau, HOLD_START_MARGIN * loop["start"]),
+    return (settle_count(tau, HOLD_START_MARGIN * loop["starts"][bench]),
             settle_count(tau, HOLD_START_MARGIN * loop["hold"]))
 
 
@@ -270,7 +272,7 @@ def holds(design, run, bench, loop=None):
     missing = [key for key in SUPPLIES if key not in run]
     if missing:
         raise BenchError(f"signoff's environment lacks the corner's {', '.join(missing)}")
-    first, later = hold_counts(design, run, loop)
+    first, later = hold_counts(design, run, loop, bench)
     if bench == "line":
         levels = line_supplies(run)
     elif bench == "startup":
@@ -502,16 +504,19 @@ def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT
     """A clocked run at (temp, vdd), its period means over the settle periods and the CPU seconds spent.
 
     A short form that starts further out than its length allows (a fault, a netlist the loop file was
-    not measured on) runs again at the long form's length, so that no figure is read early.
+    not measured on) runs again for as long as its measured start needs, at most the long form's length,
+    so that no figure is read early.
     """
     periods, total, sine = point_plan(design, run, loop, temp, vdd, bench)
     landing = landing_of(run, loop, temp, vdd)
     wave, seconds = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root)
     period = clock(design, run["corner"])["period"]
     means = period_means(wave["time"], wave["vref"], period, periods)
-    extended = run["form"] == "short" and start_residual(means) > start_bound(run, loop, temp, vdd)
+    residual = start_residual(means)
+    extended = run["form"] == "short" and residual > start_bound(run, loop, temp, vdd)
     if extended:
-        longer = clock(design, run["corner"])["periods"]
+        tau = TAU_MARGIN * loop_point(loop, temp, vdd, run["corner"])[0]
+        longer = min(settle_count(tau, START_MARGIN * residual), clock(design, run["corner"])["periods"])
         total, periods = total - periods + longer, longer
         wave, more = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root)
         seconds += more
@@ -637,9 +642,10 @@ def ramped_figures(bench, design, run, folder, loop=None):
             figures["vref_dev_pct"] = waves.level_pct(low, nominal)
             figures["line_mv_per_v"] = (max(values.values()) - min(values.values())) / (run["vdd_hi"] - run["vdd_lo"]) * 1e3
             figures.update({f"vref_{index}_v": value for index, value in enumerate(values.values())})
-            figures.update(hold_starts(wave, plan, period, design))
+            figures.update(hold_starts(wave, plan, period, design, bench))
         else:
             figures["vref_v"] = settled[-1][0]
+            figures["start_mv"] = hold_starts(wave, plan, period, design, bench)["start_mv"]
         # the release run's figure is its level alone, so a block that never settles still prints it
         if bench == "startup":
             figures["t_start_us"] = waves.start_time(wave["time"], wave["vref"], figures["vref_v"], SETTLED_BAND) * 1e6
@@ -648,19 +654,23 @@ def ramped_figures(bench, design, run, folder, loop=None):
     return figures
 
 
-def hold_starts(wave, plan, period, design):
+def hold_starts(wave, plan, period, design, bench="line"):
     """How far each hold starts from its settled value: after the start-up allowance, and after a step.
 
-    make loop reads these from the long form's line run to set the short form's hold lengths.
+    make loop reads these from the long forms of the ramped benches to set the short forms' holds.
     """
     ramp, start = startup_timing(design)
-    begins = [ramp + start * period] + [end + LEVEL_RAMP_PERIODS * period for _, end in plan[:-1]]
+    release = RELEASE_AFTER_PERIODS if bench == "release" else 0
+    begins = [ramp + (release + start) * period] + [end + LEVEL_RAMP_PERIODS * period for _, end in plan[:-1]]
     offsets = []
     for begin, (_, end) in zip(begins, plan):
         first = waves.mean(wave["time"], wave["vref"], begin + period, begin + 2 * period)
         last = waves.mean(wave["time"], wave["vref"], end - period, end)
         offsets.append(abs(first - last))
-    return {"start_mv": offsets[0] * 1e3, "hold_mv": max(offsets[1:]) * 1e3}
+    starts = {"start_mv": offsets[0] * 1e3}
+    if len(offsets) > 1:
+        starts["hold_mv"] = max(offsets[1:]) * 1e3
+    return starts
 
 
 # Entry

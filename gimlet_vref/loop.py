@@ -59,13 +59,21 @@ def settle_points(folder, corner, points=None):
     return points
 
 
-def line_starts(folder, corner):
-    log = Path(folder) / "spec" / "line" / corner / "command.log"
-    figures = printed(log)
-    missing = [name for name in ("start_mv", "hold_mv") if name not in figures]
-    if missing:
-        raise LoopError(f"{log} lacks {', '.join(missing)}")
-    return figures["start_mv"], figures["hold_mv"]
+def ramped_start(folder, corner, name, figure="start_mv"):
+    runs = Path(folder) / "spec" / name
+    logs = sorted(runs.glob(f"{corner}*/command.log")) if runs.is_dir() else []
+    if len(logs) != 1:
+        raise LoopError(f"{runs}: {len(logs)} runs of the {name} bench at {corner}, not one")
+    figures = printed(logs[0])
+    if figure not in figures:
+        raise LoopError(f"{logs[0]} lacks {figure}")
+    return figures[figure]
+
+
+def line_starts(out, corner):
+    """The measured starts of the first hold of the line, startup and release runs, and of a line step."""
+    starts = {name: ramped_start(out / f"{corner}_long_{name}", corner, name) for name in ("line", "startup", "release")}
+    return starts, ramped_start(out / f"{corner}_long_line", corner, "line", "hold_mv")
 
 
 def wanted(temps, corner_temp, vdds):
@@ -76,7 +84,7 @@ def wanted(temps, corner_temp, vdds):
     return points
 
 
-def corner_entry(points, wanted_points, starts, short=None):
+def corner_entry(points, wanted_points, ramped, short=None):
     """The loop file's entry of one corner: decay and landing at each wanted point, the start residual of
     the short form there (START_RESIDUAL_V until it is measured), and the hold starts."""
     rows = []
@@ -94,8 +102,9 @@ def corner_entry(points, wanted_points, starts, short=None):
                 raise LoopError(f"the short-form settle run at {temp:g} C, {vdd:g} V printed no start_mv")
             start_mv = measured["start_mv"]
         rows.append([temp, vdd, figures["decay_periods"], figures["landing_mv"], start_mv])
-    start, hold = starts
-    return {"start_mv": start, "hold_mv": hold, "points": rows}
+    starts, hold = ramped
+    return {"start_mv": starts["line"], "startup_mv": starts["startup"], "release_mv": starts["release"],
+            "hold_mv": hold, "points": rows}
 
 
 def loop_text(kit, entries):
@@ -105,6 +114,8 @@ def loop_text(kit, entries):
                               for temp, vdd, tau, landing, start in entry["points"])
         lines += ["", f"[{corner}]",
                   f"start_mv = {entry['start_mv']:.4f}",
+                  f"startup_mv = {entry['startup_mv']:.4f}",
+                  f"release_mv = {entry['release_mv']:.4f}",
                   f"hold_mv = {entry['hold_mv']:.4f}",
                   f"points = [\n    {rows}]"]
     return "\n".join(lines) + "\n"
@@ -119,7 +130,7 @@ def simulate(kit, corner, temps, corner_temp, vdds, out, cores, form="long"):
 
     runs = [("settle_temps", "settle", ["--samples", "0", "--at", f"temp={listed(temps)}", "--at", f"vdd={TEMP_BENCH_VDD:g}"]),
             ("settle_vdds", "settle", ["--samples", "0", "--at", f"temp={corner_temp:g}", "--at", f"vdd={listed(vdds)}"]),
-            ("line", "line", [])]
+            ("line", "line", []), ("startup", "startup", []), ("release", "release", [])]
     if form == "short":
         runs = runs[:2]
     for label, name, extra in runs:
@@ -163,7 +174,7 @@ def main(argv=None):
                     short = settle_points(out / f"{corner}_short_settle_temps", corner)
                     settle_points(out / f"{corner}_short_settle_vdds", corner, short)
                 entries[corner] = corner_entry(points, wanted(temps, corner_temp, vdds),
-                                               line_starts(out / f"{corner}_long_line", corner), short)
+                                               line_starts(out, corner), short)
             bench.loop_path(args.kit).write_text(loop_text(args.kit, entries))
     except (LoopError, bench.BenchError, designs.DesignError) as error:
         print(f"loop: {error}", file=sys.stderr)

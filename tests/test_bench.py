@@ -229,7 +229,8 @@ def loop_variant(tmp_path, old, new):
 
 def test_loop_file_is_read():
     loop = good_loop()
-    assert loop["start"] == pytest.approx(3e-3) and loop["hold"] == pytest.approx(1e-3)
+    assert loop["starts"] == {"line": pytest.approx(3e-3), "startup": pytest.approx(3e-3), "release": pytest.approx(3e-3)}
+    assert loop["hold"] == pytest.approx(1e-3)
     assert len(loop["points"]) == 7
     assert loop["points"][(27.0, 1.8)] == (2.5, pytest.approx(3.87e-3), pytest.approx(0.2e-3))
     assert bench.loop_point(loop, -20.0, 1.2, "tt") == (2.0, pytest.approx(2.2e-3), pytest.approx(0.05e-3))
@@ -992,4 +993,6 @@ def test_a_short_run_that_starts_too_far_out_runs_again_at_the_long_length(tmp_p
     monkeypatch.setattr(bench.spice, "run", fake)
     result, _ = bench.clocked("sky130", op_design(), loop_run(tmp_path), good_loop(), 50.0, 1.2, root=LOOP_ROOT.parent.parent.parent)
     assert result["extended"] == extended
-    assert result["periods"] == (22 if extended else 14) and len(fake.folders) == (2 if extended else 1)
+    # an extended run lasts as long as its start needs: 5 + ceil(2.0 ln(1.5 * 4.2 mV / 5 uV)) = 20, under the
+    # long form's 22
+    assert result["periods"] == (20 if extended else 14) and len(fake.folders) == (2 if extended else 1)

@@ -91,17 +91,32 @@ def test_settle_run_without_its_log_fails(tmp_path):
         loop.settle_points(tmp_path, "tt")
 
 
+def ramped_logs(out, corner="tt", line=None, startup=None, release=None):
+    line = {"drift_uv": 3.0, "start_mv": 2.5, "hold_mv": 0.8} if line is None else line
+    for name, figures, run in (("line", line, corner), ("startup", startup or {"start_mv": 0.02}, corner),
+                               ("release", release or {"start_mv": 0.05}, f"{corner}_vdd_1.0")):
+        write_log(out / f"{corner}_long_{name}" / "spec" / name / run / "command.log", figures_text(figures))
+
+
 def test_line_starts_are_read(tmp_path):
-    write_log(tmp_path / "spec" / "line" / "tt" / "command.log", "drift_uv = 3\nstart_mv = 2.5\nhold_mv = 0.8\n")
-    assert loop.line_starts(tmp_path, "tt") == (2.5, 0.8)
+    ramped_logs(tmp_path)
+    assert loop.line_starts(tmp_path, "tt") == ({"line": 2.5, "startup": 0.02, "release": 0.05}, 0.8)
 
 
 @pytest.mark.parametrize("missing", ["start_mv", "hold_mv"])
 def test_line_run_without_a_start_fails(tmp_path, missing):
     figures = {"drift_uv": 3.0, "start_mv": 2.5, "hold_mv": 0.8}
     del figures[missing]
-    write_log(tmp_path / "spec" / "line" / "tt" / "command.log", figures_text(figures))
+    ramped_logs(tmp_path, line=figures)
     with pytest.raises(LoopError, match=f"lacks {missing}"):
+        loop.line_starts(tmp_path, "tt")
+
+
+def test_a_missing_startup_run_fails(tmp_path):
+    ramped_logs(tmp_path)
+    import shutil
+    shutil.rmtree(tmp_path / "tt_long_startup")
+    with pytest.raises(LoopError, match="0 runs of the startup bench"):
         loop.line_starts(tmp_path, "tt")
 
 
@@ -115,6 +130,7 @@ def points_of(decays=None, offset_mv=0.5):
 
 
 WANTED = [(temp, vdd) for temp in TEMPS for vdd in VDDS]
+RAMPED = ({"line": 2.5, "startup": 0.02, "release": 0.05}, 0.8)
 
 
 def test_the_wanted_points_are_the_temp_sweep_and_the_corner_supplies():
@@ -124,14 +140,14 @@ def test_the_wanted_points_are_the_temp_sweep_and_the_corner_supplies():
 
 @pytest.mark.parametrize("slowest", [(-20.0, 1.0), (85.0, 1.8), (27.0, 1.0)])
 def test_tau_is_kept_at_every_point(slowest):
-    entry = loop.corner_entry(points_of({slowest: 3.7, (27.0, 1.8): 2.9}), WANTED, (2.5, 0.8))
+    entry = loop.corner_entry(points_of({slowest: 3.7, (27.0, 1.8): 2.9}), WANTED, RAMPED)
     taus = {(temp, vdd): tau for temp, vdd, tau, _, _ in entry["points"]}
     assert taus[slowest] == 3.7 and taus[(27.0, 1.8)] == 2.9 and max(taus.values()) == 3.7
 
 
 @pytest.mark.parametrize("offset_mv", [0.5, -1.5])
 def test_landing_is_the_printed_landing_in_mv(offset_mv):
-    entry = loop.corner_entry(points_of(offset_mv=offset_mv), WANTED, (2.5, 0.8))
+    entry = loop.corner_entry(points_of(offset_mv=offset_mv), WANTED, RAMPED)
     assert all(landing == pytest.approx(offset_mv + 0.01 * temp) for temp, _, _, landing, _ in entry["points"])
     assert entry["start_mv"] == 2.5 and entry["hold_mv"] == 0.8
     assert [(temp, vdd) for temp, vdd, _, _, _ in entry["points"]] == WANTED
@@ -140,18 +156,18 @@ def test_landing_is_the_printed_landing_in_mv(offset_mv):
 
 def test_the_short_form_pass_gives_each_point_its_start():
     short = {point: {"start_mv": 0.1 + 0.001 * point[0]} for point in WANTED}
-    entry = loop.corner_entry(points_of(), WANTED, (2.5, 0.8), short)
+    entry = loop.corner_entry(points_of(), WANTED, RAMPED, short)
     assert [start for *_, start in entry["points"]] == [0.1 + 0.001 * temp for temp, _ in WANTED]
     del short[WANTED[2]]["start_mv"]
     with pytest.raises(LoopError, match="printed no start_mv"):
-        loop.corner_entry(points_of(), WANTED, (2.5, 0.8), short)
+        loop.corner_entry(points_of(), WANTED, RAMPED, short)
 
 
 def test_a_missing_point_fails():
     points = points_of()
     del points[(85.0, 1.0)]
     with pytest.raises(LoopError, match="no settle run at 85 C, 1 V"):
-        loop.corner_entry(points, WANTED, (2.5, 0.8))
+        loop.corner_entry(points, WANTED, RAMPED)
 
 
 @pytest.mark.parametrize("figure", ["landing_mv", "decay_periods"])
@@ -159,21 +175,22 @@ def test_a_missing_figure_fails(figure):
     points = points_of()
     del points[(-20.0, 1.8)][figure]
     with pytest.raises(LoopError, match=f"lacks {figure}"):
-        loop.corner_entry(points, WANTED, (2.5, 0.8))
+        loop.corner_entry(points, WANTED, RAMPED)
 
 
 # Loop file
 
 def test_loop_text_reads_back_through_the_bench(tmp_path):
-    entries = {"tt": loop.corner_entry(points_of({(85.0, 1.8): 2.3456}), WANTED, (2.5, 0.8)),
-               "ss_cold": loop.corner_entry(points_of(offset_mv=-0.2), WANTED, (4.125, 1.5))}
+    entries = {"tt": loop.corner_entry(points_of({(85.0, 1.8): 2.3456}), WANTED, RAMPED),
+               "ss_cold": loop.corner_entry(points_of(offset_mv=-0.2), WANTED, ({"line": 4.125, "startup": 0.1, "release": 0.3}, 1.5))}
     # a landing that rounds to -0.0000 must still read
     entries["ss_cold"]["points"][1][3] = -0.00001
     (tmp_path / "designs").mkdir()
     bench.loop_path("sky130", tmp_path).write_text(loop.loop_text("sky130", entries))
     for corner, entry in entries.items():
         table = bench.load_loop("sky130", corner, tmp_path)
-        assert table["start"] == pytest.approx(entry["start_mv"] * 1e-3)
+        assert table["starts"]["line"] == pytest.approx(entry["start_mv"] * 1e-3)
+        assert table["starts"]["release"] == pytest.approx(entry["release_mv"] * 1e-3)
         assert table["hold"] == pytest.approx(entry["hold_mv"] * 1e-3)
         for temp, vdd, tau, landing, start in entry["points"]:
             read_tau, read_landing, read_start = bench.loop_point(table, temp, vdd, corner)
@@ -185,7 +202,7 @@ def test_loop_text_reads_back_through_the_bench(tmp_path):
 
 
 def test_loop_text_begins_with_its_generated_line():
-    entry = loop.corner_entry(points_of(), WANTED, (2.5, 0.8))
+    entry = loop.corner_entry(points_of(), WANTED, RAMPED)
     assert loop.loop_text("sky130", {"tt": entry}).startswith("# Generated by `make loop`")
 
 
@@ -201,7 +218,7 @@ def reuse_folder(out, design):
                           figures_text(figures))
                 write_log(out / f"{corner}_short_settle_{label}" / "spec" / "settle" / name / "command.log",
                           figures_text({**figures, "start_mv": 0.3}))
-        write_log(out / f"{corner}_long_line" / "spec" / "line" / corner / "command.log", "start_mv = 2.5\nhold_mv = 0.8\n")
+        ramped_logs(out, corner)
 
 
 def test_make_loop_reads_the_runs_again(tmp_path, monkeypatch):

@@ -4,6 +4,8 @@
 
 [tt]
 start_mv = 1.0
+startup_mv = 1.0
+release_mv = 1.0
 hold_mv = 2.0
 points = [
     [-20, 1.2, 2.0, -1.0, 0.2],
@@ -16,6 +18,8 @@ points = [
 
 [ss_cold]
 start_mv = 1.5
+startup_mv = 1.5
+release_mv = 1.5
 hold_mv = 3.0
 points = [
     [-20, 1.2, 4.0, -1.0, 0.2],
@@ -28,6 +32,8 @@ points = [
 
 [ff_hot]
 start_mv = 0.5
+startup_mv = 0.5
+release_mv = 0.5
 hold_mv = 1.0
 points = [
     [-20, 1.2, 1.5, -1.0, 0.2],

@@ -3,6 +3,8 @@
 
 [tt]
 start_mv = 3.0000
+startup_mv = 3.0000
+release_mv = 3.0000
 hold_mv = 1.0000
 points = [
     [-20, 1.2, 2.000, 2.2000, 0.0500],
@@ -15,6 +17,8 @@ points = [
 
 [ss_cold]
 start_mv = 4.0000
+startup_mv = 4.0000
+release_mv = 4.0000
 hold_mv = 1.5000
 points = [
     [-20, 1.2, 3.500, -0.5000, 0.2000],
