@@ -483,15 +483,17 @@ def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root
 def point_plan(design, run, loop, temp, vdd, bench):
     """Settle periods, total periods and sine of the clocked run at (temp, vdd) of this corner or sample.
 
-    At a corner's own point the run goes on into the psrr sine, so that the settle, psrr and (at tt)
-    temp and supply benches share it; the long form runs the psrr bench's quiet twin apart.
+    At a corner's own point the settle run goes on into the psrr sine, so that the settle and psrr
+    benches share it, and the temp bench's pass at 1.2 V and 27 C is the supply run. The temp bench
+    never runs on into the sine, because the R1 fault's sign-off runs that bench alone. The long form
+    runs the psrr bench's quiet twin apart.
     """
     periods = clocked_periods(design, run, loop, temp, vdd)
     cycles = round(SINE_CYCLES / SINE_HZ / clock(design, run["corner"])["period"])
     own = not run["sample"] and math.isclose(temp, run["corner_temp"]) and math.isclose(vdd, run["corner_vdd"])
     if bench == "quiet":
         return periods, periods + cycles, False
-    if own:
+    if own and bench in ("settle", "psrr"):
         return periods, periods + cycles, True
     return periods, periods, False
 
@@ -602,13 +604,13 @@ def run_clocked(bench, kit, design, where, loop, root=designs.ROOT):
     if bench == "temp":
         values, drifts = {}, []
         for temp in TEMP_POINTS:
-            result, spent = clocked(kit, design, where, loop, temp, where["vdd"], root=root)
+            result, spent = clocked(kit, design, where, loop, temp, where["vdd"], bench, root)
             seconds += spent
             settled = settled_figures(result)
             values[temp] = settled["vref_v"]
             drifts.append(settled["drift_uv"])
         return temp_figures(values, drifts), seconds
-    result, seconds = clocked(kit, design, where, loop, where["temp"], where["vdd"], root=root)
+    result, seconds = clocked(kit, design, where, loop, where["temp"], where["vdd"], bench, root)
     if bench == "settle":
         return settle_figures(result), seconds
     if bench == "supply":

@@ -71,10 +71,8 @@ def block_runs(kit, design, loops, costs, keys):
         rows.append((f"{corner}: settle going on into the psrr sine", 1, own + cycles, cost_key))
         if not math.isclose(own_vdd, 1.0):
             rows.append((f"{corner}: settle at 1.0 V", 1, clocked(design, loop, corner, own_temp, 1.0), cost_key))
-        passes = [temp for temp in bench.TEMP_POINTS
-                  if not (math.isclose(temp, own_temp) and math.isclose(TEMP_BENCH_VDD, own_vdd))]
-        each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in passes]
-        rows.append((f"{corner}: temp passes (27 C also the supply run)", len(passes), max(each), cost_key))
+        each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in bench.TEMP_POINTS]
+        rows.append((f"{corner}: temp passes (27 C also the supply run)", len(each), max(each), cost_key))
         run = {"corner": corner, "form": "short", "temp": own_temp}
         first, later = bench.hold_counts(design, run, loop)
         rows.append((f"{corner}: line", 1, ramp_periods + start + first + 4 * (bench.LEVEL_RAMP_PERIODS + later), cost_key))
@@ -90,10 +88,10 @@ def block_runs(kit, design, loops, costs, keys):
     for corner in CORNERS:
         loop = loops[corner]
         point = bench.corner_point(kit, corner)
-        for temp in bench.TEMP_POINTS:
-            own = math.isclose(temp, point["corner_temp"]) and math.isclose(TEMP_BENCH_VDD, point["corner_vdd"])
-            periods = clocked(design, loop, corner, temp, TEMP_BENCH_VDD) + (cycles if own else 0)
-            rows.append((f"R1 fault, {corner}: temp pass at {temp:g} C", 1, periods, cost_key))
+        # the fault's VREF starts far from the landing, so each pass runs again, at most at the long length
+        each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in bench.TEMP_POINTS]
+        longest = max(each) + bench.clock(design, corner)["periods"]
+        rows.append((f"R1 fault, {corner}: temp passes, each run twice (at most)", len(each), longest, cost_key))
     if keys.get("noise"):
         rows.append(("tt: noise high band, two seeds (later)", 2, costs["later"]["noise_periods_each"], keys["noise"]))
     return rows

@@ -762,9 +762,14 @@ def plan_run(**changes):
     return {"corner": "tt", "form": "short", "sample": False, "corner_temp": 27.0, "corner_vdd": 1.2, **changes}
 
 
-@pytest.mark.parametrize("bench_name", ["settle", "psrr", "supply", "temp"])
+@pytest.mark.parametrize("bench_name", ["settle", "psrr"])
 def test_the_corner_own_point_runs_on_into_the_sine(bench_name):
     assert bench.point_plan(op_design(), plan_run(), good_loop(), 27.0, 1.2, bench_name) == (14, 114, True)
+
+
+@pytest.mark.parametrize("bench_name", ["supply", "temp"])
+def test_the_temp_and_supply_benches_stop_before_the_sine(bench_name):
+    assert bench.point_plan(op_design(), plan_run(), good_loop(), 27.0, 1.2, bench_name) == (14, 14, False)
 
 
 @pytest.mark.parametrize("changes, temp, vdd", [({"sample": True}, 27.0, 1.2), ({}, 50.0, 1.2), ({}, 27.0, 1.0),

@@ -174,10 +174,10 @@ def test_row_with_unknown_cost_key_fails():
 
 # Runs of a reference block
 
-def test_temp_pass_at_own_point_is_shared_at_tt(monkeypatch):
+def test_temp_bench_runs_all_five_passes_at_tt(monkeypatch):
     rows = block_rows(monkeypatch)
-    # 27 C at 1.2 V (tau 3.0) goes with the corner run; the slowest other pass is 50 C (tau 2.5)
-    assert row(rows, "tt: temp passes") == (4, settle(2.5, 0.2), "sky130_extracted")
+    # the 27 C pass at 1.2 V (tau 3.0) is the supply run, not the corner run, and the slowest
+    assert row(rows, "tt: temp passes") == (5, settle(3.0, 0.2), "sky130_extracted")
 
 
 @pytest.mark.parametrize("corner, tau", [("ss_cold", 4.0), ("ff_hot", 2.0)])
@@ -303,3 +303,11 @@ def test_main_fails_on_a_later_count_missing(case_root, tmp_path, capsys):
     path = write_costs(tmp_path, COSTS.read_text().replace("ripple_tau_count = 10\n", ""))
     assert budget.main(["--costs", str(path)]) == 1
     assert str(path) in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner, tau", [("tt", 3.0), ("ss_cold", 4.0), ("ff_hot", 2.0)])
+def test_r1_fault_passes_are_priced_run_twice(monkeypatch, corner, tau):
+    rows = block_rows(monkeypatch)
+    count, periods, key = row(rows, f"R1 fault, {corner}: temp passes")
+    assert count == 5 and key == "sky130_extracted"
+    assert periods == settle(tau, 0.2) + DESIGN["integrator"]["settle_periods"]
