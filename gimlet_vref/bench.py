@@ -253,15 +253,32 @@ def line_supplies(corner):
     return [low, nominal, *[nominal + share * (high - nominal) for share in LINE_BETWEEN], high]
 
 
-def hold_counts(design, run, loop, bench="line"):
-    """Periods after the start-up allowance, and those of each later hold, in the run's form. Each
-    ramped bench's first hold starts from its own measured residual."""
+def tau_at_supply(loop, temp, vdd, corner):
+    """The measured time constant at temp and vdd, or the slower of the measured supplies around vdd."""
+    supplies = sorted(point_vdd for point_temp, point_vdd in loop["points"] if math.isclose(point_temp, temp))
+    if not supplies or not supplies[0] - 1e-9 <= vdd <= supplies[-1] + 1e-9:
+        raise BenchError(f"the loop at {corner!r} was not measured around {temp:g} C, {vdd:g} V; run make loop")
+    below = max(point for point in supplies if point <= vdd + 1e-9)
+    above = min(point for point in supplies if point >= vdd - 1e-9)
+    return max(loop_point(loop, temp, below, corner)[0], loop_point(loop, temp, above, corner)[0])
+
+
+def hold_count(design, run, loop, bench, level, first):
+    """Periods of one hold of a ramped run at supply level in the run's form: the first after the start-up
+    allowance from the bench's own measured start, a later one from the largest measured step."""
     if run["form"] == "long":
-        settle = clock(design, run["corner"])["periods"]
-        return settle, settle
-    tau = TAU_MARGIN * tau_over_supplies(loop, run["temp"], run["corner"])
-    return (settle_count(tau, HOLD_START_MARGIN * loop["starts"][bench]),
-            settle_count(tau, HOLD_START_MARGIN * loop["hold"]))
+        return clock(design, run["corner"])["periods"]
+    tau = TAU_MARGIN * tau_at_supply(loop, run["temp"], level, run["corner"])
+    start = loop["starts"][bench] if first else loop["hold"]
+    return settle_count(tau, HOLD_START_MARGIN * start)
+
+
+def ramp_levels(run, bench):
+    if bench == "line":
+        return line_supplies(run)
+    if bench == "startup":
+        return [run["vdd"]]
+    return [run["vdd_lo"]]
 
 
 def holds(design, run, bench, loop=None):
@@ -272,19 +289,14 @@ def holds(design, run, bench, loop=None):
     missing = [key for key in SUPPLIES if key not in run]
     if missing:
         raise BenchError(f"signoff's environment lacks the corner's {', '.join(missing)}")
-    first, later = hold_counts(design, run, loop, bench)
-    if bench == "line":
-        levels = line_supplies(run)
-    elif bench == "startup":
-        levels = [run["vdd"]]
-    else:
-        levels = [run["vdd_lo"]]
+    levels = ramp_levels(run, bench)
+    first = hold_count(design, run, loop, bench, levels[0], True)
     points = [(0.0, 0.0), (ramp, levels[0])]
     end = ramp + (RELEASE_AFTER_PERIODS if bench == "release" else 0) * period + (start + first) * period
     plan = [(levels[0], end)]
     for level in levels[1:]:
         points += [(end, plan[-1][0]), (end + LEVEL_RAMP_PERIODS * period, level)]
-        end += (LEVEL_RAMP_PERIODS + later) * period
+        end += (LEVEL_RAMP_PERIODS + hold_count(design, run, loop, bench, level, False)) * period
         plan.append((level, end))
     return plan, points
 

@@ -60,8 +60,6 @@ def block_runs(kit, design, loops, costs, keys):
     cost_key = keys["block"]
     period = bench.clock(design, "tt")["period"]
     cycles = round(bench.SINE_CYCLES / bench.SINE_HZ / period)
-    ramp, start = bench.startup_timing(design)
-    ramp_periods = math.ceil(ramp / period)
     rows = []
     for corner in CORNERS:
         point = bench.corner_point(kit, corner)
@@ -73,11 +71,11 @@ def block_runs(kit, design, loops, costs, keys):
             rows.append((f"{corner}: settle at 1.0 V", 1, clocked(design, loop, corner, own_temp, 1.0), cost_key))
         each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in bench.TEMP_POINTS]
         rows.append((f"{corner}: temp passes (27 C also the supply run)", len(each), max(each), cost_key))
-        run = {"corner": corner, "form": "short", "temp": own_temp}
-        first, later = bench.hold_counts(design, run, loop)
-        rows.append((f"{corner}: line", 1, ramp_periods + start + first + 4 * (bench.LEVEL_RAMP_PERIODS + later), cost_key))
-        rows.append((f"{corner}: startup", 1, ramp_periods + start + first, cost_key))
-        rows.append((f"{corner}: release", 1, ramp_periods + bench.RELEASE_AFTER_PERIODS + start + first, cost_key))
+        run = {"corner": corner, "form": "short", "temp": own_temp, "vdd": own_vdd, "vdd_lo": 1.0,
+               "vdd_nom": TEMP_BENCH_VDD, "vdd_hi": 1.8}
+        for name in bench.RAMPED:
+            plan, _ = bench.holds(design, run, name, loop)
+            rows.append((f"{corner}: {name}", 1, round(plan[-1][1] / period), cost_key))
         if keys.get("ripple"):
             quiet, settle = costs["later"]["ripple_quiet_periods"], costs["later"]["ripple_tau_count"]
             length = own + quiet + math.ceil(settle * bench.loop_point(loop, own_temp, own_vdd, corner)[0])

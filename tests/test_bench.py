@@ -200,10 +200,26 @@ def test_clocked_periods_of_the_long_form_are_the_settle_periods():
         assert bench.clocked_periods(op_design(), run, None, 27.0, 1.2) == 22
 
 
-def test_hold_counts_of_the_short_form_from_the_doubled_starts():
-    # the slowest at 27 C is 2.5 periods; 3 mV and 1 mV starts, doubled: 5 + ceil(2.5 ln 1200) = 23 and
-    # 5 + ceil(2.5 ln 400) = 20
-    assert bench.hold_counts(op_design(), {**SHORT_RUN, "temp": 27.0}, good_loop()) == (23, 20)
+@pytest.mark.parametrize("level, first, expected", [
+    # the first hold from the doubled 3 mV start at 2.0 periods: 5 + ceil(2.0 ln 1200) = 20
+    (1.0, True, 20),
+    # later holds from the doubled 1 mV step: 2.0 periods at 1.2 V, 5 + ceil(2.0 ln 400) = 17; between
+    # 1.2 and 1.8 V the slower of the two, 2.5 periods: 5 + ceil(2.5 ln 400) = 20
+    (1.2, False, 17), (1.4, False, 20), (1.8, False, 20)])
+def test_hold_counts_of_the_short_form_from_the_doubled_starts(level, first, expected):
+    run = {**SHORT_RUN, "temp": 27.0}
+    assert bench.hold_count(op_design(), run, good_loop(), "line", level, first) == expected
+
+
+@pytest.mark.parametrize("vdd, expected", [(1.0, 2.0), (1.1, 2.0), (1.5, 2.5), (1.8, 2.5)])
+def test_tau_at_a_supply_is_the_slower_of_the_measured_ones_around_it(vdd, expected):
+    assert bench.tau_at_supply(good_loop(), 27.0, vdd, "tt") == expected
+
+
+@pytest.mark.parametrize("temp, vdd", [(27.0, 0.99), (27.0, 1.81), (10.0, 1.2)])
+def test_tau_at_a_supply_outside_the_measured_ones_fails(temp, vdd):
+    with pytest.raises(BenchError, match="not measured around"):
+        bench.tau_at_supply(good_loop(), temp, vdd, "tt")
 
 
 def test_tau_of_the_holds_is_the_slowest_over_the_supplies():
@@ -214,7 +230,8 @@ def test_tau_of_the_holds_is_the_slowest_over_the_supplies():
 
 
 def test_hold_counts_of_the_long_form_are_the_settle_periods():
-    assert bench.hold_counts(op_design(), {**SHORT_RUN, "form": "long"}, None) == (22, 22)
+    for first in (True, False):
+        assert bench.hold_count(op_design(), {**SHORT_RUN, "form": "long"}, None, "line", 1.2, first) == 22
 
 
 # Loop file
@@ -837,9 +854,10 @@ def test_line_holds_at_five_rising_supplies():
 
 def test_short_form_holds_from_the_loop_table():
     plan, _ = bench.holds(ramped_design(), {**RUN, "form": "short"}, "line", good_loop())
-    assert plan[0][1] == pytest.approx(20e-6 + (10 + 23) * 10e-6)
+    assert plan[0][1] == pytest.approx(20e-6 + (10 + 20) * 10e-6)
     ends = [end for _, end in plan]
-    assert all(later - earlier == pytest.approx((1 + 20) * 10e-6) for earlier, later in zip(ends, ends[1:]))
+    steps = [later - earlier for earlier, later in zip(ends, ends[1:])]
+    assert steps == pytest.approx([(1 + count) * 10e-6 for count in (17, 20, 20, 20)])
 
 
 def test_release_lets_go_after_the_supply_has_settled():

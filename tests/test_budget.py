@@ -199,16 +199,16 @@ def test_corner_run_goes_on_into_the_psrr_sine(monkeypatch, corner, tau, start_m
     assert row(rows, f"{corner}: settle going on") == (1, settle(tau, start_mv) + SINE_PERIODS, "sky130_extracted")
 
 
-@pytest.mark.parametrize("corner, tau, start_mv, hold_mv", [("tt", 4.0, 1.0, 2.0), ("ss_cold", 5.0, 1.5, 3.0),
-                                                            ("ff_hot", 2.5, 0.5, 1.0)])
-def test_ramped_runs_follow_the_hold_counts(monkeypatch, corner, tau, start_mv, hold_mv):
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_ramped_runs_last_as_long_as_their_holds(monkeypatch, corner):
     rows = block_rows(monkeypatch)
-    first = bench.settle_count(tau, bench.HOLD_START_MARGIN * start_mv * 1e-3)
-    later = bench.settle_count(tau, bench.HOLD_START_MARGIN * hold_mv * 1e-3)
-    start = RAMP_PERIODS + START_PERIODS + first
-    assert row(rows, f"{corner}: line") == (1, start + 4 * (1 + later), "sky130_extracted")
-    assert row(rows, f"{corner}: startup") == (1, start, "sky130_extracted")
-    assert row(rows, f"{corner}: release") == (1, start + 3, "sky130_extracted")
+    point = bench.corner_point("sky130", corner)
+    run = {"corner": corner, "form": "short", "temp": point["corner_temp"], "vdd": point["corner_vdd"],
+           "vdd_lo": 1.0, "vdd_nom": 1.2, "vdd_hi": 1.8}
+    loop = loops()[corner]
+    for name in bench.RAMPED:
+        plan, _ = bench.holds(DESIGN, run, name, loop)
+        assert row(rows, f"{corner}: {name}") == (1, round(plan[-1][1] / 10e-6), "sky130_extracted")
 
 
 def test_monte_carlo_row_has_thirty_sample_runs(monkeypatch):
