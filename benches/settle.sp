@@ -16,26 +16,16 @@ bclose xdut.ZF 0 i = {close_gain} * (v(VREF) - v(TARGET))
 .nodeset v(xdut.xcore.D1)={op_d1} v(xdut.xcore.D2)={op_d2} v(xdut.xcore.S2)={op_s2}
 .nodeset v(xdut.BP)={op_bp} v(xdut.NB)={op_nb} v(xdut.FD)={op_fd}
 
-* predicted closed-loop point, phase 2 at t = 0: the ideal-amplifier point of the sizing (of the
-* sample, found below) with VREF moved by the loop's landing and ZF by the landing over the
-* follower's gain; CF's charge is set by X2 and ZF. The core's nodes are set too: left free, the
-* kit's xhigh_po expression let Newton settle V1 below ground in a sample.
-.param ic_vref = {op_vref + landing}
-.param ic_zf = {op_zf + landing / follower_gain}
-.param ic_v1 = {op_v1}
-.param ic_v2 = {op_v2}
-.param ic_vr = {op_v1}
-.param ic_d1 = {op_d1}
-.param ic_d2 = {op_d2}
-.param ic_s2 = {op_s2}
-.param ic_bp = {op_bp}
-.param ic_nb = {op_nb}
-.param ic_fd = {op_fd}
-.ic v(VREF)={ic_vref} v(xdut.ZF)={ic_zf} v(xdut.X2)={op_x2}
+* Start, phase 2 at t = 0: the predicted closed-loop point that gimlet_vref.bench writes (the sizing's
+* ideal-amplifier point, or the sample's found below, with VREF moved by the loop's landing and ZF by
+* the landing over the follower's gain), or the state at the end of an earlier run's settle periods.
+* CF's charge is set by X2 and ZF. The core's nodes are set too: left free, the kit's xhigh_po
+* expression let Newton settle V1 below ground in a sample.
+.ic v(VREF)={ic_vref} v(xdut.ZF)={ic_zf} v(xdut.X2)={ic_x2}
 .ic v(xdut.V1)={ic_v1} v(xdut.V2)={ic_v2} v(xdut.VR)={ic_vr}
 .ic v(xdut.xcore.D1)={ic_d1} v(xdut.xcore.D2)={ic_d2} v(xdut.xcore.S2)={ic_s2}
-.ic v(xdut.xint.X1)={op_trip} v(xdut.xint.Y1)={op_trip} v(xdut.xint.VINV)={op_trip}
-.ic v(xdut.xint.CTA)={op_x2} v(xdut.xint.CTB)={op_trip} v(xdut.xint.CHX)={op_trip} v(xdut.xint.CSL)={op_v2}
+.ic v(xdut.xint.X1)={ic_x1} v(xdut.xint.Y1)={ic_y1} v(xdut.xint.VINV)={ic_vinv}
+.ic v(xdut.xint.CTA)={ic_cta} v(xdut.xint.CTB)={ic_ctb} v(xdut.xint.CHX)={ic_chx} v(xdut.xint.CSL)={ic_csl}
 .ic v(xdut.BP)={ic_bp} v(xdut.NB)={ic_nb} v(xdut.FD)={ic_fd}
 
 * The trapezoidal rule at reltol 5e-5 takes about a quarter fewer time points a period than Gear, and
@@ -124,7 +114,7 @@ if points gt $&points_max
   echo "Error: the run took $&points time points, over its bound of $&points_max"
 else
   echo "time points: $&points"
-  wrdata wave.txt v(VREF) v(VDD) i(vsup) v(xdut.xcore.D1) v(xdut.xcore.D2) v(xdut.V1) v(xdut.xcore.S2)
+  wrdata wave.txt v(VREF) v(VDD) i(vsup) v(xdut.xcore.D1) v(xdut.xcore.D2) v(xdut.V1) v(xdut.xcore.S2) v(xdut.ZF) v(xdut.X2) v(xdut.V2) v(xdut.VR) v(xdut.xint.X1) v(xdut.xint.Y1) v(xdut.xint.VINV) v(xdut.xint.CTA) v(xdut.xint.CTB) v(xdut.xint.CHX) v(xdut.xint.CSL) v(xdut.BP) v(xdut.NB) v(xdut.FD)
 end
 end
 .endc

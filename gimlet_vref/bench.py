@@ -64,6 +64,8 @@ TAU_MARGIN = 1.0
 # started 2.35 mV out in make long (docs/review.md, R23).
 START_MARGIN = 1.5
 START_FLOOR_V = 0.1e-3
+# a run that starts too far out goes on from its end state at most this many times less one
+CONTINUATIONS = 4
 # make loop's first pass, before a start has been measured
 START_RESIDUAL_V = 0.5e-3
 SAMPLE_START_RESIDUAL_V = 3e-3
@@ -317,7 +319,18 @@ def ramped_params(design, run, bench, loop):
                       "vsup VDD 0 pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"])
 
 
-def clocked_params(design, corner, temp, vdd, periods, total, sine, landing, sample=False):
+def start_params(state=None):
+    """The deck's start: the predicted closed-loop point, or a state of every .ic node in volts."""
+    if state is not None:
+        missing = [node for node in START_NODES if node not in state]
+        if missing:
+            raise BenchError(f"a start state without {', '.join(missing)}")
+        return [f".param ic_{node} = {state[node]:.9g}" for node in START_NODES]
+    shifts = {"vref": " + landing", "zf": " + landing / follower_gain"}
+    return [f".param ic_{node} = {{{predicted}{shifts.get(node, '')}}}" for node, predicted in START_NODES.items()]
+
+
+def clocked_params(design, corner, temp, vdd, periods, total, sine, landing, sample=False, state=None):
     try:
         follower_gain = float(design["integrator"]["follower_gain"])
     except (KeyError, TypeError, ValueError) as error:
@@ -342,9 +355,9 @@ def clocked_params(design, corner, temp, vdd, periods, total, sine, landing, sam
               f".param sine_start = {periods * clk['period']:.9g}",
               f".param landing = {landing:.9g}",
               f".param follower_gain = {follower_gain:.9g}",
-              f".param sample_start = {int(sample)}",
-              f".param close_gain = {SAMPLE_CLOSE_GAIN if sample else 0:g}"]
-    return "\n".join(lines)
+              f".param sample_start = {int(sample and state is None)}",
+              f".param close_gain = {SAMPLE_CLOSE_GAIN if sample and state is None else 0:g}"]
+    return "\n".join(lines + start_params(state))
 
 
 def deck_text(body, header, netlist, params):
@@ -427,7 +440,13 @@ def start_residual(means):
 
 # Clocked runs, shared between the benches of one signoff run
 
-CLOCKED_WAVES = ("vref", "vdd", "idd", "d1", "d2", "v1", "s2")
+CLOCKED_WAVES = ("vref", "vdd", "idd", "d1", "d2", "v1", "s2", "zf", "x2", "v2", "vr", "x1", "y1", "vinv", "cta", "ctb",
+                 "chx", "csl", "bp", "nb", "fd")
+# the nodes of the deck's .ic, and the predicted node that each starts from
+START_NODES = {"vref": "op_vref", "zf": "op_zf", "x2": "op_x2", "v1": "op_v1", "v2": "op_v2", "vr": "op_v1",
+               "d1": "op_d1", "d2": "op_d2", "s2": "op_s2", "x1": "op_trip", "y1": "op_trip", "vinv": "op_trip",
+               "cta": "op_x2", "ctb": "op_trip", "chx": "op_trip", "csl": "op_v2", "bp": "op_bp", "nb": "op_nb",
+               "fd": "op_fd"}
 
 
 def normal_header(text, temp):
@@ -451,7 +470,7 @@ def shared_folder(run_dir):
     return spec.parent / "shared_runs"
 
 
-def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root=designs.ROOT):
+def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root=designs.ROOT, state=None):
     """One clocked run of benches/settle.sp, which any bench of this signoff run asking for it shares.
 
     The run folder is named by a hash of the whole deck, header and netlist included, and a lock file
@@ -461,7 +480,8 @@ def clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root
     header = normal_header(run["header"].read_text(), temp)
     netlist = normal_netlist(run["netlist"].read_text())
     body = (Path(root) / "benches" / "settle.sp").read_text()
-    params = clocked_params(design, run["corner"], temp, vdd, periods, total, sine, landing, run.get("sample", False))
+    params = clocked_params(design, run["corner"], temp, vdd, periods, total, sine, landing, run.get("sample", False),
+                            state)
     deck = deck_text(body, "header.spice", "cells.spice", params)
     key = hashlib.sha256("\0".join([header, netlist, deck]).encode()).hexdigest()[:20]
     shared = shared_folder(run["dir"])
@@ -514,27 +534,45 @@ def landing_of(run, loop, temp, vdd):
     return 0.0 if run["form"] == "long" else loop_point(loop, temp, vdd, run["corner"])[1]
 
 
+def state_at(wave, time):
+    """Every .ic node's voltage at time, for a run that goes on from there."""
+    return {node: float(np.interp(time, wave["time"], wave[node])) for node in START_NODES}
+
+
+def remaining(means, tau):
+    """The residual left at the end of a decaying run, from the change over its last DRIFT_SPAN periods."""
+    return abs(means[-1] - means[-1 - DRIFT_SPAN]) / math.expm1(DRIFT_SPAN / tau)
+
+
 def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT):
     """A clocked run at (temp, vdd), its period means over the settle periods and the CPU seconds spent.
 
     A short form that starts further out than its length allows (a fault, a netlist the loop file was
-    not measured on) runs again for as long as its measured start needs, at most the long form's length,
-    so that no figure is read early.
+    not measured on) goes on from the state at the end of its settle periods, for as long as the
+    residual left there needs, so that no figure is read early. Its figures come from that second run.
     """
     periods, total, sine = point_plan(design, run, loop, temp, vdd, bench)
     landing = landing_of(run, loop, temp, vdd)
     wave, seconds = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root)
     period = clock(design, run["corner"])["period"]
     means = period_means(wave["time"], wave["vref"], period, periods)
-    residual = start_residual(means)
-    extended = run["form"] == "short" and residual > start_bound(run, loop, temp, vdd)
-    if extended:
+    bound = start_bound(run, loop, temp, vdd)
+    extended = False
+    for _ in range(CONTINUATIONS):
+        if run["form"] == "long" or start_residual(means) <= bound:
+            break
+        extended = True
         tau = TAU_MARGIN * loop_point(loop, temp, vdd, run["corner"])[0]
-        longer = min(settle_count(tau, START_MARGIN * residual), clock(design, run["corner"])["periods"])
-        total, periods = total - periods + longer, longer
-        wave, more = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root)
+        bound = max(START_MARGIN * remaining(means, tau), START_FLOOR_V)
+        state = state_at(wave, periods * period)
+        total, periods = total - periods + settle_count(tau, bound), settle_count(tau, bound)
+        wave, more = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root, state)
         seconds += more
         means = period_means(wave["time"], wave["vref"], period, periods)
+    else:
+        raise BenchError(f"the run at {temp:g} C, {vdd:g} V still started {start_residual(means) * 1e6:.0f} uV from its "
+                         f"settled value after {CONTINUATIONS - 1} continuations, more than the {bound * 1e6:.0f} uV "
+                         f"that its length was set for")
     return {"wave": wave, "means": means, "periods": periods, "period": period, "extended": extended,
             "predicted": predicted_vref(design, run["corner"], temp, vdd)}, seconds
 

@@ -398,19 +398,22 @@ def settle_deck():
     return (designs.ROOT / "benches" / "settle.sp").read_text()
 
 
-def test_committed_settle_deck_reads_every_predicted_node():
+def test_committed_settle_deck_starts_every_node_the_bench_writes():
     text = settle_deck()
     assert text.startswith("* vref_top")
-    starts = "\n".join(line for line in text.splitlines() if line.lower().startswith((".nodeset", ".ic")))
-    for param in bench.OP_PARAMS:
-        assert re.search(r"\{" + param + r"\b", starts), param
+    starts = "\n".join(line for line in text.splitlines() if line.lower().startswith(".ic"))
+    assert set(re.findall(r"\{ic_(\w+)\}", starts)) == set(bench.START_NODES)
+    # every predicted node is the start of some node
+    assert set(bench.START_NODES.values()) == set(bench.OP_PARAMS)
 
 
 def test_committed_settle_deck_and_its_parameters_match():
     text = settle_deck()
-    read = {name for expression in re.findall(r"\{([^}]*)\}", text) for name in re.findall(r"[a-z_]\w*", expression)}
+    params = bench.clocked_params(op_design(), "tt", 27.0, 1.2, 18, 118, True, 0.0)
+    read = {name for source in (text, "\n".join(line for line in params.splitlines() if "ic_" in line))
+            for expression in re.findall(r"\{([^}]*)\}", source) for name in re.findall(r"[a-z_]\w*", expression)}
     own = set(re.findall(r"^\.param (\w+)", text, re.M))
-    written = set(params_of(bench.clocked_params(op_design(), "tt", 27.0, 1.2, 18, 118, True, 0.0)))
+    written = set(params_of(params))
     # vdd comes from signoff's header; ictemp is read by the op_* expressions
     assert read <= written | own | {"vdd"}
     assert written - {"ictemp"} <= read
@@ -495,7 +498,8 @@ def clocked_result(vref, periods, after=0, **columns):
     """A clocked run of periods settle periods and after more, from functions of time, and its period means."""
     time = np.linspace(0.0, (periods + after) * PERIOD, (periods + after) * 100 + 1)
     wave = {"time": time, "vref": vref(time)}
-    defaults = {"vdd": 1.2, "idd": -2e-6, "d1": 0.9, "d2": 0.9, "v1": 0.3, "s2": 0.35}
+    defaults = {"vdd": 1.2, "idd": -2e-6, "d1": 0.9, "d2": 0.9, "v1": 0.3, "s2": 0.35,
+                **{node: 0.5 for node in bench.CLOCKED_WAVES[7:]}}
     for name, value in {**defaults, **columns}.items():
         wave[name] = value(time) if callable(value) else np.full_like(time, value)
     return {"wave": wave, "means": bench.period_means(time, wave["vref"], PERIOD, periods),
@@ -715,12 +719,15 @@ class FakeSpice:
         self.folders.append(Path(folder))
         if self.fail:
             raise spice.SpiceError("ngspice failed")
-        stop = float(params_of(deck)["run_stop"])
+        params = params_of(deck)
+        stop = float(params["run_stop"])
+        # a run that goes on from a state starts where the last one ended
+        kick = 0.0 if "{" not in params["ic_vref"] else self.kick
         time = np.linspace(0.0, stop, round(stop / PERIOD) * self.points_per_period + 1)
-        values = [0.62, 1.2, -2e-6, 0.9, 0.9, 0.3, 0.35]
+        values = [0.62, 1.2, -2e-6, 0.9, 0.9, 0.3, 0.35] + [0.5] * (len(bench.CLOCKED_WAVES) - 7)
         rows = []
         for t in time:
-            values[0] = 0.62 + self.kick * self.ratio ** (t / PERIOD)
+            values[0] = 0.62 + kick * self.ratio ** (t / PERIOD)
             rows.append(" ".join(f"{t:.12g} {value:.12g}" for value in values))
         Path(folder, "wave.txt").write_text("\n".join(rows) + "\n")
         Path(folder, f"{name}.log").write_text(self.printed)
@@ -1016,6 +1023,35 @@ def test_a_short_run_that_starts_too_far_out_runs_again_at_the_long_length(tmp_p
     monkeypatch.setattr(bench.spice, "run", fake)
     result, _ = bench.clocked("sky130", op_design(), loop_run(tmp_path), good_loop(), 50.0, 1.2, root=LOOP_ROOT.parent.parent.parent)
     assert result["extended"] == extended
-    # an extended run lasts as long as its start needs: 5 + ceil(2.0 ln(1.5 * 4.2 mV / 5 uV)) = 20, under the
-    # long form's 22
-    assert result["periods"] == (20 if extended else 14) and len(fake.folders) == (2 if extended else 1)
+    # an extended run goes on from the first run's end, where 1.5 times the residual left is under the 0.1 mV
+    # floor: 5 + ceil(2.0 ln 20) = 11
+    assert result["periods"] == (11 if extended else 14) and len(fake.folders) == (2 if extended else 1)
+    assert bench.start_residual(result["means"]) < 1e-6 or not extended
+
+
+def test_a_run_that_never_settles_fails_after_its_continuations(tmp_path, monkeypatch):
+    class Stubborn(FakeSpice):
+        def __call__(self, deck, folder, name, kit=None, raws=None):
+            return super().__call__(deck.replace(".param ic_vref = ", ".param ic_vref = {"), folder, name, kit, raws)
+
+    monkeypatch.setattr(bench.spice, "run", Stubborn(kick=5e-3 / 0.7))
+    with pytest.raises(BenchError, match="after 3 continuations"):
+        bench.clocked("sky130", op_design(), loop_run(tmp_path), good_loop(), 50.0, 1.2, root=LOOP_ROOT.parent.parent.parent)
+
+
+def test_the_state_of_a_run_holds_every_start_node():
+    result = clocked_result(lambda time: 0.62 + 0 * time, 20, zf=lambda time: 0.5 + time)
+    state = bench.state_at(result["wave"], 10 * PERIOD)
+    assert set(state) == set(bench.START_NODES) and state["zf"] == pytest.approx(0.5 + 10 * PERIOD)
+    lines = bench.start_params(state)
+    assert ".param ic_zf = 0.5001" in lines
+    del state["csl"]
+    with pytest.raises(BenchError, match="without csl"):
+        bench.start_params(state)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.8])
+def test_the_residual_left_follows_from_the_last_change(ratio):
+    tau = -1 / math.log(ratio)
+    means = 0.62 + 1e-3 * ratio ** np.arange(20)
+    assert bench.remaining(means, tau) == pytest.approx(1e-3 * ratio ** 19, rel=1e-9)
