@@ -29,6 +29,11 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | `make fit` | sweeps single devices on both kits in ngspice, runs the SKY130 matching Monte Carlo, and rewrites fits/KIT.toml and docs/study/fit_KIT.md |
 | `make check-fits` | refits into build/ and fails when the result differs from the committed fits or study pages |
 | `make fit-check` | compares the fitted n, alpha and sigma with ngspice operating points, and the line sensitivity predicted from sigma with the last sign-off run |
+| `make loop` | runs the block's benches in their long forms at every corner and writes designs/sky130.loop.toml, the loop's time constant, landing and start residual that the short forms are set from (after `make size` changes the block) |
+| `make long` | runs every block bench at tt in its short and long forms and fails when a short-form figure differs from its twin by more than a tenth of its row's margin |
+| `make budget` | prints the CI budget from the bottom up, every run of every configuration priced from docs/budget/costs.toml, and fails when the stages add up to more than 52 minutes on 2 cores |
+| `make period-cost` | measures what one clock period of the SKY130 vref_top schematic costs ngspice, and what each option and cell adds |
+| `make speed` | prints the time of the calls that the sizing repeats; it gates nothing |
 
 ## Ports
 
@@ -177,19 +182,25 @@ The all-zero state has VREF at 0 V, no core current and, because the mirrors tak
 
 ### Benches
 
-Seven benches run on the vref_top schematic at tt (1.2 V, 27 C), ss_cold (1.0 V, -20 C) and ff_hot (1.8 V, 85 C). They are `command` benches. gimlet_vref/bench.py writes the deck from the corner's header, the netlist and the design's run parameters. It runs ngspice on one thread and reads the figures back. The settle, temp, supply and psrr benches start from the design's predicted operating point, which bench.py sets with `.ic` on VREF, ZF, X2, the core's nodes and the integrator's nodes. The line, startup and release benches ramp VDD from 0 V in 20 us with no initial condition, so a block that does not start fails them (R4). For these four, ngspice writes VREF and VDD with wrdata, and gimlet_vref/waves.py takes the figures from the waveform.
+Seven benches run on the vref_top schematic at tt (1.2 V, 27 C), ss_cold (1.0 V, -20 C) and ff_hot (1.8 V, 85 C). They are `command` benches: gimlet_vref/bench.py writes each deck from the corner's header, the netlist and the run's parameters, runs ngspice on one thread, and takes the figures from the waveform that ngspice writes with wrdata (gimlet_vref/waves.py). The settle, temp, supply and psrr benches are clocked runs of one deck, benches/settle.sp. The line, startup and release benches ramp VDD from 0 V in 20 us with no initial condition, so a block that does not start fails them (R4).
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| benches/settle.sp | 44 clock periods from the predicted operating point | settle.vref_v (mean of the last period), settle.drift_uv (change of the period mean over the last four periods), the core's cascode and M1, M2 VDS, and the loop's decay in periods |
-| benches/temp.sp | one 44-period run at each of -20, 0, 27, 50 and 85 C at the run's supply, each from that temperature's predicted point | temp.tc_ppm, the worst drift of the five runs, VREF at each temperature |
-| benches/supply.sp | 44 periods at 1.2 V and 27 C, then the mean of I(VDD) over the last four whole periods, clocks included | supply.idd_ua and the drift over those four periods |
-| benches/line.sp | VDD ramps to 1.0 V and holds 74 periods, then steps in 10 us to 1.2, 1.4, 1.6 and 1.8 V and holds 44 periods at each | line.vref_dev_pct (1.0 against 1.2 V), line.line_mv_per_v ((max - min) over the five, divided by 0.8 V), the worst drift, and line.level_pct, the worst difference from the predicted operating point at the same supply |
-| benches/startup.sp | VDD ramps to the corner's supply and holds 74 periods | startup.t_start_us (ramp start to the last entry into 1 % of the settled VREF), the drift and the level against the prediction |
-| benches/release.sp | VDD ramps to 1.0 V while bench switches hold VREF and ZF at 0 V, which let go 3 periods after the ramp; 74 periods follow | release.vref_v, its drift and its level against the prediction |
-| benches/psrr.sp | 44 periods from the predicted point, then 1 ms of a 10 mV, 1 kHz sine on VDD, and the same run without the sine | psrr.psrr_db from the 1 kHz component of the difference of the two runs against that of VDD, and the drift of the quiet run |
+| settle | a clocked run from the predicted closed-loop point | settle.vref_v (mean of the last period), settle.drift_uv (change of the period mean over the last four periods), the core's cascode and M1, M2 VDS, the loop's decay in periods, and the landing and start residual that `make loop` reads |
+| temp | one clocked run at each of -20, 0, 27, 50 and 85 C at the run's supply | temp.tc_ppm, the worst drift of the five runs, VREF at each temperature |
+| supply | the temp bench's run at 1.2 V and 27 C, then the mean of I(VDD) over its last four whole periods, clocks included | supply.idd_ua and the drift over those four periods |
+| line | VDD ramps to 1.0 V, waits the start-up's 30 periods and holds, then steps in 10 us to 1.2, 1.4, 1.6 and 1.8 V and holds at each | line.vref_dev_pct (1.0 against 1.2 V), line.line_mv_per_v ((max - min) over the five, divided by 0.8 V), the worst drift, and line.level_pct, the worst difference from the predicted operating point at the same supply |
+| startup | VDD ramps to the corner's supply, then the start-up's 30 periods and a hold | startup.t_start_us (ramp start to the last entry into 1 % of the settled VREF), the drift and the level against the prediction |
+| release | VDD ramps to 1.0 V while bench switches hold VREF and ZF at 0 V, which let go 3 periods after the ramp; the start-up's 30 periods and a hold follow | release.vref_v, its drift and its level against the prediction |
+| psrr | the settle run goes on into 1 ms of a 10 mV, 1 kHz sine on VDD | psrr.psrr_db from the 1 kHz component of VREF less its quiet twin, against that of VDD, and the drift before the sine |
 
-A pass is bounded by 300 time points a period. A bench whose loop ends with VREF or ZF on a rail, or V1 or V2 outside the supply, prints an error and no figure. The runs use Gear integration at reltol 5e-5, because in the first closed-loop runs, on the first N = 8 design (45/4 um units), the trapezoidal rule rang on the switched nodes and moved the settled VREF by 0.6 mV.
+Every bench in CI is a short form. A clocked run starts from the predicted closed-loop point: the sizing's ideal-amplifier point with VREF moved by the loop's landing and ZF by the landing over the follower's gain. The closed loop lands 0.9 to 4.5 mV below the ideal-amplifier point, most at ff_hot, and `make loop` measures that landing at every point where a clocked bench runs. A Monte Carlo sample first finds its own ideal-amplifier point in two operating points with a bench source that holds VREF through ZF, and starts there plus the nominal landing. A settle or hold then lasts until the residual that the loop's measured time constant predicts from its start is under a tenth of the 50 uV drift goal, and the drift is read over the four periods after that. The time constant and the start residual at each point come from designs/sky130.loop.toml, which `make loop` writes from long-form runs at every corner and commits; the start of a sample may be 3 mV (the worst of the 30 samples started 2.35 mV out). A run that starts further out than its length allows, as under the R1 fault, goes on in a second run from the state of every `.ic` node at the end of its settle periods, for as long as the residual left there needs (up to three times), so that no figure is read early and the first periods are not simulated twice. Each hold of the line bench takes the time constant measured at its own supply, and its first hold and those of the startup and release benches start from the residual measured after the start-up's 30 periods, doubled.
+
+Runs that are the same simulation are shared between the benches of one sign-off run. A clocked run is named by a hash of its header (without comments, with the run's temperature), its netlist (without comments) and its deck, and the first bench that needs it runs it under a lock while the others wait and read its waveform. The settle run at a corner's own supply and temperature goes on into the psrr sine, so the settle and psrr benches share it, and the temp bench's run at 1.2 V and 27 C is the supply run at every corner. The temp bench never runs on into the sine, because the R1 fault's sign-off runs that bench alone and would pay for it. The short form's quiet twin for the psrr bench is the last settled period before the sine, repeated. ss_cold's settle run at 1.0 V is its own corner run.
+
+The decks use the trapezoidal rule at reltol 5e-5. On the schematic at tt it takes 147 time points a period against Gear's 202 and moved the settled VREF by 27 uV (`make period-cost`, docs/review.md under R23). A run is bounded by 300 time points a period. A bench whose loop ends with VREF or ZF on a rail, or V1 or V2 outside the supply, prints an error and no figure.
+
+`make long` runs every bench at tt in its short form and again in its long form (GIMLET_BENCH_FORM=long: the 44-period settle of the first sign-off runs, from the ideal-amplifier point, and the psrr bench's quiet twin as a run of its own), and prints each short-form figure beside its long-form twin (gimlet_vref/long_form.py, build/long/table.md). A figure read by a row must agree within a tenth of that row's margin at tt, for example 0.1 x (150 - 61.1) ppm/C for tc_box. A Monte Carlo sample's figures are held only by the rows with samples, vref_spread here, whose margin is taken at the sizing's predicted spread. LONG_TABLE
 
 signoff/vref_sky130.toml binds tc_box to temp.tc_ppm, supply_current to supply.idd_ua, vref_low_supply and line_regulation to the line bench, psrr_1k to psrr.psrr_db, startup_time to startup.t_start_us, and vref_spread to settle.vref_v over 30 mismatch samples. vref_top has no layout yet, so these rows are held on the schematic and stay on signoff/pending for the extracted block. Each drift is held by a [[goal]] to 50 uV, 0.5 % of the VREF range that tc_box allows at 150 ppm/C, so that no figure is read from a loop still moving (design review R6). The rows line_level and startup_level hold the settled VREF after a start from 0 V within 1 % of the predicted operating point with a [[goal]] each, so a reference stuck at 50 mV or at any level above the threshold fails (the second review's case 1). The release bench's rows release_level and release_drift have a goal each as well. The stretch rows block_cascode_vds and block_input_vds take the settle run at 1.0 V on every corner and ask 125 mV, 4 UT at 85 C, of the core's cascodes and of M1 and M2 on the closed loop (R11). The stretch row loop_decay gives the decay of the tt run.
 
