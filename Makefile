@@ -127,7 +127,7 @@ long: all $(VENV)/done
 # The CI budget from the bottom up: every run of every configuration through the modulators, priced
 # from docs/budget/costs.toml; fails when the stages add up to more than 52 minutes on 2 cores
 budget: $(VENV)/done
-	$(PY) -m gimlet_vref.budget
+	$(PY) -m gimlet_vref.budget --out docs/budget/table.md
 
 # What the short forms of the block benches need: the loop's time constant, its landing from the
 # ideal-amplifier point and the starts of the line holds, from long-form runs at every corner, into

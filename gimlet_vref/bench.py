@@ -556,10 +556,10 @@ def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT
     wave, seconds = clocked_run(kit, design, run, temp, vdd, periods, total, sine, landing, root)
     period = clock(design, run["corner"])["period"]
     means = period_means(wave["time"], wave["vref"], period, periods)
-    bound = start_bound(run, loop, temp, vdd)
+    bound = start_bound(run, loop, temp, vdd) if run["form"] == "short" else math.inf
     extended = False
     for _ in range(CONTINUATIONS):
-        if run["form"] == "long" or start_residual(means) <= bound:
+        if start_residual(means) <= bound:
             break
         extended = True
         tau = TAU_MARGIN * loop_point(loop, temp, vdd, run["corner"])[0]

@@ -1055,3 +1055,11 @@ def test_the_residual_left_follows_from_the_last_change(ratio):
     tau = -1 / math.log(ratio)
     means = 0.62 + 1e-3 * ratio ** np.arange(20)
     assert bench.remaining(means, tau) == pytest.approx(1e-3 * ratio ** 19, rel=1e-9)
+
+
+def test_the_long_form_never_goes_on_and_needs_no_loop_table(tmp_path, monkeypatch):
+    fake = FakeSpice(kick=5e-3 / 0.7)
+    monkeypatch.setattr(bench.spice, "run", fake)
+    run = loop_run(tmp_path, form="long")
+    result, _ = bench.clocked("sky130", op_design(), run, None, 50.0, 1.2, root=LOOP_ROOT.parent.parent.parent)
+    assert not result["extended"] and result["periods"] == 22 and len(fake.folders) == 1

@@ -77,3 +77,21 @@ The baseline takes 202 accepted points a period, 3.58 Newton iterations a point 
 Every option kept VREF within 50 uV of the baseline, a quarter of a tenth of the VREF-level margin (0.2 mV, line_regulation at tt). The drift rows compare period means within one run, so these offsets do not bear on them. The change of the period mean over the last four periods, which is what the drift figure measures, was 8.1 uV in the baseline and 6.6 to 10.7 uV in the other runs (read from the same runs' waves with gimlet_vref.period_cost.period_means). No option moved it by the 4.6 uV tenth of the drift rows, but these 20-period runs are still settling, and the 44-period settle bench was not run with the options.
 
 The start-up cell took 37 % of the CPU a period, and its two 40-device stacks alone took 32 %. The kit's bins of pfet_01v8_lvt end at lmax = 20.2 um (models_fet.spice), so a stack of 40 x 20 um cannot become fewer, longer devices of that model, and the short_stacks run measures only their cost and is not a design. Merging each of the core's strings into one resistor (RT 183.75 um, R1 and R2 735 um each) took 43 % off. Each segment is a subcircuit whose body resistance is an expression of its own voltage, evaluated at every iteration. The kit's sky130_fd_pr__res_xhigh_po subcircuit states no length bound, and its magic generator gives only lmin = 0.5 um, so these lengths are in range. The merged run is still a cost probe, because it drops the heads and end capacitances of the inner segments. The replica string in vref_top (5 x 147 um) was left as drawn. The three probes moved VREF by 7 uV or less.
+
+What we took from this: the trapezoidal rule at reltol 5e-5 for every block deck, because it cuts a quarter of the time points for a VREF change far under a tenth of any margin (`make long` below holds each figure to that). reltol 1e-4 was not taken. It was not run through `make long`, and at 5e-5 the short forms' drift figures already come within 1.7 uV of their tenth-of-margin bound at tt. The start-up's stacks and the resistor strings are the design, and the merged strings would no longer be the netlist that signoff signs off, so neither is cut.
+
+### Short forms
+
+The long runs of `make loop` (designs/sky130.loop.toml) give the loop's time constant at every point where a clocked bench runs: 3.2 to 3.4 periods at tt, 3.6 to 4.4 at ss_cold with 6.7 at -20 C and 1.8 V, and 2.5 to 4.0 at ff_hot. The closed loop lands 0.9 to 4.5 mV below the sizing's ideal-amplifier point, most at ff_hot and 85 C. A settle that starts at the ideal-amplifier point therefore needs 17 to 30 periods to come within the 5 uV that a tenth of the drift goal allows, and the 44 of the first sign-off runs were more than that everywhere.
+
+What each attempt did, in the order tried:
+
+1. Reading the period means from the waveform in Python instead of ngspice's `meas`. With Gear, `meas avg` read the last period of a run 3 to 18 uV away from the periods before it (17.7 uV at ff_hot), so the old drift figures were mostly that reading and not the loop. The wave gives 0.1 to 0.3 uV on the same long runs.
+2. Starting from ngspice's own ideal-amplifier point, found in the deck with a bench source that closes V1 = V2 through ZF. At tt it converged, but at ff_hot and -20 C the operating point either fell into the core's zero-current state or did not converge at all. A source that holds VREF at a target through ZF, at the prediction and 1 mV above it, converged on every Monte Carlo sample at tt, so samples use it.
+3. Starting from the sizing's point with VREF moved by the measured landing and ZF by the landing over the follower's gain. The second period then sits 0.04 to 0.42 mV from the settled value at tt and up to 1.8 mV at 1.8 V on ff_hot and ss_cold. A single start bound of 0.5 mV failed those runs, so `make loop` now also runs the short form at every point and records its start, and a run's bound is 1.5 times that start, at least 0.1 mV.
+4. Monte Carlo samples from the nominal point started up to 20.4 mV out (sample 15), because the nominal core nodes do not fit the sample's mismatch. From the sample's own ideal-amplifier point (attempt 2) the worst of the 30 started 2.35 mV out, so a sample may start 3 mV out.
+5. Stopping a run whose own decay fit was a fifth slower than the loop file's. The fit scattered by as much between runs (2.5 against 3.0 periods at ff_hot, -20 C), so the settle bench now only prints it, and a run is judged by its start.
+6. A run that starts further out than its bound (the R1 fault's VREF lies far from the unfaulted landing) first ran again at the long form's 44 periods, which cost the fault's temp bench 558 single-core seconds. It now goes on from the state of every `.ic` node at the end of its settle periods, for as long as the residual left there needs, which took the fault's runs to 289 s.
+7. Merging runs that are the same simulation. The settle run at a corner's own point goes on into the psrr sine, and the psrr bench's quiet twin in the short form is the last settled period repeated, so one run serves both. The temp bench's run at 1.2 V and 27 C is the supply run. The tt settle run also served as the temp bench's 27 C pass at first, but then the R1 fault's sign-off, which runs the temp bench alone, paid for 100 sine periods it never read, so the temp bench keeps its own run.
+
+`make long` on commit LONG_COMMIT (both forms of every bench at tt through `signoff sim`, the 30 samples included) put every short-form figure within a tenth of its row's margin of its long-form twin. The closest were the drift figures, 1.7 to 3.3 uV apart against bounds of 5.0 uV, because the long runs settle to 0.1 to 0.2 uV and the short ones stop near 2 to 3.5 uV by design. tc_box differed by 0.04 ppm/C against a bound of 8.9, line_regulation by 0.00004 mV/V against 0.24, and psrr_1k by 0.14 dB against 1.72.
