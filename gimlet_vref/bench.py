@@ -557,6 +557,7 @@ def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT
     period = clock(design, run["corner"])["period"]
     means = period_means(wave["time"], wave["vref"], period, periods)
     bound = start_bound(run, loop, temp, vdd) if run["form"] == "short" else math.inf
+    first_start, first_means = start_residual(means), means
     extended = False
     for _ in range(CONTINUATIONS):
         if start_residual(means) <= bound:
@@ -574,6 +575,7 @@ def clocked(kit, design, run, loop, temp, vdd, bench="settle", root=designs.ROOT
                          f"settled value after {CONTINUATIONS - 1} continuations, more than the {bound * 1e6:.0f} uV "
                          f"that its length was set for")
     return {"wave": wave, "means": means, "periods": periods, "period": period, "extended": extended,
+            "start": first_start, "first_means": first_means,
             "predicted": predicted_vref(design, run["corner"], temp, vdd)}, seconds
 
 
@@ -596,9 +598,11 @@ def settle_figures(result):
     figures.update({key: value for key, value in headroom(result).items() if key != "end_vref_v"})
     # make loop reads the landing of the long form and the start of the short form
     figures["landing_mv"] = (figures["vref_v"] - result["predicted"]) * 1e3
-    figures["start_mv"] = start_residual(result["means"]) * 1e3
+    # the start of the first run, which make loop records, even where the run went on from its end
+    figures["start_mv"] = result.get("start", start_residual(result["means"])) * 1e3
     figures["extended"] = float(result.get("extended", False))
-    figures["decay_periods"] = decay_periods(result["means"])
+    # the first run decays from the start, while a run that went on from its end has little left to show
+    figures["decay_periods"] = decay_periods(result.get("first_means", result["means"]))
     return figures
 
 

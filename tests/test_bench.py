@@ -1063,3 +1063,10 @@ def test_the_long_form_never_goes_on_and_needs_no_loop_table(tmp_path, monkeypat
     run = loop_run(tmp_path, form="long")
     result, _ = bench.clocked("sky130", op_design(), run, None, 50.0, 1.2, root=LOOP_ROOT.parent.parent.parent)
     assert not result["extended"] and result["periods"] == 22 and len(fake.folders) == 1
+
+
+def test_a_run_that_went_on_prints_the_start_of_its_first_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.spice, "run", FakeSpice(kick=5e-3 / 0.7))
+    result, _ = bench.clocked("sky130", op_design(), loop_run(tmp_path), good_loop(), 50.0, 1.2,
+                              root=LOOP_ROOT.parent.parent.parent)
+    assert result["extended"] and bench.settle_figures(result)["start_mv"] > 1.0
