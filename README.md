@@ -200,7 +200,23 @@ Runs that are the same simulation are shared between the benches of one sign-off
 
 The decks use the trapezoidal rule at reltol 5e-5. On the schematic at tt it takes 147 time points a period against Gear's 202 and moved the settled VREF by 27 uV (`make period-cost`, docs/review.md under R23). A run is bounded by 300 time points a period. A bench whose loop ends with VREF or ZF on a rail, or V1 or V2 outside the supply, prints an error and no figure.
 
-`make long` runs every bench at tt in its short form and again in its long form (GIMLET_BENCH_FORM=long: the 44-period settle of the first sign-off runs, from the ideal-amplifier point, and the psrr bench's quiet twin as a run of its own), and prints each short-form figure beside its long-form twin (gimlet_vref/long_form.py, build/long/table.md). A figure read by a row must agree within a tenth of that row's margin at tt, for example 0.1 x (150 - 61.1) ppm/C for tc_box. A Monte Carlo sample's figures are held only by the rows with samples, vref_spread here, whose margin is taken at the sizing's predicted spread. LONG_TABLE
+`make long` runs every bench at tt in its short form and again in its long form (GIMLET_BENCH_FORM=long: the 44-period settle of the first sign-off runs, from the ideal-amplifier point, and the psrr bench's quiet twin as a run of its own), and prints each short-form figure beside its long-form twin (gimlet_vref/long_form.py, build/long/table.md). A figure read by a row must agree within a tenth of that row's margin at tt, for example 0.1 x (150 - 61.1) ppm/C for tc_box. A Monte Carlo sample's figures are held only by the rows with samples, vref_spread here, whose margin is taken at the sizing's predicted spread. `make long` on commit 3ef26ea passed with all 55 gated figures within their bounds (289 compared, the 30 samples included). The tightest are the drift figures, which the long runs settle to 0.1 to 0.2 uV and the short ones stop near 2 to 3.5 uV by design:
+
+| Figure | Where | Short form | Long form | Difference | Bound | Row |
+|---|---|---|---|---|---|---|
+| temp.tc_ppm | tt_vdd_1.2 | 61.0959 | 61.0544 | 0.0416 | 8.89 | tc_box |
+| supply.idd_ua | tt_temp_27_vdd_1.2 | 1.45802 | 1.45803 | -7.28e-06 | 0.154 | supply_current |
+| line.vref_dev_pct | tt | 0.0476148 | 0.0476471 | -3.23e-05 | 0.0952 | vref_low_supply |
+| line.line_mv_per_v | tt | 0.561484 | 0.561441 | 4.36e-05 | 0.244 | line_regulation |
+| psrr.psrr_db | tt | 57.3383 | 57.201 | 0.137 | 1.72 | psrr_1k |
+| startup.t_start_us | tt | 149.531 | 149.532 | -0.0012 | 35 | startup_time |
+| settle.vref_v | tt | 0.614295 | 0.614297 | -1.4e-06 | 0.00034 | vref_spread at 0.446 % spread |
+| settle.drift_uv | tt | 3.47568 | 0.212106 | 3.26 | 4.98 | settle_drift |
+| temp.drift_uv | tt_vdd_1.2 | 3.47539 | 0.226591 | 3.25 | 4.98 | temp_drift |
+| line.drift_uv | tt | 1.99349 | 0.203692 | 1.79 | 4.98 | line_drift |
+| line.level_pct | tt | 0.337354 | 0.337451 | -9.68e-05 | 0.0663 | line_level |
+| settle.decay_periods | tt | 3.221 | 3.26429 | -0.0433 | 0.674 | loop_decay |
+| settle.casc_vds_mv | tt | 508.088 | 508.087 | 0.000874 | 19.1 | block_cascode_vds |
 
 signoff/vref_sky130.toml binds tc_box to temp.tc_ppm, supply_current to supply.idd_ua, vref_low_supply and line_regulation to the line bench, psrr_1k to psrr.psrr_db, startup_time to startup.t_start_us, and vref_spread to settle.vref_v over 30 mismatch samples. vref_top has no layout yet, so these rows are held on the schematic and stay on signoff/pending for the extracted block. Each drift is held by a [[goal]] to 50 uV, 0.5 % of the VREF range that tc_box allows at 150 ppm/C, so that no figure is read from a loop still moving (design review R6). The rows line_level and startup_level hold the settled VREF after a start from 0 V within 1 % of the predicted operating point with a [[goal]] each, so a reference stuck at 50 mV or at any level above the threshold fails (the second review's case 1). The release bench's rows release_level and release_drift have a goal each as well. The stretch rows block_cascode_vds and block_input_vds take the settle run at 1.0 V on every corner and ask 125 mV, 4 UT at 85 C, of the core's cascodes and of M1 and M2 on the closed loop (R11). The stretch row loop_decay gives the decay of the tt run.
 
@@ -208,21 +224,50 @@ tests/faults/r1_mis_sized.patch makes R1 30 % longer in designs/sky130.toml, whi
 
 ### Figures
 
-`signoff run signoff/vref_sky130.toml` on commit f286e79 gave these figures on the vref_top schematic. The prediction beside the settled VREF comes from designs/sky130.toml, the core with an ideal amplifier at the same corner, temperature and supply.
+The clean-clone `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on commit 3ef26ea gave these figures on the vref_top schematic (`signoff run signoff/vref_sky130.toml`, short forms). The prediction beside the settled VREF comes from designs/sky130.toml, the core with an ideal amplifier at the same corner, temperature and supply.
 
 | Corner | Settled VREF | Predicted | tc_ppm at 1.2 V | idd_ua at 1.2 V, 27 C | vref_dev_pct | line_mv_per_v | psrr_db | t_start_us |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.61428 V | 0.61634 V | 61.5 ppm/C | 1.457 uA | 0.05 % | 0.54 mV/V | 57.7 dB | 149 us |
-| ss_cold | 0.63087 V | 0.63176 V | 59.5 ppm/C | 1.254 uA | 0.03 % | 1.05 mV/V | 51.4 dB | 177 us |
-| ff_hot | 0.60406 V | 0.60865 V | 63.7 ppm/C | 1.732 uA | 0.19 % | 2.02 mV/V | 63.2 dB | 128 us |
+| tt | 0.61430 V | 0.61634 V | 61.1 ppm/C | 1.458 uA | 0.05 % | 0.56 mV/V | 57.3 dB | 150 us |
+| ss_cold | 0.63086 V | 0.63176 V | 59.8 ppm/C | 1.254 uA | 0.03 % | 1.04 mV/V | 51.5 dB | 177 us |
+| ff_hot | 0.60415 V | 0.60865 V | 64.2 ppm/C | 1.740 uA | 0.19 % | 1.96 mV/V | 64.8 dB | 128 us |
 
-Every corner meets tc_box (150 ppm/C), supply_current (3 uA), vref_low_supply (1 %), line_regulation (3 mV/V), psrr_1k (40 dB) and startup_time (500 us) on the schematic. The closed loop settles 0.9 to 4.6 mV below the ideal-amplifier point, most at ff_hot. In the settle runs behind R13 in docs/review.md, made on the first N = 8 design, the dummies of S3, S5 and S7 moved it there by 3.0 mV at 1.8 V. After a start from 0 V, the line, startup and release benches settle within 0.79 % of the prediction (line_level at ff_hot), against the 1 % of their goals. The worst drift of any bench is 17.7 uV (settle at ff_hot), under its 50 uV goal. vref_spread over 30 samples is 0.527 %, against 1 %.
+Every corner meets tc_box (150 ppm/C), supply_current (3 uA), vref_low_supply (1 %), line_regulation (3 mV/V), psrr_1k (40 dB) and startup_time (500 us) on the schematic. The closed loop settles 0.9 to 4.5 mV below the ideal-amplifier point, most at ff_hot. After a start from 0 V, the line, startup and release benches settle within 0.77 % of the prediction (line_level at ff_hot), against the 1 % of their goals. The worst drift of any bench is 7.6 uV (temp at ff_hot), under its 50 uV goal. vref_spread over 30 samples is 0.526 %, against 1 %. The R1 fault raised the box TC to 269 to 270 ppm/C at the three corners and failed tc_box.
 
-`make second-calc` compares three of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 % (+1.2 %), the loop time constant with the decay of the tt settle run (2.86 periods against 2.77, a factor of 1.03) within a factor of 1.5, and the PSRR estimate with the psrr bench within a factor of 2 in the 1 kHz amplitude. The PSRR estimate (49.2 dB against 57.7 dB) misses by a factor of 2.68 and stands as a listed miss. On the first N = 8 design the gap was traced to the sizing's open-loop dVREF/dVDD, 1.8 times an open-loop ngspice run (docs/review.md, R2).
+`make second-calc` compares three of the sizing's figures with these runs. The supply current at tt must agree with the supply bench within 10 % (+1.2 %), the loop time constant with the decay of the tt settle run (3.22 periods against 2.77, a factor of 1.16) within a factor of 1.5, and the PSRR estimate with the psrr bench within a factor of 2 in the 1 kHz amplitude. The PSRR estimate (49.2 dB against 57.3 dB) misses by a factor of 2.55 and stands as a listed miss. On the first N = 8 design the gap was traced to the sizing's open-loop dVREF/dVDD, 1.8 times an open-loop ngspice run (docs/review.md, R2).
 
 The start-up is not needed to leave the all-zero state in these runs. With its pump, feed and load unit held off (`make dead-start` on commit f286e79), the release bench still settles within 0.30, 0.14 and 0.55 % of the prediction at tt, ss_cold and ff_hot, because the A2 load's leakage lifts ZF once it is let go. It is slow to do so. We read the time from the release to half of the run's final VREF from the release waveforms of `make dead-start` and of the sign-off run. At ss_cold it is 141.0 us without the start-up and 7.0 us with it, at tt 11.9 and 7.6 us, and at ff_hot 1.8 us either way. The dead-start case is a listed miss on signoff/pending and has no `[[fault]]` entry.
 
-Each bench records its single-core seconds, and .ci/run prints them after each configuration. In the run above on 8 cores the benches took 3280 single-core seconds (`python -m gimlet_vref.run_times build/signoff/vref_sky130`): 36 settle runs 1176 s (33 s each on average), three psrr runs 639 s, three line runs 573 s, three temp runs 446 s, and the startup, release and supply runs 446 s together. Signoff's checks of that run took 960 s of wall-clock time, 676 s of it in spec and 269 s in the faults.
+Each bench records the single-core seconds of the runs that it ran itself, and .ci/run prints them after each configuration (`python -m gimlet_vref.run_times build/signoff/vref_sky130`). In the CI run above the benches took 1074 single-core seconds: 36 settle runs 374 s (the 30 samples 26 periods each), the psrr runs 169 s (each with its corner's settle run), the line runs 245 s, the temp runs 144 s (with the supply runs), and the startup and release runs 142 s. The R1 fault's temp runs took 289 s more. That is 1363 s, against 4736 s in the sign-off runs of the start-up step and 2814 s (without the fault) in the CI run of commit db714b1. The tt settle run took 2932 time points over its 20 settle periods, against 9130 over 44, and then 100 more periods of the psrr sine.
+
+### CI time and budget
+
+.ci/run prints each stage's time. Held to two cores on a clean clone (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, commit 3ef26ea), it took 1637 s, 27.3 min, in all:
+
+| Stage | Seconds |
+|---|---|
+| install | 18 |
+| tests | 75 |
+| fits | 126 |
+| size | 483 |
+| agreement | 23 |
+| builds, check-layout | 0 |
+| vref_sky130 | 880 |
+| vref_sg13g2 | 9 |
+| second-calc, fit-check | 23 |
+
+`make budget` (docs/budget/table.md) prices every run of every configuration through the modulators from the bottom up. Today's stages are measured. The extracted block, the ripple and noise benches, the SG13G2 block and both modulators are estimates until their decks exist (docs/budget/costs.toml says which), and with them the stages add up to 111 min on 2 cores, against the 52 min that the plan leaves of the specification's 60. The stage budgets below add up to 52 min, and each later step must bring its stage within its share. This is a listed miss of the bench cost step.
+
+| Stage | Bottom-up, min on 2 cores | Budget, min |
+|---|---|---|
+| install, tests | 1.5 (measured) | 2 |
+| fits, size, agreement | 10.5 (measured) | 11 |
+| builds and checks | 0.4 (measured) | 1 |
+| vref_sky130 | 40.0 (14.7 measured today on the schematic) | 18 |
+| vref_sg13g2 | 37.5 (estimate) | 12 |
+| dsm_sky130 | 10.6 (estimate) | 4 |
+| dsm_sg13g2 | 10.6 (estimate) | 4 |
+| total | 111.3 | 52 |
 
 Not built yet: the ripple and noise benches, the 30-sample drift row, and the block's layout. They stand on signoff/pending.
 

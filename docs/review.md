@@ -13,13 +13,16 @@ Each finding of the design review is listed with the test or run that shows its 
 | R7 | Ripple bench subtracts the aliased error | quiet-window mean, four phases against CLK | Open until the ripple bench is built |
 | R8 | Noise band cannot be simulated whole in CI | split-band noise, `make noise` against it | Open until the noise bench is built |
 | R9 | Noise leaves out kT/C | kT/C sources, hand figure m kT / (2 beta CF) | Open until the noise bench is built |
-| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run | .ci/run prints every stage's time and, after each sign-off, the single-core seconds of each command bench's runs (gimlet_vref/run_times.py). In `signoff run signoff/vref_sky130.toml` on commit f286e79, on 8 cores, the benches took 3280 single-core seconds: a settle run 33 s on average (44 periods), a psrr run 213 s, a line run 191 s and a temp run 149 s, against the plan's 8 s and 30 s. Signoff's checks of that run took 960 s of wall-clock time; its processor time was not recorded. On two cores the benches alone should take at least 27.3 min, over the 25 min that the plan gives the vref_sky130 stage. A clean-clone `bash .ci/run` held to two cores with `taskset -c 0,1` (commit bbc2d06, the N = 6 design) took 1536 s for the vref_sky130 stage, against the 25 min that the plan gives it, and 2121 s, 35.4 min, in all |
+| R10 | Bench runs overrun the CI budget | stage times printed by .ci/run, the single-core seconds of each command bench (gimlet_vref/run_times.py), the budget from the bottom up (`make budget`) | Partly shown. A clean-clone `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on commit 3ef26ea took 1637 s, 27.3 min, in all and 880 s for the vref_sky130 stage, against 2668 s and 1870 s on commit db714b1. Its benches took 1074 single-core seconds and 289 s under the R1 fault. The budget from the bottom up through the modulators is 111.3 min on 2 cores with the later stages estimated (R24), which stays open |
 | R11 | A pMOS bias tap in a core drain starves the cascodes below 1.3 V | core and cascode VDS at vdd_lo in the sizing's stop list, line bench at ss_cold | Shown on the closed loop. The mirrors take their current from a replica of M1 and R1 with the pMOS diode in its drain, and no pMOS sits in a core drain. The sizing stops when any core device or cascode has under 4 UT at vdd_lo at any corner and temperature. The settle bench at 1.0 V (rows block_cascode_vds and block_input_vds, 125 mV each) gives cascode VDS of 316, 373 and 245 mV and M1, M2 VDS of 388, 369 and 409 mV at tt, ss_cold and ff_hot in the sign-off run on commit f286e79. The line bench at ss_cold, which ramps to 1.0 V and climbs to 1.8 V, gives 1.05 mV/V against the 3 mV/V row |
 | R12 | The start-up pump acts through an integrator with no bias | release bench, core current at release, dead-start fault | Shown on the schematic. While VREF is under the threshold, a second copy of the comparator's bias is mirrored into the pMOS mirror diode and one load unit drives ZF (vref_startup). The sizing prints the core current at release, 36 to 130 nA over the corners and supply ends, and the feed, 1.3 to 42 nA (docs/sizing/sky130.md). The release bench holds VREF and ZF at 0 V until VDD has settled at 1.0 V and settles within 0.30, 0.14 and 0.55 % of the predicted point at tt, ss_cold and ff_hot in the sign-off run on commit f286e79. The loop gain aim fell from 0.45 to 0.32 for this bench on the first N = 8 design (45/4 um units, up to commit b287a7c) (k = 0.302 there, 0.303 now): at k = 0.41 the loop swung between about 0.45 and 0.9 V from period to period for over 80 periods after the release at ff_hot. The dead-start fault is a listed miss (R4) |
 | R13 | Switches at the trip point nearly open at ss_cold and 1.0 V | switch window in the sizing, settle and line at 40 % duty at ss_cold | Shown on the schematic. Each switch is sized at ss_cold and 1.0 V at its own node for ten time constants in the 40 % phase. On the first N = 8 design (45/4 um units, up to commit b287a7c) the first line bench read 6.04 mV/V at ff_hot against 0.21 mV/V of injection in the sizing, and runs of the ff_hot settle deck at 1.0 and 1.8 V put 3.1 of its 4.8 mV on the phases' VDD swing. The six switches at the trip point became pMOS alone, and S3, S5 and S7 got dummies 1.5 times their width (of 1, 1.5 and 2 times, the ratio with the least change over the three corners in those runs). With them the line bench gives 0.54, 1.05 and 2.02 mV/V at tt, ss_cold (40 % duty) and ff_hot in the sign-off run on commit f286e79. The sizing's injection estimate is not compared with the bench yet |
 | R14 | The start-up margin is checked where it is largest | threshold at every corner and both temperature and supply ends | Shown in the sizing. `make size` sweeps VREF on the start-up cell at every corner, at -20 and 85 C and at 1.0 and 1.8 V, and stops unless the threshold lies above the release level and under VREF less 50 mV. With M6 at 1/8 um the threshold is 0.29 to 0.48 V and keeps at least 97 mV on either side (ss_cold, -20 C, 1.8 V). The line bench at ss_cold settles within 0.24 % of the predicted point at every supply up to 1.8 V in the sign-off run on commit f286e79, so the pump stays off there. The threshold's own mismatch is not simulated |
 | R15 | Core mismatch spreads VREF 2.7 times over the spread row | Pelgrom coefficients from `make fit`, offset gains against their closed form in tests/test_spread.py, the sizing's trade-off table (`make size`), `make mc` (300 samples of the extracted core, held within 0.5 % and within 25 % of the prediction), and the stretch row core_spread (30 samples) in signoff/vref_sky130.toml | Shown on the SKY130 core at tt: 0.469 % sigma/mean over 300 samples (`make mc` on commit f286e79) against 0.446 % predicted, and 0.487 % over the 30 samples of the sign-off run. The outliers of the first core's 300-sample run were Newton landing on the stand-in's clamp, mended in the bench. The SG13G2 core is not sized for mismatch yet |
 | R21 | The solver's VREF curve is about half as curved as ngspice's | box TC of both cores of both kits against the study bench within 20 % over 0 to 80 C and -20 to 85 C (`make agreement`), the solver's d2VREF/dT2 at 27 C against a hand calculation from the fitted parameters (`make curvature`), the candidate runs of docs/study/curvature.md | Partly shown. The core fit now takes IS from the Eq. 2 power law instead of the gm/ID anchor of each temperature, bends the body term with VSB on nfet_01v8_lvt and fits the input devices over VDS from 0.1 to 0.8 V; the temperature interpolation, the resistor fit and the cascodes were ruled out by their runs. On the resized SKY130 core (N = 8) `make agreement` on this commit gives a box TC of 36.6 against 37.8 ppm/C over 0 to 80 C and 38.2 against 52.8 ppm/C over -20 to 85 C (missed, -27.6 %: the solver's rise from 27 to -20 C is 2.48 mV against 3.40 mV); the plain core agrees within 9 %. On SG13G2 the TC null now agrees (15.0 against 6.1 C) and the box TC misses by +26.0 % and +30.2 %. `make curvature` holds the solver to the hand calculation within 1.3 % on SKY130 and 10 % on SG13G2. The misses stand under gimlet:solver:agreement_sky130 and gimlet:solver:agreement_sg13g2 |
+| R23 | The benches cost six to ten times their plan | the cost of a period (`make period-cost`), the short forms and their loop table (`make loop`), each short-form figure against its long-form twin (`make long`), the bench seconds that .ci/run prints | Shown on the schematic. The block decks run on the trapezoidal rule (147 time points a period against Gear's 202), every clocked run starts from the predicted closed-loop point and lasts by the measured time constant and start, and runs that are the same simulation are shared. `make long` on commit 3ef26ea holds every short-form figure at tt within a tenth of its row's margin. In the clean-clone CI held to two cores on commit 3ef26ea the vref_sky130 benches took 1074 single-core seconds and 289 s more under the R1 fault, 1363 s against the 4736 s of R23 (a third would be 1579 s), and the tt settle run 2932 time points over its 20 settle periods against 9130 (a third would be 3043) |
+| R24 | The period budget cannot hold the benches it covers | the budget from the bottom up (`make budget`, docs/budget/table.md) | Open. The table prices every run through the modulators. Today's stages are measured; the extracted block, the ripple and noise benches, the SG13G2 block and the modulators are estimates. They add up to 111.3 min on 2 cores against the 52 min split of the 60, so `make budget` fails, and the stage budgets below are targets that the later steps must meet |
+| R25 | The noise short form alone outruns CI | the high band as two fixed seeds of about 500 periods each, with its line in the budget | Open until the noise bench is built; the budget prices its high band at 1000 periods |
 
 ## What the device fit shows for R1
 
@@ -94,4 +97,10 @@ What each attempt did, in the order tried:
 6. A run that starts further out than its bound (the R1 fault's VREF lies far from the unfaulted landing) first ran again at the long form's 44 periods, which cost the fault's temp bench 558 single-core seconds. It now goes on from the state of every `.ic` node at the end of its settle periods, for as long as the residual left there needs, which took the fault's runs to 289 s.
 7. Merging runs that are the same simulation. The settle run at a corner's own point goes on into the psrr sine, and the psrr bench's quiet twin in the short form is the last settled period repeated, so one run serves both. The temp bench's run at 1.2 V and 27 C is the supply run. The tt settle run also served as the temp bench's 27 C pass at first, but then the R1 fault's sign-off, which runs the temp bench alone, paid for 100 sine periods it never read, so the temp bench keeps its own run.
 
-`make long` on commit LONG_COMMIT (both forms of every bench at tt through `signoff sim`, the 30 samples included) put every short-form figure within a tenth of its row's margin of its long-form twin. The closest were the drift figures, 1.7 to 3.3 uV apart against bounds of 5.0 uV, because the long runs settle to 0.1 to 0.2 uV and the short ones stop near 2 to 3.5 uV by design. tc_box differed by 0.04 ppm/C against a bound of 8.9, line_regulation by 0.00004 mV/V against 0.24, and psrr_1k by 0.14 dB against 1.72.
+`make long` on commit 3ef26ea (both forms of every bench at tt through `signoff sim`, the 30 samples included) put every short-form figure within a tenth of its row's margin of its long-form twin. The closest were the drift figures, 1.7 to 3.3 uV apart against bounds of 5.0 uV, because the long runs settle to 0.1 to 0.2 uV and the short ones stop near 2 to 3.5 uV by design. tc_box differed by 0.04 ppm/C against a bound of 8.9, line_regulation by 0.00004 mV/V against 0.24, and psrr_1k by 0.14 dB against 1.72.
+
+### The budget from the bottom up (R24)
+
+`make budget` (gimlet_vref/budget.py) lists every run of every configuration through the modulators, takes each run's periods from the same short-form rules as the benches (designs/sky130.loop.toml), prices each deck at its cost a period from docs/budget/costs.toml, and adds each stage's serial part, the wall-clock time of a 2-core CI stage less half the CPU seconds of its benches. docs/budget/table.md is its output. The SKY130 schematic's cost a period is measured (0.47 s), and so are the serial parts of today's stages. The extracted block (1.48 times the schematic, measured with only the core extracted), the ripple runs (2.29 times, measured on the schematic with the 1 MHz square), the noise sources, SG13G2's PSP models (1.5 times, from PSP against BSIM4 per device) and the modulators are estimates until their decks exist. The SG13G2 block and the modulators are priced with the SKY130 block's loop table.
+
+With today's stages measured in the clean-clone CI of commit 3ef26ea and the rest estimated, the stages add up to 111.3 min on 2 cores, so `make budget` fails against the 52 min of the plan. The largest lines are later ones: the noise high band (840 CPU s at the estimated noise cost), the ripple runs at four phases and three corners (1235 s), the 30 Monte Carlo samples (546 s on the extracted block), the SG13G2 block at 1.5 times SKY130's cost a period, and two modulators of 1216 s each. Of today's, `make check-size` takes 483 s. The stage budgets are split so that they add up to 52 min: install and tests 2, fits, size and agreement 11, builds and checks 1, vref_sky130 18, vref_sg13g2 12, and each modulator 4. Each later step must bring its stage within its share, by a cheaper period or fewer periods, and adds its runs to docs/budget/costs.toml when it measures them. The bottom-up total over 52 min is a listed miss of the bench cost step.
