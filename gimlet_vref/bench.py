@@ -219,14 +219,6 @@ def loop_point(loop, temp, vdd, corner):
     return loop["points"][key]
 
 
-def tau_over_supplies(loop, temp, corner):
-    """The slowest measured time constant at temp over its supplies, for the holds of a ramped run."""
-    taus = [entry[0] for (point_temp, _), entry in loop["points"].items() if math.isclose(point_temp, temp)]
-    if not taus:
-        raise BenchError(f"the loop at {corner!r} was not measured at {temp:g} C; run make loop")
-    return max(taus)
-
-
 def settle_count(tau_periods, start_v):
     """Periods until the residual from start_v is under RESIDUAL_V, and the drift's span and one more."""
     if not tau_periods > 0 or not start_v > 0:

@@ -222,13 +222,6 @@ def test_tau_at_a_supply_outside_the_measured_ones_fails(temp, vdd):
         bench.tau_at_supply(good_loop(), temp, vdd, "tt")
 
 
-def test_tau_of_the_holds_is_the_slowest_over_the_supplies():
-    assert bench.tau_over_supplies(good_loop(), 27.0, "tt") == 2.5
-    assert bench.tau_over_supplies(good_loop(), -20.0, "tt") == 2.0
-    with pytest.raises(BenchError, match="not measured at 10 C"):
-        bench.tau_over_supplies(good_loop(), 10.0, "tt")
-
-
 def test_hold_counts_of_the_long_form_are_the_settle_periods():
     for first in (True, False):
         assert bench.hold_count(op_design(), {**SHORT_RUN, "form": "long"}, None, "line", 1.2, first) == 22

@@ -18,6 +18,9 @@ def tree(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     for form in ("short", "long"):
         shutil.copytree(CASES / form, tmp_path / form)
+        # the made-up logs are committed as .txt, since the project commits no .log
+        for text in (tmp_path / form).rglob("command.txt"):
+            text.rename(text.with_suffix(".log"))
     return tmp_path
 
 
@@ -45,8 +48,8 @@ def line_of(text, figure, where):
 
 # Run logs
 
-def test_every_run_at_tt_is_read():
-    figures = long_form.read_figures(CASES / "long" / "settle", "settle")
+def test_every_run_at_tt_is_read(tree):
+    figures = long_form.read_figures(tree / "long" / "settle", "settle")
     assert figures[("settle.drift_uv", "tt")] == 10
     assert figures[("settle.vds_mv", "tt_vdd_1.0")] == 325
     assert len(figures) == 8
@@ -54,7 +57,7 @@ def test_every_run_at_tt_is_read():
 
 def test_garbled_line_fails_naming_the_log(tree):
     log = log_of(tree, "short", "settle")
-    shutil.copy(CASES / "garbled.log", log)
+    shutil.copy(CASES / "garbled.txt", log)
     with pytest.raises(LongFormError, match=f"{log}, line 2: not 'name = number'"):
         compare(tree)
 
