@@ -168,7 +168,7 @@ gimlet_vref/integrator.py then picks the stage inputs and loads, the mirror rati
 | clock | 100 kHz, 50 % duty, 40 % in the ss_cold runs |
 | per-cycle loop gain k at tt | 0.303 |
 | loop time constant, tt and the longest (ff_hot) | 2.77 and 2.80 periods |
-| settle run length, ten time constants stretched by 1.5 and two periods | 44 periods |
+| long-form settle length (`make long`), ten time constants stretched by 1.5 and two periods | 44 periods |
 | predicted supply current at 1.2 V and 27 C, tt and ff | 1.475 and 1.772 uA |
 | open-loop dVREF/dVDD with CF's charge held | 16.11 mV/V |
 | capacitor area | 3101 um2 |
