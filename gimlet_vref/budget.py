@@ -85,8 +85,8 @@ def block_runs(kit, design, loops, costs, keys):
                  clocked(design, loops["tt"], "tt", tt["corner_temp"], tt["corner_vdd"], sample=True), cost_key))
     for corner in CORNERS:
         loop = loops[corner]
-        point = bench.corner_point(kit, corner)
-        # the fault's VREF starts far from the landing, so each pass runs again, at most at the long length
+        # the fault's VREF starts far from the landing, so each pass goes on from its end; priced at the
+        # long form's length for that second run
         each = [clocked(design, loop, corner, temp, TEMP_BENCH_VDD) for temp in bench.TEMP_POINTS]
         longest = max(each) + bench.clock(design, corner)["periods"]
         rows.append((f"R1 fault, {corner}: temp passes, each run twice (at most)", len(each), longest, cost_key))
