@@ -42,7 +42,7 @@ Both make their own virtual environment in build/venv on first use (Python 3.11,
 | VDD | supply | 1.0 to 1.8 V on SKY130, 1.0 to 1.5 V on SG13G2, nominal 1.2 V |
 | VSS | ground | substrate and core ground |
 | CLK | input | system clock, 100 kHz, VDD swing, duty cycle 40 to 60 % (vref_top only) |
-| VREF | output | reference voltage, about 0.62 V on SKY130 and 0.37 V on SG13G2 |
+| VREF | output | reference voltage, about 0.62 V on SKY130 and 0.37 V on SG13G2. The SKY130 block's figures hold with VREF loaded by its hold capacitor alone. VREF sinks no more than the follower's sink current (0.229 uA at tt, 0.158 uA at ss, 1.0 V and -20 C, docs/sizing/sky130.md), so a load must not return more than that into it |
 | VCAS | input of the core | cascode gate bias, the follower's gate about 0.25 V above VREF (vref_core on SG13G2 only) |
 | V1, V2 | outputs of the core | resistor tops that the amplifier holds equal (vref_core only) |
 
